@@ -1,0 +1,38 @@
+# baltrack: lane benches, tests and sign-off
+
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/baltrack.toml
+
+.PHONY: setup lane demux model channel test signoff pending ci clean
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+lane:
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+demux:
+	signoff sim $(CONFIG) demux --corner $(CORNER)
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+channel:
+	$(PYTHON) -m baltrack.channel write bench/channel_ladder.sp
+	$(PYTHON) -m baltrack.channel plot doc/img/channel_loss.png
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending, items still open:"
+	@cat signoff/pending
+
+ci: test signoff pending
+
+clean:
+	rm -rf build

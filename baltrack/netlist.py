@@ -1,0 +1,86 @@
+"""Flattens our SPICE hierarchy far enough to list every kit transistor with its nets."""
+
+HBT = {"npn13g2"}
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing before it")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def parse(text):
+    """Subcircuit bodies and top-level lines, keyed by lower-case name."""
+    subcircuits = {}
+    top = []
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"nested .subckt {words[1]}")
+            ports = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
+            current = (words[1].lower(), [p.lower() for p in ports], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(".ends without .subckt")
+            subcircuits[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append(line)
+        else:
+            top.append(line)
+    if current is not None:
+        raise NetlistError(f".subckt {current[0]} has no .ends")
+    return subcircuits, top
+
+
+def _instance(line):
+    words = [w for w in line.split() if "=" not in w]
+    return words[0].lower(), [w.lower() for w in words[1:-1]], words[-1].lower()
+
+
+def devices(text, top_lines=None):
+    """HBTs as (name, c, e) and MOS devices as (name, d, g, s), nets in ngspice's flat names."""
+    subcircuits, top = parse(text)
+    hbts, moses = [], []
+
+    def walk(lines, prefix, nets):
+        for line in lines:
+            if not line.lower().startswith("x"):
+                continue
+            name, pins, model = _instance(line)
+            flat = [nets.get(p, prefix + p) for p in pins]
+            full = prefix + name
+            if model in HBT:
+                if len(flat) != 4:
+                    raise NetlistError(f"{full}: npn13G2 needs four nets")
+                hbts.append((full, flat[0], flat[2]))
+            elif model in MOS:
+                if len(flat) != 4:
+                    raise NetlistError(f"{full}: {model} needs four nets")
+                moses.append((full, flat[0], flat[1], flat[2]))
+            elif model in subcircuits:
+                ports, body = subcircuits[model]
+                if len(ports) != len(flat):
+                    raise NetlistError(f"{full}: {len(flat)} nets for {len(ports)} ports of {model}")
+                walk(body, full + ".", dict(zip(ports, flat)))
+
+    walk(top if top_lines is None else top_lines, "", {})
+    return hbts, moses

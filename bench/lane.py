@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+"""Command bench for the lane and the model: block runs, code choice, lane deck and measurements."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from baltrack import bitmap, measure, netlist, raw  # noqa: E402
+from baltrack.prbs import prbs7  # noqa: E402
+
+BIT_RATE = 9.953e9
+UI = 1 / BIT_RATE
+CLOCK = BIT_RATE / 2
+LANE_BITS = 256
+FRONT_BITS = 96
+STEP = 2e-12
+PAD_CAP = "100f"
+SOURCE_SWING = 0.2
+CLOCK_SWING = 0.1
+SETTLE_WORDS = 4
+CODE_RUNS = 3
+PARENTS = ["spice/limiter.sp", "spice/demux_1to4.sp", "spice/lane.sp"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"# {text}", flush=True)
+
+
+# corner and run folder
+
+class Corner:
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vcc = float(os.environ["SIGNOFF_VDD"])
+            self.vdd = float(os.environ["SIGNOFF_VDD_CMOS"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.cells = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"sign-off environment incomplete: {error}") from error
+        for path in (self.header, self.cells):
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        if not kit.is_file():
+            raise BenchError(f"missing the kit's {kit}")
+        (self.folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
+
+
+def run_spice(corner, name, text):
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    rawfile = corner.folder / f"{name}.raw"
+    if rawfile.exists():
+        rawfile.unlink()
+    deck.write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, env=env,
+                            stdout=log.open("w"), stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    trouble = re.search(r"(?im)^.*(error|singular matrix|timestep too small|"
+                        r"no convergence|could not find|unknown subckt).*$", output)
+    if result.returncode != 0 or trouble:
+        line = trouble.group(0) if trouble else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice run {name} failed: {line.strip()} (see {log})")
+    if not rawfile.is_file():
+        raise BenchError(f"ngspice run {name} wrote no raw file")
+    return raw.read(rawfile)
+
+
+# deck pieces
+
+def head(corner, title):
+    parts = [f"* {title}", f".include {corner.header}", f".include {corner.cells}"]
+    parts += [f".include {ROOT / p}" for p in PARENTS]
+    parts += [f".include {ROOT / 'bench/channel_ladder.sp'}", f".include {ROOT / 'bench/loads.sp'}"]
+    return "\n".join(parts) + "\n"
+
+
+def supplies(corner):
+    return f"""
+* rails through the package
+vsup_vcc vcc_pkg 0 {corner.vcc}
+rpkg_vcc vcc_pkg vcc_l 0.5
+lpkg_vcc vcc_l vcc 1n
+vsup_vdd vdd_pkg 0 {corner.vdd}
+rpkg_vdd vdd_pkg vdd_l 0.5
+lpkg_vdd vdd_l vdd 1n
+"""
+
+
+def pwl(bits, low, high, edge=35e-12):
+    points = [(0.0, high if bits[0] else low)]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            t = index * UI - edge / 2
+            points.append((t, high if bits[index - 1] else low))
+            points.append((t + edge, high if bits[index] else low))
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def data_source(corner, bits):
+    common = corner.vcc - 0.1
+    return f"""
+* data source, {SOURCE_SWING * 2 * 1000:.0f} mVppd EMF, 50 ohm per side, then channel and pads
+vdat_p src_p 0 pwl({pwl(bits, common - SOURCE_SWING / 2, common + SOURCE_SWING / 2)})
+vdat_n src_n 0 pwl({pwl(bits, common + SOURCE_SWING / 2, common - SOURCE_SWING / 2)})
+rsrc_p src_p ch_p 50
+rsrc_n src_n ch_n 50
+xchan ch_p ch_n rx_p rx_n 0 channel
+cpad_p rx_p 0 {PAD_CAP}
+cpad_n rx_n 0 {PAD_CAP}
+"""
+
+
+def clock_sources(corner):
+    common = corner.vcc - 0.2
+    lines = ["", "* quadrature clocks, 50 ohm per side"]
+    for name, phase in (("ck_i_p", 0), ("ck_i_n", 180), ("ck_q_p", -90), ("ck_q_n", 90)):
+        delay = -(phase / 360) / CLOCK
+        lines.append(f"vclk_{name} {name}_src 0 sin({common} {CLOCK_SWING} {CLOCK} {delay:.6e} 0 90)")
+        lines.append(f"rclk_{name} {name}_src {name} 50")
+    return "\n".join(lines) + "\n"
+
+
+def reference():
+    return """
+* reference current
+iref 0 iref dc 100u
+rref iref 0 1meg
+"""
+
+
+def phase_lines(code):
+    """Sign and cell lines of a code, as phase_code drives them."""
+    quadrant, position = divmod(code % 128, 32)
+    sign_i = 1 if quadrant in (1, 2) else 0
+    sign_q = 1 if quadrant in (2, 3) else 0
+    if quadrant in (0, 2):
+        cells = [1 if j < position else 0 for j in range(32)]
+    else:
+        cells = [1 if j >= position else 0 for j in range(32)]
+    return sign_i, sign_q, cells
+
+
+def code_sources(corner, code):
+    sign_i, sign_q, cells = phase_lines(code)
+    lines = ["", f"* interpolator code {code}"]
+    levels = [("phase_sign_i", sign_i), ("phase_sign_q", sign_q)]
+    levels += [(f"phase_cell{j}", bit) for j, bit in enumerate(cells)]
+    for net, bit in levels:
+        lines.append(f"vctl_{net} {net}_src 0 {corner.vdd if bit else 0}")
+        lines.append(f"rctl_{net} {net}_src {net} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def lane_instance(corner):
+    cells = " ".join(f"phase_cell{j}" for j in range(32))
+    data = " ".join(f"data{i}" for i in range(8))
+    edge = " ".join(f"edge{i}" for i in range(8))
+    loads = "\n".join(f"xld_{n} {n} vdd_load 0 demux_input_load" for n in data.split() + edge.split())
+    corner_vdd = corner.vdd
+    return f"""
+* the lane and its loads, the loads on a bench rail of their own
+xlane rx_p rx_n ck_i_p ck_i_n ck_q_p ck_q_n iref phase_sign_i phase_sign_q
++ {cells}
++ {data}
++ {edge}
++ word_clk vcc vdd 0 lane
+{loads}
+xld_word word_clk vdd_load 0 word_clock_load
+vsup_load vdd_load 0 {corner_vdd}
+"""
+
+
+def transient(stop, save=None):
+    saves = f".save {' '.join(save)}\n" if save else ""
+    return f"""
+.option interp
+{saves}.control
+set filetype=binary
+tran {STEP:.3e} {stop:.4e}
+write {{name}}.raw
+.endc
+.end
+"""
+
+
+# block runs
+
+def front_end(corner, code):
+    """Lane at one code for a short PRBS: data eye and clock phase at the samplers."""
+    bits = prbs7(FRONT_BITS)
+    stop = FRONT_BITS * UI
+    text = head(corner, f"front end at code {code}") + supplies(corner) + data_source(corner, bits)
+    text += clock_sources(corner) + reference() + code_sources(corner, code) + lane_instance(corner)
+    save = ["v(xlane.din_p)", "v(xlane.din_n)", "v(xlane.clkd_p)", "v(xlane.clkd_n)"]
+    name = f"front_{code}"
+    data = run_spice(corner, name, text + transient(stop, save).replace("{name}", name))
+    time = data.time
+    din = data.v("xlane.din_p") - data.v("xlane.din_n")
+    start = 3e-9
+    width, centre = measure.eye_width_ui(time, din, UI, start, stop)
+    clock = data.v("xlane.clkd_p") - data.v("xlane.clkd_n")
+    rising = measure.crossings(time, clock, direction=+1)
+    rising = rising[rising > start]
+    if len(rising) < 8:
+        raise BenchError("the data clock does not toggle in the front-end run")
+    clock_phase = np.angle(np.mean(np.exp(2j * np.pi * rising / UI))) / (2 * np.pi) % 1.0
+    eye_centre = (centre + 0.5) % 1.0
+    return width, eye_centre, clock_phase
+
+
+def choose_code(corner):
+    """Code that puts the data clock's rising edge on the eye centre, by measurement."""
+    code = 0
+    for attempt in range(CODE_RUNS):
+        width, eye_centre, clock_phase = front_end(corner, code)
+        error = (eye_centre - clock_phase + 0.5) % 1.0 - 0.5
+        say(f"code {code}: clock {clock_phase:.3f} UI, eye centre {eye_centre:.3f} UI, "
+            f"error {error:+.3f} UI, front-end eye {width:.3f} UI")
+        if abs(error) <= 1.5 / 64:
+            return code, error
+        code = (code + int(round(error * 64))) % 128
+    width, eye_centre, clock_phase = front_end(corner, code)
+    error = (eye_centre - clock_phase + 0.5) % 1.0 - 0.5
+    say(f"code {code}: error {error:+.3f} UI after {CODE_RUNS} corrections")
+    return code, error
+
+
+# the demultiplexers' power
+
+def demux_power(corner):
+    """Power of sixteen demux_1to8 and the word_divider at 1.244 GHz with PRBS lines."""
+    period = 8 * UI
+    words = 2
+    stop = (words * 8 + 2) * period
+    lines = [f"* demultiplexer power", f".include {corner.header}", f".include {corner.cells}"]
+    lines.append(f"vsup vdd 0 {corner.vdd}")
+    edge = 60e-12
+    clock_points = []
+    for k in range(int(stop / period) + 1):
+        t = k * period
+        clock_points += [(t, 0), (t + edge, corner.vdd), (t + period / 2, corner.vdd),
+                         (t + period / 2 + edge, 0)]
+    lines.append("vclk clk_src 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in clock_points) + ")")
+    lines.append("rclk clk_src clk 50")
+    stream = prbs7(127 * 2)
+    for line in range(16):
+        bits = [stream[(7 * line + 8 * k) % 127] for k in range(int(stop / period) + 1)]
+        points = [(0.0, corner.vdd * bits[0])]
+        for k in range(1, len(bits)):
+            if bits[k] != bits[k - 1]:
+                t = k * period + period / 2
+                points += [(t, corner.vdd * bits[k - 1]), (t + 80e-12, corner.vdd * bits[k])]
+        lines.append(f"vd{line} d{line}_src 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")")
+        lines.append(f"rd{line} d{line}_src d{line} 50")
+    lines.append(demux_instances())
+    lines.append(transient(stop, ["i(vsup)"]).replace("{name}", "demux_power"))
+    data = run_spice(corner, "demux_power", "\n".join(lines))
+    start = stop - words * 8 * period
+    return measure.average_power(data.time, np.full(len(data.time), corner.vdd),
+                                 -data["i(vsup)"], start, stop)
+
+
+def demux_instances():
+    text = (ROOT / "bench/demux_instances.sp").read_text()
+    return text
+
+
+# the lane
+
+def lane(corner, code):
+    bits = prbs7(LANE_BITS)
+    stop = LANE_BITS * UI
+    text = head(corner, f"lane at code {code}") + supplies(corner) + data_source(corner, bits)
+    text += clock_sources(corner) + reference() + code_sources(corner, code) + lane_instance(corner)
+    data = run_spice(corner, "lane", text + transient(stop).replace("{name}", "lane"))
+    return bits, stop, data, text
+
+
+def compare(corner, bits, stop, data):
+    positions = bitmap.read(ROOT / "doc/bit_map.md")
+    time = data.time
+    word = data.v("word_clk")
+    threshold = corner.vdd / 2
+    capture = measure.crossings(time, word, threshold, direction=+1)
+    capture = capture[(capture > SETTLE_WORDS * 8 * UI) & (capture < stop - 1e-12)]
+    if len(capture) < 10:
+        raise BenchError(f"only {len(capture)} word clock edges in the compare window")
+    data_lines = {f"data{i}": list(measure.sample(time, data.v(f"data{i}"), capture, threshold))
+                  for i in range(8)}
+    edge_lines = {f"edge{i}": list(measure.sample(time, data.v(f"edge{i}"), capture, threshold))
+                  for i in range(8)}
+    result = measure.align_and_compare(data_lines, edge_lines, positions, bits, range(-64, 200))
+    margins = {}
+    for name in list(data_lines) + list(edge_lines):
+        setup, hold = measure.margins(time, data.v(name), capture, threshold)
+        margins[name] = (float(np.min(setup)), float(np.min(hold)))
+    return result, margins
+
+
+def stress(text, data):
+    hbts, moses = netlist.devices(_flat_text(text))
+
+    def voltage(net):
+        if net == "0":
+            return np.zeros(len(data.time))
+        return data.v(net)
+
+    return measure.hbt_vce_max(hbts, voltage), measure.mos_voltage_max(moses, voltage)
+
+
+def _flat_text(deck):
+    """The deck with its includes of our own files read in; the kit's libraries are left out."""
+    out = []
+    for line in deck.splitlines():
+        match = re.match(r"\.include\s+(\S+)", line, re.I)
+        if match and not match.group(1).startswith(os.environ.get("PDK_ROOT", "/opt/pdk")):
+            path = Path(match.group(1))
+            if path.suffix in (".sp", ".spice") and "header" not in path.name:
+                out.append(path.read_text())
+                continue
+        if not match:
+            out.append(line)
+    return "\n".join(out)
+
+
+def print_figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["lane", "model"])
+    bench = parser.parse_args().bench
+    corner = Corner()
+
+    code, code_error = choose_code(corner)
+    if bench == "model":
+        say("the integration model is not built yet, so this bench prints no model figure")
+        return 0
+
+    power_demux = demux_power(corner)
+    bits, stop, data, text = lane(corner, code)
+
+    result, margins = compare(corner, bits, stop, data)
+    din = data.v("xlane.din_p") - data.v("xlane.din_n")
+    eye, _ = measure.eye_width_ui(data.time, din, UI, 3e-9, stop)
+    start = SETTLE_WORDS * 8 * UI
+    power = (measure.average_power(data.time, np.full(len(data.time), corner.vcc),
+                                   -data["i(vsup_vcc)"], start, stop)
+             + measure.average_power(data.time, np.full(len(data.time), corner.vdd),
+                                     -data["i(vsup_vdd)"], start, stop)
+             + power_demux)
+    (vce, vce_device), (lv, lv_device) = stress(text, data)
+
+    say(f"code {code}, phase error {code_error:+.3f} UI, latency {result['latency']} bits")
+    say(f"largest VCE at {vce_device}, largest sg13_lv voltage at {lv_device}")
+    for name, (setup, hold) in margins.items():
+        say(f"{name}: setup {setup * 1e12:.0f} ps, hold {hold * 1e12:.0f} ps at word_clk rising")
+    print_figure("bit_errors", result["data_errors"] + result["edge_errors"])
+    print_figure("bits_compared", result["data_bits"])
+    print_figure("edge_bits_compared", result["edge_bits"])
+    print_figure("data_errors", result["data_errors"])
+    print_figure("edge_errors", result["edge_errors"])
+    print_figure("eye_width_ui", eye)
+    print_figure("power_mw", power * 1e3)
+    print_figure("demux_power_mw", power_demux * 1e3)
+    print_figure("energy_pj_per_bit", power * 1e3 / (BIT_RATE / 1e9))
+    print_figure("hbt_vce_max_v", vce)
+    print_figure("lv_max_v", lv)
+    print_figure("code", code)
+    print_figure("capture_margin_ps", min(min(m) for m in margins.values()) * 1e12)
+    for stream, names in (("d0", ["data0", "data1", "data2", "data3"]),
+                          ("d1", ["data4", "data5", "data6", "data7"]),
+                          ("e0", ["edge0", "edge1", "edge2", "edge3"]),
+                          ("e1", ["edge4", "edge5", "edge6", "edge7"])):
+        print_figure(f"capture_margin_{stream}_ps", min(min(margins[n]) for n in names) * 1e12)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError, raw.RawError, bitmap.BitMapError,
+            netlist.NetlistError, OSError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
