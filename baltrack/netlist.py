@@ -1,5 +1,7 @@
 """Flattens our SPICE hierarchy far enough to list every kit transistor with its nets."""
 
+import re
+
 HBT = {"npn13g2"}
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
@@ -11,7 +13,7 @@ class NetlistError(ValueError):
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
+        line = re.split(r"[$;]", raw)[0].rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue

@@ -21,6 +21,7 @@ UI = 1 / BIT_RATE
 CLOCK = BIT_RATE / 2
 LANE_BITS = 256
 FRONT_BITS = 96
+STRESS_BITS = 64
 STEP = 2e-12
 PAD_CAP = "100f"
 SOURCE_SWING = 0.2
@@ -284,9 +285,9 @@ def demux_instances():
 
 # the lane
 
-def lane(corner, code):
-    bits = prbs7(LANE_BITS)
-    stop = LANE_BITS * UI
+def lane(corner, code, count=LANE_BITS):
+    bits = prbs7(count)
+    stop = count * UI
     text = head(corner, f"lane at code {code}") + supplies(corner) + data_source(corner, bits)
     text += clock_sources(corner) + reference() + code_sources(corner, code) + lane_instance(corner)
     data = run_spice(corner, "lane", text + transient(stop).replace("{name}", "lane"))
@@ -346,9 +347,17 @@ def print_figure(name, value):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["lane", "model"])
+    parser.add_argument("bench", choices=["lane", "model", "stress"])
     bench = parser.parse_args().bench
     corner = Corner()
+
+    if bench == "stress":
+        bits, stop, data, text = lane(corner, 0, STRESS_BITS)
+        (vce, vce_device), (lv, lv_device) = stress(text, data)
+        say(f"{STRESS_BITS} bits at code 0, largest VCE at {vce_device}, largest sg13_lv voltage at {lv_device}")
+        print_figure("hbt_vce_max_v", vce)
+        print_figure("lv_max_v", lv)
+        return 0
 
     code, code_error = choose_code(corner)
     if bench == "model":

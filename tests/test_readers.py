@@ -66,7 +66,8 @@ NETLIST = """* test
 xq1 vcc a e gnd npn13G2 Nx=2
 xq2 vcc b e gnd npn13G2
 + Nx=1
-xm1 e bias gnd gnd sg13_lv_nmos w=1u l=1u   $ tail
+xm1 e bias gnd gnd sg13_lv_nmos w=1u l=1u   ; tail
+xcw e gnd cparasitic c=1f   $ wire
 .ends pair
 .subckt top in vcc gnd
 xp1 in n1 t vcc gnd pair
