@@ -27,29 +27,33 @@ def logical_lines(text):
 
 
 def parse(text):
-    """Subcircuit bodies and top-level lines, keyed by lower-case name."""
+    """Subcircuit bodies and top-level lines, keyed by lower-case name.
+
+    A subcircuit defined inside another is kept under its own name, so local
+    definitions must not reuse a name.
+    """
     subcircuits = {}
     top = []
-    current = None
+    stack = []
     for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if current is not None:
-                raise NetlistError(f"nested .subckt {words[1]}")
             ports = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
-            current = (words[1].lower(), [p.lower() for p in ports], [])
+            stack.append((words[1].lower(), [p.lower() for p in ports], []))
         elif keyword == ".ends":
-            if current is None:
+            if not stack:
                 raise NetlistError(".ends without .subckt")
-            subcircuits[current[0]] = (current[1], current[2])
-            current = None
-        elif current is not None:
-            current[2].append(line)
+            name, ports, body = stack.pop()
+            if name in subcircuits:
+                raise NetlistError(f"subcircuit {name} defined twice")
+            subcircuits[name] = (ports, body)
+        elif stack:
+            stack[-1][2].append(line)
         else:
             top.append(line)
-    if current is not None:
-        raise NetlistError(f".subckt {current[0]} has no .ends")
+    if stack:
+        raise NetlistError(f".subckt {stack[-1][0]} has no .ends")
     return subcircuits, top
 
 

@@ -20,7 +20,8 @@ BIT_RATE = 9.953e9
 UI = 1 / BIT_RATE
 CLOCK = BIT_RATE / 2
 LANE_BITS = 256
-FRONT_BITS = 96
+FRONT_BITS = 64
+FRONT_START = 2e-9
 STRESS_BITS = 64
 STEP = 2e-12
 PAD_CAP = "100f"
@@ -203,20 +204,50 @@ write {{name}}.raw
 
 # block runs
 
+def front_block(corner):
+    """The lane's front end, interpolators, samplers and first dividers, wired as in spice/lane.sp."""
+    cells = " ".join(f"phase_cell{j}" for j in range(32))
+    return f"""
+* front end as in the lane, samplers loaded by their wire and a demux_1to2 input each
+xterm rx_p rx_n vcc 0 termination
+xlim rx_p rx_n din_p din_n vcc 0 vbn limiter
+xbias iref vbn vcc vdd 0 bias
+xpid ck_i_p ck_i_n ck_q_p ck_q_n phase_sign_i phase_sign_q
++ {cells}
++ clkd_p clkd_n vcc vdd 0 vbn phase_interpolator
+xpie ck_q_p ck_q_n ck_i_n ck_i_p phase_sign_i phase_sign_q
++ {cells}
++ clke_p clke_n vcc vdd 0 vbn phase_interpolator
+xsd0 din_p din_n clkd_p clkd_n sd0_p sd0_n vcc 0 vbn sampler
+xsd1 din_p din_n clkd_n clkd_p sd1_p sd1_n vcc 0 vbn sampler
+xse0 din_p din_n clke_p clke_n se0_p se0_n vcc 0 vbn sampler
+xse1 din_p din_n clke_n clke_p se1_p se1_n vcc 0 vbn sampler
+xdiv1 clkd_p clkd_n c2i_p c2i_n c2q_p c2q_n vcc 0 vbn divider
+xdivx clke_p clke_n dxi_p dxi_n dxq_p dxq_n vcc 0 vbn divider
+xdm_d0 sd0_p sd0_n c2q_p c2q_n d0a_p d0a_n d0b_p d0b_n vcc 0 vbn demux_1to2
+xdm_d1 sd1_p sd1_n c2i_p c2i_n d1a_p d1a_n d1b_p d1b_n vcc 0 vbn demux_1to2
+xdm_e0 se0_p se0_n c2q_p c2q_n e0a_p e0a_n e0b_p e0b_n vcc 0 vbn demux_1to2
+xdm_e1 se1_p se1_n c2i_p c2i_n e1a_p e1a_n e1b_p e1b_n vcc 0 vbn demux_1to2
+""" + "\n".join(f"xcw{k} {net} 0 cparasitic c={c}f" for k, (net, c) in enumerate(
+        [(n, 30) for n in ("din_p", "din_n")] + [(n, 40) for n in ("clkd_p", "clkd_n", "clke_p", "clke_n")]
+        + [(f"{s}_{p}", 20) for s in ("sd0", "sd1", "se0", "se1") for p in "pn"]
+        + [(f"{s}_{p}", 60) for s in ("c2i", "c2q", "dxi", "dxq") for p in "pn"])) + "\n"
+
+
 def front_end(corner, code):
-    """Lane at one code for a short PRBS: data eye and clock phase at the samplers."""
+    """Front end at one code for a short PRBS: data eye and clock phase at the samplers."""
     bits = prbs7(FRONT_BITS)
     stop = FRONT_BITS * UI
     text = head(corner, f"front end at code {code}") + supplies(corner) + data_source(corner, bits)
-    text += clock_sources(corner) + reference() + code_sources(corner, code) + lane_instance(corner)
-    save = ["v(xlane.din_p)", "v(xlane.din_n)", "v(xlane.clkd_p)", "v(xlane.clkd_n)"]
+    text += clock_sources(corner) + reference() + code_sources(corner, code) + front_block(corner)
+    save = ["v(din_p)", "v(din_n)", "v(clkd_p)", "v(clkd_n)"]
     name = f"front_{code}"
     data = run_spice(corner, name, text + transient(stop, save).replace("{name}", name))
     time = data.time
-    din = data.v("xlane.din_p") - data.v("xlane.din_n")
-    start = 3e-9
+    din = data.v("din_p") - data.v("din_n")
+    start = FRONT_START
     width, centre = measure.eye_width_ui(time, din, UI, start, stop)
-    clock = data.v("xlane.clkd_p") - data.v("xlane.clkd_n")
+    clock = data.v("clkd_p") - data.v("clkd_n")
     rising = measure.crossings(time, clock, direction=+1)
     rising = rising[rising > start]
     if len(rising) < 8:
@@ -279,8 +310,12 @@ def demux_power(corner):
 
 
 def demux_instances():
-    text = (ROOT / "bench/demux_instances.sp").read_text()
-    return text
+    lines = ["xwd clk ld wclk vdd 0 word_divider"]
+    for line in range(16):
+        outputs = " ".join(f"q{line}_{bit}" for bit in range(8))
+        lines.append(f"xdm{line} d{line} clk ld {outputs} vdd 0 demux_1to8")
+        lines += [f"cq{line}_{bit} q{line}_{bit} 0 3f" for bit in range(8)]
+    return "\n".join(lines)
 
 
 # the lane

@@ -116,3 +116,16 @@ def test_bitmap_garbled_fails(tmp_path, damage):
     path.write_text(damage(MAP_TEXT))
     with pytest.raises(bitmap.BitMapError):
         bitmap.read(path)
+
+
+def test_netlist_reads_local_subcircuits():
+    text = """.subckt outer a gnd
+.subckt inner x gnd
+xm1 x x gnd gnd sg13_lv_nmos w=1u l=1u
+.ends inner
+xi1 a gnd inner
+.ends outer
+xo n1 0 outer
+"""
+    hbts, moses = netlist.devices(text)
+    assert moses == [("xo.xi1.xm1", "n1", "n1", "0")]

@@ -1,0 +1,48 @@
+* sampler: CML master-slave flip-flop, npn13G2 with sg13_lv tails
+
+.subckt sampler d_p d_n ck_p ck_n q_p q_n vcc gnd vbn
+
+* Each clock pair has its hold device twice the size of its track device, which
+* moves each latch's threshold about 18 mV towards holding. With a sine clock an even
+* pair leaves both latches half open at the falling crossing, and a master that has
+* new data waiting then races it into the closing slave.
+
+* master latch, transparent while ck is low
+xrlm_p vcc m_p gnd rppd w=4u l=0.9u           ; 76 ohm, 4 mA gives 300 mV per side
+xrlm_n vcc m_n gnd rppd w=4u l=0.9u           ; 76 ohm, 4 mA gives 300 mV per side
+xqdm_p m_n d_p dm gnd npn13G2 Nx=2            ; 2 mA per unit at full switch, near peak fT
+xqdm_n m_p d_n dm gnd npn13G2 Nx=2
+xqhm_p m_n m_p hm gnd npn13G2 Nx=2            ; hold pair, as the data pair
+xqhm_n m_p m_n hm gnd npn13G2 Nx=2
+xqcm_t dm ck_n tm gnd npn13G2 Nx=2            ; track side of the 2:1 clock pair
+xqcm_h hm ck_p tm gnd npn13G2 Nx=4            ; hold side, 1 mA per unit keeps the tail up
+xmtm tm vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=40   ; 4 mA tail
+
+* slave latch, transparent while ck is high
+xrls_p vcc q_p gnd rppd w=4u l=0.9u           ; 76 ohm, 4 mA gives 300 mV per side
+xrls_n vcc q_n gnd rppd w=4u l=0.9u           ; 76 ohm, 4 mA gives 300 mV per side
+xqds_p q_n m_p ds gnd npn13G2 Nx=2            ; 2 mA per unit at full switch, near peak fT
+xqds_n q_p m_n ds gnd npn13G2 Nx=2
+xqhs_p q_n q_p hs gnd npn13G2 Nx=2            ; hold pair, as the data pair
+xqhs_n q_p q_n hs gnd npn13G2 Nx=2
+xqcs_t ds ck_p ts gnd npn13G2 Nx=2            ; track side of the 2:1 clock pair
+xqcs_h hs ck_n ts gnd npn13G2 Nx=4            ; hold side, 1 mA per unit keeps the tail up
+xmts ts vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=40   ; 4 mA tail
+
+* wire loads
+xcw_dp d_p gnd cparasitic c=2f                ; 10 um to the master data pair
+xcw_dn d_n gnd cparasitic c=2f                ; 10 um to the master data pair
+xcw_ckp ck_p gnd cparasitic c=6f              ; 30 um to both clock pairs
+xcw_ckn ck_n gnd cparasitic c=6f              ; 30 um to both clock pairs
+xcw_mp m_p gnd cparasitic c=8f                ; 40 um, master to slave
+xcw_mn m_n gnd cparasitic c=8f                ; 40 um, master to slave
+xcw_qp q_p gnd cparasitic c=4f                ; 20 um to the output pin
+xcw_qn q_n gnd cparasitic c=4f                ; 20 um to the output pin
+xcw_dm dm gnd cparasitic c=2f                 ; 10 um
+xcw_hm hm gnd cparasitic c=2f                 ; 10 um
+xcw_ds ds gnd cparasitic c=2f                 ; 10 um
+xcw_hs hs gnd cparasitic c=2f                 ; 10 um
+xcw_tm tm gnd cparasitic c=3f                 ; 15 um to the tail
+xcw_ts ts gnd cparasitic c=3f                 ; 15 um to the tail
+
+.ends sampler
