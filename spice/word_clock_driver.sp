@@ -1,0 +1,76 @@
+* word_clock_driver: lower-level CML word clock to a CMOS clock for 0.5 pF
+
+* An HBT pair lifts the clock to a 0.7 V swing on each collector, and MIM
+* capacitors couple the collectors onto inverter gates held at the switching
+* threshold of a replica inverter, so no sg13_lv gate ever sees the CML common
+* mode (1.2 to 1.8 V over corners). Two inverter paths run side by side and
+* only the p path is tapered up to the load. out rises with ck.
+.subckt word_clock_driver ck_p ck_n out vcc vdd gnd vbn
+
+* input pair
+xrcm vcc top gnd rppd w=2u l=4u                                $ 555 ohm, keeps the off device under 1.6 V VCE
+xrlp top col_p gnd rppd w=2u l=6.65u                           $ 900 ohm, 0.72 V swing
+xrln top col_n gnd rppd w=2u l=6.65u                           $ 900 ohm, 0.72 V swing
+xqinp col_n ck_p tail gnd npn13G2 Nx=1                         $ 0.8 mA when on, near peak fT
+xqinn col_p ck_n tail gnd npn13G2 Nx=1                         $ 0.8 mA when on, near peak fT
+xmt tail vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=8          $ 0.8 mA tail
+
+* coupling onto the inverter gates
+xccp col_p gate_p cap_cmim w=8u l=8u                           $ 96 fF, 85 percent of the swing reaches the gate
+xccn col_n gate_n cap_cmim w=8u l=8u                           $ 96 fF, 85 percent of the swing reaches the gate
+
+* threshold replica
+xmrp trip trip vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         $ one finger of a first inverter
+xmrn trip trip gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1         $ one finger of a first inverter
+xcr trip gnd cap_cmim w=10u l=10u                              $ 150 fF, holds the threshold through each edge
+xrbp trip gate_p gnd rppd w=0.5u l=38u                         $ 20 kohm, 70 MHz corner with the coupling capacitor
+xrbn trip gate_n gnd rppd w=0.5u l=38u                         $ 20 kohm, 70 MHz corner with the coupling capacitor
+
+* first inverters
+xm1pp first_n gate_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    $ two replica fingers
+xm1pn first_n gate_p gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2
+xm1np first_p gate_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    $ two replica fingers
+xm1nn first_p gate_n gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2
+
+* second inverters
+xm2pp second_p first_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4  $ fanout two
+xm2pn second_p first_n gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2
+xm2np second_n first_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4  $ fanout two
+xm2nn second_n first_p gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2
+
+* Weak cross-coupled inverters tie the two paths, so each edge lands halfway
+* between a rising and a falling delay and the duty cycle holds over corners.
+xmkpp second_n second_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ a quarter of the second inverter
+xmkpn second_n second_p gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xmknp second_p second_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ a quarter of the second inverter
+xmknn second_p second_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+
+* third inverters, the n path one only loads second_n like the p path
+xm3pp third_n second_p vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 $ fanout three
+xm3pn third_n second_p gnd gnd sg13_lv_nmos w=10u l=0.13u ng=4
+xm3np third_p second_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 $ matches the p path load
+xm3nn third_p second_n gnd gnd sg13_lv_nmos w=10u l=0.13u ng=4
+
+* output driver
+xmdp out third_n vdd vdd sg13_lv_pmos w=72u l=0.13u ng=24      $ 64 ps edges into 0.5 pF at tt, wider for an even rise
+xmdn out third_n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=10      $ 64 ps edges into 0.5 pF at tt
+
+* wire estimates
+xcwckp ck_p gnd cparasitic c=2f                                $ 10 um
+xcwckn ck_n gnd cparasitic c=2f                                $ 10 um
+xcwtop top gnd cparasitic c=2f                                 $ 10 um
+xcwcolp col_p gnd cparasitic c=2f                              $ 10 um
+xcwcoln col_n gnd cparasitic c=2f                              $ 10 um
+xcwtail tail gnd cparasitic c=2f                               $ 10 um
+xcwgp gate_p gnd cparasitic c=1f                               $ 5 um
+xcwgn gate_n gnd cparasitic c=1f                               $ 5 um
+xcwtr trip gnd cparasitic c=4f                                 $ 20 um to both bias resistors
+xcwfp first_p gnd cparasitic c=2f                              $ 10 um
+xcwfn first_n gnd cparasitic c=2f                              $ 10 um
+xcwsp second_p gnd cparasitic c=4f                             $ 20 um, third inverter and cross pair
+xcwsn second_n gnd cparasitic c=4f                             $ 20 um, third inverter and cross pair
+xcwtp third_p gnd cparasitic c=2f                              $ 10 um
+xcwtn third_n gnd cparasitic c=6f                              $ 30 um along the driver fingers
+xcwout out gnd cparasitic c=10f                                $ 50 um along the driver fingers
+
+.ends word_clock_driver
