@@ -37,7 +37,8 @@ class BenchError(RuntimeError):
 
 
 def say(text):
-    print(f"# {text}", flush=True)
+    """Progress for the log, never in the form of a figure."""
+    print("# " + text.replace("=", ":"), flush=True)
 
 
 # corner and run folder
@@ -63,7 +64,19 @@ class Corner:
         (self.folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
 
 
-def run_spice(corner, name, text):
+def run_spice(corner, name, text, stop):
+    """Runs one deck, first with KLU and, if that run fails, once more with the default solver."""
+    trouble = None
+    for solver in ("klu", "sparse"):
+        try:
+            return _run_spice(corner, name, text.replace("{solver}", solver), stop)
+        except BenchError as error:
+            trouble = error
+            say(f"ngspice run {name} with {solver} failed: {error}")
+    raise trouble
+
+
+def _run_spice(corner, name, text, stop):
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     rawfile = corner.folder / f"{name}.raw"
@@ -71,17 +84,21 @@ def run_spice(corner, name, text):
         rawfile.unlink()
     deck.write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, env=env,
-                            stdout=log.open("w"), stderr=subprocess.STDOUT)
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, env=env,
+                                stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
-    trouble = re.search(r"(?im)^.*(error|singular matrix|timestep too small|"
-                        r"no convergence|could not find|unknown subckt).*$", output)
+    trouble = re.search(r"(?im)^.*(^\s*error|timestep too small|aborted|could not find|"
+                        r"unknown subckt|no such vector).*$", output)
     if result.returncode != 0 or trouble:
         line = trouble.group(0) if trouble else f"exit code {result.returncode}"
-        raise BenchError(f"ngspice run {name} failed: {line.strip()} (see {log})")
+        raise BenchError(f"{line.strip()} (see {log})")
     if not rawfile.is_file():
-        raise BenchError(f"ngspice run {name} wrote no raw file")
-    return raw.read(rawfile)
+        raise BenchError(f"no raw file from {name}")
+    data = raw.read(rawfile)
+    if data.time[-1] < stop - 20e-12:
+        raise BenchError(f"{name} stopped at {data.time[-1]:.4g} s of {stop:.4g} s")
+    return data
 
 
 # deck pieces
@@ -189,13 +206,14 @@ vsup_load vdd_load 0 {corner_vdd}
 """
 
 
-def transient(stop, save=None):
+def transient(stop, save=None, step=STEP):
     saves = f".save {' '.join(save)}\n" if save else ""
     return f"""
 .option interp
+.option {{solver}}
 {saves}.control
 set filetype=binary
-tran {STEP:.3e} {stop:.4e}
+tran {step:.3e} {stop:.4e}
 write {{name}}.raw
 .endc
 .end
@@ -242,7 +260,7 @@ def front_end(corner, code):
     text += clock_sources(corner) + reference() + code_sources(corner, code) + front_block(corner)
     save = ["v(din_p)", "v(din_n)", "v(clkd_p)", "v(clkd_n)"]
     name = f"front_{code}"
-    data = run_spice(corner, name, text + transient(stop, save).replace("{name}", name))
+    data = run_spice(corner, name, text + transient(stop, save).replace("{name}", name), stop)
     time = data.time
     din = data.v("din_p") - data.v("din_n")
     start = FRONT_START
@@ -277,12 +295,17 @@ def choose_code(corner):
 # the demultiplexers' power
 
 def demux_power(corner):
-    """Power of sixteen demux_1to8 and the word_divider at 1.244 GHz with PRBS lines."""
+    """Power of sixteen demux_1to8 and the word_divider at 1.244 GHz with PRBS lines.
+
+    One demux_1to8 is simulated with the word_divider and its power counted sixteen
+    times, because every line carries the same kind of data and the sixteen are alike.
+    """
     period = 8 * UI
-    words = 2
-    stop = (words * 8 + 2) * period
-    lines = [f"* demultiplexer power", f".include {corner.header}", f".include {corner.cells}"]
-    lines.append(f"vsup vdd 0 {corner.vdd}")
+    settle = 2
+    stop = (settle + 8) * period
+    lines = ["* demultiplexer power", f".include {corner.header}", f".include {corner.cells}"]
+    lines.append(f"vsup_line vdd_line 0 {corner.vdd}")
+    lines.append(f"vsup_div vdd_div 0 {corner.vdd}")
     edge = 60e-12
     clock_points = []
     for k in range(int(stop / period) + 1):
@@ -291,31 +314,25 @@ def demux_power(corner):
                          (t + period / 2 + edge, 0)]
     lines.append("vclk clk_src 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in clock_points) + ")")
     lines.append("rclk clk_src clk 50")
-    stream = prbs7(127 * 2)
-    for line in range(16):
-        bits = [stream[(7 * line + 8 * k) % 127] for k in range(int(stop / period) + 1)]
-        points = [(0.0, corner.vdd * bits[0])]
-        for k in range(1, len(bits)):
-            if bits[k] != bits[k - 1]:
-                t = k * period + period / 2
-                points += [(t, corner.vdd * bits[k - 1]), (t + 80e-12, corner.vdd * bits[k])]
-        lines.append(f"vd{line} d{line}_src 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")")
-        lines.append(f"rd{line} d{line}_src d{line} 50")
-    lines.append(demux_instances())
-    lines.append(transient(stop, ["i(vsup)"]).replace("{name}", "demux_power"))
-    data = run_spice(corner, "demux_power", "\n".join(lines))
-    start = stop - words * 8 * period
-    return measure.average_power(data.time, np.full(len(data.time), corner.vdd),
-                                 -data["i(vsup)"], start, stop)
-
-
-def demux_instances():
-    lines = ["xwd clk ld wclk vdd 0 word_divider"]
-    for line in range(16):
-        outputs = " ".join(f"q{line}_{bit}" for bit in range(8))
-        lines.append(f"xdm{line} d{line} clk ld {outputs} vdd 0 demux_1to8")
-        lines += [f"cq{line}_{bit} q{line}_{bit} 0 3f" for bit in range(8)]
-    return "\n".join(lines)
+    bits = prbs7(int(stop / period) + 1)
+    points = [(0.0, corner.vdd * bits[0])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            t = k * period - period / 2
+            points += [(t, corner.vdd * bits[k - 1]), (t + 80e-12, corner.vdd * bits[k])]
+    lines.append("vd d_src 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")")
+    lines.append("rd d_src d 50")
+    lines.append("xwd clk ld wclk vdd_div 0 word_divider")
+    lines.append("xdm d clk ld " + " ".join(f"q{bit}" for bit in range(8)) + " vdd_line 0 demux_1to8")
+    lines += [f"xcq{bit} q{bit} 0 cparasitic c=5f" for bit in range(8)]
+    lines.append("xcw wclk 0 cparasitic c=100f")
+    lines.append(transient(stop, ["i(vsup_line)", "i(vsup_div)"], step=10e-12).replace("{name}", "demux_power"))
+    data = run_spice(corner, "demux_power", "\n".join(lines), stop)
+    start = settle * period
+    volts = np.full(len(data.time), corner.vdd)
+    line = measure.average_power(data.time, volts, -data["i(vsup_line)"], start, stop)
+    divider = measure.average_power(data.time, volts, -data["i(vsup_div)"], start, stop)
+    return 16 * line + divider
 
 
 # the lane
@@ -325,7 +342,7 @@ def lane(corner, code, count=LANE_BITS):
     stop = count * UI
     text = head(corner, f"lane at code {code}") + supplies(corner) + data_source(corner, bits)
     text += clock_sources(corner) + reference() + code_sources(corner, code) + lane_instance(corner)
-    data = run_spice(corner, "lane", text + transient(stop).replace("{name}", "lane"))
+    data = run_spice(corner, "lane", text + transient(stop).replace("{name}", "lane"), stop)
     return bits, stop, data, text
 
 

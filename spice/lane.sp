@@ -30,10 +30,10 @@ xdiv2 c2i_p c2i_n c4i_p c4i_n c4q_p c4q_n vcc gnd vbn divider
 xdivx clke_p clke_n dxi_p dxi_n dxq_p dxq_n vcc gnd vbn divider
 
 * demultiplexers
-xdm_d0 sd0_p sd0_n c2q_p c2q_n c4i_p c4i_n d0q0_p d0q0_n d0q1_p d0q1_n d0q2_p d0q2_n d0q3_p d0q3_n vcc gnd vbn demux_1to4
-xdm_d1 sd1_p sd1_n c2i_p c2i_n c4i_p c4i_n d1q0_p d1q0_n d1q1_p d1q1_n d1q2_p d1q2_n d1q3_p d1q3_n vcc gnd vbn demux_1to4
-xdm_e0 se0_p se0_n c2q_p c2q_n c4i_p c4i_n e0q0_p e0q0_n e0q1_p e0q1_n e0q2_p e0q2_n e0q3_p e0q3_n vcc gnd vbn demux_1to4
-xdm_e1 se1_p se1_n c2i_p c2i_n c4i_p c4i_n e1q0_p e1q0_n e1q1_p e1q1_n e1q2_p e1q2_n e1q3_p e1q3_n vcc gnd vbn demux_1to4
+xdm_d0 sd0_p sd0_n c2q_p c2q_n c4q_p c4q_n d0q0_p d0q0_n d0q1_p d0q1_n d0q2_p d0q2_n d0q3_p d0q3_n vcc gnd vbn demux_1to4
+xdm_d1 sd1_p sd1_n c2i_p c2i_n c4q_p c4q_n d1q0_p d1q0_n d1q1_p d1q1_n d1q2_p d1q2_n d1q3_p d1q3_n vcc gnd vbn demux_1to4
+xdm_e0 se0_p se0_n c2q_p c2q_n c4q_p c4q_n e0q0_p e0q0_n e0q1_p e0q1_n e0q2_p e0q2_n e0q3_p e0q3_n vcc gnd vbn demux_1to4
+xdm_e1 se1_p se1_n c2i_p c2i_n c4q_p c4q_n e1q0_p e1q0_n e1q1_p e1q1_n e1q2_p e1q2_n e1q3_p e1q3_n vcc gnd vbn demux_1to4
 
 * converters
 xcv_d0q0 d0q0_p d0q0_n data0 vcc vdd gnd vbn cml_to_cmos
@@ -52,7 +52,7 @@ xcv_e1q0 e1q0_p e1q0_n edge4 vcc vdd gnd vbn cml_to_cmos
 xcv_e1q1 e1q1_p e1q1_n edge5 vcc vdd gnd vbn cml_to_cmos
 xcv_e1q2 e1q2_p e1q2_n edge6 vcc vdd gnd vbn cml_to_cmos
 xcv_e1q3 e1q3_p e1q3_n edge7 vcc vdd gnd vbn cml_to_cmos
-xwcd c4q_p c4q_n word_clk vcc vdd gnd vbn word_clock_driver
+xwcd c4q_n c4q_p word_clk vcc vdd gnd vbn word_clock_driver
 
 * wire between blocks
 xcw0 din_p gnd cparasitic c=30f   $ limiter to four samplers, 150 um
