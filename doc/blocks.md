@@ -36,7 +36,7 @@ Differential ports come as `_p`/`_n` pairs. A clock "rises" when `_p` goes above
 | limiter | in_p in_n out_p out_n vcc gnd vbn | as limiter_stage | two limiter_stage in series |
 | phase_interpolator | ck_i_p ck_i_n ck_q_p ck_q_n sign_i sign_q c0 ... c31 out_p out_n vcc vdd gnd vbn | bench quadrature clocks: 4.977 GHz sine, CM vcc - 0.2 V, 400 mVppd EMF through 50 ohm per side; CMOS control | lower CML clock; two sampler clock inputs, one divider clock input (real or dummy) and wire |
 | sampler | d_p d_n ck_p ck_n q_p q_n vcc gnd vbn | upper data, lower clock | upper CML, changes after ck rises; one demux_1to2 data input and wire |
-| divider | ck_p ck_n i_p i_n q_p q_n vcc gnd vbn | lower clock | lower CML, half the input frequency: i from the master latch, q from the slave latch (one input period later); up to eight latch clock inputs, one divider or word_clock_driver input and wire on each |
+| divider | ck_p ck_n i_p i_n q_p q_n vcc gnd vbn | lower clock | lower CML, half the input frequency: i from the master latch, toggling after each rising input edge, q from the slave latch half an input period later; up to eight latch clock inputs, one divider or word_clock_driver input and wire on each |
 | demux_1to2 | d_p d_n ck_p ck_n qa_p qa_n qb_p qb_n vcc gnd vbn | upper data at twice the clock rate, lower clock | upper CML, both outputs change after ck rises; qa holds the earlier bit of the pair |
 | demux_1to4 | d_p d_n ck2_p ck2_n ck4_p ck4_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n vcc gnd vbn | upper data at 4.977 Gb/s, 2.488 and 1.244 GHz lower clocks | three demux_1to2; q0 to q3 hold four consecutive bits, q0 the earliest |
 | cml_to_cmos | in_p in_n out vcc vdd gnd vbn | upper data at 1.244 Gb/s | CMOS; one demux_1to8 data input and wire |
