@@ -20,14 +20,15 @@ BIT_RATE = 9.953e9
 UI = 1 / BIT_RATE
 CLOCK = BIT_RATE / 2
 LANE_BITS = 256
-FRONT_BITS = 64
-FRONT_START = 2e-9
+FRONT_BITS = 48
 STRESS_BITS = 64
 STEP = 2e-12
+RAMP = 1e-9
+DATA_START = 10e-9
+LATENCY_GUARD = 3.5e-9
 PAD_CAP = "100f"
 SOURCE_SWING = 0.2
 CLOCK_SWING = 0.1
-SETTLE_WORDS = 4
 CODE_RUNS = 3
 PARENTS = ["spice/limiter.sp", "spice/demux_1to4.sp", "spice/lane.sp"]
 
@@ -62,6 +63,26 @@ class Corner:
         if not kit.is_file():
             raise BenchError(f"missing the kit's {kit}")
         (self.folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
+        self.lane_cells = self.folder / "cells_lane.spice"
+        self.lane_cells.write_text(without_self_heating(self.cells.read_text()))
+
+
+def without_self_heating(text):
+    """The cells with every npn13G2 call set to selft=0.
+
+    With the kit's self-heating network the lane's power-up stops in NaN after
+    about 1 ns (doc/design_notes.md), so the lane runs at the corner's fixed
+    temperature. The block testbenches keep self-heating on.
+    """
+    out = []
+    for line in text.splitlines():
+        code = re.split(r"[$;]", line)[0]
+        if line.lstrip().lower().startswith("x") and re.search(r"\bnpn13g2\b", code, re.I):
+            if re.search(r"\bselft\s*=", code, re.I):
+                raise BenchError(f"a cell sets selft itself: {line.strip()}")
+            line = code.rstrip() + " selft=0"
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 def run_spice(corner, name, text, stop):
@@ -104,29 +125,30 @@ def _run_spice(corner, name, text, stop):
 # deck pieces
 
 def head(corner, title):
-    parts = [f"* {title}", f".include {corner.header}", f".include {corner.cells}"]
+    parts = [f"* {title}", f".include {corner.header}", f".include {corner.lane_cells}"]
     parts += [f".include {ROOT / p}" for p in PARENTS]
     parts += [f".include {ROOT / 'bench/channel_ladder.sp'}", f".include {ROOT / 'bench/loads.sp'}"]
     return "\n".join(parts) + "\n"
 
 
 def supplies(corner):
+    ramp = f"{RAMP:.3e}"
     return f"""
-* rails through the package
-vsup_vcc vcc_pkg 0 {corner.vcc}
+* rails through the package, ramped up from zero
+vsup_vcc vcc_pkg 0 pwl(0 0 {ramp} {corner.vcc})
 rpkg_vcc vcc_pkg vcc_l 0.5
 lpkg_vcc vcc_l vcc 1n
-vsup_vdd vdd_pkg 0 {corner.vdd}
+vsup_vdd vdd_pkg 0 pwl(0 0 {ramp} {corner.vdd})
 rpkg_vdd vdd_pkg vdd_l 0.5
 lpkg_vdd vdd_l vdd 1n
 """
 
 
-def pwl(bits, low, high, edge=35e-12):
+def pwl(bits, low, high, edge=35e-12, start=0.0):
     points = [(0.0, high if bits[0] else low)]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
-            t = index * UI - edge / 2
+            t = start + index * UI - edge / 2
             points.append((t, high if bits[index - 1] else low))
             points.append((t + edge, high if bits[index] else low))
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
@@ -136,8 +158,9 @@ def data_source(corner, bits):
     common = corner.vcc - 0.1
     return f"""
 * data source, {SOURCE_SWING * 2 * 1000:.0f} mVppd EMF, 50 ohm per side, then channel and pads
-vdat_p src_p 0 pwl({pwl(bits, common - SOURCE_SWING / 2, common + SOURCE_SWING / 2)})
-vdat_n src_n 0 pwl({pwl(bits, common + SOURCE_SWING / 2, common - SOURCE_SWING / 2)})
+* the first bit is held while the lane powers up, and bit 0 starts at {DATA_START * 1e9:.0f} ns
+vdat_p src_p 0 pwl({pwl(bits, common - SOURCE_SWING / 2, common + SOURCE_SWING / 2, start=DATA_START)})
+vdat_n src_n 0 pwl({pwl(bits, common + SOURCE_SWING / 2, common - SOURCE_SWING / 2, start=DATA_START)})
 rsrc_p src_p ch_p 50
 rsrc_n src_n ch_n 50
 xchan ch_p ch_n rx_p rx_n 0 channel
@@ -206,14 +229,15 @@ vsup_load vdd_load 0 {corner_vdd}
 """
 
 
-def transient(stop, save=None, step=STEP):
+def transient(stop, save=None, step=STEP, power_up=True):
+    """Transient from power-up: the rails ramp from zero, so no operating point is solved."""
     saves = f".save {' '.join(save)}\n" if save else ""
     return f"""
 .option interp
 .option {{solver}}
 {saves}.control
 set filetype=binary
-tran {step:.3e} {stop:.4e}
+tran {step:.3e} {stop:.4e}{' uic' if power_up else ''}
 write {{name}}.raw
 .endc
 .end
@@ -255,15 +279,15 @@ xdm_e1 se1_p se1_n c2i_p c2i_n e1a_p e1a_n e1b_p e1b_n vcc 0 vbn demux_1to2
 def front_end(corner, code):
     """Front end at one code for a short PRBS: data eye and clock phase at the samplers."""
     bits = prbs7(FRONT_BITS)
-    stop = FRONT_BITS * UI
+    stop = DATA_START + FRONT_BITS * UI
     text = head(corner, f"front end at code {code}") + supplies(corner) + data_source(corner, bits)
     text += clock_sources(corner) + reference() + code_sources(corner, code) + front_block(corner)
-    save = ["v(din_p)", "v(din_n)", "v(clkd_p)", "v(clkd_n)"]
+    save = ["v(din_p)", "v(din_n)", "v(clkd_p)", "v(clkd_n)", "v(vbn)"]
     name = f"front_{code}"
     data = run_spice(corner, name, text + transient(stop, save).replace("{name}", name), stop)
     time = data.time
     din = data.v("din_p") - data.v("din_n")
-    start = FRONT_START
+    start = DATA_START + 1e-9
     width, centre = measure.eye_width_ui(time, din, UI, start, stop)
     clock = data.v("clkd_p") - data.v("clkd_n")
     rising = measure.crossings(time, clock, direction=+1)
@@ -339,7 +363,7 @@ def demux_power(corner):
 
 def lane(corner, code, count=LANE_BITS):
     bits = prbs7(count)
-    stop = count * UI
+    stop = DATA_START + count * UI
     text = head(corner, f"lane at code {code}") + supplies(corner) + data_source(corner, bits)
     text += clock_sources(corner) + reference() + code_sources(corner, code) + lane_instance(corner)
     data = run_spice(corner, "lane", text + transient(stop).replace("{name}", "lane"), stop)
@@ -352,7 +376,7 @@ def compare(corner, bits, stop, data):
     word = data.v("word_clk")
     threshold = corner.vdd / 2
     capture = measure.crossings(time, word, threshold, direction=+1)
-    capture = capture[(capture > SETTLE_WORDS * 8 * UI) & (capture < stop - 1e-12)]
+    capture = capture[(capture > DATA_START + LATENCY_GUARD) & (capture < stop - 1e-12)]
     if len(capture) < 10:
         raise BenchError(f"only {len(capture)} word clock edges in the compare window")
     data_lines = {f"data{i}": list(measure.sample(time, data.v(f"data{i}"), capture, threshold))
@@ -368,12 +392,14 @@ def compare(corner, bits, stop, data):
 
 
 def stress(text, data):
+    """Worst device voltages once the lane is up, from the first data bit to the end of the run."""
     hbts, moses = netlist.devices(_flat_text(text))
+    after = data.time >= DATA_START
 
     def voltage(net):
         if net == "0":
-            return np.zeros(len(data.time))
-        return data.v(net)
+            return np.zeros(int(after.sum()))
+        return data.v(net)[after]
 
     return measure.hbt_vce_max(hbts, voltage), measure.mos_voltage_max(moses, voltage)
 
@@ -421,14 +447,16 @@ def main():
 
     result, margins = compare(corner, bits, stop, data)
     din = data.v("xlane.din_p") - data.v("xlane.din_n")
-    eye, _ = measure.eye_width_ui(data.time, din, UI, 3e-9, stop)
-    start = SETTLE_WORDS * 8 * UI
+    eye, _ = measure.eye_width_ui(data.time, din, UI, DATA_START + 1e-9, stop)
+    start = DATA_START
     power = (measure.average_power(data.time, np.full(len(data.time), corner.vcc),
                                    -data["i(vsup_vcc)"], start, stop)
              + measure.average_power(data.time, np.full(len(data.time), corner.vdd),
                                      -data["i(vsup_vdd)"], start, stop)
              + power_demux)
     (vce, vce_device), (lv, lv_device) = stress(text, data)
+    vbn = data.v("xlane.vbn")
+    drift = float(vbn[-1] - np.interp(DATA_START, data.time, vbn))
 
     say(f"code {code}, phase error {code_error:+.3f} UI, latency {result['latency']} bits")
     say(f"largest VCE at {vce_device}, largest sg13_lv voltage at {lv_device}")
@@ -446,6 +474,7 @@ def main():
     print_figure("hbt_vce_max_v", vce)
     print_figure("lv_max_v", lv)
     print_figure("code", code)
+    print_figure("vbn_drift_mv", drift * 1e3)
     print_figure("capture_margin_ps", min(min(m) for m in margins.values()) * 1e12)
     for stream, names in (("d0", ["data0", "data1", "data2", "data3"]),
                           ("d1", ["data4", "data5", "data6", "data7"]),
