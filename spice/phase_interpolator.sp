@@ -1,0 +1,193 @@
+* phase_interpolator: I/Q CML phase interpolator with arctangent-weighted DAC and two-stage clock buffer
+
+* One DAC cell: a weighted copy of the tail unit, steered to the I or the Q sum
+.subckt phase_interpolator_cell c sum_i sum_q vdd gnd vbn tail_w=10u
+xtail tail vbn gnd gnd sg13_lv_nmos w={tail_w} l=1u ng=1          $ tail unit, width scaled to the cell weight
+xc_p c_b c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1                  $ c_b follows c within 0.11 ns at ss_cold
+xc_n c_b c gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
+xto_i sum_i c_b tail gnd sg13_lv_nmos w={tail_w} l=0.13u ng=1      $ as wide as the tail, about 30 mV drop
+xto_q sum_q c tail gnd sg13_lv_nmos w={tail_w} l=0.13u ng=1
+
+* The falling edge of c kicks c_b below ground through the switch and inverter
+* capacitance. The capacitor holds that kick to about 40 mV at ff_cold.
+xc_c_b c_b gnd cap_cmim w=3.6u l=3.6u                              $ 20 fF
+
+* wire
+xw_c c gnd cparasitic c=3f                                         $ 15 um
+xw_c_b c_b gnd cparasitic c=2f                                     $ 10 um
+xw_tail tail gnd cparasitic c=2f                                   $ 10 um
+.ends phase_interpolator_cell
+
+.subckt phase_interpolator ck_i_p ck_i_n ck_q_p ck_q_n sign_i sign_q
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
++ c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
++ out_p out_n vcc vdd gnd vbn
+
+* Pair bias. One VBE above a fixed fraction of (vcc - VBE), so the pair emitters
+* sit near 0.54 V at ss_cold and 0.71 V at ff_hot. That leaves 0.38 V for the
+* cell tails at ss_cold and keeps every off switch below 0.95 V at the fast corners.
+xr_bias_top vcc bias_base gnd rppd w=0.5u l=18.5u                  $ 9.6 kohm, about 100 uA
+xq_bias bias_base bias_base bias_emitter gnd npn13G2 Nx=1          $ VBE of the pairs
+xr_bias_bottom bias_emitter gnd gnd rppd w=0.5u l=10.4u            $ 5.5 kohm
+xc_bias bias_base gnd cap_cmim w=25u l=25u                         $ 0.95 pF
+
+* Input coupling. The clocks are AC coupled, so the pair bias does not follow the
+* clock common mode, and a capacitive divider brings them down to about 95 mVppd.
+* The pairs then stay close to linear, which the arctangent weights assume.
+xc_series_i_p ck_i_p base_i_p cap_cmim w=8.9u l=8.9u               $ 120 fF
+xc_shunt_i_p base_i_p gnd cap_cmim w=14u l=14u                     $ 300 fF, 1:4 with the pair input
+xr_base_i_p bias_base base_i_p gnd rppd w=0.5u l=5.57u             $ 3 kohm, 1.3 ns
+xc_series_i_n ck_i_n base_i_n cap_cmim w=8.9u l=8.9u               $ 120 fF
+xc_shunt_i_n base_i_n gnd cap_cmim w=14u l=14u                     $ 300 fF
+xr_base_i_n bias_base base_i_n gnd rppd w=0.5u l=5.57u             $ 3 kohm
+xc_series_q_p ck_q_p base_q_p cap_cmim w=8.9u l=8.9u               $ 120 fF
+xc_shunt_q_p base_q_p gnd cap_cmim w=14u l=14u                     $ 300 fF
+xr_base_q_p bias_base base_q_p gnd rppd w=0.5u l=5.57u             $ 3 kohm
+xc_series_q_n ck_q_n base_q_n cap_cmim w=8.9u l=8.9u               $ 120 fF
+xc_shunt_q_n base_q_n gnd cap_cmim w=14u l=14u                     $ 300 fF
+xr_base_q_n bias_base base_q_n gnd rppd w=0.5u l=5.57u             $ 3 kohm
+
+* Interpolating pairs. The minus pairs have their collectors crossed. A pair's
+* output is in proportion to its current only while re is small against 1/gm,
+* so the pairs run below 0.1 mA per Nx unit.
+xq_i_plus_a core_n base_i_p emitter_i_plus gnd npn13G2 Nx=10       $ gm re about 0.1 with all cells on one pair
+xq_i_plus_b core_p base_i_n emitter_i_plus gnd npn13G2 Nx=10       $ as above
+xq_i_minus_a core_p base_i_p emitter_i_minus gnd npn13G2 Nx=10     $ as above
+xq_i_minus_b core_n base_i_n emitter_i_minus gnd npn13G2 Nx=10     $ as above
+xq_q_plus_a core_n base_q_p emitter_q_plus gnd npn13G2 Nx=10       $ as above
+xq_q_plus_b core_p base_q_n emitter_q_plus gnd npn13G2 Nx=10       $ as above
+xq_q_minus_a core_p base_q_p emitter_q_minus gnd npn13G2 Nx=10     $ as above
+xq_q_minus_b core_n base_q_n emitter_q_minus gnd npn13G2 Nx=10     $ as above
+xr_core_p core_load core_p gnd rppd w=2u l=1.67u                   $ 250 ohm, about 170 mVpp a side
+xr_core_n core_load core_n gnd rppd w=2u l=1.67u                   $ 250 ohm
+xr_core_shift vcc core_load gnd rppd w=2u l=0.895u                 $ 150 ohm, 0.36 V off the stage 1 tail at ff_hot
+
+* sign buffers
+xsign_i_bp sign_i_b sign_i vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1  $ holds the 80 um switch gate
+xsign_i_bn sign_i_b sign_i gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1  $ as above
+xsign_i_tp sign_i_t sign_i_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ as above
+xsign_i_tn sign_i_t sign_i_b gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 $ as above
+xsign_q_bp sign_q_b sign_q vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1  $ as above
+xsign_q_bn sign_q_b sign_q gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1  $ as above
+xsign_q_tp sign_q_t sign_q_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ as above
+xsign_q_tn sign_q_t sign_q_b gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 $ as above
+
+* A pair emitter moves by up to 0.3 V when its side empties or fills, and the
+* sign switch couples that into its gate. The capacitors keep the kick off the rails.
+xc_sign_i_b sign_i_b gnd cap_cmim w=8.1u l=8.1u                    $ 100 fF
+xc_sign_i_t sign_i_t gnd cap_cmim w=8.1u l=8.1u                    $ 100 fF
+xc_sign_q_b sign_q_b gnd cap_cmim w=8.1u l=8.1u                    $ 100 fF
+xc_sign_q_t sign_q_t gnd cap_cmim w=8.1u l=8.1u                    $ 100 fF
+
+* sign steering, each sum to the plain or the inverted pair of its clock
+xsign_i_plus emitter_i_plus sign_i_b sum_i gnd sg13_lv_nmos w=80u l=0.13u ng=16   $ 1.6 mA, 0.12 V drop at ss_cold
+xsign_i_minus emitter_i_minus sign_i_t sum_i gnd sg13_lv_nmos w=80u l=0.13u ng=16 $ as above
+xsign_q_plus emitter_q_plus sign_q_b sum_q gnd sg13_lv_nmos w=80u l=0.13u ng=16   $ as above
+xsign_q_minus emitter_q_minus sign_q_t sum_q gnd sg13_lv_nmos w=80u l=0.13u ng=16 $ as above
+
+* Keep-alive sinks. Every pair carries 200 uA even when its side is empty, so it
+* takes its first cell without a long recovery. The bleeds of a plus and a minus
+* pair cancel at the output.
+xbleed_i_plus emitter_i_plus vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=2   $ 200 uA
+xbleed_i_minus emitter_i_minus vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=2 $ 200 uA
+xbleed_q_plus emitter_q_plus vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=2   $ 200 uA
+xbleed_q_minus emitter_q_minus vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=2 $ 200 uA
+
+* DAC, 1.6 mA in 32 cells. With the first p cells on the far side the far share
+* is sin(phi)/(sin(phi) + cos(phi)), phi = p x 90/32 degrees.
+xcell0 c0 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=7.49u       $ 74.9 uA
+xcell1 c1 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=6.85u       $ 68.5 uA
+xcell2 c2 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=6.32u       $ 63.2 uA
+xcell3 c3 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=5.88u       $ 58.8 uA
+xcell4 c4 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=5.50u       $ 55.0 uA
+xcell5 c5 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=5.19u       $ 51.9 uA
+xcell6 c6 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.92u       $ 49.2 uA
+xcell7 c7 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.70u       $ 47.0 uA
+xcell8 c8 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.51u       $ 45.1 uA
+xcell9 c9 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.36u       $ 43.6 uA
+xcell10 c10 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.23u     $ 42.3 uA
+xcell11 c11 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.13u     $ 41.3 uA
+xcell12 c12 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.05u     $ 40.5 uA
+xcell13 c13 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=3.99u     $ 39.9 uA
+xcell14 c14 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=3.95u     $ 39.5 uA
+xcell15 c15 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=3.93u     $ 39.3 uA
+xcell16 c16 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=3.93u     $ 39.3 uA
+xcell17 c17 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=3.95u     $ 39.5 uA
+xcell18 c18 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=3.99u     $ 39.9 uA
+xcell19 c19 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.05u     $ 40.5 uA
+xcell20 c20 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.13u     $ 41.3 uA
+xcell21 c21 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.23u     $ 42.3 uA
+xcell22 c22 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.36u     $ 43.6 uA
+xcell23 c23 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.51u     $ 45.1 uA
+xcell24 c24 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.70u     $ 47.0 uA
+xcell25 c25 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=4.92u     $ 49.2 uA
+xcell26 c26 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=5.19u     $ 51.9 uA
+xcell27 c27 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=5.50u     $ 55.0 uA
+xcell28 c28 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=5.88u     $ 58.8 uA
+xcell29 c29 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=6.32u     $ 63.2 uA
+xcell30 c30 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=6.85u     $ 68.5 uA
+xcell31 c31 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=7.49u     $ 74.9 uA
+
+* Buffer stage 1. The load shift and the emitter resistor share the 1.32 V limit
+* of the tail at ff_hot and the 1.6 V limit of stage 2 VCE at ss_cold.
+xq_stage1_a stage1_n core_p stage1_emitter gnd npn13G2 Nx=2        $ 1 mA a unit at full switch
+xq_stage1_b stage1_p core_n stage1_emitter gnd npn13G2 Nx=2        $ as above
+xr_stage1_degen stage1_emitter stage1_tail gnd rppd w=8u l=2.06u   $ 75 ohm, 0.15 V
+xtail_stage1 stage1_tail vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=20   $ 2 mA
+xr_stage1_p stage1_load stage1_p gnd rppd w=4u l=2.06u             $ 150 ohm, 300 mV a side
+xr_stage1_n stage1_load stage1_n gnd rppd w=4u l=2.06u             $ 150 ohm
+xr_stage1_shift vcc stage1_load gnd rppd w=4u l=2.06u              $ 150 ohm, 0.3 V
+
+* buffer stage 2
+xq_stage2_a stage2_n stage1_p stage2_emitter gnd npn13G2 Nx=2      $ 1.5 mA a unit at full switch
+xq_stage2_b stage2_p stage1_n stage2_emitter gnd npn13G2 Nx=2      $ as above
+xr_stage2_degen stage2_emitter stage2_tail gnd rppd w=8u l=2.85u   $ 100 ohm, 0.3 V off the tail at ff_hot
+xtail_stage2 stage2_tail vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=30   $ 3 mA
+xr_stage2_p vcc stage2_p gnd rppd w=4u l=1.28u                     $ 100 ohm, 300 mV a side
+xr_stage2_n vcc stage2_n gnd rppd w=4u l=1.28u                     $ 100 ohm
+
+* output followers
+xq_follow_p vcc stage2_p out_p gnd npn13G2 Nx=2                    $ 2 mA into about 150 fF a side
+xq_follow_n vcc stage2_n out_n gnd npn13G2 Nx=2                    $ as above
+xr_follow_p out_p gnd gnd rppd w=2u l=5.1u                         $ 690 ohm sink
+xr_follow_n out_n gnd gnd rppd w=2u l=5.1u                         $ 690 ohm sink
+
+* wire
+xw_ck_i_p ck_i_p gnd cparasitic c=4f                               $ 20 um
+xw_ck_i_n ck_i_n gnd cparasitic c=4f                               $ 20 um
+xw_ck_q_p ck_q_p gnd cparasitic c=4f                               $ 20 um
+xw_ck_q_n ck_q_n gnd cparasitic c=4f                               $ 20 um
+xw_bias_base bias_base gnd cparasitic c=4f                         $ 20 um
+xw_bias_emitter bias_emitter gnd cparasitic c=2f                   $ 10 um
+xw_base_i_p base_i_p gnd cparasitic c=6f                           $ 30 um
+xw_base_i_n base_i_n gnd cparasitic c=6f                           $ 30 um
+xw_base_q_p base_q_p gnd cparasitic c=6f                           $ 30 um
+xw_base_q_n base_q_n gnd cparasitic c=6f                           $ 30 um
+xw_emitter_i_plus emitter_i_plus gnd cparasitic c=6f               $ 30 um
+xw_emitter_i_minus emitter_i_minus gnd cparasitic c=6f             $ 30 um
+xw_emitter_q_plus emitter_q_plus gnd cparasitic c=6f               $ 30 um
+xw_emitter_q_minus emitter_q_minus gnd cparasitic c=6f             $ 30 um
+xw_core_p core_p gnd cparasitic c=12f                              $ 60 um
+xw_core_n core_n gnd cparasitic c=12f                              $ 60 um
+xw_core_load core_load gnd cparasitic c=4f                         $ 20 um
+xw_sign_i sign_i gnd cparasitic c=4f                               $ 20 um
+xw_sign_q sign_q gnd cparasitic c=4f                               $ 20 um
+xw_sign_i_b sign_i_b gnd cparasitic c=4f                           $ 20 um
+xw_sign_i_t sign_i_t gnd cparasitic c=4f                           $ 20 um
+xw_sign_q_b sign_q_b gnd cparasitic c=4f                           $ 20 um
+xw_sign_q_t sign_q_t gnd cparasitic c=4f                           $ 20 um
+xw_sum_i sum_i gnd cparasitic c=30f                                $ 150 um along the cells
+xw_sum_q sum_q gnd cparasitic c=30f                                $ 150 um along the cells
+xw_vbn vbn gnd cparasitic c=40f                                    $ 200 um to the cells and stages
+xw_stage1_emitter stage1_emitter gnd cparasitic c=4f               $ 20 um
+xw_stage1_tail stage1_tail gnd cparasitic c=2f                     $ 10 um
+xw_stage1_load stage1_load gnd cparasitic c=2f                     $ 10 um
+xw_stage1_p stage1_p gnd cparasitic c=6f                           $ 30 um
+xw_stage1_n stage1_n gnd cparasitic c=6f                           $ 30 um
+xw_stage2_emitter stage2_emitter gnd cparasitic c=4f               $ 20 um
+xw_stage2_tail stage2_tail gnd cparasitic c=2f                     $ 10 um
+xw_stage2_p stage2_p gnd cparasitic c=6f                           $ 30 um
+xw_stage2_n stage2_n gnd cparasitic c=6f                           $ 30 um
+xw_out_p out_p gnd cparasitic c=4f                                 $ 20 um
+xw_out_n out_n gnd cparasitic c=4f                                 $ 20 um
+.ends phase_interpolator
