@@ -4,13 +4,17 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/baltrack.toml
 
-.PHONY: setup lane demux model channel test signoff pending ci clean
+.PHONY: setup lane eye demux model channel test signoff pending ci clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# after make lane: the eye at the sampler input, from that run's raw file
+eye:
+	$(PYTHON) bench/eye_plot.py build/signoff/baltrack.sim.lane/spec/lane/$(CORNER)/lane.raw doc/img/eye_$(CORNER).png
 
 demux:
 	signoff sim $(CONFIG) demux --corner $(CORNER)
