@@ -26,9 +26,9 @@ xw_tail tail gnd cparasitic c=2f                                   $ 10 um
 * Pair bias. One VBE above a fixed fraction of (vcc - VBE), so the pair emitters
 * sit near 0.54 V at ss_cold and 0.71 V at ff_hot. That leaves 0.38 V for the
 * cell tails at ss_cold and keeps every off switch below 0.95 V at the fast corners.
-xr_bias_top vcc bias_base gnd rppd w=0.5u l=18.5u                  $ 9.6 kohm, about 100 uA
-xq_bias bias_base bias_base bias_emitter gnd npn13G2 Nx=1          $ VBE of the pairs
-xr_bias_bottom bias_emitter gnd gnd rppd w=0.5u l=10.4u            $ 5.5 kohm
+xr_bias_top vcc bias_base gnd rppd w=4u l=18.5u                    $ 1.2 kohm, about 0.9 mA
+xq_bias bias_base bias_base bias_emitter gnd npn13G2 Nx=8          $ VBE of the pairs, 0.1 mA per unit
+xr_bias_bottom bias_emitter gnd gnd rppd w=4u l=10.4u              $ 690 ohm, so the bases settle in about 2 ns
 xc_bias bias_base gnd cap_cmim w=25u l=25u                         $ 0.95 pF
 
 * Input coupling. The clocks are AC coupled, so the pair bias does not follow the

@@ -20,7 +20,11 @@ What sets it apart is the interpolator's DAC. Its 32 cells are weighted to the a
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice on the schematic (no layout is drawn yet), with the kit's models at the named corner. The lane figures come from bench `lane` of `signoff run signoff/baltrack.toml` in CI, which simulates 256 bits of PRBS7 after a 14 ns power-up. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
+
+LANE_TABLE
+
+The lane runs every npn13G2 without self-heating (`selft=0`), because with the kit's self-heating network the power-up stops in NaN; the block testbenches in `bench/blocks/` keep it on. The interpolator code comes from the lane script's own phase measurement, because the logic that will train it on the model is not built yet. The integration model, the interpolator, ripple, noise, spacing and sampler-offset benches, the logic and its flow, and the drawn interpolator are not built yet, so their rows stand unmet in `signoff/pending`.
 
 ## Running it
 
