@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Compare the words of the sixteen demux_1to8 in bench/demux.sp with the bits sent."""
+import os
 import sys
 
 import numpy as np
@@ -172,7 +173,7 @@ def check(path):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else DEFAULT_FILE
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get('SIGNOFF_DIR', '.'), DEFAULT_FILE)
     try:
         errors, compared, early, late = check(path)
     except CheckError as error:

@@ -3,6 +3,8 @@
 
 import argparse
 import os
+import resource
+import time
 import re
 import subprocess
 import sys
@@ -423,6 +425,9 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+STARTED = time.monotonic()
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["lane", "model", "stress"])
@@ -443,7 +448,10 @@ def main():
         return 0
 
     power_demux = demux_power(corner)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     bits, stop, data, text = lane(corner, code)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lane_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     result, margins = compare(corner, bits, stop, data)
     din = data.v("xlane.din_p") - data.v("xlane.din_n")
@@ -475,6 +483,8 @@ def main():
     print_figure("lv_max_v", lv)
     print_figure("code", code)
     print_figure("vbn_drift_mv", drift * 1e3)
+    print_figure("lane_cpu_s_per_bit", lane_cpu / LANE_BITS)
+    print_figure("bench_wall_s", time.monotonic() - STARTED)
     print_figure("capture_margin_ps", min(min(m) for m in margins.values()) * 1e12)
     for stream, names in (("d0", ["data0", "data1", "data2", "data3"]),
                           ("d1", ["data4", "data5", "data6", "data7"]),
