@@ -37,7 +37,7 @@ def main():
     value = din[keep]
     breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
 
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=80)
     for segment_phase, segment_value in zip(np.split(phase, breaks), np.split(value, breaks)):
         axis.plot(segment_phase, segment_value * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
     axis.set_xlim(0, 2)

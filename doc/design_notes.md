@@ -12,6 +12,12 @@ Each failure met while building the first lane, with its cause and the fix. The 
 
 **A raw-file check rejected good runs.** With `.option interp` the last output point lies up to one output step short of the stop time, and the first check of the stop time failed every run. It now allows 20 ps.
 
+**The interpolator's pair bias settled for 30 ns.** In the first power-up lane run the edge interpolator's Q minus pair showed 1.81 V of VCE at tt. Its bases are AC coupled and biased from a replica through 5.5 kohm and 3 kohm, so they were still rising 20 ns after the data started. The replica now runs at 0.9 mA with Nx=8 and 690 ohm, the bases settle in about 2 ns, and the largest VCE at tt is 1.33 V.
+
+**Converter overshoot at ff_cold.** The lane at ff_cold gave 1.331 V on the NMOS that stands for a demux_1to8 data input, because the cml_to_cmos output overshoots the 1.26 V rail on its edges. Not fixed yet.
+
+**Demux bench errors at the slow corners.** The sixteen demux_1to8 with the word_divider gave 53 and 59 errors in 256 bits at ss_hot and ss_cold, and none at tt and ff_cold. The cause is not found yet.
+
 **One ck4 for all four demultiplexers.** The first-stage demultiplexers take ck2 from the divider's i and q, 100 ps apart, so one shared ck4 cannot sit at the centre of both windows. ck4 is the second divider's q, which centres D1 and E1 and leaves D0 and E0 about 100 ps from their capture instant.
 
 ## Blocks
