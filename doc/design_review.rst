@@ -77,8 +77,8 @@ The last column says what covers each finding today. "Not run yet" means the par
    * - R13
      - Nothing relates the sixteen lines to the word clock at the ``demux_1to8`` inputs. With data and clock both about 200 ps behind the same 1.244 GHz edge, the inputs change at the capturing edge, a hold race that both benches miss.
      - serious
-     - The word clock's capture edge is placed opposite the data change, and the lane takes its bits at that edge of the loaded word clock and prints the setup and hold margin of every line. The demux bench drives its lines with the skew that the lane measures.
-     - Lane bench: ``capture_margin_ps`` and one figure per stream.
+     - The word clock's capture edge is placed opposite the data change, and the lane takes its bits at that edge of the loaded word clock and prints the setup and hold margin of every line. The demux bench moves its line edges to 150 ps either side of the word clock's falling edge, closer to the capture edge than the lane's smallest measured margin (332 ps at ss_cold).
+     - Lane bench: ``capture_margin_ps`` and one figure per stream, 332 to 378 ps over the four corners.
    * - R14
      - The lane could pass with the edge lines one slot late, because only data lines were compared, and then the loop never locks.
      - serious
