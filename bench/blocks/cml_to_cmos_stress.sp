@@ -1,6 +1,6 @@
 * cml_to_cmos headroom and stress bench
 * Run from a folder that holds .spiceinit and header.spice (a copy of one corner header):
-*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/cml_to_cmos_stress.sp
+*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/cml_to_cmos_stress.sp
 * Ratings are read at ff_cold and ff_hot, headroom at ss_cold.
 
 .include header.spice

@@ -1,6 +1,6 @@
 * cml_to_cmos transient bench, 1010 then PRBS7 at 1.244 Gb/s
 * Run from a folder that holds .spiceinit and header.spice (a copy of one corner header):
-*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/cml_to_cmos_tran.sp
+*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/cml_to_cmos_tran.sp
 
 .include header.spice
 .include ../../spice/cml_to_cmos.sp

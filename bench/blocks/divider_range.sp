@@ -1,6 +1,6 @@
 * divider input frequency range, 0.5 to 8 GHz, with lane loads
 * Run from a folder holding the kit .spiceinit and a corner header copied to header.spice:
-*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/divider_range.sp
+*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/divider_range.sp
 
 .include header.spice
 .include ../../spice/divider.sp

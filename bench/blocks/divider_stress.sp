@@ -1,6 +1,6 @@
 * divider headroom and device ratings at 4.977 GHz with lane loads
 * Run from a folder holding the kit .spiceinit and a corner header copied to header.spice:
-*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/divider_stress.sp
+*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/divider_stress.sp
 * The clock runs at the smallest (200 mVpp) and at twice that swing per side, and
 * each figure is the worse of the two. The next divider covers 2.488 GHz.
 

@@ -1,6 +1,6 @@
 * divider transient at 4.977 and 2.488 GHz with the heaviest lane load on every output
 * Run from a folder holding the kit .spiceinit and a corner header copied to header.spice:
-*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/divider_tran.sp
+*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/divider_tran.sp
 
 .include header.spice
 .include ../../spice/divider.sp

@@ -1,7 +1,7 @@
 * phase_interpolator: output phase against the I clock over all 128 codes
 * Run from a folder holding .spiceinit and header.spice (a copy of one corner header):
-*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/pi_code_sweep.sp
-*   python3 /work/main/bench/blocks/pi_phase.py pi_code_sweep.txt
+*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/pi_code_sweep.sp
+*   python3 $ROOT/bench/blocks/pi_phase.py pi_code_sweep.txt
 * Code k is applied at 3 ns + k x 2 ns (code 0 from the start), through 1 kohm with 50 ps edges.
 
 .include header.spice

@@ -1,7 +1,7 @@
 * phase_interpolator: device ratings and tail headroom over code steps
 * Run from a folder holding .spiceinit and header.spice (a copy of one corner header):
-*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/pi_stress.sp
-*   python3 /work/main/bench/blocks/pi_stress.py pi_stress.raw
+*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/pi_stress.sp
+*   python3 $ROOT/bench/blocks/pi_stress.py pi_stress.raw
 * Codes 0 16 29-34 48 61-66 80 93-98 112 125-127 0, one every 0.8 ns from 2.8 ns:
 * every sign state, every quadrant crossing and jumps of up to 16 codes inside a quadrant.
 

@@ -1,6 +1,6 @@
 * sampler input capacitance per side at 4.977 GHz, differential drive, lane load
 * Run from a folder holding .spiceinit and header.spice (a copy of one corner header):
-*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/sampler_cin.sp
+*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/sampler_cin.sp
 *
 * The clock is held static low, at its crossing and high, with the data static at
 * either polarity, and the largest capacitance over these six states is printed.

@@ -1,6 +1,6 @@
 * sampler headroom and device stress over the interface level ranges
 * Run from a folder holding .spiceinit and header.spice (a copy of one corner header):
-*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/sampler_stress.sp
+*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/sampler_stress.sp
 *
 * Case 0 is the nominal interface (data and clock upper level 0.2 V below vcc, 200 mV
 * per side). Case 1 lowers the clock to the bottom of its range under data at the top

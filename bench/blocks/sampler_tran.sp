@@ -1,6 +1,6 @@
 * sampler functional transient: 4.977 Gb/s pattern, sine clock, lane load
 * Run from a folder holding .spiceinit and header.spice (a copy of one corner header):
-*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/sampler_tran.sp
+*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/sampler_tran.sp
 
 .include header.spice
 .include ../../spice/sampler.sp

@@ -1,6 +1,6 @@
 * sampler setup-plus-hold window
 * Run from a folder holding .spiceinit and header.spice (a copy of one corner header):
-*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/sampler_window.sp
+*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/sampler_window.sp
 *
 * Three samplers share one sine clock. The reference sees its data change half a
 * period ahead of the test edge and sets the nominal clock-to-q delay. The setup

@@ -1,6 +1,6 @@
 * word_clock_driver headroom and device ratings at 1.244 GHz into the word clock load
 * Run from a folder holding the kit .spiceinit and a corner header copied to header.spice:
-*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/word_clock_driver_stress.sp
+*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/word_clock_driver_stress.sp
 * Two clocks, each figure the worse of the two: 200 mVpp per side with the
 * source follower's base 0.2 V under vcc, and 300 mVpp per side with the base
 * 0.15 V under vcc, which is the divider's full output range.

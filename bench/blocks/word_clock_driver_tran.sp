@@ -1,6 +1,6 @@
 * word_clock_driver transient at 1.244 GHz into the sixteen-demultiplexer clock load
 * Run from a folder holding the kit .spiceinit and a corner header copied to header.spice:
-*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/word_clock_driver_tran.sp
+*   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/word_clock_driver_tran.sp
 * The clock is a trapezoid with 80 ps edges, then a sine, both 200 mVpp per side
 * with the source follower's base 0.2 V under vcc, and last a trapezoid of
 * 300 mVpp per side with the base 0.15 V under vcc (the divider's full range).

@@ -77,9 +77,9 @@ Each deck includes `header.spice` from the folder it is run in, so copy the corn
 ```
 cp /tmp/headers/spiceinit .spiceinit
 cp /tmp/headers/ss_cold.spice header.spice
-PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/divider_tran.sp
-PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/divider_range.sp
-PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/divider_stress.sp
+PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/divider_tran.sp
+PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/divider_range.sp
+PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/divider_stress.sp
 ```
 
 A deck prints a line starting with `error:` and leaves out its figures when a measurement did not run.

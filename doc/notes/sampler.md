@@ -62,7 +62,7 @@ Each deck includes `header.spice` from the folder it runs in and the subcircuit 
 
 ```
 cp /tmp/headers/ss_hot.spice header.spice
-PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/sampler_window.sp
+PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/sampler_window.sp
 ```
 
 The window deck takes about 40 s a corner, the transient and stress decks about 20 to 30 s, and the capacitance deck a few seconds.
