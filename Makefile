@@ -22,9 +22,19 @@ demux:
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
+# the RTL bench under Icarus, closed around the model's plant; it has no corner
+.PHONY: logic
+logic:
+	signoff sim $(CONFIG) logic
+
 channel:
 	$(PYTHON) -m baltrack.channel write bench/channel_ladder.sp
 	$(PYTHON) -m baltrack.channel plot doc/img/channel_loss.png
+
+# block testbenches at the crossed corners, outside CI; runs go to build/crossed/
+.PHONY: crossed
+crossed:
+	$(PYTHON) bench/crossed/crossed.py --jobs 2
 
 test:
 	$(PYTHON) -m pytest -q tests

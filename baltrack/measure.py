@@ -29,21 +29,100 @@ def crossings(time, value, level=0.0, direction=0):
     return t0 + (t1 - t0) * (-v0) / (v1 - v0)
 
 
-def eye_width_ui(time, differential, ui, start, stop):
-    """Horizontal eye at the zero threshold: one UI less the spread of crossing phases.
+class Eye:
+    """Horizontal eye of a waveform folded against the bits sent.
 
-    Crossings between start and stop are folded onto one UI around their circular mean,
-    so the answer does not depend on where the bit grid starts.
+    width_ui is the longest span of sampling phase over which every bit in the window
+    clears zero by the sensitivity on its own side, zero for a closed eye. delay_ui is
+    the time from the start of a bit at the source to its zero crossings (their circular
+    mean), and centre_ui the time from the start of a bit at the source to the middle of
+    the open span.
     """
+
+    def __init__(self, width_ui, centre_ui, delay_ui, bits, worst):
+        self.width_ui = width_ui
+        self.centre_ui = centre_ui
+        self.delay_ui = delay_ui
+        self.bits = bits
+        self.phase = worst[0]
+        self.worst = worst[1]
+
+
+def eye(time, differential, ui, sent, bit_start, start, stop, sensitivity, delays=range(-1, 64),
+        resolution=1000):
+    """Folds a differential waveform against the bits sent and measures the eye.
+
+    Bit k of sent starts at bit_start + k ui at the source. The delay to the waveform is
+    found from its zero crossings: the fraction from their circular mean, the whole UI
+    from the one choice in delays that puts a crossing at every transition sent and at
+    no other bit boundary. A waveform whose crossings match no delay has lost or gained
+    a bit, and fails.
+    """
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    sent = np.asarray(sent, dtype=int)
+    if sensitivity < 0:
+        raise MeasureError("the sensitivity cannot be negative")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the eye window lies outside the record")
     times = crossings(time, differential)
     times = times[(times >= start) & (times <= stop)]
     if len(times) < 8:
         raise MeasureError(f"only {len(times)} crossings in the eye window")
-    phase = 2 * np.pi * times / ui
-    centre = np.angle(np.mean(np.exp(1j * phase)))
-    folded = np.angle(np.exp(1j * (phase - centre))) / (2 * np.pi)
-    spread = folded.max() - folded.min()
-    return 1.0 - spread, (centre / (2 * np.pi)) % 1.0
+
+    # fraction of the delay, and each crossing's bit boundary
+    position = (times - bit_start) / ui
+    fraction = (np.angle(np.mean(np.exp(2j * np.pi * position))) / (2 * np.pi)) % 1.0
+    boundary = np.round(position - fraction).astype(int)
+    first = int(np.ceil((start - bit_start) / ui - fraction + 0.5))
+    last = int(np.floor((stop - bit_start) / ui - fraction - 0.5))
+    if last - first < 8:
+        raise MeasureError("the eye window holds fewer than eight bit boundaries")
+    boundaries = np.arange(first, last + 1)
+    inside = (boundary >= first) & (boundary <= last)
+    counts = np.bincount(boundary[inside] - first, minlength=len(boundaries))
+    crossed = counts % 2 == 1
+    transition = np.zeros(len(sent) + 1, dtype=bool)
+    transition[1:len(sent)] = sent[1:] != sent[:-1]
+
+    # whole UI of the delay
+    best = None
+    for whole in delays:
+        index = boundaries - whole
+        if index[0] < 1 or index[-1] > len(sent) - 1:
+            continue
+        wrong = int(np.sum(crossed != transition[index]))
+        if best is None or wrong < best[1]:
+            best = (whole, wrong)
+    if best is None:
+        raise MeasureError("no delay in the search range puts the eye window on the bits sent")
+    whole, wrong = best
+    if wrong:
+        raise MeasureError(f"the crossings differ from the transitions sent at {wrong} of "
+                           f"{len(boundaries)} bit boundaries (best delay {whole + fraction:.3f} UI)")
+    delay = whole + fraction
+
+    # fold every bit wholly inside the window
+    bits = np.arange(first - whole, last - whole)
+    phase = np.arange(resolution + 1) / resolution
+    instants = bit_start + (bits[:, None] + delay + phase[None, :]) * ui
+    signs = 2.0 * sent[bits] - 1.0
+    worst = np.min(signs[:, None] * np.interp(instants, time, differential), axis=0) - sensitivity
+    open_ = worst > 0
+    if not open_.any():
+        return Eye(0.0, float("nan"), delay, len(bits), (phase, worst))
+    runs = np.diff(np.concatenate([[0], open_.astype(int), [0]]))
+    begins = np.nonzero(runs == 1)[0]
+    ends = np.nonzero(runs == -1)[0]
+    longest = int(np.argmax(ends - begins))
+    low, high = begins[longest], ends[longest] - 1
+    left = _edge(phase, worst, low - 1, low) if low > 0 else phase[0]
+    right = _edge(phase, worst, high, high + 1) if high < resolution else phase[-1]
+    return Eye(float(right - left), float(delay + (left + right) / 2), delay, len(bits), (phase, worst))
+
+
+def _edge(x, y, before, after):
+    return x[before] + (x[after] - x[before]) * (-y[before]) / (y[after] - y[before])
 
 
 def sample(time, value, instants, threshold):
@@ -80,7 +159,9 @@ def align_and_compare(data_lines, edge_lines, bit_map, sent, search):
     crossing follows. The one free choice is the latency: the index of the sent bit that
     frame 0, position 0 holds. Only latencies that put every captured bit on a sent bit
     are tried, so the count of bits compared never depends on the choice. An edge bit is
-    compared only where the data bits on both sides of its crossing are equal.
+    compared only where the data bits on both sides of its crossing are equal. Where they
+    differ, the edge sample is counted early when it equals the bit before the crossing
+    and late when it equals the bit after, as the phase detector votes.
     """
     sent = np.asarray(sent, dtype=int)
     if len(data_lines) != 8 or len(edge_lines) != 8:
@@ -109,19 +190,21 @@ def align_and_compare(data_lines, edge_lines, bit_map, sent, search):
             best = (latency, result)
     if best is None:
         raise MeasureError("no latency in the search range puts every captured bit on a sent bit")
-    latency, (data_errors, data_bits, edge_errors, edge_bits) = best
+    latency, (data_errors, data_bits, edge_errors, edge_bits, early, late) = best
     return {
         "latency": latency,
         "data_errors": data_errors,
         "data_bits": data_bits,
         "edge_errors": edge_errors,
         "edge_bits": edge_bits,
+        "early": early,
+        "late": late,
     }
 
 
 def _score(data_lines, edge_lines, bit_map, sent, latency, count):
     cycle = np.arange(count)
-    data_errors = data_bits = edge_errors = edge_bits = 0
+    data_errors = data_bits = edge_errors = edge_bits = early = late = 0
     for name, bits in data_lines.items():
         index = 8 * cycle + bit_map[name] + latency
         data_bits += count
@@ -132,7 +215,10 @@ def _score(data_lines, edge_lines, bit_map, sent, latency, count):
         steady = before == sent[index + 1]
         edge_bits += int(steady.sum())
         edge_errors += int((np.asarray(bits)[steady] != before[steady]).sum())
-    return data_errors, data_bits, edge_errors, edge_bits
+        samples = np.asarray(bits)[~steady]
+        early += int((samples == before[~steady]).sum())
+        late += int((samples != before[~steady]).sum())
+    return data_errors, data_bits, edge_errors, edge_bits, early, late
 
 
 def average_power(time, volts, amps, start, stop):
@@ -174,3 +260,74 @@ def mos_voltage_max(devices, voltage):
     if worst[1] is None:
         raise MeasureError("no MOS device to measure")
     return worst
+
+
+def spacing(time, lead, follow, start, stop, direction=+1):
+    """Delay from each crossing of lead to the next crossing of follow in the same direction.
+
+    Both are differential clocks. Returns the delays in seconds for the lead crossings
+    between start and stop that have a follower inside the record.
+    """
+    first = crossings(time, lead, direction=direction)
+    second = crossings(time, follow, direction=direction)
+    first = first[(first >= start) & (first <= stop)]
+    place = np.searchsorted(second, first, side="right")
+    keep = place < len(second)
+    if keep.sum() < 4:
+        raise MeasureError(f"only {int(keep.sum())} clock edges to measure a spacing on")
+    return second[place[keep]] - first[keep]
+
+
+def rails_up(time, rails, fraction=0.9):
+    """First instant by which every rail has reached the fraction of its final value.
+
+    rails holds (waveform, final value) pairs.
+    """
+    latest = -np.inf
+    for value, final in rails:
+        if final <= 0:
+            raise MeasureError("a rail's final value must be positive")
+        times = crossings(time, value, fraction * final, direction=+1)
+        if len(times) == 0:
+            raise MeasureError(f"a rail never reaches {fraction:.0%} of {final} V")
+        latest = max(latest, times[0])
+    return float(latest)
+
+
+def fit_pulse(time, differential, ui, sent, bit_start, start, stop, pulse_start_ui, span_ui,
+              steps_per_ui=32):
+    """Least-squares pulse response of a linear channel driven by the bits sent.
+
+    The waveform is modelled as offset + sum_k a_k h(t - k), t in UI from the start of
+    bit 0 at the source and a_k = +1 or -1 (bits before 0 held at bit 0, as the source
+    does). h is sampled every 1/steps_per_ui UI from pulse_start_ui over span_ui. Returns
+    (volts, offset, rms residual), fitted on the record between start and stop.
+    """
+    sent = np.asarray(sent, dtype=int)
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the fit window lies outside the record")
+    step = 1.0 / steps_per_ui
+    taps = int(round(span_ui * steps_per_ui)) + 1
+    first = int(np.ceil(((start - bit_start) / ui) * steps_per_ui))
+    last = int(np.floor(((stop - bit_start) / ui) * steps_per_ui))
+    grid = np.arange(first, last + 1)
+    if len(grid) < 2 * taps:
+        raise MeasureError("the fit window is too short for the pulse span")
+    lag = int(round(pulse_start_ui * steps_per_ui))
+    levels = 2.0 * sent - 1.0
+
+    # sample j sees bit k through tap j - k steps_per_ui - lag
+    matrix = np.zeros((len(grid), taps + 1))
+    matrix[:, taps] = 1.0
+    for tap in range(taps):
+        bit = np.floor_divide(grid - lag - tap, steps_per_ui)
+        exact = (grid - lag - tap) % steps_per_ui == 0
+        if bit.max() >= len(sent):
+            raise MeasureError("the fit window runs past the last bit sent")
+        level = np.where(bit < 0, levels[0], levels[np.clip(bit, 0, None)])
+        matrix[exact, tap] = level[exact]
+    target = np.interp(bit_start + grid * step * ui, time, differential)
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = target - matrix @ solution
+    return solution[:taps], float(solution[taps]), float(np.sqrt(np.mean(residual ** 2)))

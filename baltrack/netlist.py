@@ -5,6 +5,10 @@ import re
 HBT = {"npn13g2"}
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
+# kit devices that carry no stress figure of their own
+PASSIVE = {"rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim", "cparasitic",
+           "diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv"}
+
 
 class NetlistError(ValueError):
     pass
@@ -87,6 +91,8 @@ def devices(text, top_lines=None):
                 if len(ports) != len(flat):
                     raise NetlistError(f"{full}: {len(flat)} nets for {len(ports)} ports of {model}")
                 walk(body, full + ".", dict(zip(ports, flat)))
+            elif model not in PASSIVE:
+                raise NetlistError(f"{full}: unknown device or subcircuit {model}")
 
     walk(top if top_lines is None else top_lines, "", {})
     return hbts, moses

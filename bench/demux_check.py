@@ -1,14 +1,30 @@
 #!/usr/bin/env python3
-"""Compare the words of the sixteen demux_1to8 in bench/demux.sp with the bits sent."""
+"""Checks a run of bench/demux.sp: words against the bits sent, timing, device voltages and power."""
+import argparse
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from baltrack import measure, netlist, raw  # noqa: E402
 
 LINES = 16
 BITS = 8
 SEARCH = 2 * BITS               # rotations tried when aligning words to bits
-DEFAULT_FILE = 'demux_out.txt'
+RAW_FILE = 'demux.raw'
+RUN_DECK = 'run.sp'
+DECK = ROOT / 'bench' / 'demux.sp'
+IP_CELLS = ('demux_1to8', 'word_divider', 'word_clock_driver')
+CELL_FILES = [ROOT / 'spice' / (name + '.sp') for name in IP_CELLS]
+RAILS = (('vdd', 'vdd_pad'), ('vcc', 'vcc_pad'))        # die side, pad side
+RAIL_UP = 0.9
+POWER_EDGES = (8, 24)           # clk rising edges that bound the power window, two words
+SAVE_BEGIN = '* Saved nets, written by python3 bench/demux_check.py --update-deck'
+SAVE_END = '* end of saved nets'
 
 
 class CheckError(Exception):
@@ -30,42 +46,60 @@ def line_offset(line):
     return BITS * line
 
 
-def read_waves(path):
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise CheckError('cannot read %s: %s' % (path, error.strerror))
-    if not header:
-        raise CheckError('%s is empty' % path)
-    if not rows:
-        raise CheckError('%s holds no samples' % path)
-    if any(len(row) != len(header) for row in rows):
-        raise CheckError('%s is garbled: rows do not match the %d named columns'
-                         % (path, len(header)))
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise CheckError('%s is garbled: a sample is not a number' % path)
-    if not np.all(np.isfinite(data)):
-        raise CheckError('%s is garbled: a sample is not finite' % path)
+def bench_nets():
+    """Nets that the check reads besides the devices' own."""
+    return (['clk', 'wclk', 'ckp_src', 'ckn_src', 'vdd_ip']
+            + [net for pair in RAILS for net in pair]
+            + ['d%d' % k for k in range(LINES)]
+            + ['q%d_%d' % (k, j) for k in range(LINES) for j in range(BITS)])
 
-    columns = {}
-    for index, name in enumerate(header):
-        name = name.lower()
-        if name.startswith('v(') and name.endswith(')'):
-            name = name[2:-1]
-        columns.setdefault(name, index)
-    needed = (['time', 'clk', 'wclk'] + ['d%d' % k for k in range(LINES)]
-              + ['q%d_%d' % (k, j) for k in range(LINES) for j in range(BITS)])
-    missing = [name for name in needed if name not in columns]
-    if missing:
-        raise CheckError('%s lacks the column(s) %s' % (path, ' '.join(missing[:8])))
-    time = data[:, columns['time']]
+
+def ip_devices(text):
+    """sg13_lv devices of the IP's instances in a netlist, as (name, drain, gate, source)."""
+    _, top = netlist.parse(text)
+    ours = [line for line in top
+            if line.lower().startswith('x') and line.split()[-1].lower() in IP_CELLS]
+    if not ours:
+        raise CheckError('the netlist holds no instance of %s' % ', '.join(IP_CELLS))
+    return netlist.devices(text, top_lines=ours)[1]
+
+
+def run_netlist(folder):
+    """The simulated deck with its cells read in; the kit's libraries are left out."""
+    folder = Path(folder)
+    try:
+        lines = []
+        for line in (folder / RUN_DECK).read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == '.include':
+                name = words[1].strip('"\'')
+                if not name.startswith('/'):
+                    lines.append((folder / name).read_text())
+                continue
+            lines.append(line)
+    except OSError as error:
+        raise CheckError('cannot read the simulated netlist: %s' % error)
+    return '\n'.join(lines)
+
+
+def read_waves(path, nets):
+    try:
+        data = raw.read(path)
+    except FileNotFoundError:
+        raise CheckError('cannot read %s: no such file' % path)
+    except (OSError, raw.RawError) as error:
+        raise CheckError('cannot read %s: %s' % (path, error))
+    time = data.time
     if len(time) < 100 or np.any(np.diff(time) <= 0):
         raise CheckError('%s is garbled: time is not increasing over 100 samples or more' % path)
-    return time, {name: data[:, columns[name]] for name in needed if name != 'time'}
+    missing = [net for net in nets if net != '0' and net not in data and 'v(%s)' % net not in data]
+    if missing:
+        raise CheckError('%s lacks the net(s) %s' % (path, ' '.join(missing[:8])))
+    if 'i(videmux)' not in data:
+        raise CheckError('%s lacks i(videmux)' % path)
+    waves = {net: data.v(net) for net in nets if net != '0'}
+    waves['i(videmux)'] = data['i(videmux)']
+    return time, waves
 
 
 def crossings(time, wave, rail, rising=None):
@@ -96,15 +130,66 @@ def sample(time, wave, at, level):
     return (np.interp(at, time, wave) > level).astype(int)
 
 
-def check(path):
-    time, waves = read_waves(path)
-    clk = waves['clk']
-    rail = np.percentile(clk, 99)
-    if rail < 0.5:
-        raise CheckError('clk never reaches the rail (%.3f V)' % rail)
-    level = rail / 2
+def rails_up(time, waves):
+    """First instant at which every die rail has reached 90 % of its pad voltage."""
+    start = time[0]
+    for die, pad in RAILS:
+        target = RAIL_UP * np.median(waves[pad])
+        if target <= 0:
+            raise CheckError('the %s pad carries no voltage' % pad)
+        up = np.nonzero(waves[die] >= target)[0]
+        if len(up) == 0:
+            raise CheckError('%s never reaches 90 %% of its pad voltage' % die)
+        start = max(start, time[up[0]])
+    return start
 
-    clk_rise = crossings(time, clk, rail, True)
+
+def lv_max(time, waves, devices, start):
+    """Largest |VGS|, |VGD| or |VDS| of the devices from start to the end of the run."""
+    after = time >= start
+
+    def voltage(net):
+        if net == '0':
+            return np.zeros(int(after.sum()))
+        return waves[net][after]
+
+    try:
+        return measure.mos_voltage_max(devices, voltage)
+    except measure.MeasureError as error:
+        raise CheckError(str(error))
+
+
+def supply_power(time, waves, clk_rise):
+    """Mean power into the IP's rail over two whole words."""
+    first, last = POWER_EDGES
+    if len(clk_rise) <= last:
+        raise CheckError('only %d rising clk edges, %d needed for the power window'
+                         % (len(clk_rise), last + 1))
+    try:
+        return measure.average_power(time, waves['vdd_ip'], waves['i(videmux)'],
+                                     clk_rise[first], clk_rise[last])
+    except measure.MeasureError as error:
+        raise CheckError(str(error))
+
+
+def line_timing(time, waves, rail):
+    """Earliest and latest line edge at the pins against the nearest falling edge of clk."""
+    falls = crossings(time, waves['clk'], rail, False)
+    if len(falls) < 2:
+        raise CheckError('clk has fewer than two falling edges')
+    offsets = []
+    for k in range(LINES):
+        for edge in crossings(time, waves['d%d' % k], rail):
+            offsets.append(edge - falls[np.argmin(np.abs(falls - edge))])
+    if not offsets:
+        raise CheckError('no line changes')
+    return min(offsets), max(offsets)
+
+
+def words(time, waves, rail):
+    """Bit errors and bits compared over the complete words, and the output window."""
+    level = rail / 2
+    clk_rise = crossings(time, waves['clk'], rail, True)
     wclk_rise = crossings(time, waves['wclk'], rail, True)
     wclk_fall = crossings(time, waves['wclk'], rail, False)
     if len(clk_rise) < 3 * BITS:
@@ -126,7 +211,7 @@ def check(path):
     sent = [prbs7(len(clk_rise) + 2 * BITS, line_offset(k)) for k in range(LINES)]
 
     # each word is loaded on the last clk edge before its wclk rise and read on the next wclk fall
-    words = []
+    found = []
     for rise in wclk_rise:
         load = np.nonzero(clk_rise <= rise)[0]
         after = wclk_fall[wclk_fall > rise]
@@ -136,7 +221,7 @@ def check(path):
         start = before[-1] if len(before) else rise - BITS / 2 * period
         bits = np.array([[sample(time, waves['q%d_%d' % (k, j)], after[0], level)
                           for j in range(BITS)] for k in range(LINES)])
-        words.append((load[-1] + first_bit, rise, start, after[0], bits))
+        found.append((load[-1] + first_bit, rise, start, after[0], bits))
 
     def complete(word, rotation):
         return word[0] - rotation >= max(first_bit, 0)
@@ -144,7 +229,7 @@ def check(path):
     # rotation: output j of a word loaded on bit n holds bit n - rotation + j
     best = None
     for rotation in range(SEARCH):
-        chosen = [word for word in words if complete(word, rotation)]
+        chosen = [word for word in found if complete(word, rotation)]
         if not chosen:
             continue
         errors = 0
@@ -169,20 +254,87 @@ def check(path):
                 delays.extend(edges - rise)
     if not delays:
         raise CheckError('no output changed within the compared words')
-    return errors, compared, min(delays), max(delays)
+    return errors, compared, min(delays), max(delays), clk_rise
+
+
+def check(folder):
+    folder = Path(folder)
+    devices = ip_devices(run_netlist(folder))
+    nets = sorted({net for device in devices for net in device[1:]} | set(bench_nets()))
+    time, waves = read_waves(folder / RAW_FILE, nets)
+    rail = np.percentile(waves['clk'], 99)
+    if rail < 0.5:
+        raise CheckError('clk never reaches the rail (%.3f V)' % rail)
+
+    errors, compared, early, late, clk_rise = words(time, waves, rail)
+    line_early, line_late = line_timing(time, waves, rail)
+    start = rails_up(time, waves)
+    worst, device = lv_max(time, waves, devices, start)
+    power = supply_power(time, waves, clk_rise)
+    return {
+        'bit_errors': errors,
+        'bits_compared': compared,
+        'word_out_early_ps': early * 1e12,
+        'word_out_late_ps': late * 1e12,
+        'line_early_ps': line_early * 1e12,
+        'line_late_ps': line_late * 1e12,
+        'lv_max_v': worst,
+        'power_mw': power * 1e3,
+    }, device
+
+
+def save_block(deck_text, cell_texts):
+    """.save lines for the committed deck: every net of the IP's sg13_lv devices and the bench's."""
+    devices = ip_devices('\n'.join(cell_texts + [deck_text]))
+    nets = []
+    for net in [net for device in devices for net in device[1:]] + bench_nets():
+        if net != '0' and net not in nets:
+            nets.append(net)
+    lines = [SAVE_BEGIN]
+    for first in range(0, len(nets), 8):
+        lines.append('.save ' + ' '.join('v(%s)' % net for net in nets[first:first + 8]))
+    lines.append('.save i(videmux)')
+    lines.append(SAVE_END)
+    return lines
+
+
+def deck_with_saves(deck_text, cell_texts):
+    """The deck with its block of saved nets written afresh, placed before .control."""
+    lines = deck_text.splitlines()
+    if SAVE_BEGIN in lines:
+        first = lines.index(SAVE_BEGIN)
+        if SAVE_END not in lines[first:]:
+            raise CheckError('the deck has no end to its saved nets')
+        del lines[first:lines.index(SAVE_END, first) + 1]
+    elif '.control' in lines:
+        first = lines.index('.control')
+        lines[first:first] = ['']
+    else:
+        raise CheckError('the deck has no .control section')
+    lines[first:first] = save_block(deck_text, cell_texts)
+    return '\n'.join(lines) + '\n'
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get('SIGNOFF_DIR', '.'), DEFAULT_FILE)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument('folder', nargs='?', help='run folder (default: $SIGNOFF_DIR)')
+    parser.add_argument('--update-deck', action='store_true',
+                        help='rewrite the saved nets of bench/demux.sp from the cells')
+    args = parser.parse_args(argv[1:])
     try:
-        errors, compared, early, late = check(path)
-    except CheckError as error:
+        if args.update_deck:
+            DECK.write_text(deck_with_saves(DECK.read_text(), [path.read_text() for path in CELL_FILES]))
+            return 0
+        folder = args.folder or os.environ.get('SIGNOFF_DIR')
+        if not folder:
+            raise CheckError('no run folder: give one or set SIGNOFF_DIR')
+        figures, device = check(folder)
+    except (CheckError, netlist.NetlistError) as error:
         print('demux_check: %s' % error, file=sys.stderr)
         return 2
-    print('bit_errors = %d' % errors)
-    print('bits_compared = %d' % compared)
-    print('word_out_early_ps = %.1f' % (early * 1e12))
-    print('word_out_late_ps = %.1f' % (late * 1e12))
+    for name, value in figures.items():
+        print('%s = %s' % (name, value if isinstance(value, int) else '%.4g' % value))
+    print('largest sg13_lv voltage on %s' % device)
     return 0
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Eye of the lane's sampler input from a lane raw file, as a small PNG."""
+"""Eye of the lane's sampler input, folded against the bits sent, as a small PNG."""
 
 import argparse
 import sys
@@ -11,43 +11,57 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from baltrack import measure, raw  # noqa: E402
-from lane import DATA_START, UI  # noqa: E402
+from baltrack.prbs import prbs7  # noqa: E402
+
+UI = 1 / 9.953e9
+
+
+def draw(data, bits, start, sensitivity, eye, png, title):
+    """Two UI of every bit in the eye window, centred on the eye, with the sensitivity band."""
+    time = data.time
+    din = data.v("xlane.din_p") - data.v("xlane.din_n")
+    centre = eye.centre_ui if eye.width_ui > 0 else eye.delay_ui + 0.5
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=80)
+    phase = np.linspace(-1, 1, 401)
+    for bit in range(16, len(bits) - 2):
+        instants = start + (bit + centre + phase) * UI
+        if instants[-1] > time[-1]:
+            break
+        axis.plot(phase, np.interp(instants, time, din) * 1e3, color="tab:blue", linewidth=0.5, alpha=0.3)
+    for level in (sensitivity, -sensitivity):
+        axis.axhline(level * 1e3, color="tab:red", linewidth=0.8)
+    if eye.width_ui > 0:
+        axis.axvspan(-eye.width_ui / 2, eye.width_ui / 2, color="tab:green", alpha=0.15)
+    axis.set_xlim(-1, 1)
+    axis.set_xlabel("time from the eye centre (UI)")
+    axis.set_ylabel("differential voltage (mV)")
+    axis.set_title(f"{title}: eye {eye.width_ui:.3f} UI at +-{sensitivity * 1e3:.1f} mV", fontsize=10)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("raw")
+    parser.add_argument("raw", help="lane.raw of a lane run")
     parser.add_argument("png")
+    parser.add_argument("--start-ns", type=float, required=True, help="start of bit 0 at the source")
+    parser.add_argument("--bits", type=int, default=256)
+    parser.add_argument("--sensitivity-mv", type=float, required=True)
     parser.add_argument("--title", default="sampler input, tt, schematic")
     args = parser.parse_args()
 
     data = raw.read(args.raw)
-    time = data.time
+    bits = prbs7(args.bits)
+    start = args.start_ns * 1e-9
     din = data.v("xlane.din_p") - data.v("xlane.din_n")
-    start = DATA_START + 1e-9
-    width, centre = measure.eye_width_ui(time, din, UI, start, time[-1])
-
-    # fold on two UI, centred on a crossing
-    offset = (centre - 0.5) * UI
-    keep = time >= start
-    phase = ((time[keep] - offset) % (2 * UI)) / UI
-    value = din[keep]
-    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
-
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=80)
-    for segment_phase, segment_value in zip(np.split(phase, breaks), np.split(value, breaks)):
-        axis.plot(segment_phase, segment_value * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
-    axis.set_xlim(0, 2)
-    axis.set_xlabel("time (UI)")
-    axis.set_ylabel("differential voltage (mV)")
-    axis.set_title(f"{args.title}: eye width {width:.2f} UI")
-    axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(args.png)
-    print(f"eye width {width:.3f} UI from {args.raw}")
+    sensitivity = args.sensitivity_mv * 1e-3
+    eye = measure.eye(data.time, din, UI, bits, start, start + 20 * UI, data.time[-1] - 2 * UI, sensitivity)
+    draw(data, bits, start, sensitivity, eye, args.png, args.title)
+    print(f"eye {eye.width_ui:.3f} UI at +-{args.sensitivity_mv} mV from {args.raw}")
 
 
 if __name__ == "__main__":

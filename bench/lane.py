@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
-"""Command bench for the lane and the model: block runs, code choice, lane deck and measurements."""
+"""Lane, model and stress benches: block runs, the model's parameters, training and the lane deck."""
 
 import argparse
+import concurrent.futures
+import importlib
+import json
+import math
 import os
-import resource
-import time
 import re
+import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -21,18 +25,63 @@ from baltrack.prbs import prbs7  # noqa: E402
 BIT_RATE = 9.953e9
 UI = 1 / BIT_RATE
 CLOCK = BIT_RATE / 2
+PERIOD = 2 * UI
 LANE_BITS = 256
-FRONT_BITS = 48
 STRESS_BITS = 64
-STEP = 2e-12
-RAMP = 1e-9
-DATA_START = 14e-9
+FRONT_BITS = 160
+STEP = 5e-12
+
+# A 5 ps step cap stopped the front end with self-heating on at tt, and the lane's
+# power-up at ff_cold with 125 C, in "timestep too small" at the limiter's input
+# follower; 2 ps runs through both. The lane falls back to it only when it must.
+FRONT_STEP = 2e-12
+FALLBACK_STEP = 2e-12
+
+# The rails rise as a raised cosine over 4 ns. The package's 1 nH against the die's
+# decoupling rings at about 400 MHz with a Q near 5, and a 1 ns linear ramp took vcc
+# to 3.4 V; this ramp keeps both rails within 5% of their final values.
+RAMP = 4e-9
+
+# The lane starts from power-up (no operating point solves for the whole lane), so the
+# data waits until vbn, the interpolator bias and the dividers have settled. Both starts
+# are whole clock periods, so bit 0 begins where ck_i rises through zero in every deck.
+DATA_START = 32 * PERIOD
+FRONT_START = 3 * PERIOD
 LATENCY_GUARD = 3.5e-9
-PAD_CAP = "100f"
+
+# The eye is taken from 20 UI after bit 0 leaves the source, past the channel's flight
+# and the held line's memory, so it sees the same PRBS7 as the model's eye.
+EYE_SKIP_UI = 20
+
 SOURCE_SWING = 0.2
 CLOCK_SWING = 0.1
-CODE_RUNS = 3
+PAD_CAP = "100f"    # pad, on top of the ESD diodes' 50 fF
+PULSE_STEPS = 32
+PULSE_SPAN_UI = 16
+PULSE_LEAD_UI = 2
+SPACING_LIMITS = (0.35, 0.65)
+
+# Block runs go three at a time while the lane powers up in a fourth process. The lane
+# pauses 1 ns before bit 0 until the logic has been trained, then takes its code.
+WORKERS = 3
+PAUSE = DATA_START - 1e-9
 PARENTS = ["spice/limiter.sp", "spice/demux_1to4.sp", "spice/lane.sp"]
+
+# lane.sp instances that make up the front end, and their wires
+FRONT_INSTANCES = ("xterm", "xlim", "xbias", "xpid", "xpie", "xsd0", "xsd1", "xse0", "xse1",
+                   "xdiv1", "xdivx", "xdc_vcc", "xdc_vdd")
+
+# block decks of the model's parameter file, each with the function that reads its run
+BLOCKS = {
+    "sampler": ("bench/sampler.sp", "baltrack.sampler", "window"),
+    "noise": ("bench/noise.sp", "baltrack.noise", "jitter"),
+    "interpolator": ("bench/interpolator.sp", "baltrack.interpolator", "phases"),
+    "ripple": ("bench/ripple.sp", "baltrack.interpolator", "ripple"),
+}
+
+ERROR = re.compile(r"(?im)^.*(\berror\b|timestep too small|aborted|could not find|unknown subckt|"
+                   r"no such vector|unable to open|too (few|many) parameters|undefined parameter|"
+                   r"is not a valid .* line).*$")
 
 
 class BenchError(RuntimeError):
@@ -44,37 +93,48 @@ def say(text):
     print("# " + text.replace("=", ":"), flush=True)
 
 
+def print_figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
 # corner and run folder
 
 class Corner:
-    def __init__(self):
+    def __init__(self, environment=os.environ):
         try:
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.vcc = float(os.environ["SIGNOFF_VDD"])
-            self.vdd = float(os.environ["SIGNOFF_VDD_CMOS"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.cells = Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.name = environment["SIGNOFF_CORNER"]
+            self.vcc = float(environment["SIGNOFF_VDD"])
+            self.vdd = float(environment["SIGNOFF_VDD_CMOS"])
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.cells = Path(environment["SIGNOFF_NETLIST"])
+            self.folder = Path(environment["SIGNOFF_DIR"])
         except (KeyError, ValueError) as error:
             raise BenchError(f"sign-off environment incomplete: {error}") from error
         for path in (self.header, self.cells):
             if not path.is_file():
                 raise BenchError(f"missing {path}")
         self.folder.mkdir(parents=True, exist_ok=True)
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        kit = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
         if not kit.is_file():
             raise BenchError(f"missing the kit's {kit}")
-        (self.folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
+        # decks name the project's files from its root, as the sign-off runs them
+        self.spiceinit = kit.read_text() + f"\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
         self.lane_cells = self.folder / "cells_lane.spice"
         self.lane_cells.write_text(without_self_heating(self.cells.read_text()))
+
+    def run_folder(self, name):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(self.spiceinit)
+        return folder
 
 
 def without_self_heating(text):
     """The cells with every npn13G2 call set to selft=0.
 
     With the kit's self-heating network the lane's power-up stops in NaN after
-    about 1 ns (doc/design_notes.md), so the lane runs at the corner's fixed
-    temperature. The block testbenches keep self-heating on.
+    about 1 ns, so the lane deck runs at the corner's fixed temperature. The block
+    runs keep self-heating on.
     """
     out = []
     for line in text.splitlines():
@@ -87,35 +147,50 @@ def without_self_heating(text):
     return "\n".join(out) + "\n"
 
 
-def run_spice(corner, name, text, stop):
-    """Runs one deck, first with KLU and, if that run fails, once more with the default solver."""
-    trouble = None
-    for solver in ("klu", "sparse"):
-        try:
-            return _run_spice(corner, name, text.replace("{solver}", solver), stop)
-        except BenchError as error:
-            trouble = error
-            say(f"ngspice run {name} with {solver} failed: {error}")
-    raise trouble
+# ngspice
+
+def ngspice(folder, deck_name, log_name):
+    """Runs ngspice in batch on a deck in folder and returns its log, failing on any error."""
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    environment.pop("SPICE_USERINIT_DIR", None)
+    log = folder / log_name
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    return check_log(log, result.returncode)
 
 
-def _run_spice(corner, name, text, stop):
-    deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    rawfile = corner.folder / f"{name}.raw"
+def check_log(log, returncode):
+    output = log.read_text(errors="replace")
+    trouble = ERROR.search(output)
+    if returncode != 0 or trouble:
+        line = trouble.group(0).strip() if trouble else f"exit code {returncode}"
+        raise BenchError(f"ngspice: {line} (see {log})")
+    return output
+
+
+def run_deck(corner, deck_path, folder=None):
+    """A block deck at the corner: its title line, the corner's header and cells, then the rest."""
+    deck_path = ROOT / deck_path
+    if not deck_path.is_file():
+        raise BenchError(f"missing block deck {deck_path}")
+    lines = deck_path.read_text().splitlines()
+    if not lines or not lines[0].strip():
+        raise BenchError(f"{deck_path.name} has no title line")
+    folder = folder or corner.run_folder(deck_path.stem)
+    text = "\n".join([lines[0], f".include {corner.header}", f".include {corner.cells}", *lines[1:]]) + "\n"
+    (folder / deck_path.name).write_text(text)
+    ngspice(folder, deck_path.name, deck_path.stem + ".log")
+    return folder
+
+
+def run_spice(corner, folder, name, text, stop):
+    deck = folder / f"{name}.sp"
+    rawfile = folder / f"{name}.raw"
     if rawfile.exists():
         rawfile.unlink()
-    deck.write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, env=env,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    trouble = re.search(r"(?im)^.*(^\s*error|timestep too small|aborted|could not find|"
-                        r"unknown subckt|no such vector).*$", output)
-    if result.returncode != 0 or trouble:
-        line = trouble.group(0) if trouble else f"exit code {result.returncode}"
-        raise BenchError(f"{line.strip()} (see {log})")
+    deck.write_text(text.replace("{name}", name))
+    ngspice(folder, deck.name, f"{name}.log")
     if not rawfile.is_file():
         raise BenchError(f"no raw file from {name}")
     data = raw.read(rawfile)
@@ -126,28 +201,36 @@ def _run_spice(corner, name, text, stop):
 
 # deck pieces
 
-def head(corner, title):
-    parts = [f"* {title}", f".include {corner.header}", f".include {corner.lane_cells}"]
+def head(corner, title, cells):
+    parts = [f"* {title}", f".include {corner.header}", f".include {cells}"]
     parts += [f".include {ROOT / p}" for p in PARENTS]
     parts += [f".include {ROOT / 'bench/channel_ladder.sp'}", f".include {ROOT / 'bench/loads.sp'}"]
     return "\n".join(parts) + "\n"
 
 
-def supplies(corner):
-    ramp = f"{RAMP:.3e}"
-    return f"""
-* rails through the package, ramped up from zero
-vsup_vcc vcc_pkg 0 pwl(0 0 {ramp} {corner.vcc})
-rpkg_vcc vcc_pkg vcc_l 0.5
-lpkg_vcc vcc_l vcc 1n
-vsup_vdd vdd_pkg 0 pwl(0 0 {ramp} {corner.vdd})
-rpkg_vdd vdd_pkg vdd_l 0.5
-lpkg_vdd vdd_l vdd 1n
-"""
+def supplies(corner, ramp=RAMP):
+    """Rails through the package; ramped from zero for a power-up start, held for an operating point."""
+    def source(name, volts):
+        if ramp:
+            level = "pwl(" + " ".join(f"{t:.4e} {v:.5f}" for t, v in raised_cosine(ramp, volts)) + ")"
+        else:
+            level = f"dc {volts}"
+        return (f"vsup_{name} {name}_pkg 0 {level}\nrpkg_{name} {name}_pkg {name}_l 0.5\n"
+                f"lpkg_{name} {name}_l {name} 1n\n")
+    return "\n* rails through the package\n" + source("vcc", corner.vcc) + source("vdd", corner.vdd)
 
 
-def pwl(bits, low, high, edge=35e-12, start=0.0):
-    points = [(0.0, high if bits[0] else low)]
+def raised_cosine(ramp, volts, points=17):
+    return [(ramp * x, volts * (1 - math.cos(math.pi * x)) / 2) for x in np.linspace(0, 1, points)]
+
+
+def pwl(bits, low, high, edge=35e-12, start=0.0, ramp=0.0):
+    """Source levels of an NRZ whose bit k starts at start + k UI (the middle of its edge).
+
+    With a ramp the held first level rises from zero with the rails.
+    """
+    first = high if bits[0] else low
+    points = raised_cosine(ramp, first) if ramp else [(0.0, first)]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
             t = start + index * UI - edge / 2
@@ -156,37 +239,40 @@ def pwl(bits, low, high, edge=35e-12, start=0.0):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def data_source(corner, bits):
+def data_source(corner, bits, start, ramp=0.0):
+    """The data source; in a power-up start its common mode rises with the rails.
+
+    A source held at its full common mode while vcc ramps from zero forward-biases the
+    limiter's input followers by up to a volt, and at ff_cold with 125 C the lane's
+    power-up stopped in "timestep too small" at the first stage's follower.
+    """
     common = corner.vcc - 0.1
+    low, high = common - SOURCE_SWING / 2, common + SOURCE_SWING / 2
     return f"""
-* data source, {SOURCE_SWING * 2 * 1000:.0f} mVppd EMF, 50 ohm per side, then channel and pads
-* the first bit is held while the lane powers up, and bit 0 starts at {DATA_START * 1e9:.0f} ns
-vdat_p src_p 0 pwl({pwl(bits, common - SOURCE_SWING / 2, common + SOURCE_SWING / 2, start=DATA_START)})
-vdat_n src_n 0 pwl({pwl(bits, common + SOURCE_SWING / 2, common - SOURCE_SWING / 2, start=DATA_START)})
+* data, {SOURCE_SWING * 2 * 1000:.0f} mVppd EMF through 50 ohm a side, channel and pads
+* bit 0 starts at {start * 1e9:.4f} ns and the line holds it before
+vdat_p src_p 0 pwl({pwl(bits, low, high, start=start, ramp=ramp)})
+vdat_n src_n 0 pwl({pwl(bits, high, low, start=start, ramp=ramp)})
 rsrc_p src_p ch_p 50
 rsrc_n src_n ch_n 50
 xchan ch_p ch_n rx_p rx_n 0 channel
-cpad_p rx_p 0 {PAD_CAP}
-cpad_n rx_n 0 {PAD_CAP}
+xpad_p rx_p 0 cparasitic c={PAD_CAP}
+xpad_n rx_n 0 cparasitic c={PAD_CAP}
 """
 
 
 def clock_sources(corner):
+    """Quadrature clocks; ck_i rises through zero at t = 0 and ck_q lags by 90 degrees."""
     common = corner.vcc - 0.2
-    lines = ["", "* quadrature clocks, 50 ohm per side"]
+    lines = ["", "* quadrature clocks, 50 ohm a side"]
     for name, phase in (("ck_i_p", 0), ("ck_i_n", 180), ("ck_q_p", -90), ("ck_q_n", 90)):
-        delay = -(phase / 360) / CLOCK
-        lines.append(f"vclk_{name} {name}_src 0 sin({common} {CLOCK_SWING} {CLOCK} {delay:.6e} 0 90)")
+        lines.append(f"vclk_{name} {name}_src 0 sin({common} {CLOCK_SWING} {CLOCK} 0 0 {phase})")
         lines.append(f"rclk_{name} {name}_src {name} 50")
     return "\n".join(lines) + "\n"
 
 
 def reference():
-    return """
-* reference current
-iref 0 iref dc 100u
-rref iref 0 1meg
-"""
+    return "\n* reference current\niref 0 iref dc 100u\nrref iref 0 1meg\n"
 
 
 def phase_lines(code):
@@ -212,31 +298,59 @@ def code_sources(corner, code):
     return "\n".join(lines) + "\n"
 
 
+CONTROL = "phase_sign_i phase_sign_q " + " ".join(f"phase_cell{j}" for j in range(32))
+
+
 def lane_instance(corner):
-    cells = " ".join(f"phase_cell{j}" for j in range(32))
     data = " ".join(f"data{i}" for i in range(8))
     edge = " ".join(f"edge{i}" for i in range(8))
     loads = "\n".join(f"xld_{n} {n} vdd_load 0 demux_input_load" for n in data.split() + edge.split())
-    corner_vdd = corner.vdd
     return f"""
-* the lane and its loads, the loads on a bench rail of their own
-xlane rx_p rx_n ck_i_p ck_i_n ck_q_p ck_q_n iref phase_sign_i phase_sign_q
-+ {cells}
+* the lane, and the demultiplexer inputs on a bench rail of their own
+xlane rx_p rx_n ck_i_p ck_i_n ck_q_p ck_q_n iref {CONTROL}
 + {data}
 + {edge}
 + word_clk vcc vdd 0 lane
 {loads}
 xld_word word_clk vdd_load 0 word_clock_load
-vsup_load vdd_load 0 {corner_vdd}
+vsup_load vdd_load 0 {corner.vdd}
 """
 
 
-def transient(stop, save=None, step=STEP, power_up=True):
-    """Transient from power-up: the rails ramp from zero, so no operating point is solved."""
+def front_subcircuit(text):
+    """The lane's front end as its own subcircuit, cut from the lane's own netlist.
+
+    It keeps the termination, limiter, bias, both interpolators, the four samplers,
+    the first divider and the dummy, with every wire on their nets, so the sampler
+    input and clocks carry the lane's loads. Net names match the lane's.
+    """
+    subcircuits, _ = netlist.parse(text)
+    if "lane" not in subcircuits:
+        raise BenchError("spice/lane.sp defines no subcircuit lane")
+    ports, body = subcircuits["lane"]
+    chosen = {line.split()[0].lower(): line for line in body if line.split()[0].lower() in FRONT_INSTANCES}
+    missing = [name for name in FRONT_INSTANCES if name not in chosen]
+    if missing:
+        raise BenchError(f"spice/lane.sp has no instance {', '.join(missing)}")
+    nets = set()
+    for line in chosen.values():
+        nets.update(w.lower() for w in line.split()[1:-1] if "=" not in w)
+    wires = [line for line in body if line.split()[-1].lower().startswith("c=")
+             and "cparasitic" in line.lower() and line.split()[1].lower() in nets]
+    kept = [p for p in ports if p in nets]
+    lines = [f".subckt lane_front {' '.join(kept)}", *chosen.values(), *wires, ".ends lane_front"]
+    return kept, "\n".join(lines) + "\n"
+
+
+def front_instance():
+    kept, text = front_subcircuit((ROOT / "spice/lane.sp").read_text())
+    return text + "\n* the lane's front end\nxlane " + " ".join(kept) + " lane_front\n"
+
+
+def transient(stop, step=STEP, save=None, power_up=True, options="klu"):
     saves = f".save {' '.join(save)}\n" if save else ""
     return f"""
-.option interp
-.option {{solver}}
+.option interp {options}
 {saves}.control
 set filetype=binary
 tran {step:.3e} {stop:.4e}{' uic' if power_up else ''}
@@ -248,225 +362,470 @@ write {{name}}.raw
 
 # block runs
 
-def front_block(corner):
-    """The lane's front end, interpolators, samplers and first dividers, wired as in spice/lane.sp."""
-    cells = " ".join(f"phase_cell{j}" for j in range(32))
-    return f"""
-* front end as in the lane, samplers loaded by their wire and a demux_1to2 input each
-xterm rx_p rx_n vcc 0 termination
-xlim rx_p rx_n din_p din_n vcc 0 vbn limiter
-xbias iref vbn vcc vdd 0 bias
-xpid ck_i_p ck_i_n ck_q_p ck_q_n phase_sign_i phase_sign_q
-+ {cells}
-+ clkd_p clkd_n vcc vdd 0 vbn phase_interpolator
-xpie ck_q_p ck_q_n ck_i_n ck_i_p phase_sign_i phase_sign_q
-+ {cells}
-+ clke_p clke_n vcc vdd 0 vbn phase_interpolator
-xsd0 din_p din_n clkd_p clkd_n sd0_p sd0_n vcc 0 vbn sampler
-xsd1 din_p din_n clkd_n clkd_p sd1_p sd1_n vcc 0 vbn sampler
-xse0 din_p din_n clke_p clke_n se0_p se0_n vcc 0 vbn sampler
-xse1 din_p din_n clke_n clke_p se1_p se1_n vcc 0 vbn sampler
-xdiv1 clkd_p clkd_n c2i_p c2i_n c2q_p c2q_n vcc 0 vbn divider
-xdivx clke_p clke_n dxi_p dxi_n dxq_p dxq_n vcc 0 vbn divider
-xdm_d0 sd0_p sd0_n c2q_p c2q_n d0a_p d0a_n d0b_p d0b_n vcc 0 vbn demux_1to2
-xdm_d1 sd1_p sd1_n c2i_p c2i_n d1a_p d1a_n d1b_p d1b_n vcc 0 vbn demux_1to2
-xdm_e0 se0_p se0_n c2q_p c2q_n e0a_p e0a_n e0b_p e0b_n vcc 0 vbn demux_1to2
-xdm_e1 se1_p se1_n c2i_p c2i_n e1a_p e1a_n e1b_p e1b_n vcc 0 vbn demux_1to2
-""" + "\n".join(f"xcw{k} {net} 0 cparasitic c={c}f" for k, (net, c) in enumerate(
-        [(n, 30) for n in ("din_p", "din_n")] + [(n, 40) for n in ("clkd_p", "clkd_n", "clke_p", "clke_n")]
-        + [(f"{s}_{p}", 20) for s in ("sd0", "sd1", "se0", "se1") for p in "pn"]
-        + [(f"{s}_{p}", 60) for s in ("c2i", "c2q", "dxi", "dxq") for p in "pn"])) + "\n"
-
-
-def front_end(corner, code):
-    """Front end at one code for a short PRBS: data eye and clock phase at the samplers."""
+def front_end(corner):
+    """PRBS through channel, pads, termination and limiter into the samplers, from an operating point."""
+    folder = corner.run_folder("front")
     bits = prbs7(FRONT_BITS)
-    stop = DATA_START + FRONT_BITS * UI
-    text = head(corner, f"front end at code {code}") + supplies(corner) + data_source(corner, bits)
-    text += clock_sources(corner) + reference() + code_sources(corner, code) + front_block(corner)
-    save = ["v(din_p)", "v(din_n)", "v(clkd_p)", "v(clkd_n)", "v(vbn)"]
-    name = f"front_{code}"
-    data = run_spice(corner, name, text + transient(stop, save).replace("{name}", name), stop)
-    time = data.time
-    din = data.v("din_p") - data.v("din_n")
-    start = DATA_START + 1e-9
-    width, centre = measure.eye_width_ui(time, din, UI, start, stop)
-    clock = data.v("clkd_p") - data.v("clkd_n")
-    rising = measure.crossings(time, clock, direction=+1)
-    rising = rising[rising > start]
-    if len(rising) < 8:
-        raise BenchError("the data clock does not toggle in the front-end run")
-    clock_phase = np.angle(np.mean(np.exp(2j * np.pi * rising / UI))) / (2 * np.pi) % 1.0
-    eye_centre = (centre + 0.5) % 1.0
-    return width, eye_centre, clock_phase
+    stop = FRONT_START + FRONT_BITS * UI
+    text = head(corner, "lane front end, PRBS7", corner.cells) + supplies(corner, ramp=0)
+    text += data_source(corner, bits, FRONT_START) + clock_sources(corner) + reference()
+    text += code_sources(corner, 0) + front_instance()
+    save = ["v(xlane.din_p)", "v(xlane.din_n)"]
+    data = run_spice(corner, folder, "front", text + transient(stop, FRONT_STEP, save, power_up=False), stop)
+    return pulse_fit(data.time, data.v("xlane.din_p") - data.v("xlane.din_n"), bits, FRONT_START, stop)
 
 
-def choose_code(corner):
-    """Code that puts the data clock's rising edge on the eye centre, by measurement."""
-    code = 0
-    for attempt in range(CODE_RUNS):
-        width, eye_centre, clock_phase = front_end(corner, code)
-        error = (eye_centre - clock_phase + 0.5) % 1.0 - 0.5
-        say(f"code {code}: clock {clock_phase:.3f} UI, eye centre {eye_centre:.3f} UI, "
-            f"error {error:+.3f} UI, front-end eye {width:.3f} UI")
-        if abs(error) <= 1.5 / 64:
-            return code, error
-        code = (code + int(round(error * 64))) % 128
-    width, eye_centre, clock_phase = front_end(corner, code)
-    error = (eye_centre - clock_phase + 0.5) % 1.0 - 0.5
-    say(f"code {code}: error {error:+.3f} UI after {CODE_RUNS} corrections")
-    return code, error
+def pulse_fit(time_s, differential, bits, start, stop):
+    """The pulse response at the sampler input in the parameter file's terms."""
+    eye = measure.eye(time_s, differential, UI, bits, start, start + EYE_SKIP_UI * UI, stop - 2 * UI, 0.0)
+    lead = math.floor(eye.delay_ui) - PULSE_LEAD_UI
+    window = start + (lead + PULSE_SPAN_UI + 2) * UI
+    volts, offset, rms = measure.fit_pulse(time_s, differential, UI, bits, start, window, stop - UI,
+                                           lead, PULSE_SPAN_UI, PULSE_STEPS)
+    return {
+        "dt_ui": 1.0 / PULSE_STEPS,
+        "start_ui": float(lead),
+        "volts": [float(v) for v in volts],
+        "offset_v": offset,
+        "fit_rms_mv": rms * 1e3,
+        "delay_ui": eye.delay_ui,
+    }
 
 
-# the demultiplexers' power
+def block_run(corner, key):
+    deck, module, function = BLOCKS[key]
+    if not (ROOT / deck).is_file():
+        raise BenchError(f"block run {key} missing: no {deck}")
+    folder = run_deck(corner, deck)
+    return getattr(importlib.import_module(module), function)(folder)
 
-def demux_power(corner):
-    """Power of sixteen demux_1to8 and the word_divider at 1.244 GHz with PRBS lines.
+
+def demux_power(corner, words=4, settle=2):
+    """Power of sixteen demux_1to8 and the word_divider with PRBS lines at 1.244 Gb/s.
 
     One demux_1to8 is simulated with the word_divider and its power counted sixteen
     times, because every line carries the same kind of data and the sixteen are alike.
     """
+    folder = corner.run_folder("demux_power")
     period = 8 * UI
-    settle = 2
-    stop = (settle + 8) * period
-    lines = ["* demultiplexer power", f".include {corner.header}", f".include {corner.cells}"]
-    lines.append(f"vsup_line vdd_line 0 {corner.vdd}")
-    lines.append(f"vsup_div vdd_div 0 {corner.vdd}")
+    count = settle + 8 * words
+    stop = count * period
     edge = 60e-12
-    clock_points = []
-    for k in range(int(stop / period) + 1):
+    clock = []
+    for k in range(count + 1):
         t = k * period
-        clock_points += [(t, 0), (t + edge, corner.vdd), (t + period / 2, corner.vdd),
-                         (t + period / 2 + edge, 0)]
-    lines.append("vclk clk_src 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in clock_points) + ")")
-    lines.append("rclk clk_src clk 50")
-    bits = prbs7(int(stop / period) + 1)
-    points = [(0.0, corner.vdd * bits[0])]
+        clock += [(t, 0), (t + edge, corner.vdd), (t + period / 2, corner.vdd), (t + period / 2 + edge, 0)]
+    bits = prbs7(count + 40)[40:]
+    measured = bits[settle:]
+    toggles = sum(a != b for a, b in zip(measured[:-1], measured[1:]))
+    line = [(0.0, corner.vdd * bits[0])]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
             t = k * period - period / 2
-            points += [(t, corner.vdd * bits[k - 1]), (t + 80e-12, corner.vdd * bits[k])]
-    lines.append("vd d_src 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")")
-    lines.append("rd d_src d 50")
-    lines.append("xwd clk ld wclk vdd_div 0 word_divider")
-    lines.append("xdm d clk ld " + " ".join(f"q{bit}" for bit in range(8)) + " vdd_line 0 demux_1to8")
-    lines += [f"xcq{bit} q{bit} 0 cparasitic c=5f" for bit in range(8)]
-    lines.append("xcw wclk 0 cparasitic c=100f")
-    lines.append(transient(stop, ["i(vsup_line)", "i(vsup_div)"], step=10e-12).replace("{name}", "demux_power"))
-    data = run_spice(corner, "demux_power", "\n".join(lines), stop)
+            line += [(t, corner.vdd * bits[k - 1]), (t + 80e-12, corner.vdd * bits[k])]
+    text = "\n".join([
+        "* demultiplexer power", f".include {corner.header}", f".include {corner.cells}",
+        f"vsup_line vdd_line 0 {corner.vdd}", f"vsup_div vdd_div 0 {corner.vdd}",
+        "vclk clk_src 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in clock) + ")", "rclk clk_src clk 50",
+        "vd d_src 0 pwl(" + " ".join(f"{t:.6e} {v}" for t, v in line) + ")", "rd d_src d 50",
+        "xwd clk ld wclk vdd_div 0 word_divider",
+        "xdm d clk ld " + " ".join(f"q{bit}" for bit in range(8)) + " vdd_line 0 demux_1to8",
+        *[f"xcq{bit} q{bit} 0 cparasitic c=5f" for bit in range(8)],
+        "xcw wclk 0 cparasitic c=100f",
+        transient(stop, step=10e-12, save=["i(vsup_line)", "i(vsup_div)"], power_up=False)])
+    data = run_spice(corner, folder, "demux_power", text, stop)
+    stop = min(stop, float(data.time[-1]))
     start = settle * period
     volts = np.full(len(data.time), corner.vdd)
-    line = measure.average_power(data.time, volts, -data["i(vsup_line)"], start, stop)
+    lines = measure.average_power(data.time, volts, -data["i(vsup_line)"], start, stop)
     divider = measure.average_power(data.time, volts, -data["i(vsup_div)"], start, stop)
-    return 16 * line + divider
+    return 16 * lines + divider, toggles, len(measured) - 1
+
+
+def frame_bound_ui(converter_ui=3.0):
+    """Bound on the time from sampling the earliest bit of a frame to the word_clk edge that takes it.
+
+    In UI: 7 until the frame's last bit is sampled, up to 8 for the ck4 retiming of the
+    CML demultiplexers, the converter (3 UI covers its 300 ps at the slowest corner) and
+    up to 8 until word_clk takes the line into demux_1to8.
+    """
+    return 7 + 8 + converter_ui + 8
+
+
+def analog_latency_ui(converter_ui=3.0):
+    """Sampling instant to the wclk falling edge that the logic captures the bit on, worst line.
+
+    The earliest bit of a 64-bit word waits longest: 56 UI for the seven frames after its
+    own, the frame bound, 8 UI until the word register loads in the next low phase of
+    word_clk, and 32 UI, half a word, because the wclk falling edge is placed in the middle
+    of the word output window. This is a bound from the structure, not a measurement; the
+    lane checks its frame part against the frame latency it measures.
+    """
+    return 56 + frame_bound_ui(converter_ui) + 8 + 32
+
+
+def parameters(corner, results, front):
+    return {
+        "format": "baltrack-model/1",
+        "corner": corner.name,
+        "source": "schematic",
+        "run": str(corner.folder),
+        "bit_rate_hz": BIT_RATE,
+        "pulse": {key: front[key] for key in ("dt_ui", "start_ui", "volts", "offset_v", "fit_rms_mv")},
+        "bit_start_ui": round(FRONT_START / UI, 6) % 2,
+        "sampler": _pick(results["sampler"], "sampler", ("window_ps", "sensitivity_mv", "aperture_ps")),
+        "interpolator": _pick(results["interpolator"], "interpolator",
+                              ("clk_d_rise_ui", "clk_d_fall_ui", "clk_e_rise_ui", "clk_e_fall_ui", "settle_ui")),
+        "noise": _pick(results["noise"], "noise", ("rj_rms_ps",)),
+        "ripple": _pick(results["ripple"], "ripple", ("codes", "vcc_ui_per_mv", "vdd_ui_per_mv")),
+        "latency": {"analog_ui": analog_latency_ui()},
+    }
+
+
+def _pick(result, block, keys):
+    """The keys of a block run's result, from a mapping or attributes, as plain numbers."""
+    picked = {}
+    for key in keys:
+        if isinstance(result, dict):
+            value = result.get(key, result.get(f"{block}.{key}"))
+        else:
+            value = getattr(result, key, None)
+        if value is None:
+            raise BenchError(f"block run {block} gave no {key}")
+        picked[key] = np.asarray(value, dtype=float).tolist()
+    return picked
+
+
+def measure_blocks(corner, bench, paused=None):
+    """Every block run of the bench at its corner, at most WORKERS at a time."""
+    jobs = {key: (lambda key=key: block_run(corner, key)) for key in ("interpolator", "ripple")}
+    jobs["front"] = lambda: front_end(corner)
+    for key in ("sampler", "noise"):
+        jobs[key] = (lambda key=key: block_run(corner, key))
+    if bench == "lane":
+        jobs["demux_power"] = lambda: demux_power(corner)
+    results, failures = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {pool.submit(job): name for name, job in jobs.items()}
+        for future in concurrent.futures.as_completed(futures):
+            name = futures[future]
+            try:
+                results[name] = future.result()
+                say(f"block run {name} done after {time.monotonic() - STARTED:.0f} s")
+            except Exception as error:  # every block failure is reported, then the bench fails
+                failures.append(f"{name}: {error}")
+            if paused:
+                paused.rescue()
+    if failures:
+        raise BenchError("block runs failed: " + "; ".join(sorted(failures)))
+    return results
+
+
+def write_parameters(corner, results):
+    params = parameters(corner, results, results["front"])
+    path = corner.folder / "model_params.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    say(f"model parameters in {path}")
+    return path, params
+
+
+def train(corner, path, script=None):
+    """The logic trained on the model at this corner; returns its final code."""
+    script = Path(script or ROOT / "rtl/bench/train.py")
+    if not script.is_file():
+        raise BenchError(f"the logic's training entry {script} is missing")
+    folder = corner.folder / "train"
+    folder.mkdir(exist_ok=True)
+    log = folder / "train.log"
+    with log.open("w") as handle:
+        result = subprocess.run([sys.executable, str(script), str(path), "--out", str(folder)], cwd=ROOT,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    codes = re.findall(r"(?m)^code = (\d+)\s*$", output)
+    if result.returncode != 0 or len(codes) != 1:
+        raise BenchError(f"training failed with exit code {result.returncode} and {len(codes)} codes (see {log})")
+    code = int(codes[0])
+    if not 0 <= code < 128:
+        raise BenchError(f"training gave code {code}, outside 0 to 127")
+    return code
+
+
+def copy_pictures(corner, folder):
+    for picture in sorted(Path(folder).glob("*.png")):
+        shutil.copy(picture, corner.folder / picture.name)
 
 
 # the lane
 
-def lane(corner, code, count=LANE_BITS):
+def lane(corner, code, count=LANE_BITS, step=STEP):
+    folder = corner.run_folder("lane")
     bits = prbs7(count)
     stop = DATA_START + count * UI
-    text = head(corner, f"lane at code {code}") + supplies(corner) + data_source(corner, bits)
-    text += clock_sources(corner) + reference() + code_sources(corner, code) + lane_instance(corner)
-    data = run_spice(corner, "lane", text + transient(stop).replace("{name}", "lane"), stop)
-    return bits, stop, data, text
+    text = head(corner, f"lane at code {code}", corner.lane_cells) + supplies(corner)
+    text += data_source(corner, bits, DATA_START, RAMP) + clock_sources(corner) + reference()
+    text += code_sources(corner, code) + lane_instance(corner)
+    data = run_spice(corner, folder, "lane", text + transient(stop, step), stop)
+    return bits, min(stop, float(data.time[-1])), data, text
 
 
-def compare(corner, bits, stop, data):
-    positions = bitmap.read(ROOT / "doc/bit_map.md")
-    time = data.time
-    word = data.v("word_clk")
+class PausedLane:
+    """The lane deck in ngspice's pipe mode: it powers up at code 0 while the blocks are
+    measured, stops at PAUSE, and goes on at the trained code once it is known."""
+
+    def __init__(self, corner, count=LANE_BITS, step=STEP):
+        self.corner = corner
+        self.folder = corner.run_folder("lane")
+        self.bits = prbs7(count)
+        self.stop = DATA_START + count * UI
+        self.text = head(corner, "lane, code set at the pause", corner.lane_cells) + supplies(corner)
+        self.text += data_source(corner, self.bits, DATA_START, RAMP) + clock_sources(corner) + reference()
+        self.text += code_sources(corner, 0) + lane_instance(corner) + "\n.option interp klu\n.end\n"
+        (self.folder / "lane.sp").write_text(self.text)
+        self.log = self.folder / "lane.log"
+        self.start(step)
+
+    def start(self, step):
+        self.step = step
+        rawfile = self.folder / "lane.raw"
+        if rawfile.exists():
+            rawfile.unlink()
+        environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+        environment.pop("SPICE_USERINIT_DIR", None)
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=environment, text=True,
+                                        stdin=subprocess.PIPE, stdout=self.log.open("w"), stderr=subprocess.STDOUT)
+        self.send("set noaskquit", "set filetype=binary", "source lane.sp",
+                  f"stop when time gt {PAUSE:.6e}", f"tran {step:.3e} {self.stop:.6e} uic")
+
+    def send(self, *lines):
+        self.process.stdin.write("".join(line + "\n" for line in lines))
+        self.process.stdin.flush()
+
+    def state(self):
+        """"paused", "failed" with the log's error line, or "running"."""
+        output = self.log.read_text(errors="replace")
+        trouble = ERROR.search(output)
+        if trouble:
+            return "failed", trouble.group(0).strip()
+        if self.process.poll() is not None:
+            return "failed", f"ngspice ended with exit code {self.process.returncode}"
+        return ("paused", None) if "condition met" in output else ("running", None)
+
+    def rescue(self):
+        """A power-up that fails at the bench's step cap is started again once at FALLBACK_STEP."""
+        state, line = self.state()
+        if state != "failed":
+            return
+        if self.step == FALLBACK_STEP:
+            raise BenchError(f"the lane's power-up failed at a {self.step * 1e12:.0f} ps step cap: {line} "
+                             f"(see {self.log})")
+        say(f"the lane's power-up failed at a {self.step * 1e12:.0f} ps step cap ({line}); "
+            f"started again at {FALLBACK_STEP * 1e12:.0f} ps")
+        self.abort()
+        self.log.rename(self.folder / f"lane_{self.step * 1e12:.0f}ps.log")
+        self.start(FALLBACK_STEP)
+
+    def finish(self, code):
+        """Sets the code, runs to the end and returns the waveforms and the run's own CPU seconds."""
+        while True:
+            self.rescue()
+            if self.state()[0] == "paused":
+                break
+            time.sleep(2)
+        sign_i, sign_q, cells = phase_lines(code)
+        levels = [("phase_sign_i", sign_i), ("phase_sign_q", sign_q)]
+        levels += [(f"phase_cell{j}", bit) for j, bit in enumerate(cells)]
+        self.send("delete all", *[f"alter vctl_{net} = {self.corner.vdd if bit else 0}" for net, bit in levels],
+                  "resume", "write lane.raw", "quit")
+        self.process.stdin.close()
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        check_log(self.log, self.process.returncode)
+        rawfile = self.folder / "lane.raw"
+        if not rawfile.is_file():
+            raise BenchError("no raw file from the lane")
+        data = raw.read(rawfile)
+        if data.time[-1] < self.stop - 20e-12:
+            raise BenchError(f"the lane stopped at {data.time[-1]:.4g} s of {self.stop:.4g} s")
+        return data, usage.ru_utime + usage.ru_stime
+
+    def abort(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
+def compare(corner, bits, stop, data, positions):
+    time_s = data.time
     threshold = corner.vdd / 2
-    capture = measure.crossings(time, word, threshold, direction=+1)
+    capture = measure.crossings(time_s, data.v("word_clk"), threshold, direction=+1)
     capture = capture[(capture > DATA_START + LATENCY_GUARD) & (capture < stop - 1e-12)]
     if len(capture) < 10:
         raise BenchError(f"only {len(capture)} word clock edges in the compare window")
-    data_lines = {f"data{i}": list(measure.sample(time, data.v(f"data{i}"), capture, threshold))
+    data_lines = {f"data{i}": list(measure.sample(time_s, data.v(f"data{i}"), capture, threshold))
                   for i in range(8)}
-    edge_lines = {f"edge{i}": list(measure.sample(time, data.v(f"edge{i}"), capture, threshold))
+    edge_lines = {f"edge{i}": list(measure.sample(time_s, data.v(f"edge{i}"), capture, threshold))
                   for i in range(8)}
     result = measure.align_and_compare(data_lines, edge_lines, positions, bits, range(-64, 200))
+    result["capture"] = capture
     margins = {}
     for name in list(data_lines) + list(edge_lines):
-        setup, hold = measure.margins(time, data.v(name), capture, threshold)
+        setup, hold = measure.margins(time_s, data.v(name), capture, threshold)
         margins[name] = (float(np.min(setup)), float(np.min(hold)))
     return result, margins
 
 
-def stress(text, data):
-    """Worst device voltages once the lane is up, from the first data bit to the end of the run."""
-    hbts, moses = netlist.devices(_flat_text(text))
-    after = data.time >= DATA_START
+def frame_latency_ui(result, centre_ui):
+    """From the sampling of the earliest bit of a frame to the word_clk edge that takes the frame, worst frame.
+
+    Frame n, taken at the n-th edge, holds bits 8n + latency onwards, and bit b is sampled
+    about when its eye centre passes the sampler input.
+    """
+    capture = np.asarray(result["capture"])
+    first = 8 * np.arange(len(capture)) + result["latency"]
+    return float(np.max((capture - DATA_START) / UI - first - centre_ui))
+
+
+def vote_problem(result):
+    """Why the edge samples at data transitions cannot come from clocks at the crossings, or None.
+
+    A one-sided vote at a fixed code means the code is not the lane's own lock point;
+    edge lines that copy the data lines read early at every transition.
+    """
+    if result["early"] + result["late"] == 0:
+        return "no edge sample fell on a data transition"
+    if result["late"] == 0 or result["early"] == 0:
+        side = "early" if result["late"] == 0 else "late"
+        return (f"every edge sample at a data transition reads {side} ({result['early']} early, "
+                f"{result['late']} late), as from a clock away from the crossings")
+    return None
+
+
+def clock_phase_error_ui(data, start, stop, params, code):
+    """Lane less model on the four sampling edges at the code, in UI folded into [-1, 1), worst by size."""
+    worst = 0.0
+    for key, net, direction in (("clk_d_rise_ui", "clkd", +1), ("clk_d_fall_ui", "clkd", -1),
+                                ("clk_e_rise_ui", "clke", +1), ("clk_e_fall_ui", "clke", -1)):
+        clock = data.v(f"xlane.{net}_p") - data.v(f"xlane.{net}_n")
+        edges = measure.crossings(data.time, clock, direction=direction)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if len(edges) < 4:
+            raise BenchError(f"only {len(edges)} {key[:-3]} edges to measure a phase on")
+        phase = np.angle(np.mean(np.exp(1j * np.pi * edges / UI))) / np.pi % 2
+        error = (phase - params["interpolator"][key][code] + 1) % 2 - 1
+        worst = error if abs(error) > abs(worst) else worst
+    return float(worst)
+
+
+def clock_spacing(data, start, stop):
+    """clk_e after clk_d at the sampler pins in UI: rising edges (D0 to E0) and falling (D1 to E1)."""
+    clk_d = data.v("xlane.clkd_p") - data.v("xlane.clkd_n")
+    clk_e = data.v("xlane.clke_p") - data.v("xlane.clke_n")
+    return tuple(float(np.mean(measure.spacing(data.time, clk_d, clk_e, start, stop, direction))) / UI
+                 for direction in (+1, -1))
+
+
+def spacing_problem(spacings):
+    low, high = SPACING_LIMITS
+    bad = [f"{edge} {value:.3f} UI" for edge, value in zip(("rising", "falling"), spacings)
+           if not low <= value <= high]
+    return f"clk_e to clk_d spacing {', '.join(bad)} outside {low} to {high} UI" if bad else None
+
+
+def stress(text, data, corner):
+    """Worst voltages of the lane's own devices from the moment both rails reach 90%."""
+    hbts, moses = netlist.devices(flat_text(text))
+    hbts = [device for device in hbts if device[0].startswith("xlane.")]
+    moses = [device for device in moses if device[0].startswith("xlane.")]
+    start = measure.rails_up(data.time, [(data.v("vcc"), corner.vcc), (data.v("vdd"), corner.vdd)])
+    after = data.time >= start
+    voltages = {}
 
     def voltage(net):
-        if net == "0":
-            return np.zeros(int(after.sum()))
-        return data.v(net)[after]
+        if net not in voltages:
+            voltages[net] = np.zeros(int(after.sum())) if net == "0" else data.v(net)[after]
+        return voltages[net]
 
-    return measure.hbt_vce_max(hbts, voltage), measure.mos_voltage_max(moses, voltage)
+    return start, measure.hbt_vce_max(hbts, voltage), measure.mos_voltage_max(moses, voltage)
 
 
-def _flat_text(deck):
+def flat_text(deck):
     """The deck with its includes of our own files read in; the kit's libraries are left out."""
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
     out = []
     for line in deck.splitlines():
         match = re.match(r"\.include\s+(\S+)", line, re.I)
-        if match and not match.group(1).startswith(os.environ.get("PDK_ROOT", "/opt/pdk")):
-            path = Path(match.group(1))
-            if path.suffix in (".sp", ".spice") and "header" not in path.name:
-                out.append(path.read_text())
-                continue
         if not match:
             out.append(line)
+        elif not match.group(1).startswith(kit) and Path(match.group(1)).suffix in (".sp", ".spice") \
+                and Path(match.group(1)).name != "header.spice":
+            out.append(Path(match.group(1)).read_text())
     return "\n".join(out)
 
 
-def print_figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+def lane_power(corner, data, start, stop):
+    return sum(measure.average_power(data.time, np.full(len(data.time), volts), -data[f"i(vsup_{rail})"],
+                                     start, stop)
+               for rail, volts in (("vcc", corner.vcc), ("vdd", corner.vdd)))
+
+
+def model_eye(path, picture=None):
+    """The model's horizontal eye on the parameter file, PRBS7 at the sampler's sensitivity."""
+    from model import eye as eye_model
+    from model import jitter, plots
+    from model import params as model_params
+    params = model_params.load(path)
+    eye = eye_model.eye(params, "prbs7")
+    if picture:
+        plots.eye_and_bathtub(params, eye, jitter.budget(params), picture)
+    return eye.width
 
 
 STARTED = time.monotonic()
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["lane", "model", "stress"])
-    bench = parser.parse_args().bench
-    corner = Corner()
+def run_stress(corner):
+    bits, stop, data, text = lane(corner, 0, STRESS_BITS, FALLBACK_STEP)
+    start, (vce, vce_device), (lv, lv_device) = stress(text, data, corner)
+    say(f"{STRESS_BITS} bits at code 0, stress from {start * 1e9:.2f} ns when both rails reach 90%")
+    say(f"largest VCE at {vce_device}, largest sg13_lv voltage at {lv_device}")
+    print_figure("hbt_vce_max_v", vce)
+    print_figure("lv_max_v", lv)
+    return 0
 
-    if bench == "stress":
-        bits, stop, data, text = lane(corner, 0, STRESS_BITS)
-        (vce, vce_device), (lv, lv_device) = stress(text, data)
-        say(f"{STRESS_BITS} bits at code 0, largest VCE at {vce_device}, largest sg13_lv voltage at {lv_device}")
-        print_figure("hbt_vce_max_v", vce)
-        print_figure("lv_max_v", lv)
-        return 0
 
-    code, code_error = choose_code(corner)
-    if bench == "model":
-        say("the integration model is not built yet, so this bench prints no model figure")
-        return 0
+def run_lane(corner, results, path, code, paused):
+    _, toggles, pairs = results["demux_power"]
+    say(f"demux power with {toggles} toggles in {pairs} bit pairs on the line")
+    say(f"lane at code {code} from {PAUSE * 1e9:.2f} ns, at code 0 before")
+    data, lane_cpu = paused.finish(code)
+    stop = min(paused.stop, float(data.time[-1]))
+    return measure_lane(corner, results, path, code, paused.bits, stop, data, paused.text, lane_cpu)
 
-    power_demux = demux_power(corner)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bits, stop, data, text = lane(corner, code)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lane_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
-    result, margins = compare(corner, bits, stop, data)
+def measure_lane(corner, results, path, code, bits, stop, data, text, lane_cpu):
+    sensitivity = float(results["sampler"]["sensitivity_mv"]) * 1e-3
+    power_demux = results["demux_power"][0]
+    positions = bitmap.read(ROOT / "doc/bit_map.md")
+    result, margins = compare(corner, bits, stop, data, positions)
     din = data.v("xlane.din_p") - data.v("xlane.din_n")
-    eye, _ = measure.eye_width_ui(data.time, din, UI, DATA_START + 1e-9, stop)
-    start = DATA_START
-    power = (measure.average_power(data.time, np.full(len(data.time), corner.vcc),
-                                   -data["i(vsup_vcc)"], start, stop)
-             + measure.average_power(data.time, np.full(len(data.time), corner.vdd),
-                                     -data["i(vsup_vdd)"], start, stop)
-             + power_demux)
-    (vce, vce_device), (lv, lv_device) = stress(text, data)
+    eye = measure.eye(data.time, din, UI, bits, DATA_START, DATA_START + EYE_SKIP_UI * UI, stop - 2 * UI,
+                      sensitivity)
+    modelled = model_eye(path, corner.folder / "model_eye.png")
+    power = lane_power(corner, data, DATA_START, stop) + power_demux
+    rails, (vce, vce_device), (lv, lv_device) = stress(text, data, corner)
+    spacings = clock_spacing(data, DATA_START, stop - 1e-9)
+    phase_error = clock_phase_error_ui(data, DATA_START + 2e-9, stop - 1e-9, json.loads(Path(path).read_text()), code)
     vbn = data.v("xlane.vbn")
     drift = float(vbn[-1] - np.interp(DATA_START, data.time, vbn))
 
-    say(f"code {code}, phase error {code_error:+.3f} UI, latency {result['latency']} bits")
+    frame = frame_latency_ui(result, eye.centre_ui)
+    say(f"code {code} from the logic trained on the model, latency {result['latency']} bits")
+    say(f"frame latency {frame:.1f} UI from sampling to word_clk, against the {frame_bound_ui():.0f} UI "
+        f"that the parameter file's {analog_latency_ui():.0f} UI allows")
+    say(f"eye at +-{sensitivity * 1e3:.2f} mV, the sampler run's sensitivity at {corner.name}, "
+        f"over {eye.bits} bits, delay {eye.delay_ui:.3f} UI, centre {eye.centre_ui:.3f} UI after the bit's start")
+    say(f"model eye {modelled:.4f} UI on {path}")
+    say(f"stress from {rails * 1e9:.2f} ns when both rails reach 90%, lane devices only")
     say(f"largest VCE at {vce_device}, largest sg13_lv voltage at {lv_device}")
     for name, (setup, hold) in margins.items():
         say(f"{name}: setup {setup * 1e12:.0f} ps, hold {hold * 1e12:.0f} ps at word_clk rising")
@@ -475,7 +834,15 @@ def main():
     print_figure("edge_bits_compared", result["edge_bits"])
     print_figure("data_errors", result["data_errors"])
     print_figure("edge_errors", result["edge_errors"])
-    print_figure("eye_width_ui", eye)
+    print_figure("edge_early", result["early"])
+    print_figure("edge_late", result["late"])
+    print_figure("clk_spacing_rise_ui", spacings[0])
+    print_figure("clk_spacing_fall_ui", spacings[1])
+    print_figure("clock_phase_error_ui", phase_error)
+    print_figure("eye_width_ui", eye.width_ui)
+    print_figure("model_eye_width_ui", modelled)
+    if eye.width_ui > 0:
+        print_figure("eye_model_error_pct", 100 * abs(eye.width_ui - modelled) / eye.width_ui)
     print_figure("power_mw", power * 1e3)
     print_figure("demux_power_mw", power_demux * 1e3)
     print_figure("energy_pj_per_bit", power * 1e3 / (BIT_RATE / 1e9))
@@ -483,16 +850,96 @@ def main():
     print_figure("lv_max_v", lv)
     print_figure("code", code)
     print_figure("vbn_drift_mv", drift * 1e3)
+    print_figure("frame_latency_ui", frame)
     print_figure("lane_cpu_s_per_bit", lane_cpu / LANE_BITS)
-    print_figure("bench_wall_s", time.monotonic() - STARTED)
     print_figure("capture_margin_ps", min(min(m) for m in margins.values()) * 1e12)
     for stream, names in (("d0", ["data0", "data1", "data2", "data3"]),
                           ("d1", ["data4", "data5", "data6", "data7"]),
                           ("e0", ["edge0", "edge1", "edge2", "edge3"]),
                           ("e1", ["edge4", "edge5", "edge6", "edge7"])):
         print_figure(f"capture_margin_{stream}_ps", min(min(margins[n]) for n in names) * 1e12)
+    print_figure("bench_wall_s", time.monotonic() - STARTED)
+    eye_picture(corner, data, bits, sensitivity, eye)
+
+    vote = vote_problem(result)
+    if vote:
+        say(f"{vote}; the lane's clocks lie {phase_error:+.3f} UI from the model's at code {code}, so the "
+            f"code trained on the model is not the lane's lock point")
+    problems = [p for p in (spacing_problem(spacings),) if p]
+    if frame > frame_bound_ui():
+        problems.append(f"the frame latency of {frame:.1f} UI exceeds the {frame_bound_ui():.0f} UI "
+                        f"that the model's latency allows")
+    if eye.width_ui == 0:
+        problems.append("the lane's eye is closed, so no model error can be given")
+    if problems:
+        raise BenchError("; ".join(problems))
     return 0
 
+
+def eye_picture(corner, data, bits, sensitivity, eye):
+    sys.path.insert(0, str(ROOT / "bench"))
+    import eye_plot
+    eye_plot.draw(data, bits, DATA_START, sensitivity, eye, corner.folder / "eye.png",
+                  f"sampler input, {corner.name}, schematic")
+
+
+def run_model(path, folder):
+    """Every figure of the model on the parameter file, from python3 -m model."""
+    log = folder / "model.log"
+    with log.open("w") as handle:
+        result = subprocess.run([sys.executable, "-m", "model", str(path), "--out", str(folder)], cwd=ROOT,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    figures = {}
+    for line in output.splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            raise BenchError(f"unparsed line in the model's output: {line!r} (see {log})")
+        figures[match.group(1)] = float(match.group(2))
+    wanted = ("jtol_10mhz_uipp", "jtran_bw_khz", "jtran_peak_db", "eye_width_ui")
+    missing = [name for name in wanted if name not in figures]
+    if result.returncode != 0 or missing:
+        raise BenchError(f"the model run failed with exit code {result.returncode}"
+                         f"{', missing ' + ', '.join(missing) if missing else ''} (see {log})")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["lane", "model", "stress"])
+    bench = parser.parse_args(argv).bench
+    corner = Corner()
+    if bench == "stress":
+        return run_stress(corner)
+
+    paused = PausedLane(corner) if bench == "lane" else None
+    try:
+        results = measure_blocks(corner, bench, paused)
+        path, _ = write_parameters(corner, results)
+        code = train(corner, path)
+        say(f"the logic trained on the model ends at code {code}")
+        copy_pictures(corner, corner.folder / "train")
+        if paused:
+            return run_lane(corner, results, path, code, paused)
+        return run_model_bench(corner, path, code)
+    finally:
+        if paused:
+            paused.abort()
+
+
+def run_model_bench(corner, path, code):
+    folder = corner.folder / "model"
+    folder.mkdir(exist_ok=True)
+    figures = run_model(path, folder)
+    copy_pictures(corner, folder)
+    say(f"figures from the model on {path}")
+    for name, value in figures.items():
+        print_figure(name, value)
+    print_figure("code", code)
+    print_figure("bench_wall_s", time.monotonic() - STARTED)
+    return 0
 
 if __name__ == "__main__":
     try:

@@ -99,3 +99,73 @@ The last column says what covers each finding today. "Not run yet" means the par
      - minor
      - The spacing bench measures both edges of both clocks and reports the worst of the four data-to-edge spacings, and the model gives each sampler its own phase.
      - Not run yet: the spacing bench and the model.
+
+Review of the first lane
+------------------------
+
+The first lane was reviewed after it landed, by reading its netlists and benches and by running the lane at tt, the demux bench at ss_hot and ss_cold, and block decks at the slow, fast and hot corners. Each finding below was shown by a run. The figures in the last column are from the schematic, in the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - ``demux_1to8`` lost 53 and 59 of 256 bits at ss_hot and ss_cold. The word latch read a master node through a pass gate whose enable, a pass-gate copy of ``ckb``, reached mid-rail 190 ps after the internal clock fell, and the master's keeper then pulled the node back.
+     - serious
+     - The word latches read the masters' static inverters and hold through their own feedback loop behind a buffered output. ``en`` and ``enb`` come from gates on ``ldl2`` and are driven beside ``ck`` and ``ckb`` by a three-stage splitter, so they close with the masters.
+     - ``demux.bit_errors`` 0 at tt, ss_hot, ss_cold and ff_cold (256, 256, 256 and 384 bits, bench ``demux``); 0 in 256 bits at two crossed corners.
+   * - R19
+     - The 1.331 V sg13_lv miss at ff_cold was the VDS of the bench's stand-in load, which overshot its own ideal rail, while ``demux_1to8`` reached about 1.355 V at ff_cold with no sign-off bench measuring it.
+     - serious
+     - The lane's stand-in is the real ``demux_input`` stage with the first flop's gates as its load. Stress figures count only the devices inside ``xlane``. The demux bench prints the largest sg13_lv voltage of its IP devices from rails-up, held to 1.32 V by the project's row ``demux_lv_voltage``.
+     - ``lane.lv_max_v`` and ``demux.lv_max_v`` at every corner; a test that the stress figures leave the loads out. Open: ``demux.lv_max_v`` is 1.425 V at ff_cold on the word_divider's clock splitter, and ``lane.lv_max_v`` 1.353 V at ff_cold on the word clock driver's first inverter during power-up.
+   * - R20
+     - ``eye_width_ui`` was one UI less the spread of zero crossings, so a 1 mV eye and a lost bit both read 1.000 UI.
+     - serious
+     - ``measure.eye`` folds the waveform against the bits sent and takes the longest span over which every bit clears plus or minus the sampler's sensitivity, measured by the sampler deck at the same corner in the same bench. It fails when the crossings differ from the transitions sent.
+     - Known-answer tests: an eye less its edges, jitter of known size, a small eye open at 0.5 mV and closed at 2 mV, an eye closed by ISI, a lost bit, inverted data, a moved centre. Lane at tt: 0.927 UI at plus or minus 1.33 mV.
+   * - R21
+     - Edge bits were compared only where the data does not change, where a data-phase sample also matches, so edge lines copied from the data lines gave no error.
+     - serious
+     - The lane prints the clk_e to clk_d spacing of both edges at the sampler pins, and the early and late counts of edge samples at data transitions. A spacing outside 0.35 to 0.65 UI fails the run, and a one-sided vote is reported.
+     - ``tests/test_lane.py``: edge lines copied from the data lines are flagged. Lane at tt: spacings 0.500 and 0.501 UI.
+   * - R22
+     - The lane cost 5.4 to 6.9 CPU s a bit, and the ff_cold lane alone set CI at 43.5 minutes.
+     - serious
+     - Rails rise as a 4 ns raised cosine and bit 0 starts at 6.43 ns. The code search is gone, because the logic gives the code. The block runs go three at a time while the lane powers up in a fourth process and pauses before bit 0 until the code is known.
+     - ``lane_cpu_s_per_bit`` and ``bench_wall_s`` at every corner; the README's table of bench wall times.
+   * - R23
+     - The word-clock stand-in carried 180 um of gate against 31 um of real clock pins, and the demux bench assumed 230 ps of driver delay where ss_cold gives 314 ps.
+     - medium
+     - The stand-in is built from the seventeen real clock-pin stages with their wire and the 150 fF spine. The demux bench measures the driver's delay at its own corner in a short first run and places its line edges from it.
+     - ``demux.line_early_ps`` and ``line_late_ps`` at every corner (150 ps either side of the clock's falling edge within about 20 ps); lane capture margins.
+   * - R24
+     - Forty tail units gave 3.78 mA at ss_cold and 4.46 mA at ff_cold for 4.0 mA, 30 to 45 % per volt of vdd.
+     - medium
+     - ``bias`` now runs from vcc alone: a replica of the tail unit under an npn13G2 diode, copied onto vbn by an npn13G2 follower. The tail current no longer depends on vdd. The vcc path it adds moves the tails by 13 to 20 % per volt at 100 MHz.
+     - ``bench/blocks/bias_tran.sp`` at five corners; bench ``ripple`` with the tone on either rail.
+   * - R25
+     - Block headroom benches left out the lane's own IR drop (65 mV at ss_cold), and ``word_clock_driver`` reached 1.555 V of VCE at ff_cold.
+     - medium
+     - The headroom decks sink the rest of the lane's current on the die side of the package path. The word clock driver runs at 1.2 mA with more drop in its common load, 1.495 V at ff_cold. The driver and converter tails fall to 0.273 and 0.224 V at ss_cold, under the tail unit's 0.3 V, and stay open.
+     - ``limiter_headroom``, ``divider_stress``, ``cml_to_cmos_stress`` and ``word_clock_driver_stress`` at five corners; ``hbt_vce`` at every corner.
+   * - R26
+     - The sampler window was measured with a sine clock of 6.3 mV/ps, while the interpolator gives 13 to 38 mV/ps at the sampler pins.
+     - medium
+     - Bench ``sampler`` clocks the sampler from a ``phase_interpolator`` under the lane's load.
+     - ``sampler.window_ps`` at every corner: 0.04 to 1.5 ps.
+   * - R27
+     - Stress figures started at 14 ns and skipped the power-up.
+     - minor
+     - The stress window starts when both rails reach 90 %. That showed 2.19 V of VCE on the interpolating pairs at tt, because their AC-coupled bases lagged the rail, and the pair bias now follows vcc through capacitors to vcc. It also shows the word clock driver's first inverter at 1.35 to 1.39 V at ff_cold, which stays open.
+     - ``hbt_vce``, ``lv_voltage``, ``hbt_vce_hot`` and ``lv_voltage_hot``; ``bench/blocks/pi_powerup.sp``.
+   * - R28
+     - Dropping VGS or VDS from ``mos_voltage_max``, negating the eye centre or swapping early and late left the tests green, and ``bench/lane.py`` had no tests.
+     - minor
+     - Known-answer tests where each term of a worst-of set wins in turn, unequal values in both orders, and a test per helper of the lane bench.
+     - The tests themselves. Each of 24 breaks of the lane measurements and 15 of the demux check, applied to a scratch copy, failed at least one test.

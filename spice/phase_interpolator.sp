@@ -29,22 +29,33 @@ xw_tail tail gnd cparasitic c=2f                                   $ 10 um
 xr_bias_top vcc bias_base gnd rppd w=4u l=18.5u                    $ 1.2 kohm, about 0.9 mA
 xq_bias bias_base bias_base bias_emitter gnd npn13G2 Nx=8          $ VBE of the pairs, 0.1 mA per unit
 xr_bias_bottom bias_emitter gnd gnd rppd w=4u l=10.4u              $ 690 ohm, so the bases settle in about 2 ns
-xc_bias bias_base gnd cap_cmim w=25u l=25u                         $ 0.95 pF
+
+* Most of the bias and base capacitance goes to vcc rather than to ground, so
+* the pair bases rise with vcc at power-up instead of lagging it by a few ns.
+* With every capacitor to ground the pairs carried no current when the rails
+* reached 90%, and their collectors sat at vcc over emitters near 0 V (2.3 V of
+* VCE). The total, and so the kT/C noise and the clock division, is unchanged.
+xc_bias bias_base gnd cap_cmim w=12.8u l=12.8u                     $ 0.25 pF
+xc_bias_up vcc bias_base cap_cmim w=21.4u l=21.4u                  $ 0.7 pF, about the bias fraction of vcc
 
 * Input coupling. The clocks are AC coupled, so the pair bias does not follow the
 * clock common mode, and a capacitive divider brings them down to about 95 mVppd.
 * The pairs then stay close to linear, which the arctangent weights assume.
 xc_series_i_p ck_i_p base_i_p cap_cmim w=8.9u l=8.9u               $ 120 fF
-xc_shunt_i_p base_i_p gnd cap_cmim w=14u l=14u                     $ 300 fF, 1:4 with the pair input
+xc_shunt_i_p base_i_p gnd cap_cmim w=8.1u l=8.1u                   $ 100 fF, 300 fF with the one to vcc, 1:4 with the pair input
+xc_up_i_p vcc base_i_p cap_cmim w=11.4u l=11.4u                    $ 200 fF, the pair sized to one 14 um square with its edges
 xr_base_i_p bias_base base_i_p gnd rppd w=0.5u l=5.57u             $ 3 kohm, 1.3 ns
 xc_series_i_n ck_i_n base_i_n cap_cmim w=8.9u l=8.9u               $ 120 fF
-xc_shunt_i_n base_i_n gnd cap_cmim w=14u l=14u                     $ 300 fF
+xc_shunt_i_n base_i_n gnd cap_cmim w=8.1u l=8.1u                   $ 100 fF
+xc_up_i_n vcc base_i_n cap_cmim w=11.4u l=11.4u                    $ 200 fF
 xr_base_i_n bias_base base_i_n gnd rppd w=0.5u l=5.57u             $ 3 kohm
 xc_series_q_p ck_q_p base_q_p cap_cmim w=8.9u l=8.9u               $ 120 fF
-xc_shunt_q_p base_q_p gnd cap_cmim w=14u l=14u                     $ 300 fF
+xc_shunt_q_p base_q_p gnd cap_cmim w=8.1u l=8.1u                   $ 100 fF
+xc_up_q_p vcc base_q_p cap_cmim w=11.4u l=11.4u                    $ 200 fF
 xr_base_q_p bias_base base_q_p gnd rppd w=0.5u l=5.57u             $ 3 kohm
 xc_series_q_n ck_q_n base_q_n cap_cmim w=8.9u l=8.9u               $ 120 fF
-xc_shunt_q_n base_q_n gnd cap_cmim w=14u l=14u                     $ 300 fF
+xc_shunt_q_n base_q_n gnd cap_cmim w=8.1u l=8.1u                   $ 100 fF
+xc_up_q_n vcc base_q_n cap_cmim w=11.4u l=11.4u                    $ 200 fF
 xr_base_q_n bias_base base_q_n gnd rppd w=0.5u l=5.57u             $ 3 kohm
 
 * Interpolating pairs. The minus pairs have their collectors crossed. A pair's

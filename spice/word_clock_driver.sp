@@ -1,6 +1,6 @@
 * word_clock_driver: lower-level CML word clock to a CMOS clock for 0.5 pF
 
-* An HBT pair lifts the clock to a 0.7 V swing on each collector, and MIM
+* An HBT pair lifts the clock to a 0.65 V swing on each collector, and MIM
 * capacitors couple the collectors onto inverter gates held at the switching
 * threshold of a replica inverter, so no sg13_lv gate ever sees the CML common
 * mode (1.2 to 1.8 V over corners). Two inverter paths run side by side and
@@ -8,23 +8,23 @@
 .subckt word_clock_driver ck_p ck_n out vcc vdd gnd vbn
 
 * input pair
-xrcm vcc top gnd rppd w=2u l=4u                                $ 555 ohm, keeps the off device under 1.6 V VCE
-xrlp top col_p gnd rppd w=2u l=6.65u                           $ 900 ohm, 0.72 V swing
-xrln top col_n gnd rppd w=2u l=6.65u                           $ 900 ohm, 0.72 V swing
-xqinp col_n ck_p tail gnd npn13G2 Nx=1                         $ 0.8 mA when on, near peak fT
-xqinn col_p ck_n tail gnd npn13G2 Nx=1                         $ 0.8 mA when on, near peak fT
-xmt tail vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=8          $ 0.8 mA tail
+xrcm vcc top gnd rppd w=2u l=3.2u                              $ 450 ohm, keeps the off device under 1.5 V VCE
+xrlp top col_p gnd rppd w=2u l=3.9u                            $ 540 ohm, 0.65 V swing
+xrln top col_n gnd rppd w=2u l=3.9u                            $ 540 ohm, 0.65 V swing
+xqinp col_n ck_p tail gnd npn13G2 Nx=1                         $ 1.2 mA when on, near peak fT
+xqinn col_p ck_n tail gnd npn13G2 Nx=1                         $ 1.2 mA when on, near peak fT
+xmt tail vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=12         $ 1.2 mA tail, faster collectors at the fixed swing
 
 * coupling onto the inverter gates
-xccp col_p gate_p cap_cmim w=8u l=8u                           $ 96 fF, 85 percent of the swing reaches the gate
-xccn col_n gate_n cap_cmim w=8u l=8u                           $ 96 fF, 85 percent of the swing reaches the gate
+xccp col_p gate_p cap_cmim w=10u l=10u                         $ 150 fF, 90 percent of the swing reaches the gate
+xccn col_n gate_n cap_cmim w=10u l=10u                         $ 150 fF, 90 percent of the swing reaches the gate
 
 * threshold replica
 xmrp trip trip vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         $ one finger of a first inverter
 xmrn trip trip gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1         $ one finger of a first inverter
 xcr trip gnd cap_cmim w=10u l=10u                              $ 150 fF, holds the threshold through each edge
-xrbp trip gate_p gnd rppd w=0.5u l=38u                         $ 20 kohm, 70 MHz corner with the coupling capacitor
-xrbn trip gate_n gnd rppd w=0.5u l=38u                         $ 20 kohm, 70 MHz corner with the coupling capacitor
+xrbp trip gate_p gnd rppd w=0.5u l=38u                         $ 20 kohm, 50 MHz corner with the coupling capacitor
+xrbn trip gate_n gnd rppd w=0.5u l=38u                         $ 20 kohm, 50 MHz corner with the coupling capacitor
 
 * first inverters
 xm1pp first_n gate_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    $ two replica fingers

@@ -9,38 +9,62 @@ xmp1 ma d vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1     $ two-high stack, as stro
 xmp2 m ck ma vdd sg13_lv_pmos w=0.6u l=0.13u ng=1      $ clock pair of equal width, their kicks cancel on m
 xmn2 m ckb mb gnd sg13_lv_nmos w=0.6u l=0.13u ng=1
 xmn1 mb d gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1
-xmip mn m vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1     $ drives the keeper only, stiff against its gate kick
-xmin mn m gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1
-xmkp m mn vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1     $ weak keeper, a fifth of the stack current
-xmkn m mn gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1
+xmip mn m vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     $ drives the feedback only
+xmin mn m gnd gnd sg13_lv_nmos w=0.15u l=0.13u ng=1
+xmfp mk mn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    $ feedback as in demux_1to8, holds m while ck is high
+xmfn mk mn gnd gnd sg13_lv_nmos w=0.15u l=0.13u ng=1
+xmgn mk ck m gnd sg13_lv_nmos w=0.15u l=0.13u ng=1      $ equal pair, the kicks cancel on m
+xmgp mk ckb m vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 xcw_m m gnd cparasitic c=0.5f                          $ 2.5 um
 xcw_mn mn gnd cparasitic c=0.3f
+xcw_mk mk gnd cparasitic c=0.5f                        $ 2.5 um back to m
 
 * slave, follows the master while ck is high
 xsp1 sa m vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1     $ two-high stack, as strong as the nmos one
 xsp2 q ckb sa vdd sg13_lv_pmos w=0.6u l=0.13u ng=1     $ clock pair of equal width, their kicks cancel on q
 xsn2 q ck sb gnd sg13_lv_nmos w=0.6u l=0.13u ng=1
 xsn1 sb m gnd gnd sg13_lv_nmos w=0.45u l=0.13u ng=1
-xsip qn q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ keeper, count logic and strobe buffer
+xsip qn q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ feedback, count logic and strobe buffer
 xsin qn q gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-xskp q qn vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1     $ weak keeper
-xskn q qn gnd gnd sg13_lv_nmos w=0.15u l=1u ng=1
+xsfp sk qn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    $ feedback, holds q while ck is low
+xsfn sk qn gnd gnd sg13_lv_nmos w=0.15u l=0.13u ng=1
+xsgn sk ckb q gnd sg13_lv_nmos w=0.15u l=0.13u ng=1     $ equal pair, the kicks cancel on q
+xsgp sk ck q vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 xcw_q q gnd cparasitic c=1f                            $ 5 um to the next stage and logic
 xcw_qn qn gnd cparasitic c=1f
+xcw_sk sk gnd cparasitic c=0.5f                        $ 2.5 um back to q
 
 .ends divider_flop
 
-* clock buffer, as in demux_1to8. With five flops on it ck and ckb run a little
-* ahead of theirs, which helps ld and costs no hold margin, because ld leaves a
-* whole clock-to-output delay after the edge.
-xckap n1 clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ small, keeps the clk pin light
-xckan n1 clk gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1
-xckbp ck n1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1      $ five flops and the ckb driver, about 25 fF
-xckbn ck n1 gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1
-xckcp ckb ck vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1   $ five flops, about 15 fF, so ckb trails ck by little
-xckcn ckb ck gnd gnd sg13_lv_nmos w=1.2u l=0.13u ng=1
+* clock splitter as in demux_1to8, so that ck and ckb switch together. With
+* five flops on it ck runs a little ahead of the blocks' own, which helps ld
+* and costs no hold margin, because ld leaves a whole clock-to-output delay
+* after the edge.
+xc1p a clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1     $ small, keeps the clk pin light
+xc1n a clk gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1
+xc1tn clk vdd b gnd sg13_lv_nmos w=0.15u l=0.13u ng=1   $ as slow as the a inverter
+xc1tp clk gnd b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xc2ap a2 b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xc2an a2 b gnd gnd sg13_lv_nmos w=0.4u l=0.13u ng=1
+xc2bp b2 a vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xc2bn b2 a gnd gnd sg13_lv_nmos w=0.4u l=0.13u ng=1
+xc3ap ck a2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1      $ five flops, about 20 fF
+xc3an ck a2 gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1
+xc3bp ckb b2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1     $ as ck
+xc3bn ckb b2 gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1
+xc2xp a2 b2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1    $ weak cross pairs pull each edge pair together
+xc2xn a2 b2 gnd gnd sg13_lv_nmos w=0.2u l=0.13u ng=1
+xc2yp b2 a2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+xc2yn b2 a2 gnd gnd sg13_lv_nmos w=0.2u l=0.13u ng=1
+xc3xp ck ckb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xc3xn ck ckb gnd gnd sg13_lv_nmos w=0.4u l=0.13u ng=1
+xc3yp ckb ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+xc3yn ckb ck gnd gnd sg13_lv_nmos w=0.4u l=0.13u ng=1
 xcw_clk clk gnd cparasitic c=1f                         $ 5 um from the pin
-xcw_n1 n1 gnd cparasitic c=1f
+xcw_a a gnd cparasitic c=0.5f
+xcw_b b gnd cparasitic c=0.5f
+xcw_a2 a2 gnd cparasitic c=1f
+xcw_b2 b2 gnd cparasitic c=1f
 xcw_ck ck gnd cparasitic c=5f                           $ 25 um along five flops
 xcw_ckb ckb gnd cparasitic c=5f
 

@@ -83,6 +83,16 @@ def test_netlist_flattens_to_ngspice_names():
     assert moses == [("xtop.xp1.xm1", "xtop.t", "xtop.xp1.bias", "0")]
 
 
+@pytest.mark.parametrize("line", [
+    "xq3 vcc a e gnd npn13G2l Nx=1",
+    "xm2 e bias gnd gnd sg13_hv_nmos w=1u l=1u",
+    "xz1 a b missing_block",
+])
+def test_netlist_unknown_model_fails(line):
+    with pytest.raises(netlist.NetlistError, match="unknown"):
+        netlist.devices(NETLIST.replace("xcw e gnd cparasitic c=1f   $ wire", line))
+
+
 def test_netlist_port_mismatch_fails():
     with pytest.raises(netlist.NetlistError):
         netlist.devices(NETLIST.replace("xtop sig vdd 0 top", "xtop sig vdd top"))

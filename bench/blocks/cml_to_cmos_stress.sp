@@ -5,17 +5,36 @@
 
 .include header.spice
 .include ../../spice/cml_to_cmos.sp
+.include ../../spice/demux_1to8.sp
+.include ../loads.sp
 .param cmoff=0.2 emf_mv=400
 
-* rails and bias; the reference and the load draw from their own sources
-vcc vcc 0 {vdd}
-vdd vdd 0 {vdd_cmos}
+* Rails through the package path (0.5 ohm, 1 nH) with the lane's decoupling.
+* A DC sink on the die side of each package resistor carries the rest of the
+* lane's current (vcc 130, 150 and 168 mA at 2.375, 2.5 and 2.625 V, vdd
+* 17 mA), so the block sees the lane's own IR drop.
+.param lane_vcc_ma = {vdd < 2.45 ? 130 : (vdd < 2.55 ? 150 : 168)}
+vsupply supply 0 {vdd}
+rpackage supply package 0.5
+lpackage package vcc 1n
+ilane package 0 {(lane_vcc_ma - 0.7)*1m}
+xdecoupling vcc 0 cap_cmim w=100u l=100u m=10
+.param lane_vdd_ma = 17
+vsupply_cmos supply_cmos 0 {vdd_cmos}
+rpackage_cmos supply_cmos package_cmos 0.5
+lpackage_cmos package_cmos vdd 1n
+ilane_cmos package_cmos 0 {(lane_vdd_ma - 0.5)*1m}
+xdecoupling_cmos vdd 0 cap_cmim w=100u l=100u m=4
+
+* bias, the reference on its own source
 vref rail_ref 0 {vdd_cmos}
 iref rail_ref vbn 100u
 xbias vbn vbn 0 0 sg13_lv_nmos w=10u l=1u
 
 * upper-level CML source, 50 ohm a side
-vcm source_cm 0 {vdd-cmoff}
+* The source's common mode hangs from the die-side rail, as a demux_1to2
+* output does in the lane.
+vcm vcc source_cm {cmoff}
 epos emf_p source_cm pattern 0 {emf_mv/4000}
 eneg emf_n source_cm pattern 0 {-emf_mv/4000}
 rsp emf_p in_p 50
@@ -35,11 +54,9 @@ vpattern pattern 0 pwl(
 
 xdut in_p in_n out vcc vdd 0 vbn cml_to_cmos
 
-* demux_1to8 data input and 100 um of wire
+* demux_1to8 data input on the same rail, and 100 um of wire
 xwo out 0 cparasitic c=20f
-xln sink out 0 0 sg13_lv_nmos w=1u l=0.13u
-vload rail_load 0 {vdd_cmos}
-xlp sink out rail_load rail_load sg13_lv_pmos w=2u l=0.13u
+xload out vdd 0 demux_input_load
 
 * largest of |VGS|, |VGD| and |VDS| on every sg13_lv device of the block,
 * with the terminals of spice/cml_to_cmos.sp (keep the two in step)

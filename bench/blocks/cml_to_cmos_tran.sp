@@ -4,6 +4,8 @@
 
 .include header.spice
 .include ../../spice/cml_to_cmos.sp
+.include ../../spice/demux_1to8.sp
+.include ../loads.sp
 .param cmoff=0.2 emf_mv=400
 
 * rails and bias; the reference and the load draw from their own sources
@@ -51,11 +53,11 @@ vpattern pattern 0 dc 0 ac 1 pwl(
 
 xdut pin_p pin_n out vcc vdd 0 vbn cml_to_cmos
 
-* demux_1to8 data input and 100 um of wire
+* demux_1to8 data input and 100 um of wire, the input on its own rail so
+* that the block's supply current is its own
 xwo out 0 cparasitic c=20f
-xln sink out 0 0 sg13_lv_nmos w=1u l=0.13u
 vload rail_load 0 {vdd_cmos}
-xlp sink out rail_load rail_load sg13_lv_pmos w=2u l=0.13u
+xload out rail_load 0 demux_input_load
 
 .control
 let bit = 1/1.244e9

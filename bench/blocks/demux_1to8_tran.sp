@@ -1,11 +1,12 @@
 * demux_1to8 and word_divider at 1.244 GHz: currents, pin capacitances and ld slack
 * Run from a folder holding .spiceinit and header.spice (a copy of one corner header):
 *   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b /work/main/bench/blocks/demux_1to8_tran.sp
-*   python3 /work/main/bench/blocks/demux_1to8_stress.py demux_1to8_nodes.txt
+*   python3 /work/main/bench/blocks/demux_1to8_stress.py demux_1to8_tran.raw
 * One demux_1to8 with PRBS7 data and the word_divider run for four words from a
-* CMOS clock through 50 ohm. The ld line carries its wire and the enable inputs
-* of the fifteen other blocks. Currents and pin charges are averaged over the
-* last three words, and every node is written out for the stress script.
+* CMOS clock through 50 ohm, with the word register loaded every eight periods.
+* The ld line carries its wire and the enable inputs of the fifteen other
+* blocks. Currents and pin charges are averaged over the last three words, and
+* every node is written out for the stress script.
 
 .include header.spice
 .include ../../spice/demux_1to8.sp
@@ -29,6 +30,7 @@ vck ck_src 0 pulse(0 {vdd_cmos} {first-cedge/2} {cedge} {cedge} {tck/2-cedge} {t
 rck ck_src clk_net 50
 xcwck clk_net 0 cparasitic c=200f
 viclk clk_net clk 0
+vicdiv clk_net clk_div 0
 
 * PRBS7 line, bit n centred on clock rise n, 80 ps edges at the falling edges
 vd d_src 0 pwl(0n 0 5.3807n 0 5.4607n {vdd_cmos} 6.1844n {vdd_cmos} 6.2644n 0 10.203n 0
@@ -43,7 +45,7 @@ vid d_net d 0
 
 * blocks and loads
 xdut d clk ld q0 q1 q2 q3 q4 q5 q6 q7 vdd_dut 0 demux_1to8
-xdiv clk ld wclk vdd_div 0 word_divider
+xdiv clk_div ld wclk vdd_div 0 word_divider
 xcwld ld 0 cparasitic c=150f          $ 600 um of line and fifteen enable inputs
 xcwwclk wclk 0 cparasitic c=150f
 xcwq0 q0 0 cparasitic c=15f
@@ -60,9 +62,8 @@ let tck = 803.755e-12
 let first = 1e-9
 let tstop = first + 36*tck
 tran 5p $&tstop 0 5p
-set wr_singlescale
-set wr_vecnames
-wrdata demux_1to8_nodes.txt all
+set filetype=binary
+write demux_1to8_tran.raw
 let half = vdd_cmos/2
 let tw0 = first + 11.5*tck
 let tw1 = tw0 + 24*tck
@@ -75,26 +76,22 @@ let i_word_divider_ma = idiv*1e3
 
 * pin capacitance: charge drawn while the pin rises, per rising edge
 let iclk_in = i(viclk)*(i(viclk) gt 0)
+let idiv_in = i(vicdiv)*(i(vicdiv) gt 0)
 let id_in = i(vid)*(i(vid) gt 0)
 let qclk = integ(iclk_in)
+let qdiv = integ(idiv_in)
 let qd = integ(id_in)
 meas tran qc0 find qclk at=$&tw0 > /dev/null
 meas tran qc1 find qclk at=$&tw1 > /dev/null
+meas tran qv0 find qdiv at=$&tw0 > /dev/null
+meas tran qv1 find qdiv at=$&tw1 > /dev/null
 meas tran qd0 find qd at=$&tw0 > /dev/null
 meas tran qd1 find qd at=$&tw1 > /dev/null
+* the window holds 24 clock edges and, from the PRBS7 pattern, 6 rising data edges
 let nclk = 24
-let nd = 0
-let k = 1
-while k < 30
-  let td = -1
-  meas tran td when v(d)=$&half rise=$&k from=$&tw0 to=$&tw1 > /dev/null
-  if td < 0
-    break
-  end
-  let nd = k
-  let k = k + 1
-end
+let nd = 6
 let c_clk_ff = (qc1 - qc0)/nclk/vdd_cmos*1e15
+let c_clk_divider_ff = (qv1 - qv0)/nclk/vdd_cmos*1e15
 let c_d_ff = (qd1 - qd0)/nd/vdd_cmos*1e15
 
 * ld slack. The edge that launches an ld change in the word_divider is followed
@@ -126,8 +123,33 @@ if (tr < 0) | (tf < 0) | (xr < 0) | (xf < 0) | (ckr < 0) | (ckf < 0)
   let ld_rise_slack_ps = -1e6
   let ld_fall_slack_ps = -1e6
 end
+* The word latches read the masters' inverters, which change again one master
+* delay after the falling edge that follows the load window. en must have closed
+* by then, and the margin is taken to that falling edge of ck.
+let enf = -1
+let ckf2 = -1
+meas tran enf when v(xdut.en)=$&half fall=1 from=$&tw0 > /dev/null
+meas tran ckf2 when v(xdut.ck)=$&half fall=1 from=$&enf > /dev/null
+let en_close_margin_ps = (ckf2 - enf)*1e12
+if (enf < 0) | (ckf2 < 0)
+  echo "ERROR: an en crossing was not found"
+  let en_close_margin_ps = -1e6
+end
+
+* ck against ckb, and en against ckb, at the closing edge of the word latches
+let ckr2 = -1
+let ckbf2 = -1
+let enf0 = enf - 200e-12
+meas tran ckr2 when v(xdut.ck)=$&half rise=1 from=$&enf0 > /dev/null
+meas tran ckbf2 when v(xdut.ckb)=$&half fall=1 from=$&enf0 > /dev/null
+let ck_skew_ps = (ckbf2 - ckr2)*1e12
+let en_skew_ps = (enf - ckbf2)*1e12
+if (ckr2 < 0) | (ckbf2 < 0)
+  echo "ERROR: a ck crossing was not found"
+  let ck_skew_ps = -1e6
+end
 
 echo
-print i_demux_1to8_ma i_word_divider_ma c_clk_ff c_d_ff ld_delay_ps ld_rise_slack_ps ld_fall_slack_ps
+print i_demux_1to8_ma i_word_divider_ma c_clk_ff c_clk_divider_ff c_d_ff ld_delay_ps ld_rise_slack_ps ld_fall_slack_ps en_close_margin_ps ck_skew_ps en_skew_ps
 .endc
 .end

@@ -11,8 +11,18 @@
 .param amplitude=0.1
 .csparam fin=fin
 
-* supplies and bias
-vvcc vcc 0 {vdd}
+* Rails through the package path (0.5 ohm, 1 nH) with the lane's decoupling.
+* A DC sink on the die side of each package resistor carries the rest of the
+* lane's current (vcc 130, 150 and 168 mA at 2.375, 2.5 and 2.625 V),
+* so the block sees the lane's own IR drop.
+.param lane_vcc_ma = {vdd < 2.45 ? 130 : (vdd < 2.55 ? 150 : 168)}
+vsupply supply 0 {vdd}
+rpackage supply package 0.5
+lpackage package vcc 1n
+ilane package 0 {(lane_vcc_ma - 16)*1m}
+xdecoupling vcc 0 cap_cmim w=100u l=100u m=10
+
+* bias
 iref vcc vbn 100u
 xmref vbn vbn 0 0 sg13_lv_nmos w=10u l=1u ng=1
 

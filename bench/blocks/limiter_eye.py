@@ -1,44 +1,38 @@
 #!/usr/bin/env python3
-"""Swing, common mode and a rough eye of a differential NRZ waveform.
+"""Swing, common mode and eye of a differential NRZ pair in an ngspice raw file.
 
-Reads a wrdata dump (one time column, then v(out_p) and v(out_n)) written
-with wr_singlescale, drops everything before --start, and prints figures as
-`name = value`. The eye width is one UI less the spread of the zero
-crossings folded onto one UI, so it ignores amplitude. Bit centres sit half
-a UI after the mean crossing phase.
+The eye width is one UI less the spread of the zero crossings folded onto one
+UI, so it ignores amplitude. Bit centres sit half a UI after the mean crossing
+phase.
 
-    limiter_eye.py dump.txt --ui 100.47e-12 --start 2e-9 --prefix out
-    limiter_eye.py --test
+    limiter_eye.py limiter_tran_full.raw --positive out_p --negative out_n --prefix out
 """
 
 import argparse
+import pathlib
 import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
-def load(path):
-    data = np.loadtxt(path, comments=None, ndmin=2, skiprows=1)
-    if data.shape[1] != 3 or data.shape[0] < 100:
-        raise ValueError(f"{path}: expected three columns and 100 rows or more")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time must rise and every value must be finite")
-    return data[:, 0], data[:, 1], data[:, 2]
+from baltrack import measure as lane_measure  # noqa: E402
+from baltrack import raw  # noqa: E402
 
 
-def crossings(time, signal):
-    below = signal < 0
-    index = np.nonzero(below[1:] != below[:-1])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 - v0 * (t1 - t0) / (v1 - v0)
+def load(path, positive, negative):
+    data = raw.read(path)
+    time = data.time
+    if len(time) < 100 or np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: expected 100 rising time points or more")
+    return time, data.v(positive), data.v(negative)
 
 
 def measure(time, positive, negative, ui, start):
     keep = time >= start
     time, positive, negative = time[keep], positive[keep], negative[keep]
     difference = positive - negative
-    edges = crossings(time, difference)
+    edges = lane_measure.crossings(time, difference)
     if len(edges) < 8:
         raise ValueError("fewer than eight crossings after the start time")
 
@@ -69,86 +63,17 @@ def measure(time, positive, negative, ui, start):
     }
 
 
-def synthetic(ui, bits, high_p, low_p, high_n, low_n, jitter, step=0.5e-12):
-    """Piecewise-linear NRZ pair with 20 ps edges and alternating edge shifts."""
-    time = np.arange(0, len(bits) * ui, step)
-    levels = np.asarray(bits, float)
-    points = [0.0]
-    values = [levels[0]]
-    shift = jitter / 2
-    for i in range(1, len(bits)):
-        if bits[i] != bits[i - 1]:
-            shift = -shift
-            points += [i * ui + shift - 10e-12, i * ui + shift + 10e-12]
-            values += [levels[i - 1], levels[i]]
-    points.append(time[-1])
-    values.append(levels[-1])
-    wave = np.interp(time, points, values)
-    positive = low_p + (high_p - low_p) * wave
-    negative = high_n - (high_n - low_n) * wave
-    return time, positive, negative
-
-
-def self_test():
-    import os
-    import tempfile
-
-    ui = 100e-12
-    rng = np.random.default_rng(7)
-    bits = rng.integers(0, 2, 200)
-
-    # 10 ps of crossing spread
-    time, p, n = synthetic(ui, bits, 2.5, 2.2, 2.5, 2.2, 10e-12)
-    result = measure(time, p, n, ui, 1e-9)
-    assert abs(result["eye_width_ps"] - 90) < 0.5, result
-    assert abs(result["cm_v"] - 2.35) < 0.01, result
-
-    # 300 mV on p and 250 mV on n, then swapped
-    time, p, n = synthetic(ui, bits, 2.5, 2.2, 2.5, 2.25, 0)
-    assert abs(measure(time, p, n, ui, 1e-9)["swing_mv"] - 250) < 1
-    time, p, n = synthetic(ui, bits, 2.5, 2.25, 2.5, 2.2, 0)
-    assert abs(measure(time, p, n, ui, 1e-9)["swing_mv"] - 250) < 1
-
-    # no spread gives a full UI, and the eye height is the full difference
-    time, p, n = synthetic(ui, bits, 2.5, 2.2, 2.5, 2.2, 0)
-    result = measure(time, p, n, ui, 1e-9)
-    assert abs(result["eye_width_ps"] - 100) < 0.5, result
-    assert abs(result["eye_height_mv"] - 600) < 1, result
-
-    # missing, garbled and constant inputs must fail
-    failures = 0
-    with tempfile.TemporaryDirectory() as folder:
-        garbled = os.path.join(folder, "garbled.txt")
-        with open(garbled, "w") as handle:
-            handle.write("time v(out_p) v(out_n)\n1 2\n3 four\n")
-        for path in (os.path.join(folder, "missing.txt"), garbled):
-            try:
-                load(path)
-            except (OSError, ValueError):
-                failures += 1
-    try:
-        measure(time, np.full_like(time, 2.4), np.full_like(time, 2.3), ui, 1e-9)
-    except ValueError:
-        failures += 1
-    assert failures == 3, failures
-    print("limiter_eye self-test passed")
-
-
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("dump", nargs="?")
+    parser.add_argument("raw")
+    parser.add_argument("--positive", default="out_p")
+    parser.add_argument("--negative", default="out_n")
     parser.add_argument("--ui", type=float, default=1 / 9.953e9)
     parser.add_argument("--start", type=float, default=2e-9)
     parser.add_argument("--prefix", default="out")
-    parser.add_argument("--test", action="store_true")
     arguments = parser.parse_args()
-    if arguments.test:
-        self_test()
-        return 0
-    if not arguments.dump:
-        parser.error("a dump file is required")
     try:
-        time, positive, negative = load(arguments.dump)
+        time, positive, negative = load(arguments.raw, arguments.positive, arguments.negative)
         result = measure(time, positive, negative, arguments.ui, arguments.start)
     except (OSError, ValueError) as error:
         print(f"limiter_eye: {error}", file=sys.stderr)

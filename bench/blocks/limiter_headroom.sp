@@ -7,11 +7,19 @@
 .include ../../spice/limiter_stage.sp
 .include ../../spice/limiter.sp
 
-* supplies and bias
+* Rail through the package path (0.5 ohm, 1 nH) with the lane's decoupling.
+* A DC sink on the die side of the package resistor carries the rest of the
+* lane's current (130, 150 and 168 mA at 2.375, 2.5 and 2.625 V, less the
+* limiter's 20 mA and its four sampler stand-ins), so the limiter sees the
+* lane's own IR drop.
+.param lane_vcc_ma = {vdd < 2.45 ? 130 : (vdd < 2.55 ? 150 : 168)}
 vsupply supply 0 {vdd}
 rpackage supply package 0.5
 lpackage package vcc 1n
-xc_decoupling vcc 0 cap_cmim w=100u l=100u m=7
+ilane package 0 {(lane_vcc_ma - 24)*1m}
+xc_decoupling vcc 0 cap_cmim w=100u l=100u m=10
+
+* bias
 iref vcc vbn 100u
 xm_reference vbn vbn 0 0 sg13_lv_nmos w=10u l=1u ng=1
 

@@ -83,24 +83,21 @@ xcw_sampler4_p out_p 0 cparasitic c=4f
 xcw_sampler4_n out_n 0 cparasitic c=4f
 
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
+set filetype=binary
 
 * full source swing, 200 mVppd at the pads
 tran 0.5p 14.7n
 echo
-wrdata limiter_tran_full.txt v(out_p) v(out_n)
-shell python3 $inputdir/limiter_eye.py limiter_tran_full.txt --prefix out
-wrdata limiter_tran_middle.txt v(xlimiter.middle_p) v(xlimiter.middle_n)
-shell python3 $inputdir/limiter_eye.py limiter_tran_middle.txt --prefix middle
+write limiter_tran_full.raw v(out_p) v(out_n) v(xlimiter.middle_p) v(xlimiter.middle_n)
+shell python3 $inputdir/limiter_eye.py limiter_tran_full.raw --prefix out
+shell python3 $inputdir/limiter_eye.py limiter_tran_full.raw --positive xlimiter.middle_p --negative xlimiter.middle_n --prefix middle
 
 * half the source swing, 100 mVppd at the pads, to show that small bits are regenerated
 alter esource_p gain=0.05
 alter esource_n gain=-0.05
 tran 0.5p 14.7n
 echo
-wrdata limiter_tran_small.txt v(out_p) v(out_n)
-shell python3 $inputdir/limiter_eye.py limiter_tran_small.txt --prefix small_out
+write limiter_tran_small.raw v(out_p) v(out_n)
+shell python3 $inputdir/limiter_eye.py limiter_tran_small.raw --prefix small_out
 .endc
 .end

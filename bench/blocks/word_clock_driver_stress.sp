@@ -14,9 +14,22 @@
 .param below=0.2
 .csparam vdd_cmos=vdd_cmos
 
-* supplies and bias
-vvcc vcc 0 {vdd}
-vvdd vdd 0 {vdd_cmos}
+* Rails through the package path (0.5 ohm, 1 nH) with the lane's decoupling.
+* A DC sink on the die side of each package resistor carries the rest of the
+* lane's current (vcc 130, 150 and 168 mA at 2.375, 2.5 and 2.625 V, vdd
+* 17 mA), so the block sees the lane's own IR drop.
+.param lane_vcc_ma = {vdd < 2.45 ? 130 : (vdd < 2.55 ? 150 : 168)}
+.param lane_vdd_ma = 17
+vsupply supply 0 {vdd}
+rpackage supply package 0.5
+lpackage package vcc 1n
+ilane package 0 {(lane_vcc_ma - 1.2)*1m}
+xdecoupling vcc 0 cap_cmim w=100u l=100u m=10
+vsupply_cmos supply_cmos 0 {vdd_cmos}
+rpackage_cmos supply_cmos package_cmos 0.5
+lpackage_cmos package_cmos vdd 1n
+ilane_cmos package_cmos 0 {(lane_vdd_ma - 1.2)*1m}
+xdecoupling_cmos vdd 0 cap_cmim w=100u l=100u m=4
 iref vcc vbn 100u
 xmref vbn vbn 0 0 sg13_lv_nmos w=10u l=1u ng=1
 
@@ -44,6 +57,7 @@ let vce_min = 10
 let vbc_max = -10
 let lv_max = 0
 let swing_min = 10
+let vcc_die_min = 10
 set failed = 0
 foreach case 1 2
   if $case = 1
@@ -56,6 +70,11 @@ foreach case 1 2
   end
   reset
   tran 0.5p 4n 0 1p
+
+  * die-side rail
+  if vecmin(v(vcc)) < vcc_die_min
+    let vcc_die_min = vecmin(v(vcc))
+  end
 
   * tail
   let v = vecmin(v(xdut.tail))
@@ -113,6 +132,7 @@ if lv_max = 0
   set failed = 1
 end
 if $failed = 0
+  echo "vcc_die_min_v = $&vcc_die_min"
   echo "tail_min_v = $&tail_min"
   echo "hbt_vce_max_v = $&vce_max"
   echo "hbt_vce_min_v = $&vce_min"

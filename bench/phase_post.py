@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Figures of the interpolator, spacing and ripple benches, read from their run folder."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from baltrack import interpolator, raw  # noqa: E402
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def note(text):
+    """Progress for the log, never in the form of a figure."""
+    print("# " + text.replace("=", ":"))
+
+
+def interpolator_bench(folder):
+    data = raw.read(folder / "interpolator.raw")
+    result = interpolator.sweep(data)
+    if result["unsettled"]:
+        note(f"{len(result['unsettled'])} edges not yet within a quarter step at their last crossing: "
+             f"{result['unsettled'][:8]}")
+    table = {key: result[key] for key, *_ in interpolator.EDGES}
+    (folder / "interpolator_phases.json").write_text(json.dumps(
+        dict(table, settle_ui=result["settle_ui"]), indent=1))
+    for key, *_ in interpolator.EDGES:
+        each = interpolator.linearity(table[key])
+        note(f"{key[:-3]}: steps per UI {each['steps_per_ui']:.3f}, smallest step {each['min_step_ui']:.5f} UI, "
+             f"largest {each['max_step_ui']:.5f} UI, INL {each['inl_ui']:.4f} UI")
+    for name, value in interpolator.sweep_figures(table).items():
+        figure(name, value)
+    figure("settle_ui", result["settle_ui"])
+    figure("unsettled_edges", len(result["unsettled"]))
+    figure("code0_delay_ps", table["clk_d_rise_ui"][0] * interpolator.UI * 1e12)
+
+
+def spacing_bench(folder):
+    result = interpolator.spacing(folder)
+    for code, gaps in result["codes"].items():
+        note(f"code {code}: " + ", ".join(f"{name} {value:+.4f} UI" for name, value in gaps.items()))
+    for name, *_ in interpolator.SPACINGS:
+        figure(f"{name}_ui", interpolator.worst_signed(gaps[name] for gaps in result["codes"].values()))
+    figure("error_ui", result["error_ui"])
+
+
+def ripple_bench(folder):
+    data = raw.read(folder / "ripple.raw")
+    table = interpolator.ripple_table(data, *interpolator.RIPPLE_WINDOW)
+    for (rail, code), case in table.items():
+        note(f"{rail} tone {case['rail_mvpp']:.1f} mVpp at code {code}: clock pins {case['clock_pp_ui']:.4f} UIpp, "
+             f"sampler output {case['output_pp_ui']:.4f} UIpp")
+    worst = {rail: max(case["phase_pp_ui"] for (r, _), case in table.items() if r == rail)
+             for rail in ("vcc", "vdd")}
+    figure("phase_pp_ui", worst["vcc"])
+    figure("phase_pp_vdd_ui", worst["vdd"])
+    figure("tone_vcc_mvpp", min(case["rail_mvpp"] for (r, _), case in table.items() if r == "vcc"))
+    figure("tone_vdd_mvpp", min(case["rail_mvpp"] for (r, _), case in table.items() if r == "vdd"))
+
+
+BENCHES = {"interpolator": interpolator_bench, "spacing": spacing_bench, "ripple": ripple_bench}
+
+
+def main():
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: phase_post.py {{{','.join(BENCHES)}}} [run folder]")
+    folder = Path(sys.argv[2] if len(sys.argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        sys.exit(f"phase_post.py: no run folder (set SIGNOFF_DIR or name it): {folder}")
+    try:
+        BENCHES[sys.argv[1]](folder)
+    except (interpolator.PhaseError, raw.RawError, OSError) as error:
+        sys.exit(f"phase_post.py {sys.argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main()

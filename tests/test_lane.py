@@ -1,0 +1,489 @@
+import json
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import lane  # noqa: E402
+from baltrack import bitmap  # noqa: E402
+from baltrack.prbs import prbs7  # noqa: E402
+
+UI = lane.UI
+
+
+# interpolator code lines
+
+@pytest.mark.parametrize("code, sign_i, sign_q, on", [
+    (0, 0, 0, []),
+    (5, 0, 0, [0, 1, 2, 3, 4]),
+    (31, 0, 0, list(range(31))),
+    (32, 1, 0, list(range(32))),
+    (33, 1, 0, list(range(1, 32))),
+    (64, 1, 1, []),
+    (70, 1, 1, list(range(6))),
+    (96, 0, 1, list(range(32))),
+    (127, 0, 1, [31]),
+])
+def test_phase_lines_follow_the_code_table(code, sign_i, sign_q, on):
+    got_i, got_q, cells = lane.phase_lines(code)
+    assert (got_i, got_q) == (sign_i, sign_q)
+    assert [j for j, bit in enumerate(cells) if bit] == on
+
+
+def test_phase_lines_move_one_cell_line_a_step():
+    for code in range(128):
+        _, _, before = lane.phase_lines(code)
+        _, _, after = lane.phase_lines((code + 1) % 128)
+        assert sum(a != b for a, b in zip(before, after)) == 1
+
+
+def test_code_sources_drive_the_lines_to_the_cmos_rail():
+    text = lane.code_sources(SimpleNamespace(vdd=1.26), 33)
+    assert "vctl_phase_sign_i phase_sign_i_src 0 1.26" in text
+    assert "vctl_phase_cell0 phase_cell0_src 0 0" in text
+    assert "vctl_phase_cell1 phase_cell1_src 0 1.26" in text
+
+
+# stimulus
+
+def test_pwl_puts_each_edge_at_its_bit_start():
+    text = lane.pwl([0, 1, 1, 0], 0.0, 1.0, edge=20e-12, start=1e-9)
+    values = [float(v) for v in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels[0] == 0.0
+    middles = [(times[k] + times[k + 1]) / 2 for k in range(1, len(times), 2)]
+    assert middles == pytest.approx([1e-9 + UI, 1e-9 + 3 * UI], abs=1e-15)
+    assert levels[1:] == [0.0, 1.0, 1.0, 0.0]
+
+
+def test_pwl_ramps_the_held_level_with_the_rails():
+    text = lane.pwl([1, 1, 0], 2.3, 2.5, edge=20e-12, start=6e-9, ramp=4e-9)
+    values = [float(v) for v in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert (times[0], levels[0]) == (0.0, 0.0)
+    ramp_end = times.index(4e-9)
+    assert levels[ramp_end] == pytest.approx(2.5)
+    assert all(b >= a for a, b in zip(levels[:ramp_end], levels[1:ramp_end + 1]))
+    assert levels[ramp_end + 1:] == [2.5, 2.3]
+    assert (times[-2] + times[-1]) / 2 == pytest.approx(6e-9 + 2 * UI, abs=1e-15)
+
+
+def test_clock_i_rises_through_zero_at_time_zero():
+    text = lane.clock_sources(SimpleNamespace(vcc=2.5))
+    phases = {line.split()[0]: float(line.split()[-1].rstrip(")")) for line in text.splitlines()
+              if line.startswith("vclk")}
+    assert phases == {"vclk_ck_i_p": 0, "vclk_ck_i_n": 180, "vclk_ck_q_p": -90, "vclk_ck_q_n": 90}
+
+
+def test_supplies_ramp_as_a_raised_cosine_or_hold():
+    text = lane.supplies(SimpleNamespace(vcc=2.5, vdd=1.2))
+    points = [float(v) for v in text.split("pwl(")[1].split(")")[0].split()]
+    times, volts = points[0::2], points[1::2]
+    assert times[-1] == pytest.approx(lane.RAMP) and volts[-1] == pytest.approx(2.5)
+    assert volts[len(volts) // 2] == pytest.approx(1.25, abs=1e-4)
+    assert all(b >= a for a, b in zip(volts, volts[1:]))
+    held = lane.supplies(SimpleNamespace(vcc=2.5, vdd=1.2), ramp=0)
+    assert "dc 2.5" in held and "dc 1.2" in held and "pwl" not in held
+
+
+def test_data_starts_on_a_whole_clock_period():
+    for start in (lane.DATA_START, lane.FRONT_START):
+        assert start / lane.PERIOD == pytest.approx(round(start / lane.PERIOD), abs=1e-9)
+
+
+def test_pads_follow_the_cap_corner():
+    text = lane.data_source(SimpleNamespace(vcc=2.5), [0, 1], 1e-9)
+    pads = [line for line in text.splitlines() if line.startswith("xpad")]
+    assert len(pads) == 2 and all("cparasitic" in line for line in pads)
+    assert not any(line.lower().startswith("c") for line in text.splitlines())
+
+
+def test_without_self_heating_sets_selft_on_every_hbt_call():
+    text = "xq1 c b e 0 npn13G2 Nx=2 $ pair\nxm1 d g s 0 sg13_lv_nmos w=1u l=1u\n* npn13G2 comment\n"
+    out = lane.without_self_heating(text).splitlines()
+    assert out[0] == "xq1 c b e 0 npn13G2 Nx=2 selft=0"
+    assert out[1] == "xm1 d g s 0 sg13_lv_nmos w=1u l=1u"
+    with pytest.raises(lane.BenchError):
+        lane.without_self_heating("xq1 c b e 0 npn13G2 selft=1\n")
+
+
+# front end cut from the lane
+
+def test_front_subcircuit_keeps_the_lane_wiring():
+    text = (ROOT / "spice/lane.sp").read_text()
+    ports, front = lane.front_subcircuit(text)
+    body = front.splitlines()
+    assert body[0].startswith(".subckt lane_front") and body[-1] == ".ends lane_front"
+    names = [line.split()[0].lower() for line in body[1:-1]]
+    for name in lane.FRONT_INSTANCES:
+        assert name in names
+    assert not any(name.startswith(("xdm_", "xcv_", "xwcd", "xdiv2")) for name in names)
+    original = {line.split()[0].lower(): line for line in lane.netlist.parse(text)[0]["lane"][1]}
+    for line in body[1:-1]:
+        assert original[line.split()[0].lower()] == line
+    assert "din_p" not in ports and "rx_p" in ports and "data0" not in ports
+    wired = [line.split()[1] for line in body if "cparasitic" in line]
+    assert "din_p" in wired and "clkd_p" in wired and "sd0_p" in wired and "c2i_p" in wired
+    assert "data0" not in wired and "c4q_p" not in wired
+
+
+def test_front_subcircuit_fails_on_a_missing_block():
+    text = (ROOT / "spice/lane.sp").read_text().replace("xsd1 ", "xsdx ")
+    with pytest.raises(lane.BenchError, match="xsd1"):
+        lane.front_subcircuit(text)
+
+
+# the comparison on a synthetic lane
+
+class FakeRun:
+    def __init__(self, time, waves):
+        self.time = time
+        self.waves = waves
+
+    def v(self, name):
+        return self.waves[name]
+
+    def __getitem__(self, name):
+        return self.waves[name]
+
+
+def fake_lane(edge_from=None, latency=40, cycles=30, flip=None):
+    """Sixteen CMOS lines at 1.2 V that carry the bits sent through the bit map, word_clk at 1.244 GHz."""
+    positions = bitmap.read(ROOT / "doc/bit_map.md")
+    sent = prbs7(400)
+    period = 8 * UI
+    origin = lane.DATA_START + lane.LATENCY_GUARD + 0.3 * period
+    time = np.arange(0, origin + (cycles + 1) * period, 2e-12)
+    cycle = np.floor((time - origin) / period).astype(int)
+    waves = {"word_clk": np.where(((time - origin) % period) < period / 2, 1.2, 0.0)}
+    # lines change a quarter period before each word_clk rising edge
+    line_cycle = np.clip(np.floor((time - origin + period / 4) / period).astype(int), 0, cycles)
+    for name, position in positions.items():
+        index = 8 * line_cycle + position + latency
+        if name.startswith("data"):
+            bits = np.asarray(sent)[index]
+        else:
+            before, after = np.asarray(sent)[index], np.asarray(sent)[index + 1]
+            bits = before if edge_from is None else edge_from(before, after, index)
+        if flip and name == flip[0]:
+            bits = np.where(line_cycle == flip[1], 1 - bits, bits)
+        waves[name] = 1.2 * bits.astype(float)
+    stop = time[-1]
+    return sent, stop, FakeRun(time, waves), positions, cycle
+
+
+def test_compare_reads_a_clean_lane():
+    late_at_odd = lambda before, after, index: np.where(index % 2 == 1, after, before)
+    sent, stop, run, positions, _ = fake_lane(edge_from=late_at_odd)
+    result, margins = lane.compare(SimpleNamespace(vdd=1.2), sent, stop, run, positions)
+    assert result["data_errors"] == 0 and result["edge_errors"] == 0
+    assert result["data_bits"] >= 150
+    assert result["early"] > 10 and result["late"] > 10
+    assert lane.vote_problem(result) is None
+    setup = min(m[0] for m in margins.values())
+    assert setup == pytest.approx(2 * UI, abs=3e-12)
+
+
+def test_compare_counts_a_flipped_line_bit():
+    sent, stop, run, positions, _ = fake_lane(flip=("data3", 12))
+    result, _ = lane.compare(SimpleNamespace(vdd=1.2), sent, stop, run, positions)
+    assert result["data_errors"] == 1
+
+
+def test_edge_lines_copied_from_data_lines_fail():
+    sent, stop, run, positions, _ = fake_lane()
+    for i in range(8):
+        run.waves[f"edge{i}"] = run.waves[f"data{i}"].copy()
+    result, _ = lane.compare(SimpleNamespace(vdd=1.2), sent, stop, run, positions)
+    assert result["edge_errors"] == 0
+    assert "early" in lane.vote_problem(result)
+
+
+def test_vote_problem_in_both_directions():
+    assert "late" in lane.vote_problem({"early": 0, "late": 40})
+    assert "early" in lane.vote_problem({"early": 40, "late": 0})
+    assert lane.vote_problem({"early": 0, "late": 0})
+    assert lane.vote_problem({"early": 3, "late": 40}) is None
+
+
+def test_spacing_problem_limits():
+    assert lane.spacing_problem((0.5, 0.48)) is None
+    assert "rising" in lane.spacing_problem((0.02, 0.5))
+    assert "falling" in lane.spacing_problem((0.5, 0.9))
+
+
+def test_clock_spacing_reads_both_edges_of_the_lane_clocks():
+    time = np.arange(0, 6e-9, 0.2e-12)
+    clk_d = np.sin(2 * np.pi * time / (2 * UI))
+    # edge clock 0.5 UI later on its rising edge and 0.56 UI on its falling edge
+    clk_e = np.sin(2 * np.pi * (time - 0.53 * UI) / (2 * UI)) + 0.0942
+    run = FakeRun(time, {"xlane.clkd_p": clk_d / 2, "xlane.clkd_n": -clk_d / 2,
+                         "xlane.clke_p": clk_e / 2, "xlane.clke_n": -clk_e / 2})
+    rise, fall = lane.clock_spacing(run, 0.5e-9, 5e-9)
+    assert rise == pytest.approx(0.5, abs=0.005) and fall == pytest.approx(0.56, abs=0.005)
+    swapped = FakeRun(time, {"xlane.clkd_p": clk_e / 2, "xlane.clkd_n": -clk_e / 2,
+                             "xlane.clke_p": clk_d / 2, "xlane.clke_n": -clk_d / 2})
+    rise, fall = lane.clock_spacing(swapped, 0.5e-9, 5e-9)
+    assert rise == pytest.approx(1.5, abs=0.005) and fall == pytest.approx(1.44, abs=0.005)
+
+
+# stress on the lane's own devices
+
+DECK = """* deck
+.subckt lane a b vcc vdd gnd
+xq1 vcc a b gnd npn13G2 Nx=1
+xm1 b a gnd gnd sg13_lv_nmos w=1u l=1u
+.ends lane
+.subckt demux_input_load d vdd gnd
+xmn q d gnd gnd sg13_lv_nmos w=1u l=0.13u
+.ends demux_input_load
+xlane a b vcc vdd 0 lane
+xld a vdd 0 demux_input_load
+"""
+
+
+def test_stress_counts_only_the_lane_and_starts_when_the_rails_are_up():
+    time = np.linspace(0, 10e-9, 10001)
+    vcc = 2.5 * np.clip(time / 4e-9, 0, 1)
+    vdd = 1.2 * np.clip(time / 2e-9, 0, 1)
+    a = np.where(time < 3e-9, 0.2, 1.0)       # base high early
+    b = np.where(time < 3e-9, 0.0, 0.9)
+    a[(time > 3.3e-9) & (time < 3.31e-9)] = 1.4    # a gate spike before the rails are up
+    run = FakeRun(time, {"vcc": vcc, "vdd": vdd, "a": a, "b": b})
+    corner = SimpleNamespace(vcc=2.5, vdd=1.2)
+    start, (vce, device), (lv, mos) = lane.stress(DECK, run, corner)
+    assert start == pytest.approx(3.6e-9, abs=2e-11)
+    # before 3.6 ns vcc - b would read up to 2.4 V at the rail's top; after it, 2.5 - 0.9
+    assert vce == pytest.approx(1.6, abs=1e-3) and device == "xlane.xq1"
+    assert mos == "xlane.xm1" and lv == pytest.approx(1.0, abs=1e-3)
+
+
+# parameters and training
+
+def test_analog_latency_is_the_sum_of_its_parts():
+    assert lane.analog_latency_ui(3.0) == 122.0
+    assert lane.analog_latency_ui(2.0) == 121.0
+
+
+def test_pick_reads_mappings_and_attributes_and_fails_on_a_gap():
+    assert lane._pick({"window_ps": 12.0, "sampler.sensitivity_mv": 2}, "sampler",
+                      ("window_ps", "sensitivity_mv")) == {"window_ps": 12.0, "sensitivity_mv": 2.0}
+    assert lane._pick(SimpleNamespace(rj_rms_ps=0.2), "noise", ("rj_rms_ps",)) == {"rj_rms_ps": 0.2}
+    assert lane._pick({"codes": np.array([0, 16])}, "ripple", ("codes",)) == {"codes": [0.0, 16.0]}
+    with pytest.raises(lane.BenchError, match="aperture_ps"):
+        lane._pick({"window_ps": 1}, "sampler", ("window_ps", "aperture_ps"))
+
+
+def test_pulse_fit_of_a_known_channel():
+    bits = prbs7(lane.FRONT_BITS)
+    start = lane.FRONT_START
+    time = np.arange(0, start + (lane.FRONT_BITS + 1) * UI, UI / 64)
+    levels = 2.0 * np.array(bits) - 1
+    value = np.full(len(time), 0.004)
+    for k in range(len(bits)):
+        inside = (time >= start + (k + 3.25) * UI) & (time < start + (k + 4.25) * UI)
+        value += 0.2 * levels[k] * inside
+    pulse = lane.pulse_fit(time, value, bits, start, time[-1])
+    assert pulse["delay_ui"] == pytest.approx(3.25, abs=0.02)
+    assert pulse["start_ui"] == 3 - lane.PULSE_LEAD_UI
+    taus = pulse["start_ui"] + np.arange(len(pulse["volts"])) * pulse["dt_ui"]
+    high = taus[np.asarray(pulse["volts"]) > 0.1]
+    assert high.min() == pytest.approx(3.25, abs=0.04) and high.max() == pytest.approx(4.25, abs=0.04)
+    assert pulse["offset_v"] == pytest.approx(0.004, abs=5e-4)
+
+
+def test_train_reads_one_code_and_fails_otherwise(tmp_path):
+    corner = SimpleNamespace(folder=tmp_path)
+    script = tmp_path / "train.py"
+    script.write_text("import sys\nprint('updates = 5000')\nprint('code = 77')\n")
+    assert lane.train(corner, tmp_path / "p.json", script) == 77
+    script.write_text("print('code = 77')\nprint('code = 78')\n")
+    with pytest.raises(lane.BenchError):
+        lane.train(corner, tmp_path / "p.json", script)
+    script.write_text("import sys\nprint('code = 77')\nsys.exit(1)\n")
+    with pytest.raises(lane.BenchError):
+        lane.train(corner, tmp_path / "p.json", script)
+    script.write_text("print('code = 130')\n")
+    with pytest.raises(lane.BenchError):
+        lane.train(corner, tmp_path / "p.json", script)
+    with pytest.raises(lane.BenchError, match="missing"):
+        lane.train(corner, tmp_path / "p.json", tmp_path / "none.py")
+
+
+# ngspice runs
+
+def test_run_deck_puts_the_header_and_cells_after_the_title(tmp_path, monkeypatch):
+    deck = tmp_path / "block.sp"
+    deck.write_text("block testbench\n.param x=1\n.end\n")
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    corner = SimpleNamespace(header=header, cells=cells, run_folder=lambda name: tmp_path / "run")
+    (tmp_path / "run").mkdir()
+    monkeypatch.setattr(lane, "ngspice", lambda folder, deck_name, log_name: "")
+    folder = lane.run_deck(corner, deck)
+    lines = (folder / "block.sp").read_text().splitlines()
+    assert lines[:3] == ["block testbench", f".include {header}", f".include {cells}"]
+    assert lines[3:] == [".param x=1", ".end"]
+    with pytest.raises(lane.BenchError, match="missing"):
+        lane.run_deck(corner, tmp_path / "none.sp")
+
+
+@pytest.mark.parametrize("log, fails", [
+    ("Circuit: x\nNo. of Data Rows : 10\n", False),
+    ("Error: unknown subckt: xq1 a b c foo\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", True),
+    ("Warning: Interpolated raw file data!\n", False),
+    ("Error on line 12 : tran 1p 1n\n", True),
+])
+def test_ngspice_fails_on_any_error_line(tmp_path, monkeypatch, log, fails):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text(f"#!/bin/sh\nprintf '{log}'\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{__import__('os').environ['PATH']}")
+    if fails:
+        with pytest.raises(lane.BenchError):
+            lane.ngspice(tmp_path, "deck.sp", "deck.log")
+    else:
+        assert "Circuit" in lane.ngspice(tmp_path, "deck.sp", "deck.log") or "Warning" in log
+
+
+def test_ngspice_fails_on_its_exit_code(tmp_path, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\nexit 3\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{__import__('os').environ['PATH']}")
+    with pytest.raises(lane.BenchError, match="exit code 3"):
+        lane.ngspice(tmp_path, "deck.sp", "deck.log")
+
+
+def test_corner_needs_the_signoff_environment(tmp_path):
+    with pytest.raises(lane.BenchError):
+        lane.Corner({"SIGNOFF_CORNER": "tt"})
+    with pytest.raises(lane.BenchError, match="missing"):
+        lane.Corner({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "2.5", "SIGNOFF_VDD_CMOS": "1.2",
+                     "SIGNOFF_HEADER": str(tmp_path / "h"), "SIGNOFF_NETLIST": str(tmp_path / "c"),
+                     "SIGNOFF_DIR": str(tmp_path)})
+
+
+def test_parameter_file_has_every_key(tmp_path):
+    corner = SimpleNamespace(name="tt", folder=tmp_path)
+    results = {
+        "front": {"dt_ui": 1 / 32, "start_ui": 1.0, "volts": [0.0] * 40, "offset_v": 0.0, "fit_rms_mv": 0.5,
+                  "delay_ui": 3.1},
+        "sampler": {"window_ps": 12.0, "sensitivity_mv": 3.0, "aperture_ps": 2.0},
+        "interpolator": {**{k: [0.0] * 128 for k in ("clk_d_rise_ui", "clk_d_fall_ui", "clk_e_rise_ui",
+                                                      "clk_e_fall_ui")}, "settle_ui": 5.0},
+        "noise": {"rj_rms_ps": 0.2},
+        "ripple": {"codes": [0, 16], "vcc_ui_per_mv": [1e-4, 2e-4], "vdd_ui_per_mv": [1e-5, 2e-5]},
+    }
+    path, params = lane.write_parameters(corner, results)
+    written = json.loads(path.read_text())
+    assert written == params
+    assert written["bit_start_ui"] == 0.0
+    assert set(written["pulse"]) == {"dt_ui", "start_ui", "volts", "offset_v", "fit_rms_mv"}
+    assert written["latency"]["analog_ui"] == lane.analog_latency_ui()
+
+
+@pytest.mark.parametrize("late_frame", [0, 5])
+def test_frame_latency_takes_the_worst_frame(late_frame):
+    centre, latency = 7.2, 33
+    delays = np.full(12, 14.0)
+    delays[late_frame] = 17.5
+    capture = lane.DATA_START + (8 * np.arange(12) + latency + centre + delays) * UI
+    result = {"capture": capture, "latency": latency}
+    assert lane.frame_latency_ui(result, centre) == pytest.approx(17.5)
+    assert lane.frame_latency_ui(result, centre + 1) == pytest.approx(16.5)
+
+
+def test_latency_bound_holds_the_frame_bound():
+    assert lane.frame_bound_ui() == 26
+    assert lane.analog_latency_ui() == 56 + lane.frame_bound_ui() + 40
+
+
+def test_paused_lane_takes_the_code_at_the_pause(tmp_path, monkeypatch):
+    """A small RC deck in place of the lane: the cell lines read code 0 before the pause and 37 after."""
+    monkeypatch.setattr(lane, "head", lambda corner, title, cells: f"* {title}\n")
+    monkeypatch.setattr(lane, "data_source", lambda corner, bits, start, ramp=0.0: "")
+    monkeypatch.setattr(lane, "clock_sources", lambda corner: "")
+    monkeypatch.setattr(lane, "reference", lambda: "")
+    monkeypatch.setattr(lane, "lane_instance", lambda corner: "".join(
+        f"rload{j} phase_cell{j} 0 1meg\n" for j in range(32)) + "rsign phase_sign_i 0 1meg\n")
+    monkeypatch.setattr(lane, "DATA_START", 2e-9)
+    monkeypatch.setattr(lane, "PAUSE", 1e-9)
+    monkeypatch.setattr(lane, "RAMP", 0.2e-9)
+    (tmp_path / "lane").mkdir()
+    corner = SimpleNamespace(vcc=2.5, vdd=1.2, lane_cells=tmp_path / "cells",
+                             run_folder=lambda name: tmp_path / name)
+    paused = lane.PausedLane(corner, count=10)
+    data, cpu = paused.finish(37)
+    assert cpu >= 0
+    _, _, cells = lane.phase_lines(37)
+    before = data.time < 0.9e-9
+    after = data.time > 1.2e-9
+    for j in (0, 4, 5, 31):
+        assert np.all(data.v(f"phase_cell{j}")[before] < 0.01)
+        assert np.all(np.abs(data.v(f"phase_cell{j}")[after] - 1.2 * cells[j]) < 0.01)
+    assert np.all(np.abs(data.v("phase_sign_i")[after] - 1.2) < 0.01)
+    assert data.time[-1] == pytest.approx(2e-9 + 10 * UI, abs=1e-11)
+
+
+def test_eye_plot_draws_a_folded_eye(tmp_path):
+    import eye_plot
+    bits = prbs7(80)
+    start = 1e-9
+    time = np.arange(0, start + 82 * UI, UI / 40)
+    index = np.clip(np.floor((time - start) / UI - 3.3).astype(int), 0, 79)
+    value = np.where(np.asarray(bits)[index] == 1, 0.3, -0.3)
+    run = FakeRun(time, {"xlane.din_p": value / 2, "xlane.din_n": -value / 2})
+    eye = lane.measure.eye(time, value, UI, bits, start, start + 20 * UI, time[-1] - 2 * UI, 0.01)
+    assert eye.width_ui == pytest.approx(1.0, abs=0.03)
+    picture = tmp_path / "eye.png"
+    eye_plot.draw(run, bits, start, 0.01, eye, picture, "test")
+    assert picture.stat().st_size > 1000
+
+
+def test_paused_lane_is_started_again_once_at_the_fallback_step(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "head", lambda corner, title, cells: f"* {title}\n")
+    monkeypatch.setattr(lane, "data_source", lambda corner, bits, start, ramp=0.0: "")
+    monkeypatch.setattr(lane, "clock_sources", lambda corner: "")
+    monkeypatch.setattr(lane, "reference", lambda: "")
+    monkeypatch.setattr(lane, "lane_instance", lambda corner: "xbroken a b no_such_block\n")
+    (tmp_path / "lane").mkdir()
+    corner = SimpleNamespace(vcc=2.5, vdd=1.2, lane_cells=tmp_path / "cells",
+                             run_folder=lambda name: tmp_path / name)
+    paused = lane.PausedLane(corner, count=10)
+    try:
+        for _ in range(50):
+            if paused.state()[0] == "failed":
+                break
+            __import__("time").sleep(0.1)
+        assert paused.state()[0] == "failed"
+        paused.rescue()
+        assert paused.step == lane.FALLBACK_STEP
+        assert (tmp_path / "lane" / "lane_5ps.log").is_file()
+        for _ in range(50):
+            if paused.state()[0] == "failed":
+                break
+            __import__("time").sleep(0.1)
+        with pytest.raises(lane.BenchError, match="power-up failed"):
+            paused.rescue()
+    finally:
+        paused.abort()
+
+
+@pytest.mark.parametrize("late", [0.05, -0.03])
+def test_clock_phase_error_is_lane_less_model(late):
+    time = np.arange(0, 6e-9, 0.2e-12)
+    clk_d = np.sin(2 * np.pi * (time - (0.2 + late) * UI) / (2 * UI))
+    clk_e = np.sin(2 * np.pi * (time - (0.7 + late) * UI) / (2 * UI))
+    run = FakeRun(time, {"xlane.clkd_p": clk_d / 2, "xlane.clkd_n": -clk_d / 2,
+                         "xlane.clke_p": clk_e / 2, "xlane.clke_n": -clk_e / 2})
+    table = {"clk_d_rise_ui": 0.2, "clk_d_fall_ui": 1.2, "clk_e_rise_ui": 0.7, "clk_e_fall_ui": 1.7}
+    params = {"interpolator": {key: [0.0] * 5 + [value] for key, value in table.items()}}
+    assert lane.clock_phase_error_ui(run, 0.5e-9, 5.5e-9, params, 5) == pytest.approx(late, abs=0.002)

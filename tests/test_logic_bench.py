@@ -1,0 +1,80 @@
+"""Known answers for the logic bench's own helpers."""
+
+import sys
+from pathlib import Path
+from xml.etree.ElementTree import ParseError
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "rtl" / "bench"))
+
+import harness  # noqa: E402
+from icarus import SimulationError, read_results  # noqa: E402
+
+
+@pytest.mark.parametrize("code, lines", [
+    (0, (0, 0, 0x0000_0000)),
+    (1, (0, 0, 0x0000_0001)),
+    (31, (0, 0, 0x7FFF_FFFF)),
+    (32, (1, 0, 0xFFFF_FFFF)),
+    (33, (1, 0, 0xFFFF_FFFE)),
+    (63, (1, 0, 0x8000_0000)),
+    (64, (1, 1, 0x0000_0000)),
+    (95, (1, 1, 0x7FFF_FFFF)),
+    (96, (0, 1, 0xFFFF_FFFF)),
+    (127, (0, 1, 0x8000_0000)),
+])
+def test_code_table(code, lines):
+    assert harness.expected_lines(code) == lines
+    assert harness.decode_lines(*lines) == code
+
+
+def test_every_code_round_trips():
+    assert [harness.decode_lines(*harness.expected_lines(code)) for code in range(128)] == list(range(128))
+
+
+def test_lines_that_are_no_code():
+    assert harness.decode_lines(0, 0, 0x0000_0002) is None      # a hole in the thermometer
+    assert harness.decode_lines(1, 0, 0x0000_0000) is None      # odd quadrant with every cell on I
+    assert harness.decode_lines(0, 1, 0x0000_0001) is None      # cells counted from the wrong end
+
+
+def test_signs_are_not_swapped():
+    # the same cells under swapped sign lines stand for codes half a turn apart
+    assert harness.decode_lines(1, 0, 0xFFFF_FFFE) == 33
+    assert harness.decode_lines(0, 1, 0xFFFF_FFFE) == 97
+
+
+def test_frequency_for_an_offset():
+    assert harness.ppm_steps(100.0) == pytest.approx(-0.8192)
+    assert harness.ppm_steps(-100.0) == pytest.approx(0.8192)
+
+
+def write(folder, text):
+    path = folder / "results.xml"
+    path.write_text(text)
+    return path
+
+
+def test_results_name_each_case(tmp_path):
+    xml = write(tmp_path, """<testsuites><testsuite name="all">
+        <testcase name="first" classname="m"/>
+        <testcase name="second" classname="m"><failure message="x"/></testcase>
+        <testcase name="third" classname="m"><error message="y"/></testcase>
+        </testsuite></testsuites>""")
+    assert read_results(xml) == [("first", True), ("second", False), ("third", False)]
+
+
+def test_results_missing(tmp_path):
+    with pytest.raises(SimulationError):
+        read_results(tmp_path / "results.xml")
+
+
+def test_results_without_cases(tmp_path):
+    with pytest.raises(SimulationError):
+        read_results(write(tmp_path, "<testsuites><testsuite name='all'/></testsuites>"))
+
+
+def test_results_garbled(tmp_path):
+    with pytest.raises(ParseError):
+        read_results(write(tmp_path, "<testsuites><testsuite name='all'><testcase"))

@@ -25,4 +25,4 @@ The lane comparison (`bench/lane.py`) and later the RTL read their order from th
 
 D1 samples on the falling edge of `clk_d` and D0 on the rising edge, so with the dividers as wired in `spice/lane.sp` the frame starts with D1's bit. E1 samples half a UI after D1, between D1's bit and the following D0 bit, and E0 half a UI after D0.
 
-The table was read off the lane at tt (bench `lane`, schematic, code 110), where every data line matched the PRBS7 sent at exactly one offset and every edge line matched at the offset this table gives. The dividers have no reset, so a divider that starts in its other state shifts every line by the same two or four bits. That moves the frame boundary, which the comparison's latency absorbs, and leaves this order unchanged.
+The table was read off the lane at tt (bench `lane`, schematic, code 110), where every data line matched the PRBS7 sent at exactly one offset and every edge line matched at the offset this table gives. It held again at tt and code 44 after the bench's clocks were moved so that ck_i rises through zero at t = 0 (0 errors in 224 data bits and 108 edge bits). The dividers have no reset, so a divider that starts in its other state shifts every line by the same two or four bits. That moves the frame boundary, which the comparison's latency absorbs, and leaves this order unchanged.

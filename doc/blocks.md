@@ -63,3 +63,63 @@ Both interpolators take the same seven-bit code k (0 to 127), decoded by `phase_
 Each step moves one cell line, and at a quadrant crossing the sign of the side that has just emptied toggles in the same step. Cell weights follow the arctangent law, so that with all of the first p cells on one side the phase within the quadrant is p x 90/32 degrees: the share of the current on the far side after p cells is sin(phi)/(sin(phi) + cos(phi)) with phi = p x 90/32 degrees, and cell j carries the difference between p = j + 1 and p = j.
 
 The edge interpolator is the same block with its inputs turned by 90 degrees (ck_q in place of ck_i, and ck_i inverted in place of ck_q), so clk_e lags clk_d by 0.5 UI at every code.
+
+## Model parameter file
+
+The lane and model benches measure the blocks at their corner and write `model_params.json` in the run folder. `model/params.py` reads it, and fails on a missing file, a missing key, a wrong length or a value that is not a finite number. Times are in UI of 100.47 ps unless the key names another unit. Every phase is a time modulo the 2 UI clock period, counted from t = 0 of the bench, where the source clock `ck_i_p - ck_i_n` crosses zero going up.
+
+| key | contents |
+|---|---|
+| `format` | `"baltrack-model/1"` |
+| `corner`, `source`, `run` | corner name, `"schematic"` or `"extracted"`, and the bench run that wrote the file |
+| `bit_rate_hz` | 9.953e9 |
+| `pulse.dt_ui`, `pulse.start_ui`, `pulse.volts` | pulse response at the sampler input (`din_p - din_n`, volts) to one +1 bit of the source, as the least-squares fit over a PRBS run: the waveform is `offset_v + sum_k a_k h(t - k)` with `a_k` = +1 or -1. Sample i lies at `start_ui + i dt_ui` after the start of its bit at the source |
+| `pulse.offset_v` | the fit's constant term |
+| `pulse.fit_rms_mv` | the fit's rms residual, so the model can say how linear the limiter was |
+| `bit_start_ui` | start of bit 0 at the source, modulo 2 UI |
+| `sampler.window_ps`, `sampler.sensitivity_mv`, `sampler.aperture_ps` | setup plus hold window; the input that the sampler resolves within its window; the sampling instant's lead on the clock crossing at the sampler pins |
+| `interpolator.clk_d_rise_ui`, `clk_d_fall_ui`, `clk_e_rise_ui`, `clk_e_fall_ui` | 128 values each, the crossing at the sampler pins for each code (D0, D1, E0, E1 in that order). Both interpolators run in the sweep, because each loads the shared 50 ohm clock sources and the data interpolator alone reads 0.047 UI early. |
+| `interpolator.settle_ui` | time from a code step at the control pins until the phase is within a quarter step of its final value, the worst step measured |
+| `noise.rj_rms_ps` | random jitter at the sampler, the worse of codes 0 and 16 |
+| `ripple.codes`, `ripple.vcc_ui_per_mv`, `ripple.vdd_ui_per_mv` | sampling phase moved, in UIpp per mVpp of a 100 MHz tone on the die side of each rail, at each listed code; the model repeats the pattern every 32 codes and interpolates between listed codes |
+| `latency.analog_ui` | from the sampling instant to the falling edge of the 155.52 MHz word clock that the logic captures the bit on, worst line |
+
+The model adds the logic's own pipeline (below) and the interpolator settling to `latency.analog_ui`, and rounds up to whole updates. Mismatch is not in the file. The model charges the spacing row's limit (0.03 UI) and the sampler offset row's limit (10 mV) as static offsets of the data samplers.
+
+## Loop arithmetic
+
+The logic and `model/loop.py` do the same integer arithmetic, once an update (one 77.76 MHz cycle, 128 bits).
+
+- Vote: over the 128 bit pairs of an update, a pair with d(k) != d(k+1) counts early when the edge sample between them equals d(k), and late when it equals d(k+1). The vote is +1 when early > late, -1 when late > early, and 0 otherwise. A clock that samples early must be delayed, and a larger code delays it, so +1 raises the code.
+- Registers: `phase` is unsigned, 7 integer bits (the code) and 20 fraction bits, and wraps. `freq` is signed, in the same units, and saturates at plus and minus 2 steps (2 x 2^20 LSB).
+- Update: `phase += (vote << (20 - kp_shift)) + freq`, then `freq = sat(freq + (vote << (20 - ki_shift)))`. The code is `phase[26:20]`.
+- Gains: wide mode `kp_shift` 0 and `ki_shift` 9; narrow mode 6 and 18. Hold mode freezes both registers. Both registers also freeze while the transition-density check fails.
+
+## Logic ports and word order
+
+The top (`rtl/cdr_logic.sv`) runs on the 155.52 MHz word strobe `wclk` from `word_divider` and its own divide-by-two.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| wclk | in | 1 | word strobe, 155.52 MHz; the lines are captured on its falling edge |
+| rst_n | in | 1 | asynchronous reset, active low |
+| lines | in | 128 | `lines[8n + b]` is output `q<b>` of the demux_1to8 on line n, n = 0 to 7 for data0 to data7 and 8 to 15 for edge0 to edge7 |
+| reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 4, 32, 1, 32 | register port, written on the rising edge of wclk |
+| phase_sign_i, phase_sign_q, phase_cell | out | 1, 1, 32 | interpolator control, as the code table above |
+| lock, loss_of_signal, cal_fail | out | 1 each | status |
+
+Within one 155.52 MHz word, data bit `8b + p` of the 64 is `lines[8n + b]` where `datan` has position p in `doc/bit_map.md`, and edge sample `8b + p` is `lines[64 + 8n + b]` for `edgen` at position p. It lies between data bits `8b + p` and `8b + p + 1`, the latter in the next word for the last one. `demux_2to1` puts two words side by side, the earlier in the low half, so an update sees 128 data bits and 128 edge samples.
+
+## Plant of the logic bench
+
+`model/plant.py` stands for everything between the interpolator code and the 128 lines. The logic bench (cocotb on Icarus) and the model's own loop use the same plant.
+
+```python
+plant = Plant(params, ppm=0.0, sj_uipp=0.0, sj_hz=0.0, ripple_mvpp=0.0, rj_ps=0.3,
+              sampler_offset_mv=(0.0, 0.0, 0.0, 0.0), dead=False, pattern="prbs7", seed=1)
+word = plant.word(code)      # one 155.52 MHz word as a 128-bit integer in the order above
+plant.phase_error_ui         # sampling phase of D0 less the eye centre, last bit of that word
+plant.errors(data_bits)      # bits sent, to check the PRBS checker against
+```
+
+`word(code)` takes the code that the logic puts out during that word. The plant applies it after the analog latency and the interpolator settling, and returns the lines as the logic captures them, so the bench needs no delay of its own. `dead=True` gives a quiet input, where each sampler's decision is set by its offset.

@@ -20,6 +20,24 @@ Each failure met while building the first lane, with its cause and the fix. The 
 
 **One ck4 for all four demultiplexers.** The first-stage demultiplexers take ck2 from the divider's i and q, 100 ps apart, so one shared ck4 cannot sit at the centre of both windows. ck4 is the second divider's q, which centres D1 and E1 and leaves D0 and E0 about 100 ps from their capture instant.
 
+**The eye measurement could not fail.** `eye_width_ui` took one UI less the spread of the zero crossings, so a 1 mV eye and a waveform that had lost a bit both read 1.000 UI. The eye is now folded against the bits sent: every bit in the window must clear zero by the sampler's sensitivity on its own side, the width is the longest span of phase over which they all do, and a waveform whose crossings do not match the transitions sent fails the measurement. The sensitivity is the sampler run's own figure at the bench's corner.
+
+**Edge lines at the data phase passed the edge check.** Edge samples were compared only where the data does not change, where a sample taken at the data phase matches as well, so an edge interpolator stuck at the data phase gave no edge errors. The lane now prints the clk_e to clk_d spacing at the sampler pins for both clock edges and counts early and late edge samples at data transitions. A run fails when a spacing lies outside 0.35 to 0.65 UI, which an edge clock at the data phase (0 UI) cannot pass. A one-sided vote is printed and explained but does not fail the run, because a fixed code a few steps from the lane's own lock point gives one too: with the reworked interpolator the model put the lock at code 111 at tt, where the lane's clocks sat 0.049 UI later than the interpolator run's table said, and all 115 edge samples at transitions read late. The lane therefore also prints `clock_phase_error_ui`, its own sampling-edge phases less the model's at the trained code.
+
+**The power-up rang the rails to 3.4 V.** The 1 ns linear ramp drove the package's 1 nH against about 170 pF of die capacitance, which rings near 400 MHz with a Q of about 5. vcc reached 3.44 V and vdd 1.53 V within 2 ns of the start, which is where the 1.81 V VCE seen while settling came from. The rails now rise as a raised cosine over 4 ns and overshoot by less than 1% (2.514 V on vcc at tt).
+
+**The power-up took 14 ns.** With the bias that drives the gate line from an HBT follower, vbn is within 1% of its final value 6 ns after the start, the dividers and word_clk run at their rates from about 4.5 ns, and the clk_d phase at the sampler pins is within 0.01 UI of its final value by 6 ns and within 0.003 UI by 9 ns (tt, power-up probe of the lane at code 0). Bit 0 now leaves the source at 6.43 ns (32 clock periods), and the first word is compared 3.5 ns later.
+
+**The code search ran the front end three or four times.** The code now comes from the logic trained on the model, so the front end runs once, for the pulse response. The block runs (front end, sampler, noise, interpolator, ripple and the demultiplexer power) go three at a time, and the lane deck powers up at code 0 in a fourth process meanwhile. It runs in ngspice's pipe mode, stops 1 ns before bit 0, and takes the trained code through `alter` before it resumes, so only the 26.7 ns from the pause onwards wait for the training. At tt the block runs took 6.7 min of wall time and the lane 15.4 min after the pause on a loaded machine (scratch run with the sampler deck's result of an earlier run), 22.1 min in all. The lane deck itself took 999 CPU s, 3.9 CPU s a bit.
+
+**The front end stopped with self-heating on.** The front-end run takes the cells as the deck benches do, with self-heating on. With a 5 ps step cap it stopped in "timestep too small" at the first limiter stage's input follower at tt, after 2.5 ns with the default solver and 4.4 ns with KLU. With a 2 ps cap it runs through.
+
+**Self-heating narrows the front end's eye by 0.07 UI.** The same 160-bit front-end run at tt gave a horizontal eye of 0.848 UI at the zero threshold with the kit's self-heating on and 0.914 UI with `selft=0`, and the least-squares pulse fit left 19.8 mV and 12.5 mV rms. The difference is pattern-dependent delay from the thermal memory of the HBTs. The lane deck still runs with `selft=0`, so its eye is optimistic by about that much until its power-up solves with self-heating on. The model's pulse comes from the front end with self-heating on, but a linear fit cannot carry thermal memory, so the model's eye does not see it either.
+
+**The interpolator pairs see 2.17 V of VCE at power-up.** With the stress window starting when both rails reach 90% (3.47 ns at tt), the largest VCE in the lane is 2.17 V, on the interpolating pairs of both interpolators (`xq_q_plus_b`, `xq_q_minus_a`, `xq_i_plus_b` and their neighbours) between 3.49 and 3.57 ns, while their AC-coupled bases are still rising towards the pair bias. From the first data bit on the largest VCE is 1.44 V. The largest sg13_lv voltage is 1.306 V on the word clock driver's first inverter (`xm1nn`) at 4.0 ns. At ff_cold with 125 C (bench stress) it was 1.851 V on the same pairs. The interpolator now puts most of its bias and base capacitance on vcc, and the stress bench then gives 1.368 V at ff_cold with 125 C, on the bias follower (`xbias.xqf`) during the power-up. The word clock driver's first inverter still reaches 1.389 V there (`xm1pn`, 4.2 ns), and 1.353 V in the ff_cold lane, against 1.32 V.
+
+**The power-up stopped at ff_cold with 125 C.** The stress bench's lane stopped in "timestep too small" at 4.2 ns, at the first limiter stage's input follower, although the lane runs without self-heating. The data source sat at its full common mode from t = 0 while the die's vcc ramped from zero, so we let the source's common mode rise with the rails on the same raised cosine, as a driver on the same module supply would. That alone did not help (the run then stopped at 3.9 ns, and at 4.4 ns with the default solver in place of KLU). With a 2 ps step cap it runs through. The stress bench now runs at 2 ps, and the lane bench starts its power-up again at 2 ps if it fails at 5 ps. The ff_cold lane at -40 C ran through at 5 ps.
+
 ## Blocks
 
 **Limiter gain was 3.4 dB.** The first stage had 20 ohm of emitter degeneration on top of the npn13G2's own emitter resistance and the follower's. Removing it and going to an Nx=6 pair gave 10.7 dB. A cascode was added because the off pair device reached 1.93 V VCE at ff_cold.
@@ -37,3 +55,61 @@ Each failure met while building the first lane, with its cause and the fix. The 
 **Interpolator pairs limited.** At the full clock swing the pairs limit and the arctangent weights stop working (0.08 to 0.1 UI INL). A capacitive divider brings the pairs to about 95 mVppd, and pairs of Nx=10 at under 0.1 mA per unit keep their gain in step with their current. Keep-alive sinks let an empty side take its first cell without a 1 ns recovery, and the sign switches are 80 um wide so the cell tails keep 0.38 V at ss_cold.
 
 **Channel ladder missed the model by 0.4 dB.** Branch fits weighted against the whole series impedance left errors as large as the loss terms. Fitting against the loss terms alone and refining every element against the complex S21 brought the miss under 0.01 dB.
+
+**Bias passed the 1.2 V rail into every tail.** The bias copied the reference into 5 mA through short-channel NMOS and PMOS mirrors on vdd, whose output drains move with vdd, so the tail current rose 30 to 45 % per volt of vdd (41 to 52 % per volt at 100 MHz), and sat 5 to 12 % above the block testbenches' stand-in at tt and ff_cold. `bias` is now a replica (one npn13G2 diode over one diode-connected tail unit at 100 uA) copied onto the line by a 2 mA npn13G2 follower from vcc, so vdd does not reach vbn at all, and the tails sit within 0.5 % of the stand-in except at ss_hot (-3.1 %). A 21 kohm base resistor in the replica cancels half of the follower's base-current loss, because a 47 kohm one made vbn overshoot 36 mV at power-up. The line now settles within 5 mV in 1.5 to 5.0 ns after a 1 ns rail ramp, and in 9.3 ns at ss_hot, where the follower's base current at low beta starves the replica (13 to 23 ns before). The details are in `doc/notes/bias.md`.
+
+**Word clock driver at 1.56 V VCE at ff_cold.** The off device's collector must hang far enough under vcc at ff_cold, and the on device's close enough to it at ss_hot, which fixes the swing at 0.65 V. A 1.2 mA tail with 450 and 540 ohm and 150 fF coupling capacitors gives 1.495 V at ff_cold and keeps the ss_cold delay (309.2 ps). The same swing at 0.8 mA cost 19 ps.
+
+**Headroom decks left out the lane's IR drop.** The block headroom decks ran from ideal rails, while the lane's own 130 to 168 mA drops 65 to 84 mV across the package. With the rest of the lane's current sunk on the die side of the package resistor, the smallest tail voltages at ss_cold fell from 0.354 to 0.306 V (limiter), 0.370 to 0.311 V (divider), 0.350 to 0.273 V (word clock driver) and 0.26 to 0.224 V (converter's NMOS pair). The last two are under the tail unit's 0.3 V and stay open.
+
+**Stand-in loads lighter or heavier than the blocks they stand for.** The word clock stand-in carried 180 um of gate against 31 um of real clock pins, and the demultiplexer input stand-in was a bare inverter on an ideal rail whose output had no load. Both are now the real input stages (`demux_input` from `spice/demux_1to8.sp` with the first flop's gates, and the seventeen clock buffer input stages with the stages they drive), and each takes the rail it is given. With the real pins the word clock edges at ss_cold are 50 ps rather than 79 ps.
+
+**Interpolator sweep read a clock offset as nonlinearity.** The first sign-off sweep ran its clock sources at 4.977 GHz, 100 ppm above half the bit rate that the measurement assumes. Over the 70 ns sweep the phase slid by 7 ps, which read as 0.073 UI of INL and a 5.5-step jump from code 0 to 1. The decks now run at 4.9765 GHz, and the measurement refuses a source clock more than 10 ppm off.
+
+**Real samplers made the interpolator bench three times slower.** With four `sampler` and two `divider` instances as loads the two interpolators cost about 14 CPU s per ns against 6 with stand-ins, and at a 5 ps step cap the transient stopped with "timestep too small" in an npn13G2 with self-heating. The interpolator and spacing benches load each clock line with the latch clock pairs under one upper device a side. The ripple bench keeps a real sampler and runs with a 4 ps cap.
+
+**Ripple bench read start-up drift as ripple.** The clock phase settles from the operating point with a time constant of about 1.2 ns and some 1.5 ps in all. Measured from 2.5 ns, that tail read as 0.0011 UIpp on the 2.5 V rail where the tone alone gives 0.0008 at the clock pins. The bench now measures one tone period from 5 ns, and the code sweep starts stepping at 3 ns and reads code 0 after the wrap.
+
+**demux_1to8 lost bits at 1.14 V and overstressed its devices at 1.26 V.** The word latches read the masters' storage nodes through pass gates whose enable was a pass-gate copy of ckb, which reached mid-rail about 190 ps after the internal clock fell, so a latch conducted for about 70 ps and a master's weak keeper pulled the shared node back (59 of 256 bits wrong at ss_cold, 53 at ss_hot). The latches now read the masters' static inverters, and en and enb are made beside ck and ckb from a three-stage clock splitter, so they close with the masters. The largest sg13_lv voltage, 1.355 V at ff_cold, came from always-on weak keepers, whose channel couples each write onto the keeper inverter's output, and from ckb trailing ck by about 50 ps, which left each C2MOS stage half open. The keepers are now feedback inverters behind pass gates that are off while the latch is open, and the splitter keeps ck and ckb within 4 ps. Closing with the masters shortened the word latches' window, so they now have their own feedback loop behind a pass gate and a buffered output. The demux bench times its line edges from the driver delay it measures at its own corner and prints `lv_max_v` over the IP's devices. It gives 0 errors at every corner, but 1.425 V at ff_cold, on the word_divider's ck/ckb cross pair, so that row stays open. The block note gives each step with its figures.
+
+**Data-to-edge spacing fails under mismatch.** With the kit's mismatch models the spacing bench gives an `error_ui` sigma of 0.166 UI over ten samples at tt, against 0.006 UI without mismatch, so the 3-sigma figure is 0.54 UI for a limit of 0.03. The rising and falling edges of each clock move apart, which is a duty-cycle error. Every npn13G2 draws its own 10% area offset whatever its size, about 2.5 mV of VBE, and the interpolating pairs see only 95 mVppd (1.5 mV/ps at the crossing), so each pair offset is worth a few picoseconds. In one draw (seed 6, run from a scratch folder) the worst gap was 0.125 UI with HBT mismatch alone and 0.024 UI with only MOS, resistor and capacitor mismatch. With HBT mismatch kept only in the interpolating pairs and their bias replica it was 0.17 UI, and kept only in the buffer stages and followers 0.05 UI, so the pairs set most of it. Nothing in the block is fixed yet. The candidate is a slow loop that senses the average of each output and cancels the offset at the buffer input, which holds both edges of each clock half a period apart.
+
+**Random jitter of 0.43 to 0.52 ps at the samplers.** The noise bench finds 0.4 to 0.5 ps in the clock path alone. At tt 39% of that noise power lies below 300 MHz, from the interpolator's 3 kohm base bias resistors held to kT/C by the 420 fF at each base and amplified by the interpolator's DC gain, and most of the rest up to 10 GHz, from its pairs, loads and buffer. A trial with both input capacitors 2.5 times larger only brought tt from 0.432 to 0.396 ps, because the pairs' own noise then takes over, so the interpolator needs less low-frequency gain or noise. No fix is made yet, and the row stays open.
+
+**Sampler offset of 31.7 mV at three sigma.** The kit spreads every npn13G2's emitter area by 10% whatever its Nx, about 3.7 mV of VBE for one pair. The spread also scales the emitter resistance, which adds about 4 mV in the master's data pair at 2 mA, and that pair alone gives a sigma of 7.4 mV over the same ten seeds. The samplers carry no trim, so the row stays open with that figure.
+
+**No sampler slip that keeps a working flip-flop fails the tolerance row.** A master tail of 10 units where 40 are meant widens the window from 0.63 to 4.8 ps at tt and raises the sensitivity from 1.3 to 27 mV, which the model turns into 0.62 UIpp against 0.68 on its hand-made tt file. With 4 units the master no longer regenerates and the window deck finds no bracket.
+
+**Sampler and noise bench slips.** ngspice took `nref + ntest` as slightly more than the integer it equals, so a hold frame ran as a setup frame. Frame bounds are now half-integers. In the control language `let d = q > 0` redirected to a file named `0`, so the first offset bisection never moved, and decisions are now made in `if` blocks. The balanced DC point of the noise bench and the window deck's operating point at ss_hot needed `noopiter`.
+
+**Interpolator pairs at 2.3 V of VCE during power-up.** The pair bases of `phase_interpolator` reach their bias through 1.2 kohm into 0.95 pF and then 3 kohm into 420 fF, all to ground, and lagged the lane's 4 ns rail ramp by a few nanoseconds. When the rails reached 90% the bases were still near 0.8 V, the sinks held the pair emitters near 50 mV, and the collectors sat at vcc with no load current, which gave 2.19 V in the lane at tt and 2.3 to 2.4 V in the block's power-up deck at tt, ss_cold and ff_cold. Most of both capacitances now goes to vcc, so the bases follow the ramp at about the bias fraction of vcc while the totals, and with them the operating point, the clock division and the kT/C noise, stay as they were. The power-up deck (`bench/blocks/pi_powerup.sp`, schematic) now gives at most 1.34 V in the block at tt, 1.41 V at ss_cold and 1.53 V at ff_cold, the last in buffer stage 1 while vbn overshoots, with the pairs at 1.32, 1.39 and 1.47 V. The sweep, noise and ripple figures at tt stay met. The lane has not been rerun with the fix.
+
+## Logic
+
+**The logic bench ran at 3.6 ms a word.** The first RTL extended the PRBS and counted ones bit by bit in loops, in continuous assignments that Icarus evaluated again on every change of their 128-bit inputs. The whole bench would have taken about 40 minutes. The checker now extends both patterns in wide slices (PRBS7 through x^28 + x^24 + 1, the fourth power of its polynomial), counts ones in a tree of fields, and does both inside the clocked blocks, and the generator runs only in loopback. Icarus alone then takes about 0.15 ms a word, and the bench with cocotb and the plant about 0.6 ms.
+
+**Lock held through a frequency step.** The first lock detector only asked that the votes balance over a window. After a step from +100 to -100 ppm the narrow loop slipped about 26 UI a window, and a slipping bang-bang loop votes early and late in turn, so the sum stayed near zero and lock held for 5,000 updates. The vote now also counts edge samples that differ from two equal data bits around them, which never happens while the data samplers sit in the eye. A lock window must have at most 64 of them and fails above 256. The retrain case steps from +100 to 0 ppm and now drops lock after two windows.
+
+**The plant could not be imported under cocotb.** The cocotb runner hands its own `sys.path` to the simulator's Python and drops the `PYTHONPATH` given in its environment, so `model.plant` was not found. The bench scripts now put the repository root on `sys.path` before they call the runner.
+
+## Model
+
+**The plant took 290 us a word.** The first plant convolved the pulse response with the bits at every sample and interpolated a phase table, about 80 small numpy calls a word at 2 to 3 us each on this machine. For PRBS7 the waveform at the sampler repeats every 127 UI, so it is now computed once on a grid of 1/2048 UI and read at each sample, random jitter is drawn 256 words at a time, and a word with one code needs no per-sample code lookup. A word now takes about 45 us in lock and up to 100 us with offset, jitter and ripple.
+
+**Tolerance runs started off lock.** With the pipeline filled with the starting code, the samplers fell 0.03 UI behind the data at 100 ppm in the first updates. Under 0.6 UIpp of 10 MHz jitter a narrow bang-bang loop has so little gain that this error took thousands of updates to decay, so the tolerance depended on the run length. The runs now start as a long lock leaves the loop (frequency register preset, the codes in the pipeline along its ramp, E0 at its fractional lock code), run 300 updates without jitter, and start the jitter at a zero crossing.
+
+**Peaking read 0 dB against a 10 kHz reference.** The integral path's zero lies near 3 kHz, and the narrow loop's gain peaks near 10 kHz at +0.043 dB, so a 10 kHz reference hid the peaking. The reference is now 1 kHz, where the gain is within 0.011 dB of unity, and the peaking on the hand-made file reads 0.053 dB.
+
+**The starting code moved with the data samplers.** The code at the eye centre was first chosen from D0, so shifting the data samplers to test a static offset also moved the loop's starting bit by half a UI. It is now chosen from E0, which is where the loop locks.
+
+**Short tolerance runs read high.** The first tolerance runs took the margin over 900 updates and gave 0.675 UIpp on the hand-made file, and 1,800 updates gave 0.655. The worst coincidence of jitter peak, ripple, interpolator error and code grid turns up only over tens of code turns at 100 ppm, and the worst margin at 0.6 UIpp settled near 0.021 UI only beyond 3,600 updates. The 10 MHz figure now takes 4,000 updates (0.640 UIpp), and the tolerance curve, which is only plotted, keeps 1,800.
+
+**Logic latency taken from the logic.** The model first assumed 3 updates from capture to code. The logic's own description gives 1 update in the model's convention (the code from update u is put out from update u + 2), and `LOGIC_PIPELINE_UPDATES` now holds 1. On the hand-made file this moved the bandwidth from 80.8 to 80.7 kHz and the peaking from 0.054 to 0.053 dB, because a narrow loop's latency is small against its time constants.
+
+**Register writes were lost after reset.** Once `rst_n` was released through two flip-flops, the bench's first register writes and reads, made on the edge after `rst_n` rose, met the logic still in reset. The PRBS31 case then checked PRBS31 data against PRBS7 and never found sync. The bench now waits three rising edges after `rst_n`, and the register map gives the rule.
+
+**The dead-input case missed the cleared frequency register.** The bench reads the register once an update and looked for a zero, but the clear lands one clock after the retrain begins and the first wide-gain vote follows one clock later, so the zero was seen or missed with the phase of the update against the reset. The case now takes the register one update into the retrain and accepts one wide-gain vote (2^11 LSB) on it.
+
+## Integration
+
+**The sweep with one interpolator read 0.047 UI early.** To save CI time the code sweep once ran the data interpolator alone and took clk_e as clk_d plus 0.5 UI. The lane at tt then voted late at every data transition (0 early, 115 late) at the code the logic trained on the model. Both interpolators hang on the same 50 ohm clock sources, and each one's input network slows the clock at the other's pins, so the lone interpolator was 0.044 to 0.049 UI early against the lane. The sweep runs both interpolators again.

@@ -20,22 +20,24 @@ No sg13_lv device sees the follower or emitter levels. The largest sg13_lv volta
 
 ## Measured figures
 
-Every figure comes from the schematic. `tran` is `bench/blocks/cml_to_cmos_tran.sp`, which drives 16 bits of 1010 and then one PRBS7 period from an upper-level source (common mode 0.2 V below vcc, 50 ohm per side, 100 ps edges, 10 fF of wire per side) into the block. The block in turn drives the lane's load, a 1u/2u inverter gate and 20 fF of wire. Delays run from the crossing at the block's pins to out crossing vdd/2. Rise, fall and duty cycle come from the 1010 part, and dcd is the falling delay less the rising delay. `stress` is `bench/blocks/cml_to_cmos_stress.sp`, which runs 30 ns of the same pattern at 400 mVppd with the common mode 0.1 and 0.3 V below vcc, and at 800 mVppd with it 0.2 V below.
+Every figure comes from the schematic. `tran` is `bench/blocks/cml_to_cmos_tran.sp`, which drives 16 bits of 1010 and then one PRBS7 period from an upper-level source (common mode 0.2 V below vcc, 50 ohm per side, 100 ps edges, 10 fF of wire per side) into the block. The block in turn drives the lane's load, `demux_input_load` from `bench/loads.sp` (the real `demux_1to8` line input stage with the first flop's data gates, on a rail of its own so that the block's current is its own) and 20 fF of wire. Delays run from the crossing at the block's pins to out crossing vdd/2. Rise, fall and duty cycle come from the 1010 part, and dcd is the falling delay less the rising delay. `stress` is `bench/blocks/cml_to_cmos_stress.sp`, which runs 30 ns of the same pattern at 400 mVppd with the common mode 0.1 and 0.3 V below vcc, and at 800 mVppd with it 0.2 V below. There both rails come through the package path (0.5 ohm, 1 nH, with the lane's decoupling), DC sinks on the die side of the package resistors carry the rest of the lane's current (130, 150 and 168 mA on vcc at 2.375, 2.5 and 2.625 V, 17 mA on vdd), the source's common mode hangs from the die-side vcc, and the load sits on the block's own vdd.
 
 | figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | deck |
 |---|---|---|---|---|---|---|
-| delay, 1010 rising / falling, 400 mVppd (ps) | 238.6 / 246.7 | 290.8 / 305.1 | 208.2 / 209.5 | 268.1 / 297.5 | 239.0 / 215.9 | tran |
-| delay over PRBS7, mean (min to max), 400 mVppd (ps) | 242.7 (238.7 to 246.8) | 298.0 (290.8 to 305.1) | 208.9 (208.3 to 209.7) | 283.2 (268.2 to 298.6) | 227.5 (215.7 to 239.2) | tran |
-| delay over PRBS7, mean, 200 mVppd (ps) | 247.9 | 310.2 | 212.1 | 284.9 | 238.7 | tran |
-| rise / fall, 20 to 80 % (ps) | 44.1 / 41.4 | 64.5 / 62.4 | 31.3 / 30.3 | 54.8 / 53.1 | 39.5 / 38.6 | tran |
-| dcd, 400 / 200 mVppd (ps) | 8.1 / 7.4 | 14.3 / 14.0 | 1.3 / 0.9 | 29.4 / 29.7 | -23.2 / -29.7 | tran |
+| delay, 1010 rising / falling, 400 mVppd (ps) | 237.6 / 245.8 | 289.6 / 304.0 | 207.3 / 208.7 | 267.2 / 296.7 | 237.9 / 214.7 | tran |
+| delay over PRBS7, mean (min to max), 400 mVppd (ps) | 241.8 (237.7 to 245.9) | 296.8 (289.6 to 304.1) | 208.1 (207.4 to 208.8) | 282.4 (267.2 to 297.9) | 226.3 (214.6 to 238.1) | tran |
+| delay over PRBS7, mean, 200 mVppd (ps) | 247.0 | 309.0 | 211.2 | 284.1 | 237.6 | tran |
+| rise / fall, 20 to 80 % (ps) | 40.6 / 38.5 | 60.1 / 58.6 | 28.7 / 27.8 | 51.9 / 50.6 | 36.1 / 35.0 | tran |
+| dcd, 400 / 200 mVppd (ps) | 8.2 / 7.5 | 14.4 / 14.1 | 1.3 / 0.9 | 29.6 / 29.9 | -23.1 / -29.7 | tran |
 | duty cycle, 400 mVppd (%) | 50.5 | 50.9 | 50.1 | 51.8 | 48.6 | tran |
 | vcc current (mA) | 0.68 | 0.61 | 0.77 | 0.58 | 0.81 | tran |
-| vdd current (mA) | 0.35 | 0.35 | 0.36 | 0.29 | 0.42 | tran |
+| vdd current (mA) | 0.34 | 0.35 | 0.36 | 0.29 | 0.42 | tran |
 | input capacitance per side, balanced, 622 MHz (fF) | 15.3 | 15.1 | 15.4 | 18.9 | 11.7 | tran |
-| largest sg13_lv VGS, VGD or VDS (V) | 1.237 | 1.174 | 1.295 | 1.193 | 1.282 | stress |
-| largest / smallest HBT VCE (V) | 1.18 / 0.45 | 1.11 / 0.35 | 1.22 / 0.52 | 1.25 / 0.50 | 1.06 / 0.37 | stress |
-| smallest NMOS pair tail voltage (V) | 0.43 | 0.37 | 0.50 | 0.26 | 0.63 | stress |
-| smallest HBT pair tail unit voltage (V) | 0.66 | 0.57 | 0.78 | 0.46 | 0.92 | stress |
+| largest sg13_lv VGS, VGD or VDS (V) | 1.231 | 1.168 | 1.288 | 1.187 | 1.276 | stress |
+| largest / smallest HBT VCE (V) | 1.17 / 0.45 | 1.10 / 0.35 | 1.21 / 0.52 | 1.25 / 0.50 | 1.06 / 0.37 | stress |
+| smallest NMOS pair tail voltage (V) | 0.39 | 0.35 | 0.46 | 0.22 | 0.60 | stress |
+| smallest HBT pair tail unit voltage (V) | 0.60 | 0.51 | 0.71 | 0.41 | 0.85 | stress |
 
-The delay spread over tt, ss_hot and ff_cold is 89 ps at 400 mVppd (208.9 to 298.0 ps) and 98 ps at 200 mVppd. Over all five corners it is 89 and 98 ps as well, because ss_cold and ff_hot fall inside that range. Moving the input common mode between 0.1 and 0.3 V below vcc changes the mean delay by less than 2 ps at every corner (tran deck with `cmoff` edited). The HBT tail unit sees at most 1.14 V at ff_hot.
+The delay spread over tt, ss_hot and ff_cold is 89 ps at 400 mVppd (208.1 to 296.8 ps) and 98 ps at 200 mVppd. Over all five corners it is 89 and 98 ps as well, because ss_cold and ff_hot fall inside that range. Moving the input common mode between 0.1 and 0.3 V below vcc changes the mean delay by less than 2 ps at every corner (tran deck with `cmoff` edited). The HBT tail unit sees at most 1.14 V at ff_hot.
+
+The NMOS pair's tail at ss_cold falls from 0.26 V to 0.224 V once the stress deck carries the lane's IR drop, because the taps follow the die-side vcc down through the followers and dividers. That is under the 0.3 V the tail unit is specified for (the two units carry about 88 % of their current there), and it is not fixed. The converter still switches cleanly in the stress deck at ss_cold. The transient deck runs from ideal rails.

@@ -4,9 +4,11 @@ Each of the sixteen CMOS lines from the converters goes into one `demux_1to8`, a
 
 ## Operation
 
-The shift register is made of C2MOS master-slave flip-flops with weak keepers, and it takes the line on the rising edge of clk. We chose clocked inverters over transmission gates because the line changes near the falling edge of clk, which is exactly when a transmission-gate flip-flop is transparent end to end for the length of the ck/ckb overlap. A clocked-inverter pair cannot race through in either overlap.
+The shift register is made of C2MOS master-slave flip-flops, and it takes the line on the rising edge of clk. We chose clocked inverters over transmission gates because the line changes near the falling edge of clk, which is exactly when a transmission-gate flip-flop is transparent end to end for the length of the ck/ckb overlap. A clocked-inverter pair cannot race through in either overlap. Each latch is held, while it is closed, by a small feedback inverter through a pass gate that is off while the latch is open. So the write never fights a keeper, and no node that holds a bit is ever left to a keeper's gate alone.
 
-The word register is eight pass-gate latches that read the masters of the shift register. They are open only during the low phase of clk that follows the load cycle, when the masters are open and driven, and they close with the masters on the next rising edge. Each master has then settled for half a period and holds for half a period more, so the word is taken in the middle of a stable window: no hold race against the shift register, and no half-period path through its clock-to-output delay. The enable comes from `ld` through a latch that is open while clk is low and a second one that is open while clk is high, so `ldl2` changes only while clk is high. `en` is then ckb passed by a pass gate, a clean copy of the low phase and never a clock derived from the divider.
+The clock pin drives a three-stage splitter. One path starts with an inverter (a), the other with an always-on pass gate (b), and both continue through one inverter (a2, b2) and a driver (ck, ckb). Weak cross-coupled pairs on a2/b2 and on ck/ckb pull each pair of edges together. ck and ckb then cross within 2 ps of each other at ff_cold and 4 ps at ss_cold (one block, testbench clock), which matters because a C2MOS stage whose clock pair switches one after the other is half open for that time, and its storage node is pushed past the rail.
+
+The word register is eight pass-gate latches that read the static inverter behind each master of the shift register. They are open in the low phase of clk that follows the load cycle and close on the rising edge that closes the masters. The masters' inverters settle early in that phase and hold to one master delay after the next falling edge, so there is no hold race against the shift register and no half-period path through its clock-to-output delay. Because the masters hold the inverse of their input, the line is inverted once at the pin (`demux_input`), so the shift register carries inverted bits and the word comes out true. `ld` is passed by a latch that is open while ck is low and a second one that is open while clk is high. The second latch runs on a and b, so `ldl2` settles while a and b hold still. A NAND of a and `ldl2` and a NOR of b and `ldl2b` sit beside a2 and b2, and the enable drivers en and enb beside ck and ckb, so the word latches open and close with the masters (en falls 24 ps after ck rises at ff_cold and 39 ps after at ss_cold, and enb rises 12 to 21 ps before it).
 
 The word_divider is a four-stage Johnson counter (0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000). Stage 2 takes q1 and (q0 or q2) rather than q1 alone, which leaves this cycle as it is and pulls each of the eight unused states into it within four clocks, so no reset is needed. State 1100 is decoded and registered, so `ld` leaves the divider on a clock edge, is high for one period, and has the whole period to reach the sixteen enable latches. The word strobe `wclk` is q3 inverted and buffered. It rises on the edge that loads the words and falls four periods later, when the logic captures them.
 
@@ -25,15 +27,29 @@ Example: say wclk rises after clk edge n (the edge that ends the divider's state
 
 ## Benches
 
-`bench/demux.sp` runs sixteen blocks and the divider on the word clock driver with PRBS7 lines (line k starts at bit 8k). Line edges come 150 ps after the clock fall into odd bits and 150 ps before it into even bits, so every odd bit is squeezed on both sides to the limit the lane allows. `bench/demux_check.py` reads the waveform file, finds the word rotation once, compares every complete word and prints the word timing against wclk. The deck holds 28 bits, which gives two or three complete words depending on the divider's start state, and runs in about 5 minutes of one core.
+`bench/demux.sp` runs sixteen blocks and the divider on the word clock driver with PRBS7 lines (line k starts at bit 8k). Line edges sit 150 ps after the clock fall into odd bits and 150 ps before it into even bits, so every odd bit is squeezed on both sides to the limit the lane allows. The driver's delay depends on the corner (207 ps at tt and 270 ps at ss_cold into this load), so the deck first runs 3.6 ns to measure the falling-edge delay from the source to the demux_1to8 pins, moves the clock source by it with `alterparam`, and then runs 28 bits. The bits give two or three complete words depending on the divider's start state. The IP's own rail (`vdd_ip`) feeds the sixteen blocks and the divider through an ammeter.
 
-`bench/blocks/demux_1to8_window.sp` bisects setup and hold of the line input at the pins for both polarities and moves the line edge across the 300 ps around the falling edges. `bench/blocks/demux_1to8_tran.sp` runs one block with the divider for four words and prints the supply currents, the pin capacitances and the timing slack of ld at the enable latch. `bench/blocks/demux_1to8_stress.py` reads that bench's node dump and prints the largest sg13_lv terminal voltages.
+`bench/demux_check.py` reads `demux.raw` and the simulated netlist from the run folder (its argument or `$SIGNOFF_DIR`). It finds the word rotation once, compares every complete word, and prints the figures below. The deck saves only the nets that the check reads. Its `.save` block is written by `python3 bench/demux_check.py --update-deck`, and a test fails when the block no longer matches the cells.
+
+| figure | meaning |
+|---|---|
+| bit_errors, bits_compared | over the complete words |
+| word_out_early_ps, word_out_late_ps | first and last output change of a compared word, against the wclk rise |
+| line_early_ps, line_late_ps | line edges at the pins against the nearest clk fall |
+| lv_max_v | largest sg13_lv \|VGS\|, \|VGD\| or \|VDS\| over the devices of demux_1to8, word_divider and word_clock_driver, from the moment both rails reach 90 % |
+| power_mw | mean power into `vdd_ip` over two words, sixteen demux_1to8 and the word_divider with PRBS lines |
+
+To run the deck by hand, use `signoff sim signoff/baltrack.toml demux --corner CORNER`, which leaves the run folder under `build/signoff/`.
+
+`bench/blocks/demux_1to8_window.sp` bisects setup and hold of the line input at the pins for both polarities and moves the line edge across the 300 ps around the falling edges. `bench/blocks/demux_1to8_tran.sp` runs one block with the divider for four words and prints the supply currents, the pin capacitances, the timing slack of ld at the enable latch and the clock skews, and `bench/blocks/demux_1to8_stress.py` reads its raw file and prints the largest sg13_lv voltage over both blocks.
 
 ## Design failures
 
-**A bench that took an hour.** The first cut used 20-transistor flip-flops with clocked keepers for both registers and a mux in front of every word bit, about 380 devices a block. The sixteen-block deck ran at about two minutes of CPU per nanosecond, because every PSP evaluation costs about 15 us. Weak keepers, pass-gate word latches and a shared enable brought a block to 197 devices, and putting every line edge of a bit at the same instant cut the time steps by a quarter. With looser tolerances (reltol 2e-3, trtol 10) and 28 bits the deck now takes under 5 minutes. Tolerance effects on the word timing were checked against default tolerances at 3 ps or less.
+**A bench that took an hour.** The first cut used 20-transistor flip-flops with clocked keepers for both registers and a mux in front of every word bit, about 380 devices a block. The sixteen-block deck ran at about two minutes of CPU per nanosecond, because every PSP evaluation costs about 15 us. Weak keepers, pass-gate word latches and a shared enable brought a block to 207 devices, and putting every line edge of a bit at the same instant cut the time steps by a quarter. With looser tolerances (reltol 2e-3, trtol 10) and 28 bits the deck now takes under 5 minutes. On a one-block deck of an earlier cut the looser tolerances moved the output crossings by 3 ps or less.
 
-**Keepers that fought the write.** The first weak keepers (0.15u/0.5u) carried 60 % of the current of the clocked stack, so a flip-flop took 200 ps to switch and the ld path missed its edge. The keepers are now 0.15u/1u (nmos) and 0.15u/0.5u (pmos).
+**Slow factorisation at ss_cold.** At ss_cold the deck took 16 minutes against 5 at the other corners, although the device evaluation time was the same. The operating point needs gmin stepping at every corner, and at ss_cold the pivot order left behind by the first, failed Newton attempt gave the sparse LU 100,000 fill-ins instead of 8,000, so every factorisation took twenty times longer. With `.option noopiter` the solver skips that attempt and ends with a good order (about 8,000 fill-ins at every corner).
+
+**Keepers that fought the write.** The first weak keepers (0.15u/0.5u) carried 60 % of the current of the clocked stack, so a flip-flop took 200 ps to switch and the ld path missed its edge. The keepers were then made 0.15u/1u (nmos) and 0.15u/0.5u (pmos), and later replaced by clocked feedback (below).
 
 **ld launched on the falling edge.** The first divider passed the decoded state through a latch on the falling edge. At tt ld reached the blocks only 27 ps before the rising edge it had to meet, and at ss_hot it missed it and words were loaded one period late or twice (45 errors in 256 bits). The decode is now registered on the rising edge, so ld has a whole period.
 
@@ -47,10 +63,46 @@ Example: say wclk rises after clk edge n (the edge that ends the divider's state
 
 **Word register on the high phase.** The second cut read the slaves of the shift register while clk was high and closed on the falling edge. That leaves half a period for the clock insertion, the clock-to-output delay of the shift register and the word latch, and at ss_hot two bits in 256 were taken before they had settled. Reading the masters in the following low phase, as described above, gives the word register half a period of margin on both sides at every corner.
 
-**Overshoot on weakly held nodes (not fixed).** Storage nodes and the small keeper inverters overshoot the local rail by up to about 70 mV when the clock pair or the data input switches, and the die rail of the block bench rings by about 20 mV through the package path. At ff_cold and ff_hot the largest sg13_lv voltage is therefore about 1.35 V, over the 1.32 V rating. Equal clock device widths in each C2MOS stage and stiffer keeper inverters brought it down from 1.40 V. The next step would be clocked keepers or more capacitance on the storage nodes.
+**Word latches on the master nodes.** The third cut read the master storage nodes directly, through pass gates whose enable was ckb passed by another pass gate. At 1.14 V that enable reached mid-rail about 190 ps after the internal clock fell, so a word latch conducted for only about 70 ps, and the master's weak keeper then pulled the shared node back. Charge sharing between a latch and a master that was no longer driven left the master at 0.7 V. 59 of 256 bits were wrong at ss_cold and 53 at ss_hot, while the shift register itself took every bit. The latches now read the masters' static inverters, which are always driven, and en and enb are full-rail clocks made beside ck and ckb, so the latches close with the masters.
+
+**Overshoot on weakly held nodes.** Storage nodes and the small keeper inverters overshot the local rail by up to about 70 mV when the clock pair or the data input switched, and the die rail of the block testbench rings by about 20 mV through the package path. Equal clock device widths in each C2MOS stage and stiffer keeper inverters brought the largest sg13_lv voltage at ff_cold down from 1.40 V to about 1.35 V, still over the 1.32 V rating.
+
+**Keepers that coupled the write onto their gate.** With the word register fixed, the largest sg13_lv voltage in the block testbench was 1.346 V at ff_cold (1.355 V in the sixteen-block bench). An always-on weak keeper is overdriven on every write, and the long channel of its on device couples the storage node's full swing onto its own gate, the keeper inverter's output, which rose 80 mV past the rail. Longer keepers made it worse (1.405 V), because their channel is larger. The keepers are now small feedback inverters behind pass gates that are off while the latch is open.
+
+**Clocked-inverter keepers floated their middle node.** The first clocked keepers were clocked inverters with the clock devices next to the storage node. When the keeper's data device turned off while the clock device was already off, the node between them kept the rail and was then pushed up by the next edge, and 1.51 V stood across the clock device at ff_cold. The pass-gate keeper has no such node.
+
+**ckb trailing ck.** With ckb made from ck, each C2MOS stage had about 50 ps in which one device of its clock pair had switched and the other had not, and with the pass-gate keeper half off the storage node floated 100 mV past the rail. A pass-gate splitter that drove ckb's whole driver tripled the clk pin load (43 fF at ff_cold). The three-stage splitter with a small pass gate at the pin and cross-coupled pairs keeps the pin near 8 fF and the skew within 4 ps.
+
+**Gating en at the wrong stage.** A NOR and a NAND gated directly at the third stage either floated their middle node past the rail (1.49 V) or coupled en's full swing back onto `ldl2` (1.38 V). Moved to the second stage with ldl2 on the outer devices, they raced at ss_cold, because ldl2 came from a latch on ck, which runs 285 ps behind the pin, and still moved when a switched, so the NAND's middle node floated to 1.33 V at 1.14 V. The second ld latch now runs on a and b, and the ties that hold each middle node while the gate is disabled are small and narrow.
+
+**A word latch too slow for its window.** With en closing on the masters' edge, a word latch has only from the masters' opening edge to their closing edge to follow, and at ss_cold the masters of stages 1 to 7 settle 150 ps into that window. Equal 0.4u pass-gate devices against a 0.15u/0.5u keeper never wrote a 1 (123 of 256 bits wrong in the bench at ss_cold), and with 0.6u devices and a longer keeper the latch's node still rose too slowly into the 1.2u/0.6u output inverter and was pulled back when the window closed (56 of 256 wrong). The shift register held the right bits in both runs. The output inverter is now 0.6u/0.3u, the pass gate 0.8u and the masters' inverters 0.8u/0.4u.
+
+**A sharp edge at the first master.** The 1u/0.5u line inverter switched dn so fast that the channel charge of the first master's 0.45u data device was trapped on the stack's middle node when dn fell with the master closed. The node went to -0.29 V at ss_cold, and 1.31 V stood across the clock device. The line inverter is now 0.5u/0.25u.
+
+**Line edges placed for the typical driver.** The bench placed its line edges for 230 ps of word clock driver delay, while ss_cold gives 314 ps, so the edges were not 150 ps from the falling edge at every corner. The deck now measures the delay at its corner in a short first run and moves the clock by it.
+
+**A check that wrote where it was started.** With `SIGNOFF_DIR` unset, `demux_check.py` read and wrote in the current folder. It now fails unless it is given a run folder.
 
 ## Measured figures
 
-All figures come from the schematic. `demux` is `bench/demux.sp` with `bench/demux_check.py`, `window` is `bench/blocks/demux_1to8_window.sp`, `tran` is `bench/blocks/demux_1to8_tran.sp` and `stress` is `bench/blocks/demux_1to8_stress.py` on the tran node dump.
+All figures come from the schematic. `demux` is `bench/demux.sp` with `bench/demux_check.py`, run by `signoff sim signoff/baltrack.toml demux --corner CORNER` (run folders `build/signoff/baltrack.sim.demux/spec/demux/CORNER`). `tran` is `bench/blocks/demux_1to8_tran.sp` with one block and the divider on a CMOS clock through 50 ohm, and `stress` is `bench/blocks/demux_1to8_stress.py` on its raw file. The demux bench simulates 28 bits on each of the sixteen lines, so a count of zero errors says only that those bits were right.
 
-FIGURES
+| figure | tt | ss_cold | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| bit errors | 0 | 0 | 0 | 0 | demux |
+| bits compared | 256 | 256 | 256 | 384 | demux |
+| word clock driver falling delay, source to pins, ps | 207 | 270 | 271 | 157 | demux |
+| line edges against the clk fall at the pins, earliest and latest, ps | -155, +154 | -171, +155 | -159, +152 | -152, +154 | demux |
+| word outputs against the wclk rise, earliest and latest, ps | 281, 427 | 209, 430 | 201, 430 | 295, 416 | demux |
+| largest sg13_lv voltage over the IP's devices, V | 1.315 | 1.253 | 1.218 | 1.425 | demux |
+| power of sixteen demux_1to8 and the word_divider, mW | 5.45 | 4.73 | 4.86 | 6.21 | demux |
+| CPU time of the bench, minutes | 8.6 | 9.3 | 9.5 | 11.0 | demux |
+| clk pin, demux_1to8, fF | 8.2 | 8.0 | | 8.3 | tran |
+| clk pin, word_divider, fF | 6.7 | 6.6 | | 6.8 | tran |
+| d pin (demux_input and the first master), fF | 2.5 | 2.6 | | 2.5 | tran |
+| ckb fall less ck rise at the closing edge, ps | 0.4 | -3.4 | | 2.0 | tran |
+| en fall less ck rise at the closing edge, ps | 32 | 39 | | 24 | tran |
+| ld slack at the enable latch, rising and falling, ps | 347, 330 | 315, 281 | | 363, 356 | tran |
+| largest sg13_lv voltage, one block and the divider, V | 1.281 | 1.258 | | 1.344 | stress |
+
+At ff_cold the largest voltage, 1.425 V, stands across the word_divider's ck/ckb cross pair, where ck reaches 1.347 V and ckb -0.078 V, while the die rail of the bench rings between 1.240 and 1.277 V. Next come 1.378 V on the feedback inverter of the first master in several demux_1to8 and 1.360 V inside word_clock_driver. The one-block testbench gives 1.344 V at ff_cold, on the inner inverter of a word latch, whose light output is pushed past the rail by the fast edge of the latch node. The ss_hot column of the tran testbench was not run. This row is open.

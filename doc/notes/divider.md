@@ -61,14 +61,14 @@ All figures come from the schematic (`spice/divider.sp`). The clock is a sine of
 | clock input, 2.488 GHz, fF per side | 30.3 | 32.5 | 34.0 | 26.4 | 27.7 | divider_tran |
 | divides by two from 0.5 to 8 GHz in | yes | yes | yes | yes | yes | divider_range |
 | smallest swing at 6 GHz in, mV | 282 | 252 | 258 | 302 | 299 | divider_range |
-| smallest tail voltage, V | 0.611 | 0.370 | 0.646 | 0.640 | 0.924 | divider_stress |
-| largest HBT VCE, V | 1.23 | 1.27 | 1.16 | 1.27 | 1.15 | divider_stress |
-| largest HBT VBE, V | 0.98 | 1.04 | 0.92 | 1.01 | 0.89 | divider_stress |
-| largest sg13_lv VDS, V | 0.81 | 0.57 | 0.84 | 0.85 | 1.12 | divider_stress |
-| largest sg13_lv VGD, V | 0.35 | 0.14 | 0.33 | 0.42 | 0.70 | divider_stress |
-| largest sg13_lv VGS, V | 0.46 | 0.51 | 0.51 | 0.43 | 0.42 | divider_stress |
+| smallest tail voltage, V | 0.539 | 0.311 | 0.585 | 0.558 | 0.843 | divider_stress |
+| largest HBT VCE, V | 1.23 | 1.27 | 1.15 | 1.27 | 1.15 | divider_stress |
+| largest HBT VBE, V | 0.98 | 1.03 | 0.91 | 1.01 | 0.89 | divider_stress |
+| largest sg13_lv VDS, V | 0.74 | 0.51 | 0.78 | 0.76 | 1.04 | divider_stress |
+| largest sg13_lv VGD, V | 0.27 | 0.20 | 0.27 | 0.34 | 0.62 | divider_stress |
+| largest sg13_lv VGS, V | 0.47 | 0.51 | 0.51 | 0.42 | 0.42 | divider_stress |
 
-The smallest differential level is taken from 0.3 to 0.75 of a half period after each crossing of i and q. At 4.977 GHz in with this heavy load the start of that span still holds the end of the edge, which sets the lower figures at the slow corners. The clock input capacitance is the large-signal value at the fundamental, taken from the pin voltage and the current through the 50 ohm, and it includes the 6 fF of pin wire inside the block. The stress deck runs the clock at 200 and 400 mV per side and reports the worse case over both dividers, from 2 ns on. The largest VBE comes from the followers while they charge the 400 fF load on a rising edge. It lies above the 0.96 V to which the npn13G2 model is fitted at ss_cold and ff_cold.
+The smallest differential level is taken from 0.3 to 0.75 of a half period after each crossing of i and q. At 4.977 GHz in with this heavy load the start of that span still holds the end of the edge, which sets the lower figures at the slow corners. The clock input capacitance is the large-signal value at the fundamental, taken from the pin voltage and the current through the 50 ohm, and it includes the 6 fF of pin wire inside the block. The stress deck runs the clock at 200 and 400 mV per side and reports the worse case over both dividers, from 2 ns on. Its rail comes through the package path (0.5 ohm, 1 nH, 150 pF of decoupling) with a DC sink on the die side of the package resistor for the rest of the lane's current (130, 150 and 168 mA at 2.375, 2.5 and 2.625 V, less 16 mA for the three dividers), so the die rail sits 65 to 84 mV under the supply as in the lane. Without that current the smallest tail voltage at ss_cold was 0.370 V. The largest VBE comes from the followers while they charge the 400 fF load on a rising edge. It lies above the 0.96 V to which the npn13G2 model is fitted at ss_cold and ff_cold.
 
 ## Running the decks
 

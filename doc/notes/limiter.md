@@ -40,7 +40,7 @@ Gain and bandwidth come from `bench/blocks/limiter_ac.sp`. The stage 1 figures a
 | ff_cold | 12.27 / 71.2 | 12.07 / 29.6 | 24.35 / 27.6 | 5.6 | 22.27 | 0.155 |
 | ff_hot | 9.24 / 58.9 | 9.04 / 27.2 | 18.28 / 24.7 | 6.1 | 23.07 | 0.159 |
 
-Swing and eye come from `bench/blocks/limiter_tran.sp`. It sends 147 bits of PRBS7 at 9.953 Gb/s from a 50 ohm per side source with 35 ps edges into two 50 ohm rppd resistors to vcc, and measures the last 126 bits with `limiter_eye.py`. "Full" is 400 mVppd of EMF (200 mVppd at the pads). "Small" is 200 mVppd of EMF (100 mVppd at the pads), which stands in for the isolated bits after the channel. Swing is per side, between the medians of the ones and zeros at the bit centres. Eye width is one UI less the spread of the zero crossings, and eye height is the smallest differential value at the bit centres.
+Swing and eye come from `bench/blocks/limiter_tran.sp`. It sends 147 bits of PRBS7 at 9.953 Gb/s from a 50 ohm per side source with 35 ps edges into two 50 ohm rppd resistors to vcc, writes a raw file, and measures the last 126 bits with `limiter_eye.py`, which reads it with `baltrack.raw`. "Full" is 400 mVppd of EMF (200 mVppd at the pads). "Small" is 200 mVppd of EMF (100 mVppd at the pads), which stands in for the isolated bits after the channel. Swing is per side, between the medians of the ones and zeros at the bit centres. Eye width is one UI less the spread of the zero crossings, and eye height is the smallest differential value at the bit centres.
 
 | corner | swing mV full / small | eye width ps full / small | eye height mVppd full / small |
 |---|---|---|---|
@@ -50,15 +50,19 @@ Swing and eye come from `bench/blocks/limiter_tran.sp`. It sends 147 bits of PRB
 | ff_cold | 317 / 312 | 97.4 / 95.6 | 630 / 619 |
 | ff_hot | 314 / 277 | 98.1 / 96.9 | 624 / 530 |
 
-Headroom comes from `bench/blocks/limiter_headroom.sp`, over 4 ns of the full PRBS7 input. The lv figure is the largest of |VGS|, |VGD| and |VDS| of both tails.
+The tt row was rerun after the reader moved to raw files and `baltrack`, and gave the same figures to the last digit shown.
+
+Headroom comes from `bench/blocks/limiter_headroom.sp`, over 4 ns of the full PRBS7 input. The rail reaches the limiter through the package path (0.5 ohm, 1 nH) with the lane's 150 pF of decoupling, and a DC sink on the die side of the package resistor carries the rest of the lane's current (130, 150 and 168 mA at 2.375, 2.5 and 2.625 V, less 24 mA for the limiter and its four sampler stand-ins). The die rail therefore sits 65 to 84 mV under the supply, as in the lane. The lv figure is the largest of |VGS|, |VGD| and |VDS| of both tails.
 
 | corner | smallest tail VDS V | largest HBT VCE V | smallest HBT VCE V | largest lv voltage V |
 |---|---|---|---|---|
-| tt | 0.591 | 1.179 | 0.607 | 0.736 |
-| ss_hot | 0.607 | 1.103 | 0.575 | 0.753 |
-| ss_cold | 0.354 | 1.245 | 0.643 | 0.509 |
-| ff_cold | 0.635 | 1.226 | 0.635 | 0.779 |
-| ff_hot | 0.904 | 1.068 | 0.562 | 1.039 |
+| tt | 0.533 | 1.175 | 0.608 | 0.706 |
+| ss_hot | 0.558 | 1.099 | 0.575 | 0.728 |
+| ss_cold | 0.306 | 1.242 | 0.645 | 0.509 |
+| ff_cold | 0.568 | 1.222 | 0.636 | 0.742 |
+| ff_hot | 0.837 | 1.064 | 0.561 | 1.002 |
+
+Without the lane's current the smallest tail VDS was 0.354 V at ss_cold (0.591 V at tt), so the IR drop takes 48 mV from the tail at ss_cold. The tail units still carry about 95 % of their current at 0.3 V.
 
 ## Not yet run
 

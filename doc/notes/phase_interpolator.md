@@ -26,11 +26,73 @@ The pairs run at less than 0.1 mA per Nx unit. At higher density the emitter res
 
 **Bench start-up.** A Q source that starts at its negative peak charges the coupling capacitors off centre, and the phase drifted for several nanoseconds. The Q sources now start a quarter period late, so every source sits at its common mode at the operating point.
 
+**Sweep clock 100 ppm off.** The first sign-off sweep ran its sources at 4.977 GHz instead of 4.9765 GHz. The phase slid 7 ps over 70 ns and read as 0.073 UI of INL with a 5.5-step jump from code 0 to 1. The decks now run at half the bit rate, and `reference_time` fails on a source more than 10 ppm off.
+
+**Real loads too slow for the sweep.** Four samplers and two dividers as loads cost 14 CPU s per ns against 6 with stand-in clock pairs, and stopped with "timestep too small" at a 5 ps cap. The interpolator and spacing benches use the stand-ins, and the ripple bench keeps its one real sampler at a 4 ps cap.
+
+**Start-up drift read as ripple.** The clock phase settles from the operating point with about 1.2 ns (1.5 ps in all). Measured from 2.5 ns, the tail read as 0.0011 UIpp where the tone gives 0.0008. The ripple bench now measures from 5 ns, the sweep steps from 3 ns and reads code 0 after the wrap, and the spacing bench holds code 0 for 4 ns.
+
+**Duty cycle under mismatch.** With the kit's mismatch models the data-to-edge spacing reaches 0.22 UI in ten samples at tt (sigma 0.166 UI) against 0.006 UI without mismatch, so `data_edge_spacing` is missed. The rise and fall of each clock move apart. Each npn13G2 draws a 10% area offset whatever its Nx (about 2.5 mV of VBE), and at the 95 mVppd pair input that is worth a few picoseconds per pair. With the same seed, HBT mismatch alone gave 0.125 UI and MOS, resistor and capacitor mismatch alone 0.024 UI. HBT mismatch kept only in the interpolating pairs and the bias replica gave 0.17 UI, and kept only in the buffer stages and followers 0.05 UI, so the pairs set most of it. Not fixed yet. We would close a slow offset-cancelling loop from the averaged output back to the stage 1 input, which sets the duty cycle of each clock to 50% whatever the offsets ahead of it.
+
+**Pairs at 2.3 V of VCE during power-up.** The pair bases reach their bias through two RC stages, 1.2 kohm into 0.95 pF at `bias_base` and then 3 kohm into about 420 fF at each base, and every one of those capacitors went to ground. Both stages lag the lane's 4 ns rail ramp by a few nanoseconds, and the four base resistors load `bias_base` while they charge. In the power-up deck at tt the bases sat at 0.76 V (1.39 V final) when vcc passed 2.4 V at 3.5 ns. By then vbn was up, so the keep-alive sinks and the DAC cells pulled the pair emitters and sum nodes down to about 50 mV. The pairs carried almost no current, the loads dropped nothing, and the collectors sat at vcc. The deck gave 2.32 V of VCE at tt, 2.44 V at ss_cold and 2.31 V at ff_cold on the interpolating pairs, and still 1.56 V at tt from the first data bit (6.43 ns) on, because the bases took about 10 ns to settle. The lane gave 2.19 V at tt. Now 0.7 of the 0.95 pF at `bias_base` and 200 of the 300 fF shunt at each base go to vcc. Both nodes then follow the ramp capacitively at about the fraction of vcc that the bias divider sets, and the resistors only correct the rest. The total capacitance at each node is kept (the two shunt plates are sized to match one 14 um square with its edges), so the operating point, the 1:4 clock division and the kT/C noise at the base stay as they were. Base resistors of 1 kohm alone gave 2.18 V at tt, and 1.85 V with 0.55 pF of the bias capacitor on vcc as well. Moving 150 fF of each shunt to vcc on top gave 1.38 V at tt but 1.60 V at ss_cold (1.40 and 1.63 V with the 3 kohm kept), so the larger share was taken and the 3 kohm kept.
+
+With the fix the interpolating pairs reach at most 1.32 V at tt, 1.39 V at ss_cold and 1.47 V at ff_cold from rails-up. At ff_cold with 125 C, where the stress bench runs, the deck gives 1.37 V against 2.05 V before, on the pairs in both cases. The largest VCE in the block is now in the buffer, 1.34 V at tt and 1.41 V at ss_cold (stage 2), and 1.53 V at ff_cold (stage 1, at 3.33 ns). At ff_cold vbn overshoots its final value by about 13% as it comes up, the pairs then pull the core nodes down to about 1.2 V, and the stage 1 emitters follow while its collectors are still near vcc. That stays within the 1.6 V rating but not within 1.5 V. Note that the deck's vcc rings up to 2.81 V at ff_cold, because the deck carries only this block's current and the lane's other blocks damp the package LC there. The steady behaviour did not move at tt. The code sweep gives 64 steps per UI, a smallest step of 0.0113 UI and an INL of 0.0123 UI (`build/signoff/pi_powerup/spec/interpolator/tt`), and the noise bench gives 0.4319 ps of random jitter, the same as the previous block run from the same deck in a scratch folder. The 2.5 V ripple bench at tt now reads 0.0019 UIpp (`build/signoff/pi_powerup_ripple/spec/ripple/tt`, with the shunt plates at 11.5 um), where the table below has 0.0009 UIpp, because the tone on vcc now reaches the bases through the capacitors as well as through the bias divider. That is still far inside the 0.05 UIpp limit. All of these figures come from the schematic, and the lane has not been rerun with the fix.
+
 ## Interface notes
 
 At code 0 the output follows the I clock, delayed by the block, and every code step delays it by a further 1/64 UI. The delay from the I input to the output at code 0 is 37.3 ps at tt (30.5 to 45.6 ps over the corners). The output common mode follows vcc less a load drop and one VBE, 1.45 V at tt, 1.27 V at ss_cold and 1.66 V at ff_hot, with at least 326 mVpp a side. The block draws 12.6 mA from vcc at tt (11.4 mA at ss_cold, 13.8 mA at ff_cold) and only leakage from vdd between code changes.
 
-The benches load the output as the lane does: two samplers, each a master and a slave clock pair of Nx=4 on a 4 mA tail, the divider's two Nx=1 clock pairs on 0.6 mA, and 40 fF of wire a side. The code sweep applies one code every 2 ns and measures the last three clock periods of each code, because the quadrant crossings need up to about 1.2 ns to settle at ss_cold. One sweep took 9 to 13 minutes of wall time a corner on this machine.
+The block testbenches in `bench/blocks/` load the output with a master and a slave clock pair of Nx=4 per sampler and two Nx=1 pairs for the divider. The code sweep there applies one code every 2 ns and took 9 to 13 minutes of wall time a corner. The sign-off benches below replace it.
+
+**Power-up deck.** `bench/blocks/pi_powerup.sp` runs one interpolator at code 0 from `tran uic` as the lane starts: both rails as a raised cosine over 4 ns through 0.5 ohm and 1 nH with the lane's on-die decoupling, the quadrature clocks at their full common mode from t = 0 through 50 ohm, vbn from `bias` with the rest of the lane's 1056 tail units and the MIM that brings the line to 110 pF, and the interpolator bench's stand-in clock pairs for two samplers and a divider with 40 fF of wire a side. It prints the largest VCE of every npn13G2 in the block from the moment both rails reach 90% (`hbt_vce_max_v`, with the device), the largest from the lane's first data bit on (`hbt_vce_running_v`) and the largest on the interpolating pairs (`pair_vce_max_v`). One corner takes about 25 CPU s.
+
+## Sign-off benches
+
+Three decks in `bench/` judge the interpolator on the schematic, and `bench/phase_post.py` reads what each deck writes into its run folder, through `baltrack/interpolator.py`. Each deck feeds the quadrature clocks through 50 ohm a side as the lane does (ck_i rises through zero at t = 0, ck_q lags by 90 degrees, 4.9765 GHz), takes both rails through 0.5 ohm and 1 nH to a die node with MIM decoupling (150 pF on vcc, 60 pF on vdd), and makes vbn with the real `bias` cell from a 100 uA reference. The code lines are driven through 1 kohm with 50 ps edges, following the interpolator code table.
+
+Every interpolator carries its lane load. In the interpolator and spacing benches each latch clock input is drawn as its clock pair (Nx=2 track and Nx=4 hold for a sampler, Nx=1 and Nx=3 for the divider, on their own tails) under one upper device a side, which stands for the data or hold pair above it, plus 40 fF of wire a side. Real `sampler` and `divider` instances cost more than twice as much per nanosecond and stopped the transient with "timestep too small" at a 5 ps step cap, so they are kept for the ripple bench, which needs a real sampler.
+
+| bench | what it runs | figures |
+|---|---|---|
+| interpolator | data and edge interpolators, codes 1 to 127 and back to 0, one cell line a step | `steps_per_ui`, `min_step_ui`, `inl_ui` (worst of the four edges), `max_step_ui`, `settle_ui` |
+| spacing | both interpolators at codes 0, 16, 32 and 48, 1.5 ns each, ten mismatch samples at tt | `error_ui`, the worst of the four gaps D0 to E0, E0 to D1, D1 to E1 and E1 to D0, less 0.5 UI, with its sign |
+| ripple | four copies of the data interpolator with sampler D0: a 50 mVpp, 100 MHz tone on vcc or on vdd, at code 0 or 16 | `phase_pp_ui` (vcc), `phase_pp_vdd_ui` (vdd), the worse code |
+
+The code sweep holds each code for 0.46 ns and each quadrant crossing (codes 32, 64, 96 and the wrap to 0) for 1.3 ns, after 3 ns at code 0, 64 ns in all, with a 7 ps step cap. Against a 5 ps cap that reads each phase within 0.17 of a step (0.1 of it common to every code) and saves about a fifth of the time. A code's phase is the last crossing of each edge in its window, which comes 0.26 to 0.46 ns after the step, and code 0 is read after the wrap from 127. INL is taken against the best straight line (least squares) through the 128 unwrapped phases. `steps_per_ui` counts the rising steps over the 128 steps of one turn, the wrap included, and divides by the turn in UI, so it is exactly 64 for a monotonic interpolator that turns once. `settle_ui` is the longest time from a step at the control pins to the first crossing from which the phase stays within a quarter step of its window's last crossing, over every edge that crosses at least three times in its window. It overstates the settling by up to one clock period.
+
+The sweep order is the one the loop uses, so every step moves one cell line, and the quadrant crossings move a cell and a sign line together. In-quadrant steps settle to a quarter step in 0.2 to 0.3 ns at tt, but at the slow corners some are still half a step away after 0.26 ns, and the first step after a quadrant crossing inherits the crossing's tail. The smallest step therefore reads low at ss_hot (0.39 of a step, between codes 96 and 97, followed by 1.93). The phases for the integration model carry the same error, a few tenths of a step.
+
+The spacing bench reads the phase of each edge as the circular mean of its last two crossings at each code. Mismatch enters through the kit's mismatch libraries, which signoff loads for a row with `samples`: every sg13_lv device draws its own threshold, mobility, width and length offsets (scaled by the square root of its area), every npn13G2 its own area factor (10% one sigma), the rppd resistors their own sheet resistance, width and length, and the MIM capacitors their own area (1% one sigma). The same draw holds for the whole run, so the four codes see one sample's devices.
+
+The ripple bench puts the tone in series between the decoupled die node and the pins of every block, so the pins see exactly 50 mVpp. Sampler D0 gets data that toggles every clock period, placed 1 UI from its sampling edge, so each crossing of its output marks one decision. The sampling phase is measured against the ideal source grid at the sampler clock pins and at the sampler output, which adds the sampler's own delay modulation, and the worse of the two counts. The clock phase settles from the operating point with about 1.2 ns, so the bench measures one tone period from 5 ns, and takes a straight line out, fitted together with the tone.
+
+The lane and model benches run the interpolator and ripple decks in their own run folders and call `phases(folder)` and `ripple(folder)` from `baltrack/interpolator.py`. The first reads `interpolator.raw` and returns the four phase lists (128 values each, UI modulo 2 from the source clock's rising zero crossing) and `settle_ui`. The second reads `ripple.raw` and returns UIpp per mVpp at codes 0 and 16 for each rail.
+
+### Figures of the sign-off benches
+
+All figures come from the schematic, run by ngspice from `signoff sim` or from the same deck text in a scratch folder with the corner's model header (named below). CPU times are user seconds of one ngspice process on this machine while seven other simulations ran.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| `interpolator.steps_per_ui` | 64 | 64 | 64 | 64 | 64 or more |
+| `interpolator.min_step_ui` | 0.0117 | 0.0062 | 0.0069 | 0.0085 | 0 or more |
+| `interpolator.max_step_ui` | 0.0242 | 0.0302 | 0.0304 | 0.0263 | |
+| `interpolator.inl_ui` | 0.0125 | 0.0144 | 0.0186 | 0.0155 | 0.08 or less |
+| `interpolator.settle_ui` | 7.9 | 10.8 | 12.5 | 9.7 | |
+| clk_d rise at code 0, after the source (ps) | 46.7 | 55.4 | 52.0 | 39.3 | |
+| `ripple.phase_pp_ui` (2.5 V rail, UIpp) | 0.0009 | 0.0016 | 0.0013 | 0.0015 | 0.05 or less |
+| `ripple.phase_pp_vdd_ui` (1.2 V rail, UIpp) | 0.0013 | 0.0014 | 0.0011 | 0.0031 | 0.05 or less |
+| `spacing.error_ui`, 3 sigma of 10 mismatch samples (UI) | 0.54 | | | | -0.03 to 0.03 |
+| interpolator deck, wall minutes under `signoff sim` (7 ps cap) | 4.8 | 7.9 | 7.0 | 9.0 | |
+| interpolator deck, CPU s with a 5 ps cap | 369 | 361 | 455 | 628 | |
+| ripple deck, wall minutes under `signoff sim` | 5.1 | 4.6 | | 9.2 | |
+| ripple deck, CPU s | 273 | | | | |
+| spacing deck, CPU s a sample | about 45 | | | | |
+
+The interpolator figures come from two runs of `signoff sim -j 1 --out build/signoff/pi7a signoff/baltrack.toml interpolator --corner tt,ss_hot` and of the same with `--out build/signoff/pi7b` and `--corner ss_cold,ff_cold`, whose run folders are `build/signoff/pi7a/spec/interpolator/CORNER` and `build/signoff/pi7b/spec/interpolator/CORNER`. The same deck with a 5 ps cap, run at all four corners just before, gave a smallest step of 0.0122, 0.0062, 0.0070 and 0.0100 UI and an INL of 0.0134, 0.0145, 0.0192 and 0.0146 UI (tt, ss_hot, ss_cold, ff_cold). The ripple figures come from `signoff sim` of bench ripple at ss_cold, then at tt, ss_hot and ff_cold (`build/signoff/baltrack.sim.ripple/spec/ripple/CORNER`), and the spacing figure from the ten samples in `build/signoff/baltrack.sim.spacing/spec/spacing/tt_sample_N`. The spacing samples ranged from -0.22 to +0.20 UI (sigma 0.166 UI), and the same deck without mismatch gave 0.006 UI. Wall minutes were taken while other simulations shared the eight cores. The CPU times come from runs of the same decks under `/usr/bin/time` in scratch folders, with the previous `bias` cell and, at tt and ss_cold, code stepping from 2 ns. A 13 ns piece of the sweep took 68 CPU s with the 7 ps cap against 85 s with 5 ps. The interpolator deck still costs more than the 5 minutes a corner it was meant to. The fast corner costs most, 43 ms a time point against 27 ms at tt for about the same number of points (14,445 and 13,624 with a 5 ps cap).
+
+The fault `tests/faults/circuit_cell_sums_swapped.patch` wires DAC cell 5 with its sum ports exchanged. On a copy of the tree with the patch applied, `signoff sim signoff/baltrack.toml interpolator --corner tt` (with the deck's earlier 5 ps cap) gave a smallest step of -0.0205 UI (62 rising steps per UI, INL 0.039 UI), so `interpolator_monotonic` fails.
+
 
 ## Measured figures
 
@@ -47,3 +109,5 @@ All figures come from the schematic. The first six rows come from pi_code_sweep.
 | largest npn13G2 VCE (V) | 1.392 | 1.478 | 1.512 | 1.411 | 1.339 |
 | largest sg13_lv voltage (V) | 1.245 | 1.193 | 1.302 | 1.295 | 1.185 |
 | smallest sink VDS, steady (V) | 0.486 | 0.384 | 0.549 | 0.596 | 0.422 |
+
+**Half the sweep left out.** To save CI time we ran the code sweep with the data interpolator alone and took clk_e as clk_d plus 0.5 UI, since the two are one netlist under one load. The lane then voted late at every transition at the trained code. The two interpolators share the 50 ohm clock sources, and each one's input network loads them, so with one interpolator the sweep read clk_d 0.047 UI early (0.044 to 0.049 UI over the codes, tt). The sweep runs both interpolators again.
