@@ -265,7 +265,7 @@ def mos_voltage_max(devices, voltage):
 def spacing(time, lead, follow, start, stop, direction=+1):
     """Delay from each crossing of lead to the next crossing of follow in the same direction.
 
-    Both are differential clocks. Returns the delays in seconds for the lead crossings
+    Both are differential clocks. Returns the delays in seconds for the leading crossings
     between start and stop that have a follower inside the record.
     """
     first = crossings(time, lead, direction=direction)

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the specification and the locked limits, with concrete cases worked by hand and by small loop calculations. Nothing was simulated in that review. A second reading of the plan later added R13 to R17. Every fix below is in the design or, where its part is not built yet, in that part's description and on the pending list. No limit was eased.
 
-The last column says what covers each finding today. "Not run yet" means the part that carries the test is not built, and the row stays open in ``signoff/pending``.
+The last column says what covers each finding today, with figures from the CI run of the commit that closed the review of the first lane. "Not built yet" means the part that carries the test does not exist, and the row stays open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The last column says what covers each finding today. "Not run yet" means the par
      - Narrow-mode jitter transfer lands near 145 kHz with Kp = 2^-5, because above its slew corner a bang-bang loop's output is a triangle whose fundamental is 3 dB down at 0.57 Kp step/(A T).
      - serious
      - Narrow Kp = 2^-6 and Ki = 2^-18, about 72 kHz with 0.06 dB of peaking. Peaking is measured against the low-frequency gain over at least 20 periods.
-     - Not run yet: ``model.jtran_bw_khz``, ``model.jtran_peak_db`` and a model unit test against 0.57 Kp step/(A T) come with the model.
+     - ``model.jtran_bw_khz`` 82 to 85 kHz and ``model.jtran_peak_db`` 0.050 to 0.052 dB at the four corners (model); ``tests/test_model_jitter.py`` holds the bandwidth to 0.57 Kp step/(A T) within 10 %.
    * - R2
      - One divided clock cannot capture all four sampler streams, which change at t, t + 0.5, t + 1 and t + 1.5 UI. A single edge races one stream and slips another by a slot, so the vote pairs edges with the wrong data.
      - serious
@@ -43,7 +43,7 @@ The last column says what covers each finding today. "Not run yet" means the par
      - The gear shift has no safe condition, and between 244 and 300 ppm retraining loops forever without declaring failure.
      - serious
      - Leave wide mode only after 3,072 updates and never with the frequency register at its limit. Raise ``cal_fail`` after four retrains.
-     - Not run yet: logic-bench cases at +100, -100 and 270 ppm come with the logic.
+     - Logic bench: lock at +100, 0 and -100 ppm with at most 0.039 UI of phase error over 50,000 updates after the gear shift, and ``cal_fail`` at 270 ppm after four retrains.
    * - R7
      - "One control line per step" cannot hold through the quadrant crossings.
      - minor
@@ -58,17 +58,17 @@ The last column says what covers each finding today. "Not run yet" means the par
      - A dead input with small sampler offsets passes the transition-density check and runs the frequency register to its rail.
      - minor
      - Count transitions in each sampler's own stream, freeze both accumulators while the check fails, clear the frequency register on a retrain after loss of signal.
-     - Not run yet: the dead-input case comes with the logic bench.
+     - Logic bench: with a dead input and offsets of -4 and +4 mV, loss of signal after 19 updates, the frequency register unmoved, then lock at -100 ppm.
    * - R10
      - The 10 MHz budget leaves 0.09 UI at the row limits, and a static offset costs twice its size.
      - minor
      - Design limits of 15 ps window and 0.04 UI INL. The model charges the spacing limit (0.03 UI) and the sampler offset limit (10 mV) as fixed offsets, twice.
-     - Not run yet: a model unit test and ``model.jtol_10mhz_uipp``.
+     - ``tests/test_model_jitter.py`` (a static offset costs twice its size); ``model.jtol_10mhz_uipp`` 0.72 to 0.75 UIpp at the four corners (model).
    * - R11
      - Mid-quadrant codes carry 0.71 of the clock amplitude, so ripple and noise give up to 1.41 times more phase there.
      - minor
      - The ripple and noise benches run at code 0 and code 16 and report the worse. The model takes ripple phase per mV against code.
-     - Not run yet: ``ripple.phase_pp_ui`` and ``noise.rj_rms_ps``.
+     - ``ripple.phase_pp_ui`` (0.0017 to 0.0019 UIpp) and ``noise.rj_rms_ps`` (0.43 to 0.52 ps, unmet), each the worse of codes 0 and 16.
    * - R12
      - CI comes to about 30 minutes, because both command benches redo block runs at every corner.
      - minor
@@ -88,7 +88,7 @@ The last column says what covers each finding today. "Not run yet" means the par
      - The hand-off from the ``demux_1to8`` word registers to the RTL has an unchecked hold race when both use the rising edge of the 155.52 MHz clock.
      - serious
      - The RTL captures the 128 lines on the falling edge of the word strobe, and the flow is constrained with the earliest and latest output times measured on the demux bench.
-     - The demux bench prints the word registers' output window. Not run yet: the RTL and its flow constraints.
+     - The demux bench prints the word registers' output window, and the RTL captures the lines on the falling edge of ``wclk``. Not built yet: the flow constraints that use the window.
    * - R16
      - sg13_lv voltages were only checked at 2.625 V and -40 C, but a device under a follower sees more at 125 C, where the base-emitter drop is about 0.2 V smaller.
      - serious
@@ -98,7 +98,7 @@ The last column says what covers each finding today. "Not run yet" means the par
      - Clock duty-cycle error is missing from the phase budget. A 48% duty cycle on ``clk_d`` moves D1 by 0.04 UI while a spacing bench that looks at rising edges reads zero.
      - minor
      - The spacing bench measures both edges of both clocks and reports the worst of the four data-to-edge spacings, and the model gives each sampler its own phase.
-     - Not run yet: the spacing bench and the model.
+     - Bench ``spacing`` (both edges of both clocks, lane loads, ten mismatch samples: 0.433 UI at three sigma, unmet); the model gives each sampler its own phase.
 
 Review of the first lane
 ------------------------

@@ -15,34 +15,71 @@ What sets it apart is the interpolator's DAC. Its 32 cells are weighted to the a
                       -> phase_interpolator (edge, inputs turned 90 deg) -> clk_e -> E0, E1, dummy divider
  divider (1.244 GHz) -> word_clock_driver -> word_clk
  iref -> bias -> every tail
- 16 CMOS lines at 1.244 Gb/s -> 16 x demux_1to8 + word_divider (own bench) -> RTL (not built yet)
+ 16 CMOS lines at 1.244 Gb/s -> 16 x demux_1to8 + word_divider (own bench) -> RTL (cdr_logic, 155.52 MHz)
+   -> bang-bang vote -> loop filter -> code[6:0] -> phase_code -> both interpolators
 ```
 
 ## Results
 
-Every figure below comes from ngspice on the schematic (no layout is drawn yet), with the kit's models at the named corner. The lane figures come from bench `lane` of `signoff run signoff/baltrack.toml`, in a run of `.ci/run` on a clean clone of commit f297eb7 (43.5 minutes on eight cores). The bench simulates 256 bits of PRBS7 after a 14 ns power-up. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 5fa45db with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named). Figures marked "schematic" are ngspice on the schematic with the kit's models at the named corner (no layout is drawn yet), and figures marked "model" come from the integration model (`model/`) on the parameters that the same bench measured at that corner.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | specification |
-|---|---|---|---|---|---|
-| PRBS7 bit errors (data and edge lines) | 0 | 0 | 0 | 0 | 0 |
-| data bits compared (of 256 sent) | 216 | 216 | 216 | 216 | 150 or more |
-| edge bits compared (where the data does not change) | 104 | 103 | 103 | 105 | |
-| horizontal eye at the sampler input (UI) | 0.904 | 0.903 | 0.898 | 0.905 | 0.65 or more |
-| power, both rails, with the sixteen demux_1to8 (mW) | 392 | 341 | 321 | 459 | 750 or less at tt |
-| energy per bit (pJ) | 39.4 | 34.2 | 32.2 | 46.1 | 75 (stretch 50) at tt |
-| largest npn13G2 VCE (V) | 1.33 | 1.27 | 1.47 | 1.42 | 1.6 or less |
-| largest sg13_lv \|VGS\|, \|VGD\|, \|VDS\| (V) | 1.27 | 1.20 | 1.26 | **1.33** | 1.32 or less |
-| smallest capture margin at the word clock (ps) | 360 | 378 | 332 | 348 | |
-| interpolator code chosen | 98 | 32 | 32 | 100 | |
-| lane CPU seconds per bit (power-up included) | 5.0 | 4.6 | 6.1 | 6.9 | |
-| bench wall time (s) | 1946 | 1774 | 2307 | 2596 | |
+The lane bench measures the blocks at its corner, writes the model's parameter file, trains the RTL on the model (cocotb on Icarus) and then runs the transistor lane at the code that the logic found. The lane simulates 256 bits of PRBS7, starting 6.43 ns after a 4 ns rail ramp. That run ended in SIGNOFF FAIL, and the only failures that were not on the pending list were ten pending rows under which nothing failed any more. Those rows were then removed, so the same figures now end in SIGNOFF OPEN, with everything that fails listed in `signoff/pending`. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
 
-The largest sg13_lv voltage at ff_cold (1.331 V) misses its limit, on the device that stands for a `demux_1to8` data input, because the converter's output overshoots the 1.26 V rail. It stands unmet in `signoff/pending`. The demux bench (sixteen `demux_1to8` and the `word_divider`, clocked through the `word_clock_driver`) gave 0 errors in 256 bits at tt, 0 in 384 at ff_cold, and 53 and 59 errors in 256 bits at ss_hot and ss_cold, which stand unmet in `signoff/pending`. The stress bench at ff with 2.625 V, 1.26 V and 125 C gave 1.31 V of largest VCE and 1.30 V of largest sg13_lv voltage over 64 bits. The lane CPU seconds and wall times were measured in the CI run with eight benches sharing eight cores, so they are figures of that run, not limits.
+| figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors, data and edge lines | schematic | 0 | 0 | 0 | 0 | 0 |
+| data bits compared (of 256 sent) | schematic | 224 | 224 | 224 | 216 | 150 or more |
+| edge bits compared | schematic | 109 | 109 | 109 | 104 |  |
+| edge samples early / late at data transitions | schematic | 62 / 53 | 69 / 46 | 67 / 48 | 66 / 46 | |
+| horizontal eye at the sampler input (UI) | schematic | 0.926 | 0.919 | 0.921 | 0.929 | 0.65 or more |
+| model eye on the same pattern and threshold (UI) | model | 0.942 | 0.931 | 0.939 | 0.947 |  |
+| model against lane eye (%) | model, schematic | 1.64 | 1.24 | 1.99 | 1.93 | 20 or less |
+| sampler sensitivity used as the eye threshold (mV) | schematic | 1.33 | 4.92 | 3.58 | 0.26 |  |
+| interpolator code trained by the logic on the model | model | 108 | 107 | 105 | 110 |  |
+| clk_e after clk_d at the sampler pins, rising / falling (UI) | schematic | 0.4996 / 0.5008 | 0.5006 / 0.5008 | 0.5003 / 0.5004 | 0.5000 / 0.4989 | |
+| power, both rails, with the sixteen demux_1to8 (mW) | schematic | 373 | 330 | 320 | 421 | 750 or less at tt |
+| energy per bit (pJ) | schematic | 37.5 | 33.1 | 32.1 | 42.3 | 75 (stretch 50) at tt |
+| largest npn13G2 VCE from rails-up (V) | schematic | 1.390 | 1.261 | 1.485 | 1.556 | 1.6 or less |
+| largest sg13_lv \|VGS\|, \|VGD\|, \|VDS\| from rails-up (V) | schematic | 1.299 | **1.372** | 1.239 | **1.354** | 1.32 or less |
+| smallest capture margin at the word clock (ps) | schematic | 338 | 360 | 290 | 323 |  |
+| lane CPU seconds per bit | schematic | 3.61 | 1.86 | 2.81 | 4.01 |  |
+| lane bench wall time (s) |  | **1763** | 1418 | **1686** | **2063** | 1500 or less (CI budget, not a row) |
 
-![Eye at the sampler input](doc/img/eye_tt.png)
+The lane's sg13_lv figure misses at ss_hot and ff_cold on the word clock driver's first inverter during the power-up. It stands unmet in `signoff/pending`. The lane benches took longer than their 25 minutes of wall time at tt, ss_cold and ff_cold in this run, with every other bench sharing the eight cores, and the whole `.ci/run` took 60 minutes (413 CPU minutes) against the 45 it should. That is listed in `signoff/pending` too.
+
+Block benches and the model, from the same run:
+
+| figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
+|---|---|---|---|---|---|---|
+| demux bit errors | schematic | 0 | 0 | 0 | 0 | 0 |
+| demux bits compared | schematic | 256 | 256 | 256 | 384 | 128 or more |
+| demux largest sg13_lv voltage (V) | schematic | 1.315 | 1.218 | 1.253 | **1.425** | 1.32 or less (own row) |
+| sampler setup plus hold window (ps) | schematic | 0.65 | 1.55 | 0.76 | 0.55 | 20 or less |
+| interpolator steps per UI | schematic | 64 | 64 | 64 | 64 | 64 or more |
+| interpolator smallest step (UI) | schematic | 0.0117 | 0.0062 | 0.0069 | 0.0091 | 0 or more |
+| interpolator INL (UI) | schematic | 0.0125 | 0.0144 | 0.0186 | 0.0153 | 0.08 or less |
+| ripple phase, 50 mVpp at 100 MHz on 2.5 V (UIpp) | schematic | 0.0019 | 0.0018 | 0.0019 | 0.0017 | 0.05 or less |
+| ripple phase, same on 1.2 V (UIpp) | schematic | 0.0013 | 0.0014 | 0.0011 | 0.0031 | 0.05 or less (own row) |
+| random jitter at the sampler (ps rms) | schematic | **0.432** | **0.436** | **0.518** | **0.438** | 0.3 or less |
+| jitter tolerance at 10 MHz, estimated 1e-12 (UIpp) | model | 0.748 | 0.718 | 0.722 | 0.751 | 0.2 or more (stretch 0.3) |
+| jitter transfer bandwidth, narrow mode (kHz) | model | 82.3 | 82.7 | 84.8 | 82.1 | 120 or less |
+| jitter transfer peaking, narrow mode (dB) | model | 0.051 | 0.052 | 0.050 | 0.051 | 0.1 or less |
+| model bench wall time (s) |  | 880 | 932 | 920 | 1012 |  |
 
 
-The lane runs every npn13G2 without self-heating (`selft=0`), because with the kit's self-heating network the power-up stops in NaN; the block testbenches in `bench/blocks/` keep it on. The interpolator code comes from the lane script's own phase measurement, because the logic that will train it on the model is not built yet. The integration model, the interpolator, ripple, noise, spacing and sampler-offset benches, the logic and its flow, and the drawn interpolator are not built yet, so their rows stand unmet in `signoff/pending`.
+The mismatch rows ran ten fixed-seed samples at tt on the schematic. The sampler's input-referred offset came to 31.7 mV at three sigma (sigma 10.5 mV) against 10 mV, and the data-to-edge spacing to 0.433 UI at three sigma (sigma 0.143 UI) against 0.03 UI. Both are set by the kit's 10% area spread on every npn13G2 instance and stand unmet in `signoff/pending`, with the random jitter. The stress bench (ff with 2.625 V, 1.26 V and 125 C, 64 bits) gave 1.368 V of largest VCE and 1.389 V of largest sg13_lv voltage, the latter unmet. The logic bench (RTL on the model, Icarus) ran 13 cases with 0 failures and 0 unknown outputs after reset. The jitter tolerance is an estimate at 1e-12 that assumes 0.3 ps rms of Gaussian random jitter, or the noise bench's figure where that is larger (it was, at every corner).
+
+Each block's shortest testbench also ran once at seven crossed corners outside CI (`make crossed`, `doc/notes/crossed_corners.md`). Two sg13_lv ratings fail only there, in `demux_1to8` and `word_clock_driver` with slow cold MOS and a 1.26 V rail, and they are listed in `signoff/pending`.
+
+The pictures come from the same CI run at tt: the eye at the sampler input folded against the bits sent (bench lane, schematic), and the model's eye with its bathtub, its tolerance and transfer curves and a training trace at 100 ppm (bench model, model on that corner's block figures).
+
+![Eye at the sampler input, tt](doc/img/eye_tt.png)
+![Model eye and bathtub, tt](doc/img/model_eye_tt.png)
+![Jitter tolerance, tt](doc/img/tolerance_tt.png)
+![Jitter transfer, tt](doc/img/transfer_tt.png)
+![Training trace, tt](doc/img/training_tt.png)
+
+The lane runs every npn13G2 without self-heating (`selft=0`), because with the kit's self-heating network the power-up stops in NaN. The block runs keep it on, and the front end alone at tt shows 0.848 UI of eye with it against 0.914 UI without. The layout of the interpolator and the logic's OpenROAD flow are not built yet, so their rows and faults stand in `signoff/pending`.
 
 ## Running it
 
@@ -53,9 +90,9 @@ make setup lane
 make test
 ```
 
-`make lane CORNER=ss_hot` runs another corner, `make demux` the demultiplexer bench and `make signoff` the whole sign-off. `.ci/run` does all of it as CI does.
+`make lane CORNER=ss_hot` runs another corner, `make model`, `make demux` and `make logic` their benches, `make crossed` the block testbenches at the crossed corners, and `make signoff` the whole sign-off. `.ci/run` does all of it as CI does.
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models are loaded from the kit), Python 3 with the packages in `requirements.txt`, GNU make, and `signoff`, the sign-off command. `signoff run signoff/baltrack.toml` judges every row of the specification at the four corners. Only its last line SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models are loaded from the kit), Python 3 with the packages in `requirements.txt`, GNU make, Icarus Verilog (the logic bench runs it under cocotb, and `.ci/run` installs Debian's if none is on the PATH), and `signoff`, the sign-off command. `signoff run signoff/baltrack.toml` judges every row of the specification at the four corners. Only its last line SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -64,6 +101,8 @@ The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
 | `spice/` | one hand-written subcircuit per block, and the parents `limiter`, `demux_1to4` and `lane` |
 | `bench/` | the lane and model bench (`lane.py`), the demux bench, the channel ladder and its parameters, loads that stand for blocks outside the lane, and each block's own testbenches in `bench/blocks/` |
 | `baltrack/` | Python: channel model, measurements, raw-file and netlist readers |
-| `tests/` | tests of the channel model and of every measurement |
+| `model/` | the integration model: statistical eye, the bit-level plant, the loop with the RTL's arithmetic, tolerance and transfer (`doc/model.md`) |
+| `rtl/` | the logic in SystemVerilog, with its cocotb bench and the training entry point (`doc/logic.md`) |
+| `tests/` | tests of the channel model, the model, the logic bench's helpers and every measurement; the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | block interfaces, bit map, design review, design notes and block notes |

@@ -23,7 +23,7 @@ Each instance loads its clock net with about 60 fF per side at tt (70 fF at ss_h
 
 One transient run is a row of frames of two clock periods each. The first rising edge of a frame drives q low, and the second is the test edge. A reference frame raises d one UI ahead of the test edge and sets the nominal clock-to-q and the reference swing. A setup frame raises d at a swept offset from the test edge, and a hold frame drops d at a swept offset after raising it half a period earlier. A capture counts as clean when q is low at the test edge, crosses zero no later than 5 ps after the nominal clock-to-q, and holds at least half the reference swing at 0.45 and 0.9 of a period after the edge. This is the criterion of the older sine-clock deck with one condition added, because a first edge that did not resolve would otherwise let the test pass for free.
 
-Offsets are read at the pins, as the data crossing less the clock crossing of the same test edge. The setup limit is the latest clean setup offset below the earliest failing one, and the hold limit is the earliest clean hold offset above the latest failing one. The window is the hold limit less the setup limit, and the aperture is the lead of their midpoint on the clock crossing. For example, at tt the setup limit lies at -1.59 ps and the hold limit at -0.96 ps, which gives a window of 0.63 ps and an aperture of 1.27 ps.
+Offsets are read at the pins, as the data crossing less the clock crossing of the same test edge. The setup limit is the latest clean setup offset below the earliest failing one, and the hold limit is the earliest clean hold offset above the latest failing one. The window is the hold limit less the setup limit, and the aperture is how far their midpoint leads the clock crossing. For example, at tt the setup limit lies at -1.59 ps and the hold limit at -0.96 ps, which gives a window of 0.63 ps and an aperture of 1.27 ps.
 
 Sensitivity frames send one high bit of 1 UI among low bits of the same level, centred on the aperture found in the first run, with the same edges. The level is read as the differential voltage at the pins at the sampling instant, so it includes the kickback of both samplers. The sensitivity is the smallest clean level above the largest failing one, by the same criterion. The lane's eye measurement takes it as its threshold.
 
