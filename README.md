@@ -47,6 +47,20 @@ The lane bench measures the blocks at its corner, writes the model's parameter f
 
 The lane's sg13_lv figure misses at ss_hot and ff_cold on the word clock driver's first inverter during the power-up. It stands unmet in `signoff/pending`. The lane benches took longer than their 25 minutes of wall time at tt, ss_cold and ff_cold in this run, with every other bench sharing the eight cores, and the whole `.ci/run` took 60 minutes (413 CPU minutes) against the 45 it should. That is listed in `signoff/pending` too.
 
+Levels in the tt lane of the same run, read from its waveforms after 12 ns (schematic):
+
+| node | differential swing | common mode |
+|---|---|---|
+| pads (`rx`) | ±95 mV | 2.39 to 2.41 V |
+| limiter output (`din`) | ±351 mV | 2.23 to 2.34 V |
+| `clk_d`, `clk_e` at the samplers | ±338, ±340 mV, duty cycle 49.96 and 50.04 % | 1.37 to 1.40 V |
+| sampler outputs (`sd0`, `se1`) | ±489, ±490 mV | 2.17 to 2.38 V |
+| divider outputs (`c2i`, `c4q`) | ±307, ±304 mV | 1.36 to 1.46 V |
+| demux_1to4 output (`d0q0`) | ±379 mV | 2.22 to 2.33 V |
+| CMOS lines and `word_clk` | -0.03 to 1.24 V, and -0.03 to 1.25 V | |
+
+The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.21 V. The sixteen lines matched the PRBS7 sent in every compared bit.
+
 Block benches and the model, from the same run:
 
 | figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
