@@ -14,7 +14,7 @@ lane:
 
 # after make lane: the eye at the sampler input, from that run's raw file
 eye:
-	$(PYTHON) bench/eye_plot.py build/signoff/baltrack.sim.lane/spec/lane/$(CORNER)/lane.raw doc/img/eye_$(CORNER).png
+	$(PYTHON) bench/eye_plot.py build/signoff/baltrack.sim.lane/spec/lane/$(CORNER)/lane_part0/lane.raw doc/img/eye_$(CORNER).png
 
 demux:
 	signoff sim $(CONFIG) demux --corner $(CORNER)

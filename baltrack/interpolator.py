@@ -172,21 +172,33 @@ def settle_time(step_time, times, phases):
     return times[first] - step_time, settled
 
 
-def sweep(data):
-    """Phases of every code on the four sampling edges, from one code-sweep run.
+def sweep(*parts):
+    """Phases of every code on the four sampling edges, from a code-sweep run in one or more parts.
 
     The run must step the code 0, 1, ..., 127 and back to 0, and save the two
     interpolator outputs, the source clock (ck_i_p_src, ck_i_n_src) and the
-    control lines at the pins (sign_i, sign_q, c0 to c31). Each code's phase is
-    the last crossing of its window, and code 0 is taken from the last window,
-    after the wrap from 127, because the first one starts from the operating
-    point. The settling is measured on every edge that crosses at least three
-    times in a window, and "unsettled" lists those that had not settled by then.
+    control lines at the pins (sign_i, sign_q, c0 to c31). A run split into parts
+    starts each later part from the operating point at the code the part before
+    it ended on, and that first window is dropped. Each code's phase is the last
+    crossing of its window, and code 0 is taken from the last window, after the
+    wrap from 127, because the first one starts from the operating point. The
+    settling is measured on every edge that crosses at least three times in a
+    window, and "unsettled" lists those that had not settled by then.
     """
-    time = data.time
-    reference = reference_time(time, data.v("ck_i_p_src") - data.v("ck_i_n_src"))
-    windows = code_windows(time, data.v("sign_i"), data.v("sign_q"),
-                           [data.v(f"c{j}") for j in range(CELLS)])
+    if not parts:
+        raise PhaseError("no sweep run given")
+    runs = []
+    for index, data in enumerate(parts):
+        time = data.time
+        reference = reference_time(time, data.v("ck_i_p_src") - data.v("ck_i_n_src"))
+        windows = code_windows(time, data.v("sign_i"), data.v("sign_q"),
+                               [data.v(f"c{j}") for j in range(CELLS)])
+        if index > 0:
+            if not runs[-1][2] or windows[0][2] != runs[-1][2][-1][2]:
+                raise PhaseError(f"part {index} of the sweep does not start at the code the part before it ended on")
+            windows = windows[1:]
+        runs.append((data, reference, windows))
+    windows = [window for _, _, part in runs for window in part]
     codes = [code for _, _, code in windows]
     if codes != list(range(CODES)) + [0]:
         raise PhaseError(f"the sweep ran codes {codes[:6]}... ({len(codes)} windows), "
@@ -196,8 +208,10 @@ def sweep(data):
     settle = 0.0
     unsettled = []
     for key, positive, negative, direction in EDGES:
-        differential = data.v(positive) - data.v(negative)
-        per_window = _edge_windows(time, differential, direction, windows, reference)
+        per_window = []
+        for data, reference, part in runs:
+            differential = data.v(positive) - data.v(negative)
+            per_window += _edge_windows(data.time, differential, direction, part, reference)
         table = []
         for number, (times, phases) in enumerate(per_window):
             if len(phases) < 2:
@@ -211,7 +225,6 @@ def sweep(data):
         result[key] = [float(p) for p in [table[-1]] + table[1:CODES]]
     result["settle_ui"] = float(settle / UI)
     result["unsettled"] = unsettled
-    result["reference_s"] = reference
     return result
 
 
@@ -255,10 +268,9 @@ def sweep_figures(table):
     }
 
 
-def phases(folder):
-    """Phase of every code on clk_d and clk_e, both edges, and the settling, from interpolator.raw."""
-    data = raw.read(Path(folder) / "interpolator.raw")
-    result = sweep(data)
+def phases(folders):
+    """Phase of every code on clk_d and clk_e, both edges, and the settling, from the parts' interpolator.raw."""
+    result = sweep(*[raw.read(Path(folder) / "interpolator.raw") for folder in folders])
     return {key: result[key] for key in [e[0] for e in EDGES] + ["settle_ui"]}
 
 
@@ -378,14 +390,21 @@ def ripple_case(data, rail, code, start, stop):
             "phase_pp_ui": max(clock_pp, output_pp) / UI, "rail_mvpp": rail_pp * 1e3}
 
 
-def ripple_table(data, start, stop):
-    return {(rail, code): ripple_case(data, rail, code, start, stop) for rail, code in RIPPLE_CASES}
+def ripple_table(parts, start, stop):
+    """Every ripple case, each from the one part of the run that holds its copy."""
+    table = {}
+    for rail, code in RIPPLE_CASES:
+        node = f"{rail}{code}_ck_p"
+        holding = [data for data in parts if f"v({node})" in data or node in data]
+        if len(holding) != 1:
+            raise PhaseError(f"{len(holding)} parts of the ripple run hold the copy {rail}{code}, not one")
+        table[(rail, code)] = ripple_case(holding[0], rail, code, start, stop)
+    return table
 
 
-def ripple(folder, start=RIPPLE_WINDOW[0], stop=RIPPLE_WINDOW[1]):
-    """Sampling phase per mV of a 100 MHz tone on each rail, at codes 0 and 16, from ripple.raw."""
-    data = raw.read(Path(folder) / "ripple.raw")
-    table = ripple_table(data, start, stop)
+def ripple(folders, start=RIPPLE_WINDOW[0], stop=RIPPLE_WINDOW[1]):
+    """Sampling phase per mV of a 100 MHz tone on each rail, at codes 0 and 16, from the parts' ripple.raw."""
+    table = ripple_table([raw.read(Path(folder) / "ripple.raw") for folder in folders], start, stop)
     codes = sorted({code for _, code in RIPPLE_CASES})
     result = {"codes": codes}
     for rail in ("vcc", "vdd"):

@@ -58,22 +58,72 @@ def eye(time, differential, ui, sent, bit_start, start, stop, sensitivity, delay
     no other bit boundary. A waveform whose crossings match no delay has lost or gained
     a bit, and fails.
     """
-    time = np.asarray(time, dtype=float)
-    differential = np.asarray(differential, dtype=float)
-    sent = np.asarray(sent, dtype=int)
+    return eye_of_runs([(time, differential, sent, bit_start, start, stop)], ui, sensitivity, delays, resolution)
+
+
+def eye_of_runs(runs, ui, sensitivity, delays=range(-1, 64), resolution=1000):
+    """The eye of several runs of one circuit, each (time, differential, sent, bit_start, start, stop).
+
+    Every run is folded at one delay, whose fraction comes from the crossings of all
+    of them, so the eye is the span over which every bit of every run clears the
+    sensitivity. Runs whose whole-UI delays differ fail.
+    """
     if sensitivity < 0:
         raise MeasureError("the sensitivity cannot be negative")
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError("the eye window lies outside the record")
-    times = crossings(time, differential)
-    times = times[(times >= start) & (times <= stop)]
-    if len(times) < 8:
-        raise MeasureError(f"only {len(times)} crossings in the eye window")
+    if not runs:
+        raise MeasureError("no run to fold")
+    prepared, positions = [], []
+    for time, differential, sent, bit_start, start, stop in runs:
+        time = np.asarray(time, dtype=float)
+        differential = np.asarray(differential, dtype=float)
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError("the eye window lies outside the record")
+        times = crossings(time, differential)
+        times = times[(times >= start) & (times <= stop)]
+        if len(times) < 8:
+            raise MeasureError(f"only {len(times)} crossings in the eye window")
+        prepared.append((time, differential, np.asarray(sent, dtype=int), bit_start, start, stop, times))
+        positions.append((times - bit_start) / ui)
 
-    # fraction of the delay, and each crossing's bit boundary
-    position = (times - bit_start) / ui
+    # fraction of the delay, from every run's crossings
+    position = np.concatenate(positions)
     fraction = (np.angle(np.mean(np.exp(2j * np.pi * position))) / (2 * np.pi)) % 1.0
-    boundary = np.round(position - fraction).astype(int)
+
+    phase = np.arange(resolution + 1) / resolution
+    worst, wholes, count = None, set(), 0
+    for time, differential, sent, bit_start, start, stop, times in prepared:
+        whole = _whole_delay(times, sent, bit_start, start, stop, ui, fraction, delays)
+        wholes.add(whole)
+        first = int(np.ceil((start - bit_start) / ui - fraction + 0.5))
+        last = int(np.floor((stop - bit_start) / ui - fraction - 0.5))
+
+        # fold every bit wholly inside the window
+        bits = np.arange(first - whole, last - whole)
+        instants = bit_start + (bits[:, None] + whole + fraction + phase[None, :]) * ui
+        signs = 2.0 * sent[bits] - 1.0
+        fold = np.min(signs[:, None] * np.interp(instants, time, differential), axis=0) - sensitivity
+        worst = fold if worst is None else np.minimum(worst, fold)
+        count += len(bits)
+    if len(wholes) > 1:
+        raise MeasureError(f"the runs' delays differ by whole UI: {sorted(wholes)}")
+    delay = wholes.pop() + fraction
+
+    open_ = worst > 0
+    if not open_.any():
+        return Eye(0.0, float("nan"), delay, count, (phase, worst))
+    edges = np.diff(np.concatenate([[0], open_.astype(int), [0]]))
+    begins = np.nonzero(edges == 1)[0]
+    ends = np.nonzero(edges == -1)[0]
+    longest = int(np.argmax(ends - begins))
+    low, high = begins[longest], ends[longest] - 1
+    left = _edge(phase, worst, low - 1, low) if low > 0 else phase[0]
+    right = _edge(phase, worst, high, high + 1) if high < resolution else phase[-1]
+    return Eye(float(right - left), float(delay + (left + right) / 2), delay, count, (phase, worst))
+
+
+def _whole_delay(times, sent, bit_start, start, stop, ui, fraction, delays):
+    """The one whole-UI delay that puts a crossing at every transition sent and nowhere else."""
+    boundary = np.round((times - bit_start) / ui - fraction).astype(int)
     first = int(np.ceil((start - bit_start) / ui - fraction + 0.5))
     last = int(np.floor((stop - bit_start) / ui - fraction - 0.5))
     if last - first < 8:
@@ -85,7 +135,6 @@ def eye(time, differential, ui, sent, bit_start, start, stop, sensitivity, delay
     transition = np.zeros(len(sent) + 1, dtype=bool)
     transition[1:len(sent)] = sent[1:] != sent[:-1]
 
-    # whole UI of the delay
     best = None
     for whole in delays:
         index = boundaries - whole
@@ -100,25 +149,7 @@ def eye(time, differential, ui, sent, bit_start, start, stop, sensitivity, delay
     if wrong:
         raise MeasureError(f"the crossings differ from the transitions sent at {wrong} of "
                            f"{len(boundaries)} bit boundaries (best delay {whole + fraction:.3f} UI)")
-    delay = whole + fraction
-
-    # fold every bit wholly inside the window
-    bits = np.arange(first - whole, last - whole)
-    phase = np.arange(resolution + 1) / resolution
-    instants = bit_start + (bits[:, None] + delay + phase[None, :]) * ui
-    signs = 2.0 * sent[bits] - 1.0
-    worst = np.min(signs[:, None] * np.interp(instants, time, differential), axis=0) - sensitivity
-    open_ = worst > 0
-    if not open_.any():
-        return Eye(0.0, float("nan"), delay, len(bits), (phase, worst))
-    runs = np.diff(np.concatenate([[0], open_.astype(int), [0]]))
-    begins = np.nonzero(runs == 1)[0]
-    ends = np.nonzero(runs == -1)[0]
-    longest = int(np.argmax(ends - begins))
-    low, high = begins[longest], ends[longest] - 1
-    left = _edge(phase, worst, low - 1, low) if low > 0 else phase[0]
-    right = _edge(phase, worst, high, high + 1) if high < resolution else phase[-1]
-    return Eye(float(right - left), float(delay + (left + right) / 2), delay, len(bits), (phase, worst))
+    return whole
 
 
 def _edge(x, y, before, after):

@@ -3,15 +3,23 @@ interpolator bench: data and edge interpolators over the 128 codes, lane loads
 * step as phase_code drives them. Code k starts at step(k). Quadrant crossings
 * dwell longer, because a pair that empties or fills settles more slowly.
 * The waveforms go to interpolator.raw in the current folder for
-* bench/phase_post.py.
+* bench/post.py.
 
 .param fck=4.9765e9
 .param first=3.0n
 .param dwell=0.46n
 .param crossing=0.84n
 .param edge=50p
-.func step(k) {first + (k - 1)*dwell + crossing*floor((k - 1)/32)}
-.param stop={step(129)}
+
+* The runner sets part to 0 or 1 to run codes 0 to 64, or 64 to 127 and 0, alone.
+* Part 1 starts from the operating point at code 64 and takes its next step at
+* first. Its line sources take every earlier edge 100 ns before time zero.
+.param part=-1
+.param from={part == 1 ? 64 : 0}
+.param upto={part == 0 ? 65 : 129}
+.param shift={from*dwell + crossing*floor(from/32)}
+.func step(k) {first + (k - 1)*dwell + crossing*floor((k - 1)/32) - shift - (k <= from ? 100n : 0)}
+.param stop={step(upto)}
 
 * rails through the package, on-die decoupling
 vvcc vcc_pad 0 {vdd}
@@ -40,12 +48,12 @@ rck_q_p ck_q_p_src ck_q_p 50
 rck_q_n ck_q_n_src ck_q_n 50
 
 * code lines through 1 kohm with 50 ps edges
-vsign_i sign_i_src 0 pwl(0 0 {step(32)} 0 {step(32)+edge} {vdd_cmos} {step(96)} {vdd_cmos} {step(96)+edge} 0)
-vsign_q sign_q_src 0 pwl(0 0 {step(64)} 0 {step(64)+edge} {vdd_cmos} {step(128)} {vdd_cmos} {step(128)+edge} 0)
+vsign_i sign_i_src 0 pwl({step(0) - 1n} 0 {step(32)} 0 {step(32)+edge} {vdd_cmos} {step(96)} {vdd_cmos} {step(96)+edge} 0)
+vsign_q sign_q_src 0 pwl({step(0) - 1n} 0 {step(64)} 0 {step(64)+edge} {vdd_cmos} {step(128)} {vdd_cmos} {step(128)+edge} 0)
 rsign_i sign_i_src sign_i 1k
 rsign_q sign_q_src sign_q 1k
 .subckt code_line out vdd_cmos=1.2 j=0 edge=50p
-vline src 0 pwl(0 0 {step(j+1)} 0 {step(j+1)+edge} {vdd_cmos} {step(j+33)} {vdd_cmos}
+vline src 0 pwl({step(0) - 1n} 0 {step(j+1)} 0 {step(j+1)+edge} {vdd_cmos} {step(j+33)} {vdd_cmos}
 + {step(j+33)+edge} 0 {step(j+65)} 0 {step(j+65)+edge} {vdd_cmos} {step(j+97)} {vdd_cmos}
 + {step(j+97)+edge} 0)
 rline src out 1k

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Lane, model and stress benches: block runs, the model's parameters, training and the lane deck."""
+"""Lane, model, stress and block benches: shared block runs, the model's parameters, training and the lane."""
 
 import argparse
 import concurrent.futures
+import fcntl
+import hashlib
 import importlib
 import json
 import math
@@ -27,6 +29,7 @@ UI = 1 / BIT_RATE
 CLOCK = BIT_RATE / 2
 PERIOD = 2 * UI
 LANE_BITS = 256
+LANE_PARTS = 2
 STRESS_BITS = 64
 FRONT_BITS = 160
 STEP = 5e-12
@@ -61,9 +64,12 @@ PULSE_SPAN_UI = 16
 PULSE_LEAD_UI = 2
 SPACING_LIMITS = (0.35, 0.65)
 
-# Block runs go three at a time while the lane powers up in a fourth process. The lane
-# pauses 1 ns before bit 0 until the logic has been trained, then takes its code.
-WORKERS = 3
+# Every block run starts at once while the lane powers up, because the longest of them
+# sets when training can start. The lane runs as two decks of 128 bits each, one after
+# the other in the PRBS, each in its own process, so the lane ends in half the time for
+# one more power-up. Each pauses 1 ns before bit 0 until the logic has been trained, then
+# takes its code.
+WORKERS = 6
 PAUSE = DATA_START - 1e-9
 PARENTS = ["spice/limiter.sp", "spice/demux_1to4.sp", "spice/lane.sp"]
 
@@ -71,13 +77,16 @@ PARENTS = ["spice/limiter.sp", "spice/demux_1to4.sp", "spice/lane.sp"]
 FRONT_INSTANCES = ("xterm", "xlim", "xbias", "xpid", "xpie", "xsd0", "xsd1", "xse0", "xse1",
                    "xdiv1", "xdivx", "xdc_vcc", "xdc_vdd")
 
-# block decks of the model's parameter file, each with the function that reads its run
+# Block decks of the model's parameter file, each with the function that reads its run
+# and the parts it runs in. A deck in parts holds .param part=-1 and runs part k alone
+# at part=k, so the parts go in parallel.
 BLOCKS = {
-    "sampler": ("bench/sampler.sp", "baltrack.sampler", "window"),
-    "noise": ("bench/noise.sp", "baltrack.noise", "jitter"),
-    "interpolator": ("bench/interpolator.sp", "baltrack.interpolator", "phases"),
-    "ripple": ("bench/ripple.sp", "baltrack.interpolator", "ripple"),
+    "sampler": ("bench/sampler.sp", "baltrack.sampler", "window", 1),
+    "noise": ("bench/noise.sp", "baltrack.noise", "jitter", 1),
+    "interpolator": ("bench/interpolator.sp", "baltrack.interpolator", "phases", 2),
+    "ripple": ("bench/ripple.sp", "baltrack.interpolator", "ripple", 4),
 }
+PART = ".param part=-1"
 
 ERROR = re.compile(r"(?im)^.*(\berror\b|timestep too small|aborted|could not find|unknown subckt|"
                    r"no such vector|unable to open|too (few|many) parameters|undefined parameter|"
@@ -169,7 +178,7 @@ def check_log(log, returncode):
     return output
 
 
-def run_deck(corner, deck_path, folder=None):
+def run_deck(corner, deck_path, part=None):
     """A block deck at the corner: its title line, the corner's header and cells, then the rest."""
     deck_path = ROOT / deck_path
     if not deck_path.is_file():
@@ -177,20 +186,115 @@ def run_deck(corner, deck_path, folder=None):
     lines = deck_path.read_text().splitlines()
     if not lines or not lines[0].strip():
         raise BenchError(f"{deck_path.name} has no title line")
-    folder = folder or corner.run_folder(deck_path.stem)
+    name = deck_path.stem
+    if part is not None:
+        if lines.count(PART) != 1:
+            raise BenchError(f"{deck_path.name} has no line {PART!r} to run it in parts")
+        lines[lines.index(PART)] = f".param part={part}"
+        name += f"_part{part}"
     text = "\n".join([lines[0], f".include {corner.header}", f".include {corner.cells}", *lines[1:]]) + "\n"
-    (folder / deck_path.name).write_text(text)
-    ngspice(folder, deck_path.name, deck_path.stem + ".log")
-    return folder
+    return shared_run(corner, name, text)
+
+
+def run_parts(corner, deck_path, parts):
+    """The run folders of a deck, run whole or in parts at once."""
+    if parts == 1:
+        return [run_deck(corner, deck_path)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parts) as pool:
+        return list(pool.map(lambda part: run_deck(corner, deck_path, part), range(parts)))
+
+
+# shared runs
+
+# A block run is made once for every bench at a corner that asks for it. Its key is
+# the content of its deck, of every project file the deck includes, and of the
+# corner's header and cells, comments left out, so a bench whose cells differ by
+# one device, or another corner or mismatch sample, gets a run of its own.
+RUNS = ROOT / "build" / "block_runs"
+INCLUDE = re.compile(r"(?i)^\.(include|inc|lib)\s+['\"]?([^'\"\s]+)['\"]?")
+
+
+def run_key(text, spiceinit, local=None):
+    digest = hashlib.sha256(spiceinit.encode())
+    _digest(digest, text, dict(local or {}), set())
+    return digest.hexdigest()
+
+
+def _digest(digest, text, local, seen):
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = INCLUDE.match(line)
+        if not match or match.group(2).startswith(kit):
+            digest.update(line.encode() + b"\n")
+            continue
+        name = match.group(2)
+        path = Path(local.get(name, name))
+        path = path if path.is_absolute() else ROOT / path
+        if not path.is_file():
+            raise BenchError(f"a run includes {name}, which is missing")
+        if path in seen:
+            raise BenchError(f"{name} includes itself")
+        digest.update(b".include\n")
+        _digest(digest, path.read_text(errors="replace"), {}, seen | {path})
+
+
+def shared_run(corner, name, text):
+    """The folder where deck text ran as name.sp, run here or by an earlier bench at this corner."""
+    local = {"header.spice": corner.header, "cells.spice": corner.cells}
+    text = text.replace(f".include {corner.header}", ".include header.spice")
+    text = text.replace(f".include {corner.cells}", ".include cells.spice")
+    key = run_key(text, corner.spiceinit, local)
+    folder = RUNS / f"{corner.name}-{name}-{key[:20]}"
+    RUNS.mkdir(parents=True, exist_ok=True)
+    with (RUNS / f"{folder.name}.lock").open("w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        made = folder / "made_by.json"
+        record = _made(made)
+        if record:
+            say(f"{name} run shared from {folder}, made by {record['bench']}")
+            return folder
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir()
+        for local_name, source in local.items():
+            shutil.copy(source, folder / local_name)
+        (folder / ".spiceinit").write_text(corner.spiceinit)
+        (folder / f"{name}.sp").write_text(text)
+        ngspice(folder, f"{name}.sp", f"{name}.log")
+        files = {path.name: path.stat().st_size for path in sorted(folder.iterdir()) if path.is_file()}
+        made.write_text(json.dumps({"bench": str(corner.folder), "files": files}, indent=1) + "\n")
+        return folder
+
+
+def _made(made):
+    """The record of a finished run, or None where the run or any file it wrote is missing or changed.
+
+    A copy of the project may hold the record without the large files of the run.
+    """
+    try:
+        record = json.loads(made.read_text())
+        files = record["files"]
+        whole = all((made.parent / name).stat().st_size == size for name, size in files.items())
+    except (OSError, ValueError, KeyError, TypeError):
+        return None
+    return record if whole and files else None
 
 
 def run_spice(corner, folder, name, text, stop):
-    deck = folder / f"{name}.sp"
+    """A deck written here and run in folder, or shared between benches when folder is None."""
+    text = text.replace("{name}", name)
+    if folder is None:
+        folder = shared_run(corner, name, text)
+    else:
+        rawfile = folder / f"{name}.raw"
+        if rawfile.exists():
+            rawfile.unlink()
+        (folder / f"{name}.sp").write_text(text)
+        ngspice(folder, f"{name}.sp", f"{name}.log")
     rawfile = folder / f"{name}.raw"
-    if rawfile.exists():
-        rawfile.unlink()
-    deck.write_text(text.replace("{name}", name))
-    ngspice(folder, deck.name, f"{name}.log")
     if not rawfile.is_file():
         raise BenchError(f"no raw file from {name}")
     data = raw.read(rawfile)
@@ -364,14 +468,13 @@ write {{name}}.raw
 
 def front_end(corner):
     """PRBS through channel, pads, termination and limiter into the samplers, from an operating point."""
-    folder = corner.run_folder("front")
     bits = prbs7(FRONT_BITS)
     stop = FRONT_START + FRONT_BITS * UI
     text = head(corner, "lane front end, PRBS7", corner.cells) + supplies(corner, ramp=0)
     text += data_source(corner, bits, FRONT_START) + clock_sources(corner) + reference()
     text += code_sources(corner, 0) + front_instance()
     save = ["v(xlane.din_p)", "v(xlane.din_n)"]
-    data = run_spice(corner, folder, "front", text + transient(stop, FRONT_STEP, save, power_up=False), stop)
+    data = run_spice(corner, None, "front", text + transient(stop, FRONT_STEP, save, power_up=False), stop)
     return pulse_fit(data.time, data.v("xlane.din_p") - data.v("xlane.din_n"), bits, FRONT_START, stop)
 
 
@@ -393,11 +496,9 @@ def pulse_fit(time_s, differential, bits, start, stop):
 
 
 def block_run(corner, key):
-    deck, module, function = BLOCKS[key]
-    if not (ROOT / deck).is_file():
-        raise BenchError(f"block run {key} missing: no {deck}")
-    folder = run_deck(corner, deck)
-    return getattr(importlib.import_module(module), function)(folder)
+    deck, module, function, parts = BLOCKS[key]
+    folders = run_parts(corner, deck, parts)
+    return getattr(importlib.import_module(module), function)(folders if parts > 1 else folders[0])
 
 
 def demux_power(corner, words=4, settle=2):
@@ -496,7 +597,15 @@ def _pick(result, block, keys):
     return picked
 
 
-def measure_blocks(corner, bench, paused=None):
+def lane_parts(corner):
+    """The lane decks, each sending its own slice of one PRBS7 sequence."""
+    bits = prbs7(LANE_BITS)
+    size = LANE_BITS // LANE_PARTS
+    return [PausedLane(corner, bits[part * size:(part + 1) * size], f"lane_part{part}")
+            for part in range(LANE_PARTS)]
+
+
+def measure_blocks(corner, bench, paused=()):
     """Every block run of the bench at its corner, at most WORKERS at a time."""
     jobs = {key: (lambda key=key: block_run(corner, key)) for key in ("interpolator", "ripple")}
     jobs["front"] = lambda: front_end(corner)
@@ -514,8 +623,8 @@ def measure_blocks(corner, bench, paused=None):
                 say(f"block run {name} done after {time.monotonic() - STARTED:.0f} s")
             except Exception as error:  # every block failure is reported, then the bench fails
                 failures.append(f"{name}: {error}")
-            if paused:
-                paused.rescue()
+            for lane_part in paused:
+                lane_part.rescue()
     if failures:
         raise BenchError("block runs failed: " + "; ".join(sorted(failures)))
     return results
@@ -572,11 +681,11 @@ class PausedLane:
     """The lane deck in ngspice's pipe mode: it powers up at code 0 while the blocks are
     measured, stops at PAUSE, and goes on at the trained code once it is known."""
 
-    def __init__(self, corner, count=LANE_BITS, step=STEP):
+    def __init__(self, corner, bits, name="lane", step=STEP):
         self.corner = corner
-        self.folder = corner.run_folder("lane")
-        self.bits = prbs7(count)
-        self.stop = DATA_START + count * UI
+        self.folder = corner.run_folder(name)
+        self.bits = list(bits)
+        self.stop = DATA_START + len(self.bits) * UI
         self.text = head(corner, "lane, code set at the pause", corner.lane_cells) + supplies(corner)
         self.text += data_source(corner, self.bits, DATA_START, RAMP) + clock_sources(corner) + reference()
         self.text += code_sources(corner, 0) + lane_instance(corner) + "\n.option interp klu\n.end\n"
@@ -796,34 +905,62 @@ def run_stress(corner):
 def run_lane(corner, results, path, code, paused):
     _, toggles, pairs = results["demux_power"]
     say(f"demux power with {toggles} toggles in {pairs} bit pairs on the line")
-    say(f"lane at code {code} from {PAUSE * 1e9:.2f} ns, at code 0 before")
-    data, lane_cpu = paused.finish(code)
-    stop = min(paused.stop, float(data.time[-1]))
-    return measure_lane(corner, results, path, code, paused.bits, stop, data, paused.text, lane_cpu)
+    say(f"lane at code {code} from {PAUSE * 1e9:.2f} ns, at code 0 before, in {len(paused)} decks")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(paused)) as pool:
+        finished = list(pool.map(lambda lane_part: lane_part.finish(code), paused))
+    runs = [(lane_part.bits, min(lane_part.stop, float(data.time[-1])), data, lane_part.text)
+            for lane_part, (data, _) in zip(paused, finished)]
+    return measure_lane(corner, results, path, code, runs, sum(cpu for _, cpu in finished))
 
 
-def measure_lane(corner, results, path, code, bits, stop, data, text, lane_cpu):
+def combine_compares(results):
+    """One compare result of the lane decks: counts summed, one latency for all."""
+    latencies = {result["latency"] for result in results}
+    if len(latencies) != 1:
+        raise BenchError(f"the lane decks came out with different latencies: {sorted(latencies)}")
+    keys = ("data_errors", "edge_errors", "data_bits", "edge_bits", "early", "late")
+    combined = {key: sum(result[key] for result in results) for key in keys}
+    combined["latency"] = latencies.pop()
+    return combined
+
+
+def worst_by_size(values):
+    return max(values, key=abs)
+
+
+def measure_lane(corner, results, path, code, runs, lane_cpu):
+    """Figures of the lane decks at the trained code; runs holds (bits, stop, data, text) of each."""
     sensitivity = float(results["sampler"]["sensitivity_mv"]) * 1e-3
     power_demux = results["demux_power"][0]
     positions = bitmap.read(ROOT / "doc/bit_map.md")
-    result, margins = compare(corner, bits, stop, data, positions)
-    din = data.v("xlane.din_p") - data.v("xlane.din_n")
-    eye = measure.eye(data.time, din, UI, bits, DATA_START, DATA_START + EYE_SKIP_UI * UI, stop - 2 * UI,
-                      sensitivity)
+    compared = [compare(corner, bits, stop, data, positions) for bits, stop, data, _ in runs]
+    result = combine_compares([each for each, _ in compared])
+    margins = {name: (min(m[name][0] for _, m in compared), min(m[name][1] for _, m in compared))
+               for name in compared[0][1]}
+    eye = measure.eye_of_runs([(data.time, data.v("xlane.din_p") - data.v("xlane.din_n"), bits, DATA_START,
+                                DATA_START + EYE_SKIP_UI * UI, stop - 2 * UI) for bits, stop, data, _ in runs],
+                              UI, sensitivity)
     modelled = model_eye(path, corner.folder / "model_eye.png")
-    power = lane_power(corner, data, DATA_START, stop) + power_demux
-    rails, (vce, vce_device), (lv, lv_device) = stress(text, data, corner)
-    spacings = clock_spacing(data, DATA_START, stop - 1e-9)
-    phase_error = clock_phase_error_ui(data, DATA_START + 2e-9, stop - 1e-9, json.loads(Path(path).read_text()), code)
-    vbn = data.v("xlane.vbn")
-    drift = float(vbn[-1] - np.interp(DATA_START, data.time, vbn))
+    power = float(np.mean([lane_power(corner, data, DATA_START, stop) for _, stop, data, _ in runs])) + power_demux
+    stresses = [stress(text, data, corner) for _, _, data, text in runs]
+    rails = max(start for start, _, _ in stresses)
+    vce, vce_device = max((each[1] for each in stresses), key=lambda pair: pair[0])
+    lv, lv_device = max((each[2] for each in stresses), key=lambda pair: pair[0])
+    each_spacing = [clock_spacing(data, DATA_START, stop - 1e-9) for _, stop, data, _ in runs]
+    spacings = tuple(float(np.mean([pair[k] for pair in each_spacing])) for k in (0, 1))
+    params = json.loads(Path(path).read_text())
+    phase_error = worst_by_size([clock_phase_error_ui(data, DATA_START + 2e-9, stop - 1e-9, params, code)
+                                 for _, stop, data, _ in runs])
+    drift = worst_by_size([float(data.v("xlane.vbn")[-1] - np.interp(DATA_START, data.time, data.v("xlane.vbn")))
+                           for _, _, data, _ in runs])
 
-    frame = frame_latency_ui(result, eye.centre_ui)
+    frame = max(frame_latency_ui(each, eye.centre_ui) for each, _ in compared)
     say(f"code {code} from the logic trained on the model, latency {result['latency']} bits")
     say(f"frame latency {frame:.1f} UI from sampling to word_clk, against the {frame_bound_ui():.0f} UI "
         f"that the parameter file's {analog_latency_ui():.0f} UI allows")
     say(f"eye at +-{sensitivity * 1e3:.2f} mV, the sampler run's sensitivity at {corner.name}, "
-        f"over {eye.bits} bits, delay {eye.delay_ui:.3f} UI, centre {eye.centre_ui:.3f} UI after the bit's start")
+        f"over {eye.bits} bits of {len(runs)} decks, delay {eye.delay_ui:.3f} UI, "
+        f"centre {eye.centre_ui:.3f} UI after the bit's start")
     say(f"model eye {modelled:.4f} UI on {path}")
     say(f"stress from {rails * 1e9:.2f} ns when both rails reach 90%, lane devices only")
     say(f"largest VCE at {vce_device}, largest sg13_lv voltage at {lv_device}")
@@ -859,7 +996,7 @@ def measure_lane(corner, results, path, code, bits, stop, data, text, lane_cpu):
                           ("e1", ["edge4", "edge5", "edge6", "edge7"])):
         print_figure(f"capture_margin_{stream}_ps", min(min(margins[n]) for n in names) * 1e12)
     print_figure("bench_wall_s", time.monotonic() - STARTED)
-    eye_picture(corner, data, bits, sensitivity, eye)
+    eye_picture(corner, runs[0][2], runs[0][0], sensitivity, eye)
 
     vote = vote_problem(result)
     if vote:
@@ -906,15 +1043,35 @@ def run_model(path, folder):
     return figures
 
 
+def run_block_bench(corner, name):
+    """A block bench's figures, from the run that the lane and model benches share."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import post
+    deck, _, _, parts = BLOCKS[name]
+    folders = run_parts(corner, deck, parts)
+    say("figures of " + ", ".join(str(folder) for folder in folders))
+    try:
+        post.BENCHES[name](folders)
+    except post.ERRORS as error:
+        raise BenchError(f"{name}: {error}") from error
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["lane", "model", "stress"])
-    bench = parser.parse_args(argv).bench
+    parser.add_argument("bench", choices=["lane", "model", "stress", "block"])
+    parser.add_argument("block", nargs="?", choices=sorted(BLOCKS))
+    arguments = parser.parse_args(argv)
+    bench = arguments.bench
+    if (bench == "block") != (arguments.block is not None):
+        parser.error("a block is named with bench block, and only then")
     corner = Corner()
     if bench == "stress":
         return run_stress(corner)
+    if bench == "block":
+        return run_block_bench(corner, arguments.block)
 
-    paused = PausedLane(corner) if bench == "lane" else None
+    paused = lane_parts(corner) if bench == "lane" else []
     try:
         results = measure_blocks(corner, bench, paused)
         path, _ = write_parameters(corner, results)
@@ -925,8 +1082,8 @@ def main(argv=None):
             return run_lane(corner, results, path, code, paused)
         return run_model_bench(corner, path, code)
     finally:
-        if paused:
-            paused.abort()
+        for lane_part in paused:
+            lane_part.abort()
 
 
 def run_model_bench(corner, path, code):

@@ -5,7 +5,7 @@ ripple bench: sampling phase under a 100 MHz tone on either rail, codes 0 and 16
 * node and the pins of every block, so the pins see exactly 50 mVpp. D0 samples
 * data that toggles every clock, placed 1 UI from its sampling edge, so its
 * output marks every decision. The waveforms go to ripple.raw in the current
-* folder for bench/phase_post.py.
+* folder for bench/post.py.
 
 .param fck=4.9765e9
 .param ui={0.5/fck}
@@ -167,23 +167,33 @@ xcw_q_p q_p 0 cparasitic c=20f
 xcw_q_n q_n 0 cparasitic c=20f
 .ends ripple_copy
 
-* the four cases, 50 mVpp each
+* The four cases, 50 mVpp each. The runner sets part to 0 to 3 to run one
+* case alone, because four small runs in parallel end sooner than one large one.
+.param part=-1
+.save ck_i_p_src ck_i_n_src
+.if (part < 0 || part == 0)
 xvcc0 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vcc0_ck_p vcc0_ck_n vcc0_q_p vcc0_q_n
 + vcc0_vcc vcc0_vcc_die vcc0_vdd vcc0_vdd_die ripple_copy p=0 vcc_tone=50m
+.save vcc0_ck_p vcc0_ck_n vcc0_q_p vcc0_q_n vcc0_vcc vcc0_vcc_die
+.endif
+.if (part < 0 || part == 1)
 xvcc16 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vcc16_ck_p vcc16_ck_n vcc16_q_p vcc16_q_n
 + vcc16_vcc vcc16_vcc_die vcc16_vdd vcc16_vdd_die ripple_copy p=16 vcc_tone=50m
+.save vcc16_ck_p vcc16_ck_n vcc16_q_p vcc16_q_n vcc16_vcc vcc16_vcc_die
+.endif
+.if (part < 0 || part == 2)
 xvdd0 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vdd0_ck_p vdd0_ck_n vdd0_q_p vdd0_q_n
 + vdd0_vcc vdd0_vcc_die vdd0_vdd vdd0_vdd_die ripple_copy p=0 vdd_tone=50m
+.save vdd0_ck_p vdd0_ck_n vdd0_q_p vdd0_q_n vdd0_vdd vdd0_vdd_die
+.endif
+.if (part < 0 || part == 3)
 xvdd16 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vdd16_ck_p vdd16_ck_n vdd16_q_p vdd16_q_n
 + vdd16_vcc vdd16_vcc_die vdd16_vdd vdd16_vdd_die ripple_copy p=16 vdd_tone=50m
+.save vdd16_ck_p vdd16_ck_n vdd16_q_p vdd16_q_n vdd16_vdd vdd16_vdd_die
+.endif
 
 .tran 4p {stop}
 .control
-save ck_i_p_src ck_i_n_src
-save vcc0_ck_p vcc0_ck_n vcc0_q_p vcc0_q_n vcc0_vcc vcc0_vcc_die
-save vcc16_ck_p vcc16_ck_n vcc16_q_p vcc16_q_n vcc16_vcc vcc16_vcc_die
-save vdd0_ck_p vdd0_ck_n vdd0_q_p vdd0_q_n vdd0_vdd vdd0_vdd_die
-save vdd16_ck_p vdd16_ck_n vdd16_q_p vdd16_q_n vdd16_vdd vdd16_vdd_die
 run
 set filetype=binary
 write ripple.raw

@@ -2,7 +2,7 @@ spacing bench: data-to-edge clock spacing of both interpolators, lane loads, mis
 * Code 0 from the operating point, then 16, 32 and 48, each held for dwell.
 * The last two clock periods of each are measured. Code 0 is held for 4 ns
 * because the clock phase settles from the operating point with about 1.2 ns.
-* The waveforms go to spacing.raw in the current folder for bench/phase_post.py.
+* The waveforms go to spacing.raw in the current folder for bench/post.py.
 
 .param fck=4.9765e9
 .param first=4.0n
@@ -118,7 +118,9 @@ xcw_clkd_n clkd_n 0 cparasitic c=40f
 xcw_clke_p clke_p 0 cparasitic c=40f
 xcw_clke_n clke_n 0 cparasitic c=40f
 
-.tran 5p {stop}
+* A 4 ps step cap: at 5 ps one mismatch sample of the AC-coupled interpolator
+* stopped at 1.8 ns with "timestep too small" in the bias replica.
+.tran 4p {stop}
 .control
 save clkd_p clkd_n clke_p clke_n ck_i_p_src ck_i_n_src sign_i sign_q
 save c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15

@@ -158,8 +158,8 @@ xhbn ldl2b ldl2 gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1
 * rail, or the output's full swing coupled back onto ldl2.
 xgxp1 enx a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     $ slow enough for en to close with ck
 xgxp2 enx ldl2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-xgxn2 enx a gxm gnd sg13_lv_nmos w=0.4u l=0.13u ng=1     $ narrow, the tie's step on gxm kicks a
-xgxn1 gxm ldl2 gnd gnd sg13_lv_nmos w=0.4u l=0.13u ng=1
+xgxn2 enx a gxm gnd sg13_lv_nmos w=0.2u l=0.13u ng=1     $ as slow as the NOR's pmos stack, so en opens with enb
+xgxn1 gxm ldl2 gnd gnd sg13_lv_nmos w=0.2u l=0.13u ng=1
 xgxt gxm ldl2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    $ ties the middle node while disabled
 xgyp1 gym ldl2b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
 xgyp2 eny b gym vdd sg13_lv_pmos w=0.4u l=0.13u ng=1     $ narrow, the tie's step on gym kicks b

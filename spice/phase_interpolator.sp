@@ -39,37 +39,72 @@ xc_bias bias_base gnd cap_cmim w=12.8u l=12.8u                     $ 0.25 pF
 xc_bias_up vcc bias_base cap_cmim w=21.4u l=21.4u                  $ 0.7 pF, about the bias fraction of vcc
 
 * Input coupling. The clocks are AC coupled, so the pair bias does not follow the
-* clock common mode, and a capacitive divider brings them down to about 95 mVppd.
-* The pairs then stay close to linear, which the arctangent weights assume.
-xc_series_i_p ck_i_p base_i_p cap_cmim w=8.9u l=8.9u               $ 120 fF
-xc_shunt_i_p base_i_p gnd cap_cmim w=8.1u l=8.1u                   $ 100 fF, 300 fF with the one to vcc, 1:4 with the pair input
-xc_up_i_p vcc base_i_p cap_cmim w=11.4u l=11.4u                    $ 200 fF, the pair sized to one 14 um square with its edges
-xr_base_i_p bias_base base_i_p gnd rppd w=0.5u l=5.57u             $ 3 kohm, 1.3 ns
-xc_series_i_n ck_i_n base_i_n cap_cmim w=8.9u l=8.9u               $ 120 fF
-xc_shunt_i_n base_i_n gnd cap_cmim w=8.1u l=8.1u                   $ 100 fF
-xc_up_i_n vcc base_i_n cap_cmim w=11.4u l=11.4u                    $ 200 fF
+* clock common mode, and a capacitive divider brings them down to about 200 mVppd.
+* The pairs compress somewhat at that level, but their noise and the base
+* resistors' noise set most of the random jitter, so we take the larger swing.
+xc_series_i_p ck_i_p base_i_p cap_cmim w=13.6u l=13.6u             $ 280 fF, 0.58 of the clock with the pair input
+xc_shunt_i_p base_i_p gnd cap_cmim w=5.7u l=5.7u                   $ 50 fF
+xc_up_i_p vcc base_i_p cap_cmim w=7.7u l=7.7u                      $ 90 fF, lifts the base with vcc at power-up
+xr_base_i_p bias_base base_i_p gnd rppd w=0.5u l=5.57u             $ 3 kohm, 1.4 ns
+xc_series_i_n ck_i_n base_i_n cap_cmim w=13.6u l=13.6u             $ 280 fF
+xc_shunt_i_n base_i_n gnd cap_cmim w=5.7u l=5.7u                   $ 50 fF
+xc_up_i_n vcc base_i_n cap_cmim w=7.7u l=7.7u                      $ 90 fF
 xr_base_i_n bias_base base_i_n gnd rppd w=0.5u l=5.57u             $ 3 kohm
-xc_series_q_p ck_q_p base_q_p cap_cmim w=8.9u l=8.9u               $ 120 fF
-xc_shunt_q_p base_q_p gnd cap_cmim w=8.1u l=8.1u                   $ 100 fF
-xc_up_q_p vcc base_q_p cap_cmim w=11.4u l=11.4u                    $ 200 fF
+xc_series_q_p ck_q_p base_q_p cap_cmim w=13.6u l=13.6u             $ 280 fF
+xc_shunt_q_p base_q_p gnd cap_cmim w=5.7u l=5.7u                   $ 50 fF
+xc_up_q_p vcc base_q_p cap_cmim w=7.7u l=7.7u                      $ 90 fF
 xr_base_q_p bias_base base_q_p gnd rppd w=0.5u l=5.57u             $ 3 kohm
-xc_series_q_n ck_q_n base_q_n cap_cmim w=8.9u l=8.9u               $ 120 fF
-xc_shunt_q_n base_q_n gnd cap_cmim w=8.1u l=8.1u                   $ 100 fF
-xc_up_q_n vcc base_q_n cap_cmim w=11.4u l=11.4u                    $ 200 fF
+xc_series_q_n ck_q_n base_q_n cap_cmim w=13.6u l=13.6u             $ 280 fF
+xc_shunt_q_n base_q_n gnd cap_cmim w=5.7u l=5.7u                   $ 50 fF
+xc_up_q_n vcc base_q_n cap_cmim w=7.7u l=7.7u                      $ 90 fF
 xr_base_q_n bias_base base_q_n gnd rppd w=0.5u l=5.57u             $ 3 kohm
 
 * Interpolating pairs. The minus pairs have their collectors crossed. A pair's
 * output is in proportion to its current only while re is small against 1/gm,
-* so the pairs run below 0.1 mA per Nx unit.
-xq_i_plus_a core_n base_i_p emitter_i_plus gnd npn13G2 Nx=10       $ gm re about 0.1 with all cells on one pair
-xq_i_plus_b core_p base_i_n emitter_i_plus gnd npn13G2 Nx=10       $ as above
-xq_i_minus_a core_p base_i_p emitter_i_minus gnd npn13G2 Nx=10     $ as above
-xq_i_minus_b core_n base_i_n emitter_i_minus gnd npn13G2 Nx=10     $ as above
-xq_q_plus_a core_n base_q_p emitter_q_plus gnd npn13G2 Nx=10       $ as above
-xq_q_plus_b core_p base_q_n emitter_q_plus gnd npn13G2 Nx=10       $ as above
-xq_q_minus_a core_p base_q_p emitter_q_minus gnd npn13G2 Nx=10     $ as above
-xq_q_minus_b core_n base_q_n emitter_q_minus gnd npn13G2 Nx=10     $ as above
-xr_core_p core_load core_p gnd rppd w=2u l=1.67u                   $ 250 ohm, about 170 mVpp a side
+* so the pairs run below 0.1 mA per Nx unit. Each device is five Nx=2 instances
+* because the kit draws one area offset per instance whatever its Nx, so five
+* draws average the VBE offset down by sqrt(5).
+xq_i_plus_a1 core_n base_i_p emitter_i_plus gnd npn13G2 Nx=2       $ Nx=10 in five, gm re about 0.1 with all cells on one pair
+xq_i_plus_a2 core_n base_i_p emitter_i_plus gnd npn13G2 Nx=2
+xq_i_plus_a3 core_n base_i_p emitter_i_plus gnd npn13G2 Nx=2
+xq_i_plus_a4 core_n base_i_p emitter_i_plus gnd npn13G2 Nx=2
+xq_i_plus_a5 core_n base_i_p emitter_i_plus gnd npn13G2 Nx=2
+xq_i_plus_b1 core_p base_i_n emitter_i_plus gnd npn13G2 Nx=2  $ as above
+xq_i_plus_b2 core_p base_i_n emitter_i_plus gnd npn13G2 Nx=2
+xq_i_plus_b3 core_p base_i_n emitter_i_plus gnd npn13G2 Nx=2
+xq_i_plus_b4 core_p base_i_n emitter_i_plus gnd npn13G2 Nx=2
+xq_i_plus_b5 core_p base_i_n emitter_i_plus gnd npn13G2 Nx=2
+xq_i_minus_a1 core_p base_i_p emitter_i_minus gnd npn13G2 Nx=2  $ as above
+xq_i_minus_a2 core_p base_i_p emitter_i_minus gnd npn13G2 Nx=2
+xq_i_minus_a3 core_p base_i_p emitter_i_minus gnd npn13G2 Nx=2
+xq_i_minus_a4 core_p base_i_p emitter_i_minus gnd npn13G2 Nx=2
+xq_i_minus_a5 core_p base_i_p emitter_i_minus gnd npn13G2 Nx=2
+xq_i_minus_b1 core_n base_i_n emitter_i_minus gnd npn13G2 Nx=2  $ as above
+xq_i_minus_b2 core_n base_i_n emitter_i_minus gnd npn13G2 Nx=2
+xq_i_minus_b3 core_n base_i_n emitter_i_minus gnd npn13G2 Nx=2
+xq_i_minus_b4 core_n base_i_n emitter_i_minus gnd npn13G2 Nx=2
+xq_i_minus_b5 core_n base_i_n emitter_i_minus gnd npn13G2 Nx=2
+xq_q_plus_a1 core_n base_q_p emitter_q_plus gnd npn13G2 Nx=2  $ as above
+xq_q_plus_a2 core_n base_q_p emitter_q_plus gnd npn13G2 Nx=2
+xq_q_plus_a3 core_n base_q_p emitter_q_plus gnd npn13G2 Nx=2
+xq_q_plus_a4 core_n base_q_p emitter_q_plus gnd npn13G2 Nx=2
+xq_q_plus_a5 core_n base_q_p emitter_q_plus gnd npn13G2 Nx=2
+xq_q_plus_b1 core_p base_q_n emitter_q_plus gnd npn13G2 Nx=2  $ as above
+xq_q_plus_b2 core_p base_q_n emitter_q_plus gnd npn13G2 Nx=2
+xq_q_plus_b3 core_p base_q_n emitter_q_plus gnd npn13G2 Nx=2
+xq_q_plus_b4 core_p base_q_n emitter_q_plus gnd npn13G2 Nx=2
+xq_q_plus_b5 core_p base_q_n emitter_q_plus gnd npn13G2 Nx=2
+xq_q_minus_a1 core_p base_q_p emitter_q_minus gnd npn13G2 Nx=2  $ as above
+xq_q_minus_a2 core_p base_q_p emitter_q_minus gnd npn13G2 Nx=2
+xq_q_minus_a3 core_p base_q_p emitter_q_minus gnd npn13G2 Nx=2
+xq_q_minus_a4 core_p base_q_p emitter_q_minus gnd npn13G2 Nx=2
+xq_q_minus_a5 core_p base_q_p emitter_q_minus gnd npn13G2 Nx=2
+xq_q_minus_b1 core_n base_q_n emitter_q_minus gnd npn13G2 Nx=2  $ as above
+xq_q_minus_b2 core_n base_q_n emitter_q_minus gnd npn13G2 Nx=2
+xq_q_minus_b3 core_n base_q_n emitter_q_minus gnd npn13G2 Nx=2
+xq_q_minus_b4 core_n base_q_n emitter_q_minus gnd npn13G2 Nx=2
+xq_q_minus_b5 core_n base_q_n emitter_q_minus gnd npn13G2 Nx=2
+xr_core_p core_load core_p gnd rppd w=2u l=1.67u                   $ 250 ohm, about 200 mVpp a side
 xr_core_n core_load core_n gnd rppd w=2u l=1.67u                   $ 250 ohm
 xr_core_shift vcc core_load gnd rppd w=2u l=0.895u                 $ 150 ohm, 0.36 V off the stage 1 tail at ff_hot
 
@@ -139,10 +174,38 @@ xcell29 c29 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=6.32u     $ 6
 xcell30 c30 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=6.85u     $ 68.5 uA
 xcell31 c31 sum_i sum_q vdd gnd vbn phase_interpolator_cell tail_w=7.49u     $ 74.9 uA
 
+* Core to buffer coupling. The pair offsets would set the duty cycle of the
+* clock through the DC part of the core output, so stage 1 takes the core through
+* MIM capacitors and biases its bases at the core common mode. The 0.3 ns time
+* constant lets the offset change of a code step die out within a few clock
+* periods, and its 0.5 GHz corner costs under 1% at 5 GHz.
+xc_couple_p core_p stage1_in_p cap_cmim w=12.8u l=12.8u            $ 250 fF, against about 40 fF at the stage 1 bases
+xc_couple_n core_n stage1_in_n cap_cmim w=12.8u l=12.8u            $ 250 fF
+xr_mid_p core_p core_mid gnd rppd w=0.5u l=9.48u                   $ 5 kohm, 5% off the core gain
+xr_mid_n core_n core_mid gnd rppd w=0.5u l=9.48u                   $ 5 kohm
+xc_mid core_mid gnd cap_cmim w=8.1u l=8.1u                         $ 100 fF
+xr_in_p core_mid stage1_in_p gnd rppd w=2u l=7.5u                  $ 1 kohm, 0.3 ns with the coupling capacitor
+xr_in_n core_mid stage1_in_n gnd rppd w=2u l=7.5u                  $ 1 kohm
+
 * Buffer stage 1. The load shift and the emitter resistor share the 1.32 V limit
-* of the tail at ff_hot and the 1.6 V limit of stage 2 VCE at ss_cold.
-xq_stage1_a stage1_n core_p stage1_emitter gnd npn13G2 Nx=2        $ 1 mA a unit at full switch
-xq_stage1_b stage1_p core_n stage1_emitter gnd npn13G2 Nx=2        $ as above
+* of the tail at ff_hot and the 1.6 V limit of stage 2 VCE at ss_cold. Its offset
+* is not removed by the coupling, so each side is eight Nx=1 instances.
+xq_stage1_a1 stage1_n stage1_in_p stage1_emitter gnd npn13G2 Nx=1         $ 0.25 mA a unit at full switch
+xq_stage1_a2 stage1_n stage1_in_p stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_a3 stage1_n stage1_in_p stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_a4 stage1_n stage1_in_p stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_a5 stage1_n stage1_in_p stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_a6 stage1_n stage1_in_p stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_a7 stage1_n stage1_in_p stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_a8 stage1_n stage1_in_p stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_b1 stage1_p stage1_in_n stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_b2 stage1_p stage1_in_n stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_b3 stage1_p stage1_in_n stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_b4 stage1_p stage1_in_n stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_b5 stage1_p stage1_in_n stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_b6 stage1_p stage1_in_n stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_b7 stage1_p stage1_in_n stage1_emitter gnd npn13G2 Nx=1
+xq_stage1_b8 stage1_p stage1_in_n stage1_emitter gnd npn13G2 Nx=1
 xr_stage1_degen stage1_emitter stage1_tail gnd rppd w=8u l=2.06u   $ 75 ohm, 0.15 V
 xtail_stage1 stage1_tail vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=20   $ 2 mA
 xr_stage1_p stage1_load stage1_p gnd rppd w=4u l=2.06u             $ 150 ohm, 300 mV a side
@@ -150,16 +213,20 @@ xr_stage1_n stage1_load stage1_n gnd rppd w=4u l=2.06u             $ 150 ohm
 xr_stage1_shift vcc stage1_load gnd rppd w=4u l=2.06u              $ 150 ohm, 0.3 V
 
 * buffer stage 2
-xq_stage2_a stage2_n stage1_p stage2_emitter gnd npn13G2 Nx=2      $ 1.5 mA a unit at full switch
-xq_stage2_b stage2_p stage1_n stage2_emitter gnd npn13G2 Nx=2      $ as above
+xq_stage2_a1 stage2_n stage1_p stage2_emitter gnd npn13G2 Nx=1      $ 1.5 mA a unit at full switch, two draws a side
+xq_stage2_a2 stage2_n stage1_p stage2_emitter gnd npn13G2 Nx=1
+xq_stage2_b1 stage2_p stage1_n stage2_emitter gnd npn13G2 Nx=1
+xq_stage2_b2 stage2_p stage1_n stage2_emitter gnd npn13G2 Nx=1
 xr_stage2_degen stage2_emitter stage2_tail gnd rppd w=8u l=2.85u   $ 100 ohm, 0.3 V off the tail at ff_hot
 xtail_stage2 stage2_tail vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=30   $ 3 mA
 xr_stage2_p vcc stage2_p gnd rppd w=4u l=1.28u                     $ 100 ohm, 300 mV a side
 xr_stage2_n vcc stage2_n gnd rppd w=4u l=1.28u                     $ 100 ohm
 
 * output followers
-xq_follow_p vcc stage2_p out_p gnd npn13G2 Nx=2                    $ 2 mA into about 150 fF a side
-xq_follow_n vcc stage2_n out_n gnd npn13G2 Nx=2                    $ as above
+xq_follow_p1 vcc stage2_p out_p gnd npn13G2 Nx=1                    $ 2 mA into about 150 fF a side, two draws
+xq_follow_p2 vcc stage2_p out_p gnd npn13G2 Nx=1
+xq_follow_n1 vcc stage2_n out_n gnd npn13G2 Nx=1
+xq_follow_n2 vcc stage2_n out_n gnd npn13G2 Nx=1
 xr_follow_p out_p gnd gnd rppd w=2u l=5.1u                         $ 690 ohm sink
 xr_follow_n out_n gnd gnd rppd w=2u l=5.1u                         $ 690 ohm sink
 
@@ -181,6 +248,9 @@ xw_emitter_q_minus emitter_q_minus gnd cparasitic c=6f             $ 30 um
 xw_core_p core_p gnd cparasitic c=12f                              $ 60 um
 xw_core_n core_n gnd cparasitic c=12f                              $ 60 um
 xw_core_load core_load gnd cparasitic c=4f                         $ 20 um
+xw_core_mid core_mid gnd cparasitic c=4f                           $ 20 um
+xw_stage1_in_p stage1_in_p gnd cparasitic c=8f                     $ 40 um along the stage 1 row
+xw_stage1_in_n stage1_in_n gnd cparasitic c=8f                     $ 40 um along the stage 1 row
 xw_sign_i sign_i gnd cparasitic c=4f                               $ 20 um
 xw_sign_q sign_q gnd cparasitic c=4f                               $ 20 um
 xw_sign_i_b sign_i_b gnd cparasitic c=4f                           $ 20 um

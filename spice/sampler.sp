@@ -7,13 +7,35 @@
 * pair leaves both latches half open at the falling crossing, and a master that has
 * new data waiting then races it into the closing slave.
 
+* The master's data and hold pairs set the offset, and the kit draws one area spread
+* per npn13G2 instance whatever its Nx. They are therefore built from separate Nx=1
+* units, drawn interleaved, so that each side averages the spread of its units.
+
 * master latch, transparent while ck is low
-xrlm_p vcc m_p gnd rppd w=4u l=0.9u           ; 76 ohm, 4 mA gives 300 mV per side
-xrlm_n vcc m_n gnd rppd w=4u l=0.9u           ; 76 ohm, 4 mA gives 300 mV per side
-xqdm_p m_n d_p dm gnd npn13G2 Nx=2            ; 2 mA per unit at full switch, near peak fT
-xqdm_n m_p d_n dm gnd npn13G2 Nx=2
-xqhm_p m_n m_p hm gnd npn13G2 Nx=2            ; hold pair, as the data pair
-xqhm_n m_p m_n hm gnd npn13G2 Nx=2
+xrlm_p vcc m_p gnd rppd w=12u l=3.24u         ; 76 ohm, 10 times the area of 4u x 0.9u to match
+xrlm_n vcc m_n gnd rppd w=12u l=3.24u         ; 76 ohm, 10 times the area of 4u x 0.9u to match
+xqdm_p1 m_n d_p dm gnd npn13G2 Nx=1           ; five units a side, 0.8 mA each at full switch
+xqdm_n1 m_p d_n dm gnd npn13G2 Nx=1
+xqdm_p2 m_n d_p dm gnd npn13G2 Nx=1
+xqdm_n2 m_p d_n dm gnd npn13G2 Nx=1
+xqdm_p3 m_n d_p dm gnd npn13G2 Nx=1
+xqdm_n3 m_p d_n dm gnd npn13G2 Nx=1
+xqdm_p4 m_n d_p dm gnd npn13G2 Nx=1
+xqdm_n4 m_p d_n dm gnd npn13G2 Nx=1
+xqdm_p5 m_n d_p dm gnd npn13G2 Nx=1
+xqdm_n5 m_p d_n dm gnd npn13G2 Nx=1
+xqhm_p1 m_n m_p hm gnd npn13G2 Nx=1           ; six units a side, off the data pins
+xqhm_n1 m_p m_n hm gnd npn13G2 Nx=1
+xqhm_p2 m_n m_p hm gnd npn13G2 Nx=1
+xqhm_n2 m_p m_n hm gnd npn13G2 Nx=1
+xqhm_p3 m_n m_p hm gnd npn13G2 Nx=1
+xqhm_n3 m_p m_n hm gnd npn13G2 Nx=1
+xqhm_p4 m_n m_p hm gnd npn13G2 Nx=1
+xqhm_n4 m_p m_n hm gnd npn13G2 Nx=1
+xqhm_p5 m_n m_p hm gnd npn13G2 Nx=1
+xqhm_n5 m_p m_n hm gnd npn13G2 Nx=1
+xqhm_p6 m_n m_p hm gnd npn13G2 Nx=1
+xqhm_n6 m_p m_n hm gnd npn13G2 Nx=1
 xqcm_t dm ck_n tm gnd npn13G2 Nx=2            ; track side of the 2:1 clock pair
 xqcm_h hm ck_p tm gnd npn13G2 Nx=4            ; hold side, 1 mA per unit keeps the tail up
 xmtm tm vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=40   ; 4 mA tail
@@ -30,16 +52,16 @@ xqcs_h hs ck_n ts gnd npn13G2 Nx=4            ; hold side, 1 mA per unit keeps t
 xmts ts vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=40   ; 4 mA tail
 
 * wire loads
-xcw_dp d_p gnd cparasitic c=2f                ; 10 um to the master data pair
-xcw_dn d_n gnd cparasitic c=2f                ; 10 um to the master data pair
+xcw_dp d_p gnd cparasitic c=5f                ; 25 um along the data units
+xcw_dn d_n gnd cparasitic c=5f                ; 25 um along the data units
 xcw_ckp ck_p gnd cparasitic c=6f              ; 30 um to both clock pairs
 xcw_ckn ck_n gnd cparasitic c=6f              ; 30 um to both clock pairs
-xcw_mp m_p gnd cparasitic c=8f                ; 40 um, master to slave
-xcw_mn m_n gnd cparasitic c=8f                ; 40 um, master to slave
+xcw_mp m_p gnd cparasitic c=11f               ; 55 um, over the master units to the slave
+xcw_mn m_n gnd cparasitic c=11f               ; 55 um, over the master units to the slave
 xcw_qp q_p gnd cparasitic c=4f                ; 20 um to the output pin
 xcw_qn q_n gnd cparasitic c=4f                ; 20 um to the output pin
-xcw_dm dm gnd cparasitic c=2f                 ; 10 um
-xcw_hm hm gnd cparasitic c=2f                 ; 10 um
+xcw_dm dm gnd cparasitic c=5f                 ; 25 um along the data units
+xcw_hm hm gnd cparasitic c=5f                 ; 25 um along the hold units
 xcw_ds ds gnd cparasitic c=2f                 ; 10 um
 xcw_hs hs gnd cparasitic c=2f                 ; 10 um
 xcw_tm tm gnd cparasitic c=3f                 ; 15 um to the tail

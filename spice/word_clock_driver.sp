@@ -26,6 +26,13 @@ xcr trip gnd cap_cmim w=10u l=10u                              $ 150 fF, holds t
 xrbp trip gate_p gnd rppd w=0.5u l=38u                         $ 20 kohm, 50 MHz corner with the coupling capacitor
 xrbn trip gate_n gnd rppd w=0.5u l=38u                         $ 20 kohm, 50 MHz corner with the coupling capacitor
 
+* The collectors rise with vcc at power-up, and the coupling capacitors carry
+* that rise onto the gates, which the 20 kohm then pulls back to trip over 3 ns.
+* A PMOS from each gate to trip, its body on vdd, holds the gate within about
+* one threshold of trip while the rails ramp and stays off for the clock.
+xmcp trip trip gate_p vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 1.29 V at the ss_hot power-up, 2.9 ps at ss_cold
+xmcn trip trip gate_n vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 1.29 V at the ss_hot power-up, 2.9 ps at ss_cold
+
 * first inverters
 xm1pp first_n gate_p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    $ two replica fingers
 xm1pn first_n gate_p gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2
@@ -51,6 +58,12 @@ xm3pn third_n second_p gnd gnd sg13_lv_nmos w=10u l=0.13u ng=4
 xm3np third_p second_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 $ matches the p path load
 xm3nn third_p second_n gnd gnd sg13_lv_nmos w=10u l=0.13u ng=4
 
+* Gates of the output driver with drains and sources on their rails load
+* third_p as the driver loads third_n. Unloaded, the n path's third inverter
+* let its own gate-drain capacitance kick third_p past the rail.
+xmdpd vdd third_p vdd vdd sg13_lv_pmos w=72u l=0.13u ng=24    $ as xmdp
+xmdnd gnd third_p gnd gnd sg13_lv_nmos w=30u l=0.13u ng=10    $ as xmdn
+
 * output driver
 xmdp out third_n vdd vdd sg13_lv_pmos w=72u l=0.13u ng=24      $ 64 ps edges into 0.5 pF at tt, wider for an even rise
 xmdn out third_n gnd gnd sg13_lv_nmos w=30u l=0.13u ng=10      $ 64 ps edges into 0.5 pF at tt
@@ -69,7 +82,7 @@ xcwfp first_p gnd cparasitic c=2f                              $ 10 um
 xcwfn first_n gnd cparasitic c=2f                              $ 10 um
 xcwsp second_p gnd cparasitic c=4f                             $ 20 um, third inverter and cross pair
 xcwsn second_n gnd cparasitic c=4f                             $ 20 um, third inverter and cross pair
-xcwtp third_p gnd cparasitic c=2f                              $ 10 um
+xcwtp third_p gnd cparasitic c=6f                              $ 30 um along the dummy fingers
 xcwtn third_n gnd cparasitic c=6f                              $ 30 um along the driver fingers
 xcwout out gnd cparasitic c=10f                                $ 50 um along the driver fingers
 

@@ -36,12 +36,14 @@ xcw_sk sk gnd cparasitic c=0.5f                        $ 2.5 um back to q
 
 .ends divider_flop
 
-* clock splitter as in demux_1to8, so that ck and ckb switch together. With
+* Clock splitter as in demux_1to8, so that ck and ckb switch together. With
 * five flops on it ck runs a little ahead of the blocks' own, which helps ld
 * and costs no hold margin, because ld leaves a whole clock-to-output delay
-* after the edge.
-xc1p a clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1     $ small, keeps the clk pin light
-xc1n a clk gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1
+* after the edge. The first inverter is half the size of the blocks' own,
+* because a drives less here and the clock edge coupled through a wider one
+* took node a 70 mV past the rail at ff_cold.
+xc1p a clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     $ light against its load, so the clk edge kicks a less
+xc1n a clk gnd gnd sg13_lv_nmos w=0.15u l=0.13u ng=1
 xc1tn clk vdd b gnd sg13_lv_nmos w=0.15u l=0.13u ng=1   $ as slow as the a inverter
 xc1tp clk gnd b vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xc2ap a2 b vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1

@@ -184,17 +184,41 @@ def test_sweep_in_the_wrong_order_fails():
 
 def test_phases_reads_the_folder(tmp_path):
     with pytest.raises((OSError, raw.RawError)):
-        pi.phases(tmp_path)
+        pi.phases([tmp_path])
     (tmp_path / "interpolator.raw").write_text("not a raw file\n")
     with pytest.raises(raw.RawError):
-        pi.phases(tmp_path)
+        pi.phases([tmp_path])
+    with pytest.raises(pi.PhaseError):
+        pi.phases([])
+
+
+def test_sweep_in_two_parts_gives_the_phases_of_one_run():
+    phases = ideal() + 0.004 * np.sin(np.arange(128) / 9.0)
+    whole = pi.sweep(synthetic_run(sweep_codes(), phases, dwell=0.7e-9, tau=5e-12))
+    first = synthetic_run(list(range(65)), phases, dwell=0.7e-9, tau=5e-12)
+    second = synthetic_run(list(range(64, 128)) + [0], phases, dwell=0.7e-9, tau=5e-12)
+    split = pi.sweep(first, second)
+    for key, *_ in pi.EDGES:
+        assert split[key] == pytest.approx(whole[key], abs=1e-6)
+    assert split["clk_d_rise_ui"][37] == pytest.approx(phases[37], abs=2e-3)
+
+
+def test_sweep_parts_must_join_and_cover_every_code():
+    phases = ideal()
+    first = synthetic_run(list(range(65)), phases)
+    with pytest.raises(pi.PhaseError, match="does not start"):
+        pi.sweep(first, synthetic_run(list(range(65, 128)) + [0], phases))
+    with pytest.raises(pi.PhaseError):
+        pi.sweep(first, synthetic_run(list(range(64, 127)) + [0], phases))
+    with pytest.raises(pi.PhaseError):
+        pi.sweep(first)
 
 
 def test_spacing_and_ripple_need_their_raw_files(tmp_path):
     with pytest.raises((OSError, raw.RawError)):
         pi.spacing(tmp_path)
     with pytest.raises((OSError, raw.RawError)):
-        pi.ripple(tmp_path)
+        pi.ripple([tmp_path])
 
 
 def test_missing_vector_fails():
@@ -298,3 +322,17 @@ def test_ripple_without_toggling_output_fails():
 def test_ripple_without_tone_fails():
     with pytest.raises(pi.PhaseError):
         pi.ripple_case(ripple_data(2e-12, 0, tone_v=0.0), "vcc", 0, 2.5e-9, 12.5e-9)
+
+
+def test_ripple_table_takes_each_case_from_the_part_that_holds_it():
+    whole = ripple_data(clock_pp_s=2e-12, output_pp_s=1e-12)
+    table = pi.ripple_table([whole], 2.5e-9, 12.5e-9)
+    parts = []
+    for rail, code in pi.RIPPLE_CASES:
+        keep = [0] + [i for i, name in enumerate(whole.names) if name.startswith(f"v({rail}{code}_")]
+        parts.append(raw.Raw([whole.names[i] for i in keep], whole.data[:, keep]))
+    assert pi.ripple_table(parts[::-1], 2.5e-9, 12.5e-9) == table
+    with pytest.raises(pi.PhaseError, match="not one"):
+        pi.ripple_table(parts[1:], 2.5e-9, 12.5e-9)
+    with pytest.raises(pi.PhaseError, match="not one"):
+        pi.ripple_table([whole, parts[0]], 2.5e-9, 12.5e-9)

@@ -317,19 +317,84 @@ def test_train_reads_one_code_and_fails_otherwise(tmp_path):
 
 # ngspice runs
 
-def test_run_deck_puts_the_header_and_cells_after_the_title(tmp_path, monkeypatch):
+def shared_corner(tmp_path, cells="* cells\n.subckt a x\nr1 x 0 1k\n.ends a\n"):
+    header, netlist = tmp_path / "header.in", tmp_path / "cells.in"
+    header.write_text("* tt\n.temp 25\n")
+    netlist.write_text(cells)
+    return SimpleNamespace(name="tt", header=header, cells=netlist, spiceinit="set num_threads=1\n",
+                           folder=tmp_path / "bench")
+
+
+@pytest.fixture
+def runs(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(folder, deck_name, log_name):
+        calls.append(folder)
+        (folder / log_name).write_text("ran\n")
+        return ""
+
+    monkeypatch.setattr(lane, "RUNS", tmp_path / "runs")
+    monkeypatch.setattr(lane, "ngspice", fake)
+    return calls
+
+
+def test_run_deck_puts_the_header_and_cells_after_the_title(tmp_path, runs):
     deck = tmp_path / "block.sp"
     deck.write_text("block testbench\n.param x=1\n.end\n")
-    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
-    corner = SimpleNamespace(header=header, cells=cells, run_folder=lambda name: tmp_path / "run")
-    (tmp_path / "run").mkdir()
-    monkeypatch.setattr(lane, "ngspice", lambda folder, deck_name, log_name: "")
+    corner = shared_corner(tmp_path)
     folder = lane.run_deck(corner, deck)
     lines = (folder / "block.sp").read_text().splitlines()
-    assert lines[:3] == ["block testbench", f".include {header}", f".include {cells}"]
+    assert lines[:3] == ["block testbench", ".include header.spice", ".include cells.spice"]
     assert lines[3:] == [".param x=1", ".end"]
+    assert (folder / "header.spice").read_text() == corner.header.read_text()
+    assert (folder / "cells.spice").read_text() == corner.cells.read_text()
     with pytest.raises(lane.BenchError, match="missing"):
         lane.run_deck(corner, tmp_path / "none.sp")
+
+
+def test_shared_run_runs_once_for_the_same_inputs(tmp_path, runs):
+    deck = tmp_path / "block.sp"
+    deck.write_text("block testbench\n.param x=1\n.end\n")
+    first = lane.run_deck(shared_corner(tmp_path), deck)
+    other = tmp_path / "other"
+    other.mkdir()
+    second = lane.run_deck(shared_corner(other, cells="* cells of another bench\n.subckt a x\nr1 x 0 1k\n.ends a\n"), deck)
+    assert first == second and len(runs) == 1
+    third = lane.run_deck(shared_corner(other, cells=".subckt a x\nr1 x 0 2k\n.ends a\n"), deck)
+    assert third != first and len(runs) == 2
+
+
+def test_shared_run_key_follows_included_files(tmp_path):
+    ladder = tmp_path / "ladder.sp"
+    ladder.write_text("* ladder\nr1 a b 1\n")
+    text = f"deck\n.include {ladder}\n.end\n"
+    key = lane.run_key(text, "")
+    assert lane.run_key(text.replace("deck\n", "deck\n* a comment\n"), "") == key
+    ladder.write_text("* ladder\nr1 a b 2\n")
+    assert lane.run_key(text, "") != key
+    assert lane.run_key(text, "set num_threads=1\n") != lane.run_key(text, "")
+    with pytest.raises(lane.BenchError, match="missing"):
+        lane.run_key(f"deck\n.include {tmp_path / 'none.sp'}\n", "")
+
+
+def test_a_failed_shared_run_is_run_again(tmp_path, runs, monkeypatch):
+    deck = tmp_path / "block.sp"
+    deck.write_text("block testbench\n.end\n")
+    corner = shared_corner(tmp_path)
+
+    def broken(folder, deck_name, log_name):
+        raise lane.BenchError("ngspice: Error")
+
+    monkeypatch.setattr(lane, "ngspice", broken)
+    with pytest.raises(lane.BenchError):
+        lane.run_deck(corner, deck)
+    monkeypatch.undo()
+    monkeypatch.setattr(lane, "RUNS", tmp_path / "runs")
+    ran = []
+    monkeypatch.setattr(lane, "ngspice", lambda folder, deck_name, log_name: ran.append(folder) or "")
+    lane.run_deck(corner, deck)
+    assert len(ran) == 1
 
 
 @pytest.mark.parametrize("log, fails", [
@@ -420,7 +485,7 @@ def test_paused_lane_takes_the_code_at_the_pause(tmp_path, monkeypatch):
     (tmp_path / "lane").mkdir()
     corner = SimpleNamespace(vcc=2.5, vdd=1.2, lane_cells=tmp_path / "cells",
                              run_folder=lambda name: tmp_path / name)
-    paused = lane.PausedLane(corner, count=10)
+    paused = lane.PausedLane(corner, prbs7(10))
     data, cpu = paused.finish(37)
     assert cpu >= 0
     _, _, cells = lane.phase_lines(37)
@@ -457,7 +522,7 @@ def test_paused_lane_is_started_again_once_at_the_fallback_step(tmp_path, monkey
     (tmp_path / "lane").mkdir()
     corner = SimpleNamespace(vcc=2.5, vdd=1.2, lane_cells=tmp_path / "cells",
                              run_folder=lambda name: tmp_path / name)
-    paused = lane.PausedLane(corner, count=10)
+    paused = lane.PausedLane(corner, prbs7(10))
     try:
         for _ in range(50):
             if paused.state()[0] == "failed":
@@ -487,3 +552,42 @@ def test_clock_phase_error_is_lane_less_model(late):
     table = {"clk_d_rise_ui": 0.2, "clk_d_fall_ui": 1.2, "clk_e_rise_ui": 0.7, "clk_e_fall_ui": 1.7}
     params = {"interpolator": {key: [0.0] * 5 + [value] for key, value in table.items()}}
     assert lane.clock_phase_error_ui(run, 0.5e-9, 5.5e-9, params, 5) == pytest.approx(late, abs=0.002)
+
+
+def test_a_shared_run_missing_a_file_is_run_again(tmp_path, runs):
+    deck = tmp_path / "block.sp"
+    deck.write_text("block testbench\n.end\n")
+    corner = shared_corner(tmp_path)
+    folder = lane.run_deck(corner, deck)
+    assert len(runs) == 1
+    (folder / "block.log").unlink()
+    assert lane.run_deck(corner, deck) == folder and len(runs) == 2
+    (folder / "made_by.json").write_text("{not json")
+    lane.run_deck(corner, deck)
+    assert len(runs) == 3
+    lane.run_deck(corner, deck)
+    assert len(runs) == 3
+
+
+def test_lane_parts_send_one_prbs_in_slices(monkeypatch):
+    made = []
+    monkeypatch.setattr(lane, "PausedLane", lambda corner, bits, name: made.append((list(bits), name)) or name)
+    assert lane.lane_parts(None) == [f"lane_part{k}" for k in range(lane.LANE_PARTS)]
+    assert sum((bits for bits, _ in made), []) == list(prbs7(lane.LANE_BITS))
+    assert len({len(bits) for bits, _ in made}) == 1
+
+
+def test_combine_compares_sums_counts_and_needs_one_latency():
+    first = {"data_errors": 0, "edge_errors": 1, "data_bits": 100, "edge_bits": 50, "early": 20, "late": 30,
+             "latency": 40, "capture": [1.0]}
+    second = dict(first, data_errors=2, data_bits=90, early=25, late=5)
+    combined = lane.combine_compares([first, second])
+    assert combined == {"data_errors": 2, "edge_errors": 2, "data_bits": 190, "edge_bits": 100,
+                        "early": 45, "late": 35, "latency": 40}
+    with pytest.raises(lane.BenchError, match="latencies"):
+        lane.combine_compares([first, dict(second, latency=41)])
+
+
+@pytest.mark.parametrize("values, worst", [([0.01, -0.03], -0.03), ([-0.03, 0.01], -0.03), ([0.02, -0.01], 0.02)])
+def test_worst_by_size_in_both_orders(values, worst):
+    assert lane.worst_by_size(values) == worst

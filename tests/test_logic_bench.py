@@ -78,3 +78,24 @@ def test_results_without_cases(tmp_path):
 def test_results_garbled(tmp_path):
     with pytest.raises(ParseError):
         read_results(write(tmp_path, "<testsuites><testsuite name='all'><testcase"))
+
+
+def test_case_names_read_every_cocotb_case(tmp_path):
+    import run
+    module = tmp_path / "test_x.py"
+    module.write_text("import cocotb\n\n@cocotb.test()\nasync def first(dut):\n    pass\n\n"
+                      "async def helper(dut):\n    pass\n\n@cocotb.test()\nasync def second(dut):\n    pass\n")
+    assert run.case_names(module) == ["first", "second"]
+    module.write_text("async def helper(dut):\n    pass\n")
+    with pytest.raises(RuntimeError):
+        run.case_names(module)
+
+
+def test_groups_deal_every_case_once_longest_first(monkeypatch):
+    import run
+    monkeypatch.setattr(run, "SECONDS", {"a": 80, "b": 70, "c": 60, "d": 50, "e": 40})
+    dealt = run.groups(["e", "d", "c", "b", "a", "f", "g"], count=3)
+    assert sorted(name for group in dealt for name in group) == ["a", "b", "c", "d", "e", "f", "g"]
+    assert [group[0] for group in dealt] == ["a", "b", "c"]
+    assert dealt[2][:2] == ["c", "d"]
+    assert run.groups(["a"], count=3) == [["a"]]

@@ -424,3 +424,39 @@ def test_fit_pulse_window_must_fit():
         measure.fit_pulse(time, np.zeros(4000), UI, bits, 0.0, 5 * UI, 10 * UI, 0.0, 8.0)
     with pytest.raises(measure.MeasureError):
         measure.fit_pulse(time, np.zeros(4000), UI, bits, 0.0, 5 * UI, 50 * UI, 0.0, 2.0)
+
+
+# several runs folded at one delay
+
+def run_of(bits, jitter=(0.0,), delay=0.0):
+    time, value = nrz(bits, UI, list(jitter))
+    return (time + delay, value, bits, 0.0, 3 * UI + delay, time[-1] - 2 * UI + delay)
+
+
+def test_eye_of_runs_is_the_eye_of_the_worse_run_when_they_align():
+    bits = prbs7(254)
+    clean = run_of(bits[:127])
+    late = run_of(bits[127:], jitter=(0.0, 8e-12))
+    both = measure.eye_of_runs([clean, late], UI, 0.1)
+    alone = measure.eye_of_runs([late], UI, 0.1)
+    assert both.width_ui <= measure.eye_of_runs([clean], UI, 0.1).width_ui
+    assert both.width_ui == pytest.approx(alone.width_ui, abs=0.04)
+    assert both.bits == measure.eye_of_runs([clean], UI, 0.1).bits + alone.bits
+    assert measure.eye_of_runs([late, clean], UI, 0.1).width_ui == pytest.approx(both.width_ui)
+
+
+def test_eye_of_runs_charges_a_delay_between_runs():
+    bits = prbs7(254)
+    first = run_of(bits[:127])
+    shifted = run_of(bits[127:], delay=20e-12)
+    single = measure.eye_of_runs([first], UI, 0.1).width_ui
+    both = measure.eye_of_runs([first, shifted], UI, 0.1).width_ui
+    assert both == pytest.approx(single - 20e-12 / UI, abs=0.02)
+
+
+def test_eye_of_runs_fails_on_a_whole_ui_between_runs_or_no_run():
+    bits = prbs7(254)
+    with pytest.raises(measure.MeasureError, match="whole UI"):
+        measure.eye_of_runs([run_of(bits[:127]), run_of(bits[127:], delay=UI)], UI, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_of_runs([], UI, 0.1)

@@ -150,7 +150,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_i_plus_a
+  set worst_device = xq_i_plus_a1-a5
 end
 if late > pair_worst
   let pair_worst = late
@@ -164,7 +164,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_i_plus_b
+  set worst_device = xq_i_plus_b1-b5
 end
 if late > pair_worst
   let pair_worst = late
@@ -178,7 +178,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_i_minus_a
+  set worst_device = xq_i_minus_a1-a5
 end
 if late > pair_worst
   let pair_worst = late
@@ -192,7 +192,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_i_minus_b
+  set worst_device = xq_i_minus_b1-b5
 end
 if late > pair_worst
   let pair_worst = late
@@ -206,7 +206,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_q_plus_a
+  set worst_device = xq_q_plus_a1-a5
 end
 if late > pair_worst
   let pair_worst = late
@@ -220,7 +220,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_q_plus_b
+  set worst_device = xq_q_plus_b1-b5
 end
 if late > pair_worst
   let pair_worst = late
@@ -234,7 +234,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_q_minus_a
+  set worst_device = xq_q_minus_a1-a5
 end
 if late > pair_worst
   let pair_worst = late
@@ -248,7 +248,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_q_minus_b
+  set worst_device = xq_q_minus_b1-b5
 end
 if late > pair_worst
   let pair_worst = late
@@ -262,7 +262,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_stage1_a
+  set worst_device = xq_stage1_a1-a8
 end
 if settled > worst_running
   let worst_running = settled
@@ -273,7 +273,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_stage1_b
+  set worst_device = xq_stage1_b1-b8
 end
 if settled > worst_running
   let worst_running = settled
@@ -284,7 +284,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_stage2_a
+  set worst_device = xq_stage2_a1-a2
 end
 if settled > worst_running
   let worst_running = settled
@@ -295,7 +295,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_stage2_b
+  set worst_device = xq_stage2_b1-b2
 end
 if settled > worst_running
   let worst_running = settled
@@ -306,7 +306,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_follow_p
+  set worst_device = xq_follow_p1-p2
 end
 if settled > worst_running
   let worst_running = settled
@@ -317,7 +317,7 @@ let late = vecmax(vce*up - 10*(1 - up))
 let settled = vecmax(vce*running - 10*(1 - running))
 if late > worst
   let worst = late
-  set worst_device = xq_follow_n
+  set worst_device = xq_follow_n1-n2
 end
 if settled > worst_running
   let worst_running = settled

@@ -103,7 +103,7 @@ foreach case 1 2
   end
 
   * sg13_lv devices: every gate-source, gate-drain and drain-source difference
-  foreach term v(vbn) v(vbn)-v(xdut.tail) v(xdut.tail) v(vdd)-v(xdut.trip) v(xdut.trip) v(vdd)-v(xdut.gate_p) v(xdut.gate_p) v(xdut.gate_p)-v(xdut.first_n) v(vdd)-v(xdut.first_n) v(xdut.first_n) v(vdd)-v(xdut.gate_n) v(xdut.gate_n) v(xdut.gate_n)-v(xdut.first_p) v(vdd)-v(xdut.first_p) v(xdut.first_p) v(xdut.first_n)-v(xdut.second_p) v(vdd)-v(xdut.second_p) v(xdut.second_p) v(xdut.first_p)-v(xdut.second_n) v(vdd)-v(xdut.second_n) v(xdut.second_n) v(xdut.second_p)-v(xdut.second_n) v(xdut.second_n)-v(xdut.second_p) v(xdut.second_p)-v(xdut.third_n) v(vdd)-v(xdut.third_n) v(xdut.third_n) v(xdut.second_n)-v(xdut.third_p) v(vdd)-v(xdut.third_p) v(xdut.third_p) v(xdut.third_n)-v(word_clk) v(vdd)-v(word_clk) v(word_clk)
+  foreach term v(vbn) v(vbn)-v(xdut.tail) v(xdut.tail) v(vdd)-v(xdut.trip) v(xdut.trip) v(xdut.trip)-v(xdut.gate_p) v(xdut.trip)-v(xdut.gate_n) v(vdd)-v(xdut.gate_p) v(xdut.gate_p) v(xdut.gate_p)-v(xdut.first_n) v(vdd)-v(xdut.first_n) v(xdut.first_n) v(vdd)-v(xdut.gate_n) v(xdut.gate_n) v(xdut.gate_n)-v(xdut.first_p) v(vdd)-v(xdut.first_p) v(xdut.first_p) v(xdut.first_n)-v(xdut.second_p) v(vdd)-v(xdut.second_p) v(xdut.second_p) v(xdut.first_p)-v(xdut.second_n) v(vdd)-v(xdut.second_n) v(xdut.second_n) v(xdut.second_p)-v(xdut.second_n) v(xdut.second_n)-v(xdut.second_p) v(xdut.second_p)-v(xdut.third_n) v(vdd)-v(xdut.third_n) v(xdut.third_n) v(xdut.second_n)-v(xdut.third_p) v(vdd)-v(xdut.third_p) v(xdut.third_p) v(xdut.third_n)-v(word_clk) v(vdd)-v(word_clk) v(word_clk)
     let lv = vecmax(abs($term))
     if lv > lv_max
       let lv_max = lv

@@ -2,7 +2,9 @@
 """Logic bench: cdr_logic under Icarus Verilog with its loop closed around the model's plant."""
 
 import argparse
+import concurrent.futures
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -12,6 +14,48 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from icarus import ROOT, SOURCES, simulate  # noqa: E402
 
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
+
+# The cases run in parallel groups, each in its own Icarus process. Seconds a case
+# took at tt set the groups; a case not listed counts as 10 s.
+GROUPS = 4
+SECONDS = {"acquire_plus_100ppm": 86, "cal_fail_270ppm": 83, "acquire_minus_100ppm": 75,
+           "acquire_0ppm": 73, "hold_mode": 15, "dead_input": 14, "retrain_after_loss_of_lock": 13}
+
+
+def case_names(module=Path(__file__).resolve().parent / "test_cdr_logic.py"):
+    """The cocotb cases of a test module, in their order."""
+    names = re.findall(r"@cocotb\.test\(\)\s*\n\s*async def (\w+)", module.read_text())
+    if not names:
+        raise RuntimeError(f"no cocotb cases in {module}")
+    return names
+
+
+def groups(names, count=GROUPS):
+    """Cases dealt to count groups, longest first, each to the group with least work so far."""
+    dealt = [[] for _ in range(count)]
+    work = [0] * count
+    for name in sorted(names, key=lambda name: -SECONDS.get(name, 10)):
+        least = work.index(min(work))
+        dealt[least].append(name)
+        work[least] += SECONDS.get(name, 10)
+    return [group for group in dealt if group]
+
+
+def run_group(folder, environment, group):
+    return simulate("cdr_logic", "test_cdr_logic", SOURCES, folder, environment, testcase=group)
+
+
+def run_all(folder, environment, wanted):
+    """Every wanted case once, in parallel groups, then the phase_code cases."""
+    work = [(folder / f"group{number}", group) for number, group in enumerate(groups(wanted))]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(work)) as pool:
+        futures = [pool.submit(run_group, path, environment, group) for path, group in work]
+        cases = [case for future in futures for case in future.result()]
+    ran = sorted(name for name, _ in cases)
+    if ran != sorted(wanted):
+        raise RuntimeError(f"the groups ran {ran}, not {sorted(wanted)}")
+    order = {name: index for index, name in enumerate(wanted)}
+    return sorted(cases, key=lambda case: order[case[0]])
 
 
 def work_folder():
@@ -38,8 +82,7 @@ def main():
 
     start = time.time()
     try:
-        cases = simulate("cdr_logic", "test_cdr_logic", SOURCES, folder, environment,
-                         testcase=options.case)
+        cases = run_all(folder, environment, options.case or case_names())
         if not options.case:
             cases += simulate("phase_code", "test_phase_code", ["phase_code.sv"], folder,
                               environment)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the interpolator, spacing and ripple benches, read from their run folder."""
+"""Figures of the block benches, read from the folder where their deck ran."""
 
 import json
 import os
@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from baltrack import interpolator, raw  # noqa: E402
+from baltrack import interpolator, noise, raw, sampler  # noqa: E402
 
 
 def figure(name, value):
@@ -21,14 +21,13 @@ def note(text):
     print("# " + text.replace("=", ":"))
 
 
-def interpolator_bench(folder):
-    data = raw.read(folder / "interpolator.raw")
-    result = interpolator.sweep(data)
+def interpolator_bench(folders):
+    result = interpolator.sweep(*[raw.read(folder / "interpolator.raw") for folder in folders])
     if result["unsettled"]:
         note(f"{len(result['unsettled'])} edges not yet within a quarter step at their last crossing: "
              f"{result['unsettled'][:8]}")
     table = {key: result[key] for key, *_ in interpolator.EDGES}
-    (folder / "interpolator_phases.json").write_text(json.dumps(
+    (folders[-1] / "interpolator_phases.json").write_text(json.dumps(
         dict(table, settle_ui=result["settle_ui"]), indent=1))
     for key, *_ in interpolator.EDGES:
         each = interpolator.linearity(table[key])
@@ -41,8 +40,8 @@ def interpolator_bench(folder):
     figure("code0_delay_ps", table["clk_d_rise_ui"][0] * interpolator.UI * 1e12)
 
 
-def spacing_bench(folder):
-    result = interpolator.spacing(folder)
+def spacing_bench(folders):
+    result = interpolator.spacing(one(folders))
     for code, gaps in result["codes"].items():
         note(f"code {code}: " + ", ".join(f"{name} {value:+.4f} UI" for name, value in gaps.items()))
     for name, *_ in interpolator.SPACINGS:
@@ -50,9 +49,9 @@ def spacing_bench(folder):
     figure("error_ui", result["error_ui"])
 
 
-def ripple_bench(folder):
-    data = raw.read(folder / "ripple.raw")
-    table = interpolator.ripple_table(data, *interpolator.RIPPLE_WINDOW)
+def ripple_bench(folders):
+    parts = [raw.read(folder / "ripple.raw") for folder in folders]
+    table = interpolator.ripple_table(parts, *interpolator.RIPPLE_WINDOW)
     for (rail, code), case in table.items():
         note(f"{rail} tone {case['rail_mvpp']:.1f} mVpp at code {code}: clock pins {case['clock_pp_ui']:.4f} UIpp, "
              f"sampler output {case['output_pp_ui']:.4f} UIpp")
@@ -64,19 +63,42 @@ def ripple_bench(folder):
     figure("tone_vdd_mvpp", min(case["rail_mvpp"] for (r, _), case in table.items() if r == "vdd"))
 
 
-BENCHES = {"interpolator": interpolator_bench, "spacing": spacing_bench, "ripple": ripple_bench}
+def sampler_bench(folders):
+    for name, value in sampler.window(one(folders)).items():
+        figure(name, value)
+
+
+def sampler_offset_bench(folders):
+    for name, value in sampler.offset(one(folders)).items():
+        figure(name, value)
+
+
+def noise_bench(folders):
+    for name, value in noise.jitter(one(folders)).items():
+        figure(name, value)
+
+
+def one(folders):
+    if len(folders) != 1:
+        raise OSError(f"this bench runs in one folder, not {len(folders)}")
+    return folders[0]
+
+
+BENCHES = {"interpolator": interpolator_bench, "spacing": spacing_bench, "ripple": ripple_bench,
+           "sampler": sampler_bench, "sampler_offset": sampler_offset_bench, "noise": noise_bench}
+ERRORS = (interpolator.PhaseError, noise.NoiseError, sampler.SamplerError, raw.RawError, OSError)
 
 
 def main():
     if len(sys.argv) not in (2, 3) or sys.argv[1] not in BENCHES:
-        sys.exit(f"usage: phase_post.py {{{','.join(BENCHES)}}} [run folder]")
+        sys.exit(f"usage: post.py {{{','.join(BENCHES)}}} [run folder]")
     folder = Path(sys.argv[2] if len(sys.argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
-        sys.exit(f"phase_post.py: no run folder (set SIGNOFF_DIR or name it): {folder}")
+        sys.exit(f"post.py: no run folder (set SIGNOFF_DIR or name it): {folder}")
     try:
-        BENCHES[sys.argv[1]](folder)
-    except (interpolator.PhaseError, raw.RawError, OSError) as error:
-        sys.exit(f"phase_post.py {sys.argv[1]}: {error}")
+        BENCHES[sys.argv[1]]([folder])
+    except ERRORS as error:
+        sys.exit(f"post.py {sys.argv[1]}: {error}")
 
 
 if __name__ == "__main__":

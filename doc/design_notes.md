@@ -30,6 +30,8 @@ Each failure met while building the first lane, with its cause and the fix. The 
 
 **The code search ran the front end three or four times.** The code now comes from the logic trained on the model, so the front end runs once, for the pulse response. The block runs (front end, sampler, noise, interpolator, ripple and the demultiplexer power) go three at a time, and the lane deck powers up at code 0 in a fourth process meanwhile. It runs in ngspice's pipe mode, stops 1 ns before bit 0, and takes the trained code through `alter` before it resumes, so only the 26.7 ns from the pause onwards wait for the training. At tt the block runs took 6.7 min of wall time and the lane 15.4 min after the pause on a loaded machine (scratch run with the sampler deck's result of an earlier run), 22.1 min in all. The lane deck itself took 999 CPU s, 3.9 CPU s a bit.
 
+**CI took 60 minutes against 45.** The CI run of the lane with the logic and the model took 60 minutes on eight cores (413 CPU minutes), and the lane benches 24 to 34 minutes each against 25. The lane and model benches each simulated the same block runs at their corner, and the interpolator, ripple, noise and sampler benches simulated them a third time, about 15 CPU minutes a corner each time. The block benches are now commands of `bench/lane.py` like the lane and model, and every bench at a corner shares one run of each block deck. A run is keyed by the content of its deck, of the project files it includes, and of the corner's header and cells with comments left out, so a changed cell, another corner or a mismatch sample gets a run of its own, and a run with a missing file is made again. The ripple deck runs its four cases as four decks and the code sweep its two halves as two decks, in parallel (3.8 CPU minutes against 5.0 for ripple at tt, and the sweep within 0.004 UI of the single run at every code, with the same INL and smallest step). The logic bench runs its cases in four Icarus processes (116 s against 386 s of wall time at tt). The lane runs as two decks of 128 bits, the two halves of one PRBS7 sequence, each with its own power-up, and its eye is folded over both at one delay. At tt on a loaded machine the lane bench then took 13.7 minutes in place of 22.6, with 192 data bits compared in place of 224 (scratch `signoff sim` runs of the schematic). The whole CI run with these changes is in the README.
+
 **The front end stopped with self-heating on.** The front-end run takes the cells as the deck benches do, with self-heating on. With a 5 ps step cap it stopped in "timestep too small" at the first limiter stage's input follower at tt, after 2.5 ns with the default solver and 4.4 ns with KLU. With a 2 ps cap it runs through.
 
 **Self-heating narrows the front end's eye by 0.07 UI.** The same 160-bit front-end run at tt gave a horizontal eye of 0.848 UI at the zero threshold with the kit's self-heating on and 0.914 UI with `selft=0`, and the least-squares pulse fit left 19.8 mV and 12.5 mV rms. The difference is pattern-dependent delay from the thermal memory of the HBTs. The lane deck still runs with `selft=0`, so its eye is optimistic by about that much until its power-up solves with self-heating on. The model's pulse comes from the front end with self-heating on, but a linear fit cannot carry thermal memory, so the model's eye does not see it either.
@@ -76,13 +78,19 @@ Each failure met while building the first lane, with its cause and the fix. The 
 
 **Random jitter of 0.43 to 0.52 ps at the samplers.** The noise bench finds 0.4 to 0.5 ps in the clock path alone. At tt 39% of that noise power lies below 300 MHz, from the interpolator's 3 kohm base bias resistors held to kT/C by the 420 fF at each base and amplified by the interpolator's DC gain, and most of the rest up to 10 GHz, from its pairs, loads and buffer. A trial with both input capacitors 2.5 times larger only brought tt from 0.432 to 0.396 ps, because the pairs' own noise then takes over, so the interpolator needs less low-frequency gain or noise. No fix is made yet, and the row stays open.
 
-**Sampler offset of 31.7 mV at three sigma.** The kit spreads every npn13G2's emitter area by 10% whatever its Nx, about 3.7 mV of VBE for one pair. The spread also scales the emitter resistance, which adds about 4 mV in the master's data pair at 2 mA, and that pair alone gives a sigma of 7.4 mV over the same ten seeds. The samplers carry no trim, so the row stays open with that figure.
+**Data-to-edge spacing and random jitter in the interpolator.** The spacing error was a duty-cycle error, set by the kit's 10% area draw for every npn13G2 instance and mostly by the interpolating pairs. A slow duty-cycle loop does not help on the spacing bench, because the offset changes with the code and the bench holds each code for only 1.5 ns, and by our estimate (not simulated) a loop fast enough to follow it would need a loop gain of several hundred. We AC couple the interpolator core to buffer stage 1 instead (250 fF, 1 kohm to the core common mode, 0.3 ns), which takes out the DC part of the core offset, and build the pairs, stage 1, stage 2 and the followers from several unit instances, so the per-instance draws average. The coupling also removes the core's noise below 0.5 GHz, and the input divider now gives the pairs about 200 mVppd instead of 95. Coupling alone gave 0.19 UI, with the split stages and 130 mVppd 0.078 UI, with the pairs split too 0.062 UI, and the kept design 0.064 UI at three sigma (mean 0.012 UI, sigma 0.017 UI, schematic, bench spacing, tt, ten samples). Random jitter went from 0.432 to 0.303 ps at tt and from 0.518 to 0.358 ps at ss_cold (bench noise). Both rows are still missed. The spacing residue comes from the even-order distortion that offsets leave in the compressing pairs, which no coupling removes, from stage 1 offset, and from a buffer-delay skew of 0.005 to 0.01 UI. Most of the remaining jitter is the pairs' own noise, and lowering it needs more pair current. At the spacing bench's 5 ps step cap one sample stopped at 1.8 ns with "timestep too small" in the bias replica, and the bench now caps the step at 4 ps, where all ten run. Two earlier versions of the coupled design stopped the code sweep near 65 ns in the same way, the kept one runs through at every corner (INL 0.017 to 0.026 UI).
+
+**Sampler offset of 31.7 mV at three sigma.** The kit draws one 10% area spread per npn13G2 instance whatever its Nx, and the same factor scales the emitter resistance. With single Nx=2 pairs the sampler gave 31.7 mV at tt. We ran the same ten seeds with mismatch left on only some devices. The master's data pair gave a sigma of 7.4 mV, its hold pair 5.5 mV and its loads 2.3 mV. The hold pair counts almost fully because it takes over the tail while the data pair still conducts. We split the master's data pair into five Nx=1 units a side and its hold pair into six, and made its loads ten times larger at the same 76 ohm. The offset is now 8.1 mV (mean 0.5 mV, sigma 2.5 mV, schematic, bench sampler_offset, tt, ten samples). The data input grew from 17 to 42 fF per side at tt, and the limiter sees that four times over in the lane. With four data units the row read 9.8 mV, too close to its limit. With six, one sample's operating point did not converge. The split latches also made the operating points of the window and capacitance decks fail at ss_hot and ff_cold, and both decks now start from q low.
 
 **No sampler slip that keeps a working flip-flop fails the tolerance row.** A master tail of 10 units where 40 are meant widens the window from 0.63 to 4.8 ps at tt and raises the sensitivity from 1.3 to 27 mV, which the model turns into 0.62 UIpp against 0.68 on its hand-made tt file. With 4 units the master no longer regenerates and the window deck finds no bracket.
 
 **Sampler and noise bench slips.** ngspice took `nref + ntest` as slightly more than the integer it equals, so a hold frame ran as a setup frame. Frame bounds are now half-integers. In the control language `let d = q > 0` redirected to a file named `0`, so the first offset bisection never moved, and decisions are now made in `if` blocks. The balanced DC point of the noise bench and the window deck's operating point at ss_hot needed `noopiter`.
 
 **Interpolator pairs at 2.3 V of VCE during power-up.** The pair bases of `phase_interpolator` reach their bias through 1.2 kohm into 0.95 pF and then 3 kohm into 420 fF, all to ground, and lagged the lane's 4 ns rail ramp by a few nanoseconds. When the rails reached 90% the bases were still near 0.8 V, the sinks held the pair emitters near 50 mV, and the collectors sat at vcc with no load current, which gave 2.19 V in the lane at tt and 2.3 to 2.4 V in the block's power-up deck at tt, ss_cold and ff_cold. Most of both capacitances now goes to vcc, so the bases follow the ramp at about the bias fraction of vcc while the totals, and with them the operating point, the clock division and the kT/C noise, stay as they were. The power-up deck (`bench/blocks/pi_powerup.sp`, schematic) now gives at most 1.34 V in the block at tt, 1.41 V at ss_cold and 1.53 V at ff_cold, the last in buffer stage 1 while vbn overshoots, with the pairs at 1.32, 1.39 and 1.47 V. The sweep, noise and ripple figures at tt stay met. The lane has not been rerun with the fix.
+
+**The word clock driver's first inverters saw 1.35 to 1.39 V at power-up.** The driver's collectors rise with vcc to about 1.8 V before its tail turns on, and the 150 fF coupling capacitors carried that rise onto the first inverters' gates, which the 20 kohm bias pulls back to the threshold only over about 3 ns. At rails-up the gates still sat 0.4 to 0.75 V above the threshold. A block power-up deck (`bench/blocks/word_clock_driver_powerup.sp`, with the lane's rail ramp and package, the real bias and both dividers) reproduced it with 1.38 to 1.43 V at tt, ss_hot, ff_cold and ff_cold with 125 C. Diodes from each gate to the replica did not clamp enough (1.336 V at ss_hot), because the upper device's threshold rises with its source on the replica. A 2u PMOS from each gate to the replica, with its body on vdd, now holds the gates within about one threshold of it while the rails ramp. The deck then gives 1.273, 1.292, 1.236, 1.319 and 1.290 V at tt, ss_hot, ss_cold, ff_cold and ff_cold with 125 C (schematic). The ff_cold figure comes from a Miller kick on second_n while vdd rings up to 1.281 V after the ramp, not from the gates. The n path's third inverter now drives a dummy of the output driver's gates, so both paths carry the same load, and the ss_cold_high crossing gives 1.316 V in place of 1.334 V. The ss_cold delay grew from 309.2 to 310.8 ps.
+
+**The demultiplexers' device rating at ff_cold.** The demux bench read 1.425 V on the word_divider's ck/ckb cross pair, but most of that was integration error. With the bench's 50 ps step cap the trapezoidal rule crossed each clock edge in two or three points, and the nodes then rang from one point to the next. On `bench/blocks/word_divider_stress.sp` (one real demux_1to8 and stand-ins for the other fifteen) the bench's options read 1.361 V where a 5 ps cap reads 1.332 V and a fine run 1.335 V, and a 10 ps cap comes within 8 mV for 1.5 times the CPU time, so the demux bench now runs at 10 ps. The overshoot that is left is edges coupling into light nodes through gate-drain capacitance. We halved the word_divider's first splitter inverter, whose clock edge kicked node a 70 mV past the rail, and narrowed the nmos of demux_1to8's enable NAND, because en opened 50 ps ahead of enb and kicked every word latch 80 mV past the rail. With a 5 ps cap the block deck then gives 1.312 V for the word_divider, which is the word clock's own overshoot at its pins, and 1.334 V for demux_1to8, on the first master's pmos stack when a line edge meets the clock fall, then on the NOR's middle node and the splitter's first node. A stronger ck/ckb driver (2u/1u) and other sizes of the ld inverter and the NAND did not help. The row stays open.
 
 ## Logic
 

@@ -6,9 +6,9 @@ Each of the sixteen CMOS lines from the converters goes into one `demux_1to8`, a
 
 The shift register is made of C2MOS master-slave flip-flops, and it takes the line on the rising edge of clk. We chose clocked inverters over transmission gates because the line changes near the falling edge of clk, which is exactly when a transmission-gate flip-flop is transparent end to end for the length of the ck/ckb overlap. A clocked-inverter pair cannot race through in either overlap. Each latch is held, while it is closed, by a small feedback inverter through a pass gate that is off while the latch is open. So the write never fights a keeper, and no node that holds a bit is ever left to a keeper's gate alone.
 
-The clock pin drives a three-stage splitter. One path starts with an inverter (a), the other with an always-on pass gate (b), and both continue through one inverter (a2, b2) and a driver (ck, ckb). Weak cross-coupled pairs on a2/b2 and on ck/ckb pull each pair of edges together. ck and ckb then cross within 2 ps of each other at ff_cold and 4 ps at ss_cold (one block, testbench clock), which matters because a C2MOS stage whose clock pair switches one after the other is half open for that time, and its storage node is pushed past the rail.
+The clock pin drives a three-stage splitter. One path starts with an inverter (a), the other with an always-on pass gate (b), and both continue through one inverter (a2, b2) and a driver (ck, ckb). Weak cross-coupled pairs on a2/b2 and on ck/ckb pull each pair of edges together. ck and ckb then cross within 2 ps of each other at ff_cold and 5 ps at ss_cold (one block, testbench clock), which matters because a C2MOS stage whose clock pair switches one after the other is half open for that time, and its storage node is pushed past the rail.
 
-The word register is eight pass-gate latches that read the static inverter behind each master of the shift register. They are open in the low phase of clk that follows the load cycle and close on the rising edge that closes the masters. The masters' inverters settle early in that phase and hold to one master delay after the next falling edge, so there is no hold race against the shift register and no half-period path through its clock-to-output delay. Because the masters hold the inverse of their input, the line is inverted once at the pin (`demux_input`), so the shift register carries inverted bits and the word comes out true. `ld` is passed by a latch that is open while ck is low and a second one that is open while clk is high. The second latch runs on a and b, so `ldl2` settles while a and b hold still. A NAND of a and `ldl2` and a NOR of b and `ldl2b` sit beside a2 and b2, and the enable drivers en and enb beside ck and ckb, so the word latches open and close with the masters (en falls 24 ps after ck rises at ff_cold and 39 ps after at ss_cold, and enb rises 12 to 21 ps before it).
+The word register is eight pass-gate latches that read the static inverter behind each master of the shift register. They are open in the low phase of clk that follows the load cycle and close on the rising edge that closes the masters. The masters' inverters settle early in that phase and hold to one master delay after the next falling edge, so there is no hold race against the shift register and no half-period path through its clock-to-output delay. Because the masters hold the inverse of their input, the line is inverted once at the pin (`demux_input`), so the shift register carries inverted bits and the word comes out true. `ld` is passed by a latch that is open while ck is low and a second one that is open while clk is high. The second latch runs on a and b, so `ldl2` settles while a and b hold still. A NAND of a and `ldl2` and a NOR of b and `ldl2b` sit beside a2 and b2, and the enable drivers en and enb beside ck and ckb, so the word latches open and close with the masters (en falls 14 ps after ckb at ff_cold and 21 ps after at ss_cold).
 
 The word_divider is a four-stage Johnson counter (0000, 0001, 0011, 0111, 1111, 1110, 1100, 1000). Stage 2 takes q1 and (q0 or q2) rather than q1 alone, which leaves this cycle as it is and pulls each of the eight unused states into it within four clocks, so no reset is needed. State 1100 is decoded and registered, so `ld` leaves the divider on a clock edge, is high for one period, and has the whole period to reach the sixteen enable latches. The word strobe `wclk` is q3 inverted and buffered. It rises on the edge that loads the words and falls four periods later, when the logic captures them.
 
@@ -42,6 +42,8 @@ Example: say wclk rises after clk edge n (the edge that ends the divider's state
 To run the deck by hand, use `signoff sim signoff/baltrack.toml demux --corner CORNER`, which leaves the run folder under `build/signoff/`.
 
 `bench/blocks/demux_1to8_window.sp` bisects setup and hold of the line input at the pins for both polarities and moves the line edge across the 300 ps around the falling edges. `bench/blocks/demux_1to8_tran.sp` runs one block with the divider for four words and prints the supply currents, the pin capacitances, the timing slack of ld at the enable latch and the clock skews, and `bench/blocks/demux_1to8_stress.py` reads its raw file and prints the largest sg13_lv voltage over both blocks.
+
+`bench/blocks/word_divider_stress.sp` runs the divider and one demux_1to8 (line 0 of the demux bench) on the word clock driver, with the rails, the clock source and the delay measurement of the demux bench. The other fifteen blocks are stood in for by their clock splitters and ld inputs, with 30 fF a block on ck and ckb, so the clock spine, the ld line and the die rail carry about the bench's load. It costs about 2 minutes against 18 for the demux bench. Its step is held to 5 ps, for the reason given under design failures below. `bench/blocks/word_divider_stress.py` reads its raw file and prints, for each of the three cells, the largest voltage and the devices that carry the most, with the two nets and the instant.
 
 ## Design failures
 
@@ -83,26 +85,37 @@ To run the deck by hand, use `signoff sim signoff/baltrack.toml demux --corner C
 
 **A check that wrote where it was started.** With `SIGNOFF_DIR` unset, `demux_check.py` read and wrote in the current folder. It now fails unless it is given a run folder.
 
+**A bench step too long for the rating.** The demux bench's options (reltol 2e-3, trtol 10, 50 ps maximum step) let the trapezoidal rule take 40 to 50 ps steps through each clock edge, and the clock nodes then ring from one time point to the next (clk read 1.342, 1.196, 1.297 and 1.223 V on four successive points after a rising edge at ff_cold). The 1.425 V on the word_divider's ck/ckb cross pair at ff_cold is of that kind. We checked this on `word_divider_stress.sp` at ff_cold with the cells as they were then. With the bench's options the largest voltages of the word_divider, the demux_1to8 and the driver read 1.361, 1.349 and 1.352 V. With a 5 ps step they read 1.332, 1.339 and 1.312 V, and with reltol 1e-3 and a 2 ps step 1.335, 1.339 and 1.313 V. A 10 ps step reads within 8 mV of the fine run for 1.5 times the CPU time, and a 20 ps step reads 15 mV low. Gear integration at the bench's options reads up to 23 mV low, because it damps the real overshoot along with the ringing. The bench itself is left as it is, so its `lv_max_v` still carries this error.
+
+**The clock edge kicked the word_divider's splitter.** The word clock rises in about 30 ps at the pins at ff_cold. Through the gate-drain capacitance of the 0.6u/0.3u first inverter it pushed node a 70 mV past the rail before the inverter switched, so a reached 1.332 V (5 ps step). In the word_divider a drives only the b2 inverter, so the first inverter is now 0.3u/0.15u, and a stays under 1.305 V. Each ck edge moved by 1 ps, and ck and ckb still cross within 4 ps of each other.
+
+**en opened ahead of enb.** The NAND that makes enx pulled down through two 0.4u nmos, and the NOR that makes eny pulls up through two 0.4u pmos, which are about half as strong. At the opening edge en therefore rose about 50 ps before enb fell. For that time en alone kicked each word latch's node through the nmos of its pass gate, while the feedback pass gate was already off, and the node went 80 mV past the rail (1.339 V, 5 ps step, ff_cold). The NAND's nmos are now 0.2u. en opens 19 to 25 ps ahead of enb, the latch nodes stay under 1.316 V, and the closing edge is not worse (en falls 21 ps after ckb at ss_cold in the one-block testbench, against 41 ps before).
+
 ## Measured figures
 
-All figures come from the schematic. `demux` is `bench/demux.sp` with `bench/demux_check.py`, run by `signoff sim signoff/baltrack.toml demux --corner CORNER` (run folders `build/signoff/baltrack.sim.demux/spec/demux/CORNER`). `tran` is `bench/blocks/demux_1to8_tran.sp` with one block and the divider on a CMOS clock through 50 ohm, and `stress` is `bench/blocks/demux_1to8_stress.py` on its raw file. The demux bench simulates 28 bits on each of the sixteen lines, so a count of zero errors says only that those bits were right.
+All figures come from the schematic. `demux` is `bench/demux.sp` with `bench/demux_check.py`, run by `signoff sim signoff/baltrack.toml demux --corner CORNER` (run folders `build/signoff/baltrack.sim.demux/spec/demux/CORNER`, or the folder given with `--out`). `tran` is `bench/blocks/demux_1to8_tran.sp` with one block and the divider on a CMOS clock through 50 ohm, and `stress` is `bench/blocks/demux_1to8_stress.py` on its raw file. `divider stress` is `bench/blocks/word_divider_stress.sp` with `bench/blocks/word_divider_stress.py`. The demux bench simulates 28 bits on each of the sixteen lines, so a count of zero errors says only that those bits were right. The tt and ss_hot columns of the demux bench come from the design before the smaller splitter inverter in the word_divider and the narrower NAND in demux_1to8, and were not run again. Every other figure is from the present design.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | demux |
 | bits compared | 256 | 256 | 256 | 384 | demux |
-| word clock driver falling delay, source to pins, ps | 207 | 270 | 271 | 157 | demux |
-| line edges against the clk fall at the pins, earliest and latest, ps | -155, +154 | -171, +155 | -159, +152 | -152, +154 | demux |
-| word outputs against the wclk rise, earliest and latest, ps | 281, 427 | 209, 430 | 201, 430 | 295, 416 | demux |
-| largest sg13_lv voltage over the IP's devices, V | 1.315 | 1.253 | 1.218 | 1.425 | demux |
-| power of sixteen demux_1to8 and the word_divider, mW | 5.45 | 4.73 | 4.86 | 6.21 | demux |
-| CPU time of the bench, minutes | 8.6 | 9.3 | 9.5 | 11.0 | demux |
+| word clock driver falling delay, source to pins, ps | 207 | 273 | 271 | 158 | demux |
+| line edges against the clk fall at the pins, earliest and latest, ps | -155, +154 | -170, +155 | -159, +152 | -151, +153 | demux |
+| word outputs against the wclk rise, earliest and latest, ps | 281, 427 | 279, 417 | 201, 430 | 327, 419 | demux |
+| largest sg13_lv voltage over the IP's devices, V | 1.315 | 1.248 | 1.218 | 1.404 | demux |
+| power of sixteen demux_1to8 and the word_divider, mW | 5.45 | 4.71 | 4.86 | 6.13 | demux |
+| time of the bench, minutes (CPU at tt and ss_hot, elapsed on one thread at ss_cold and ff_cold) | 8.6 | 9.7 | 9.5 | 11.4 | demux |
 | clk pin, demux_1to8, fF | 8.2 | 8.0 | | 8.3 | tran |
-| clk pin, word_divider, fF | 6.7 | 6.6 | | 6.8 | tran |
+| clk pin, word_divider, fF | 5.8 | 5.7 | | 5.8 | tran |
 | d pin (demux_input and the first master), fF | 2.5 | 2.6 | | 2.5 | tran |
-| ckb fall less ck rise at the closing edge, ps | 0.4 | -3.4 | | 2.0 | tran |
-| en fall less ck rise at the closing edge, ps | 32 | 39 | | 24 | tran |
-| ld slack at the enable latch, rising and falling, ps | 347, 330 | 315, 281 | | 363, 356 | tran |
-| largest sg13_lv voltage, one block and the divider, V | 1.281 | 1.258 | | 1.344 | stress |
+| ckb fall less ck rise at the closing edge, ps | -0.5 | -4.8 | | 1.3 | tran |
+| en fall less ckb fall at the closing edge, ps | 23 | 21 | | 14 | tran |
+| ld slack at the enable latch, rising and falling, ps | 347, 330 | 316, 278 | | 363, 356 | tran |
+| largest sg13_lv voltage, one block and the divider, V | 1.281 | 1.262 | | 1.326 | stress |
+| largest sg13_lv voltage, word_divider, V | 1.258 | | | 1.312 | divider stress |
+| largest sg13_lv voltage, demux_1to8, V | 1.282 | | | 1.334 | divider stress |
+| largest sg13_lv voltage, word_clock_driver, V | 1.247 | | | 1.312 | divider stress |
 
-At ff_cold the largest voltage, 1.425 V, stands across the word_divider's ck/ckb cross pair, where ck reaches 1.347 V and ckb -0.078 V, while the die rail of the bench rings between 1.240 and 1.277 V. Next come 1.378 V on the feedback inverter of the first master in several demux_1to8 and 1.360 V inside word_clock_driver. The one-block testbench gives 1.344 V at ff_cold, on the inner inverter of a word latch, whose light output is pushed past the rail by the fast edge of the latch node. The ss_hot column of the tran testbench was not run. This row is open.
+At ff_cold the demux bench reads 1.404 V on the feedback inverter of the first master of one demux_1to8 (mk at 1.392 V against mn0 at -0.012 V) and 1.402 V across the word_divider's ck/ckb cross pair. Both peaks sit on a single time point between steps of 40 to 50 ps, and the node is back at the rail on the next points. mk reads 0.914, 1.392, 1.191 and 1.312 V on successive points while a 0.3u pmos pulls it up, so these peaks are the integration error described under design failures. The die rail of the bench rings between 1.240 and 1.275 V. The ss_cold and ff_cold runs of the demux bench and the divider stress runs were made with the word_clock_driver's gate clamps and the dummy load on its third_p in place. The ss_hot column of the tran testbench and the ss_cold and ss_hot columns of the divider stress testbench were not run.
+
+With its 5 ps step, the divider stress testbench shows what is left at ff_cold. In the word_divider the largest voltage is the word clock's own overshoot at the clk pin (1.312 V, from the driver), and inside it 1.310 V on a flop's clocked feedback pair. In demux_1to8 it is 1.334 V on the clock device of the first master's pmos stack, whose middle node ma reaches 1.331 V when a falling line edge meets the clock fall. Next come 1.333 V on the NOR's middle node gym when ldl2b rises, and 1.323 V on its splitter's node a. All three are edges coupled into light nodes through a gate-drain capacitance, and none is fixed. Slowing ldl2b (a 0.6u/0.3u or 0.3u/0.15u inverter) brought gym to 1.324 or 1.310 V but moved ldl2 itself up to 1.318 V, so it was not kept. The one-block stress figure of 1.326 V at ff_cold is also gym. This row is open.

@@ -1,6 +1,8 @@
 # phase_interpolator
 
-The interpolator sums the I and Q clocks in four npn13G2 pairs that share one collector load: a plus and a minus pair for each clock, the minus pairs with crossed collectors. The clocks reach the pair bases through MIM coupling capacitors and a capacitive divider, so the pairs see about 95 mVppd and stay close to linear, and their bias comes from a VBE replica rather than from the clock common mode. A 32-cell current DAC of 1.6 mA feeds the pairs. Each cell is a copy of the tail unit scaled to its arctangent weight, and its control line steers it to the I or the Q sum. The sign lines then steer each sum to the plain or the inverted pair of its clock. Two CML stages follow (2 mA and 3 mA), and emitter followers drive the lower-level clock.
+The interpolator sums the I and Q clocks in four npn13G2 pairs that share one collector load: a plus and a minus pair for each clock, the minus pairs with crossed collectors. The clocks reach the pair bases through MIM coupling capacitors and a capacitive divider, so the pairs see about 200 mVppd, and their bias comes from a VBE replica rather than from the clock common mode. A 32-cell current DAC of 1.6 mA feeds the pairs. Each cell is a copy of the tail unit scaled to its arctangent weight, and its control line steers it to the I or the Q sum. The sign lines then steer each sum to the plain or the inverted pair of its clock. The core output reaches the buffer through MIM capacitors, with the stage 1 bases held at the core common mode through 1 kohm. Two CML stages follow (2 mA and 3 mA), and emitter followers drive the lower-level clock.
+
+The kit draws one 10% area offset for every npn13G2 instance, whatever its Nx. We therefore build each interpolating device from five Nx=2 instances, each side of stage 1 from eight Nx=1 instances, and each side of stage 2 and each follower from two Nx=1 instances. The sizes and current densities are those of the single devices they replace, except stage 1, which now has Nx=8 a side at 0.25 mA a unit.
 
 We keep every sg13_lv switch low in the stack. The pair emitters sit near 0.54 V at ss_cold and 0.71 V at ff_hot, so a switch that is off with its gate at 0 V sees at most about 0.95 V. The cells and the sign switches together drop about 0.15 V at ss_cold, which leaves at least 0.38 V across every cell tail.
 
@@ -32,11 +34,49 @@ The pairs run at less than 0.1 mA per Nx unit. At higher density the emitter res
 
 **Start-up drift read as ripple.** The clock phase settles from the operating point with about 1.2 ns (1.5 ps in all). Measured from 2.5 ns, the tail read as 0.0011 UIpp where the tone gives 0.0008. The ripple bench now measures from 5 ns, the sweep steps from 3 ns and reads code 0 after the wrap, and the spacing bench holds code 0 for 4 ns.
 
-**Duty cycle under mismatch.** With the kit's mismatch models the data-to-edge spacing reaches 0.22 UI in ten samples at tt (sigma 0.166 UI) against 0.006 UI without mismatch, so `data_edge_spacing` is missed. The rise and fall of each clock move apart. Each npn13G2 draws a 10% area offset whatever its Nx (about 2.5 mV of VBE), and at the 95 mVppd pair input that is worth a few picoseconds per pair. With the same seed, HBT mismatch alone gave 0.125 UI and MOS, resistor and capacitor mismatch alone 0.024 UI. HBT mismatch kept only in the interpolating pairs and the bias replica gave 0.17 UI, and kept only in the buffer stages and followers 0.05 UI, so the pairs set most of it. Not fixed yet. We would close a slow offset-cancelling loop from the averaged output back to the stage 1 input, which sets the duty cycle of each clock to 50% whatever the offsets ahead of it.
+**Duty cycle under mismatch.** With the kit's mismatch models the data-to-edge spacing reached 0.22 UI in ten samples at tt (sigma 0.166 UI) against 0.006 UI without mismatch, so `data_edge_spacing` was missed. The rise and fall of each clock move apart. Each npn13G2 draws a 10% area offset whatever its Nx (about 2.5 mV of VBE), and at the 95 mVppd pair input that is worth a few picoseconds per pair. With the same seed, HBT mismatch alone gave 0.125 UI and MOS, resistor and capacitor mismatch alone 0.024 UI. HBT mismatch kept only in the interpolating pairs and the bias replica gave 0.17 UI, and kept only in the buffer stages and followers 0.05 UI, so the pairs set most of it.
+
+A slow offset-cancelling loop does not fix this on the spacing bench. The offset that matters changes with the code, because a different pair carries the current at codes 0, 16, 32 and 48, and the bench holds each code for only 1.5 ns. By our estimate, a loop fast enough to follow that would have a small-signal loop gain of several hundred about the balanced operating point, where the noise bench linearizes the block. We AC couple the core to stage 1 instead. The core output is close to a sinusoid, so its DC part is the pair offset and the coupling takes it out. The 0.3 ns time constant lets a code step's offset change die out before the bench reads the edges. The pairs compress their input, so an offset also leaves some even-order distortion, which the coupling cannot remove (about 30 to 60% of the original duty error, from a tanh estimate, at 95 to 200 mVppd). That is why the devices are split as well, to average the kit's per-instance area draw. The same estimate shows the residual does not grow with the pair swing above about 130 mVppd, because the larger signal makes each millivolt of offset count for less. The steps and their figures (schematic, bench spacing at tt, ten fixed-seed mismatch samples, 3 sigma about the mean) were:
+
+| change | 3 sigma (UI) | samples |
+|---|---|---|
+| before | 0.433 | 10 |
+| coupling alone, 95 mVppd at the pairs | 0.19 | 9 |
+| and stage 1 in four units a side, stage 2 and followers in two, 130 mVppd | 0.078 | 9 |
+| and pairs in five Nx=2 units, stage 1 in eight units a side | 0.062 | 10 |
+| and 200 mVppd at the pairs, 250 fF coupling, 1 kohm of 2 um width (the design) | 0.067 | 9 |
+
+Where a sample stopped (see below), the figure comes from the other nine, through the same gap measurement as the bench. All runs were made in scratch folders. The row is still missed. Without mismatch the deck gives 0.007 UI for the design, most of it the tail of the coupling transient after the 16-code jumps of the bench, which the loop never makes. In one isolation run of the third step, HBT mismatch in the pairs alone gave 0.005 to 0.011 UI and in the buffer alone 0.008 to 0.020 UI, the latter mostly stage 1 offset against the core swing. On top of the duty errors, the two clocks keep a skew of 0.005 to 0.01 UI in most samples, which follows the buffer delay.
+
+**Random jitter of 0.43 ps.** The noise bench gave 0.432 ps at tt and 0.518 ps at ss_cold against 0.3 ps, of which 0.40 ps at tt came from this block. About 46% of the clock noise power came from the 3 kohm base resistors, most of it below 300 MHz, and 33% from the loaded interpolating pair. The coupling to stage 1 removes the core's noise below its 0.5 GHz corner, which took tt to 0.353 ps. The larger pair swing then lowers the share of the pairs and base resistors. The design gives 0.303 ps at tt and 0.358 ps at ss_cold (schematic, bench noise), so the row is still missed. At code 16 the clock path is now 0.25 ps at tt. In the step before (300 fF coupling capacitors) 46% of its noise power came from the two loaded pairs, 13% from the 1 kohm stage 1 bias resistors, 14% from the base resistors and 10% from the keep-alive pairs. A further step needs more pair current (lower input noise at the same swing), which means larger pairs, a new core load and new headroom checks.
+
+**Numerical stops with the coupling.** With the coupling in place, one of ten mismatch samples of the spacing deck stopped with "timestep too small" in the `bias` cell's replica transistor (sample 8 of the design at 1.8 ns). In earlier versions the code sweep also stopped near 65 ns. The stop is deterministic for a given netlist and draw, but a change as small as 2% in the length of the stage 1 bias resistors removed it from the sample we tried. The bias line ripples by about 3 mV in both the old and the new design, so we found no circuit cause. The design's own code sweep at tt runs to the end.
 
 **Pairs at 2.3 V of VCE during power-up.** The pair bases reach their bias through two RC stages, 1.2 kohm into 0.95 pF at `bias_base` and then 3 kohm into about 420 fF at each base, and every one of those capacitors went to ground. Both stages lag the lane's 4 ns rail ramp by a few nanoseconds, and the four base resistors load `bias_base` while they charge. In the power-up deck at tt the bases sat at 0.76 V (1.39 V final) when vcc passed 2.4 V at 3.5 ns. By then vbn was up, so the keep-alive sinks and the DAC cells pulled the pair emitters and sum nodes down to about 50 mV. The pairs carried almost no current, the loads dropped nothing, and the collectors sat at vcc. The deck gave 2.32 V of VCE at tt, 2.44 V at ss_cold and 2.31 V at ff_cold on the interpolating pairs, and still 1.56 V at tt from the first data bit (6.43 ns) on, because the bases took about 10 ns to settle. The lane gave 2.19 V at tt. Now 0.7 of the 0.95 pF at `bias_base` and 200 of the 300 fF shunt at each base go to vcc. Both nodes then follow the ramp capacitively at about the fraction of vcc that the bias divider sets, and the resistors only correct the rest. The total capacitance at each node is kept (the two shunt plates are sized to match one 14 um square with its edges), so the operating point, the 1:4 clock division and the kT/C noise at the base stay as they were. Base resistors of 1 kohm alone gave 2.18 V at tt, and 1.85 V with 0.55 pF of the bias capacitor on vcc as well. Moving 150 fF of each shunt to vcc on top gave 1.38 V at tt but 1.60 V at ss_cold (1.40 and 1.63 V with the 3 kohm kept), so the larger share was taken and the 3 kohm kept.
 
 With the fix the interpolating pairs reach at most 1.32 V at tt, 1.39 V at ss_cold and 1.47 V at ff_cold from rails-up. At ff_cold with 125 C, where the stress bench runs, the deck gives 1.37 V against 2.05 V before, on the pairs in both cases. The largest VCE in the block is now in the buffer, 1.34 V at tt and 1.41 V at ss_cold (stage 2), and 1.53 V at ff_cold (stage 1, at 3.33 ns). At ff_cold vbn overshoots its final value by about 13% as it comes up, the pairs then pull the core nodes down to about 1.2 V, and the stage 1 emitters follow while its collectors are still near vcc. That stays within the 1.6 V rating but not within 1.5 V. Note that the deck's vcc rings up to 2.81 V at ff_cold, because the deck carries only this block's current and the lane's other blocks damp the package LC there. The steady behaviour did not move at tt. The code sweep gives 64 steps per UI, a smallest step of 0.0113 UI and an INL of 0.0123 UI (`build/signoff/pi_powerup/spec/interpolator/tt`), and the noise bench gives 0.4319 ps of random jitter, the same as the previous block run from the same deck in a scratch folder. The 2.5 V ripple bench at tt now reads 0.0019 UIpp (`build/signoff/pi_powerup_ripple/spec/ripple/tt`, with the shunt plates at 11.5 um), where the table below has 0.0009 UIpp, because the tone on vcc now reaches the bases through the capacitors as well as through the bias divider. That is still far inside the 0.05 UIpp limit. All of these figures come from the schematic, and the lane has not been rerun with the fix.
+
+## Figures of the coupled design
+
+All figures come from the schematic at tt unless a corner is named. The sign-off rows were run with `signoff sim` on a copy of the tree taken before the interpolator, ripple and noise benches moved under `bench/lane.py`, so those three ran as plain decks. The block decks ran from scratch folders with the kit's corner headers.
+
+| figure | value | limit |
+|---|---|---|
+| `spacing.error_ui`, 3 sigma of 9 samples (sample 8 stopped) | 0.067 UI (mean 0.012, sigma 0.018) | -0.03 to 0.03 |
+| `noise.rj_rms_ps` | 0.303 ps, 0.358 ps at ss_cold (0.302 ps at tt through the present `bench/lane.py` runner) | 0.3 or less |
+| `interpolator.steps_per_ui` | 64 | 64 or more |
+| `interpolator.min_step_ui` | 0.0079 UI | 0 or more |
+| `interpolator.inl_ui` | 0.0192 UI | 0.08 or less |
+| `interpolator.settle_ui` | 8.5 | |
+| clk_d rise at code 0, after the source | 50.1 ps | |
+| `ripple.phase_pp_ui`, `ripple.phase_pp_vdd_ui` | 0.0019, 0.0028 UIpp | 0.05 or less |
+| pi_powerup, largest VCE from rails-up | 1.378 V tt, 1.403 V ss_cold, 1.524 V ff_cold (stage 1), 1.430 V ff_hot | 1.6 |
+| pi_stress, largest VCE | 1.375 V tt, 1.457 V ss_cold, 1.504 V ff_cold, 1.405 V ff_hot | 1.6 |
+| pi_stress, largest sg13_lv voltage | 1.245 V tt, 1.193 V ss_cold, 1.302 V ff_cold, 1.295 V ff_hot | 1.32 |
+| pi_stress, smallest steady sink VDS | 0.491 V tt, 0.387 V ss_cold, 0.554 V ff_cold, 0.602 V ff_hot | |
+| output swing and common mode, spacing deck without mismatch | 347 mVpp a side, 1.43 V | |
+
+The output swing and common mode are those of the previous design within a few millivolts. The INL rose from 0.0125 to 0.019 UI with the larger pair swing, and the code 0 delay from 46.7 to 50.1 ps. The other corners of the sweep and ripple benches, and the lane, have not been rerun with this design.
 
 ## Interface notes
 
@@ -48,7 +88,7 @@ The block testbenches in `bench/blocks/` load the output with a master and a sla
 
 ## Sign-off benches
 
-Three decks in `bench/` judge the interpolator on the schematic, and `bench/phase_post.py` reads what each deck writes into its run folder, through `baltrack/interpolator.py`. Each deck feeds the quadrature clocks through 50 ohm a side as the lane does (ck_i rises through zero at t = 0, ck_q lags by 90 degrees, 4.9765 GHz), takes both rails through 0.5 ohm and 1 nH to a die node with MIM decoupling (150 pF on vcc, 60 pF on vdd), and makes vbn with the real `bias` cell from a 100 uA reference. The code lines are driven through 1 kohm with 50 ps edges, following the interpolator code table.
+Three decks in `bench/` judge the interpolator on the schematic, and `bench/post.py` reads what each deck writes into its run folder, through `baltrack/interpolator.py`. The code sweep runs as two decks (codes 0 to 64, and 64 to 127 and back to 0) and the ripple deck as four, one case each, in parallel. Each deck feeds the quadrature clocks through 50 ohm a side as the lane does (ck_i rises through zero at t = 0, ck_q lags by 90 degrees, 4.9765 GHz), takes both rails through 0.5 ohm and 1 nH to a die node with MIM decoupling (150 pF on vcc, 60 pF on vdd), and makes vbn with the real `bias` cell from a 100 uA reference. The code lines are driven through 1 kohm with 50 ps edges, following the interpolator code table.
 
 Every interpolator carries its lane load. In the interpolator and spacing benches each latch clock input is drawn as its clock pair (Nx=2 track and Nx=4 hold for a sampler, Nx=1 and Nx=3 for the divider, on their own tails) under one upper device a side, which stands for the data or hold pair above it, plus 40 fF of wire a side. Real `sampler` and `divider` instances cost more than twice as much per nanosecond and stopped the transient with "timestep too small" at a 5 ps step cap, so they are kept for the ripple bench, which needs a real sampler.
 
@@ -69,6 +109,8 @@ The ripple bench puts the tone in series between the decoupled die node and the 
 The lane and model benches run the interpolator and ripple decks in their own run folders and call `phases(folder)` and `ripple(folder)` from `baltrack/interpolator.py`. The first reads `interpolator.raw` and returns the four phase lists (128 values each, UI modulo 2 from the source clock's rising zero crossing) and `settle_ui`. The second reads `ripple.raw` and returns UIpp per mVpp at codes 0 and 16 for each rail.
 
 ### Figures of the sign-off benches
+
+These figures were taken before the core was AC coupled to the buffer. The section above gives the present design.
 
 All figures come from the schematic, run by ngspice from `signoff sim` or from the same deck text in a scratch folder with the corner's model header (named below). CPU times are user seconds of one ngspice process on this machine while seven other simulations ran.
 
@@ -96,7 +138,7 @@ The fault `tests/faults/circuit_cell_sums_swapped.patch` wires DAC cell 5 with i
 
 ## Measured figures
 
-All figures come from the schematic. The first six rows come from pi_code_sweep.sp read by pi_phase.py, the last three from pi_stress.sp read by pi_stress.py.
+All figures come from the schematic of the design before the coupling change. The first six rows come from pi_code_sweep.sp read by pi_phase.py, the last three from pi_stress.sp read by pi_stress.py.
 
 | figure | tt | ss_cold | ff_cold | ff_hot | ss_hot |
 |---|---|---|---|---|---|

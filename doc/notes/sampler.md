@@ -1,6 +1,8 @@
 # Sampler
 
-The sampler is a CML master-slave flip-flop built from two identical npn13G2 latches, each with a 4 mA sg13_lv tail (40 tail units) and 76 ohm rppd loads. The master is transparent while ck is low and the slave while ck is high, so d is captured on the rising edge and q changes about 10 ps after it. The data pairs are driven from collectors (the limiter for the master, the master for the slave) and the clock pairs directly by the lower-level clock, so no latch has a follower of its own. There is no offset trim.
+The sampler is a CML master-slave flip-flop built from two npn13G2 latches, each with a 4 mA sg13_lv tail (40 tail units) and 76 ohm rppd loads. The master is transparent while ck is low and the slave while ck is high, so d is captured on the rising edge and q changes about 10 ps after it. The data pairs are driven from collectors (the limiter for the master, the master for the slave) and the clock pairs directly by the lower-level clock, so no latch has a follower of its own. There is no offset trim.
+
+The master sets the offset, so its data and hold pairs are built from separate Nx=1 units, five a side in the data pair and six a side in the hold pair, and its loads are 12 by 3.24 um where the slave's are 4 by 0.9 um. The kit draws one area spread per npn13G2 instance, so each side averages the spread of its units, and the larger loads match better. The units of both sides are meant to be drawn interleaved. The slave keeps single Nx=2 pairs, because it only ever sees the master's full swing.
 
 Each clock pair is 2:1, with the hold side (Nx=4) twice the track side (Nx=2). This moves each latch's switching threshold about 18 mV towards holding, so around every clock crossing there is a short time in which both latches hold. The same sizing leaves ck_p and ck_n with equal loads (Nx=6 each).
 
@@ -13,9 +15,9 @@ Each clock pair is 2:1, with the hold side (Nx=4) twice the track side (Nx=2). T
 | q_p, q_n | upper CML | 270 to 310 mV per side, valid from about 10 ps after the rising edge until the next one |
 | vcc, gnd, vbn | | 8.4 mA from vcc at tt |
 
-D1 and E1 are the same subcircuit with ck_p and ck_n swapped, so they capture on the falling edge of their clock. With the interpolator's clock at the pins the effective sampling instant sits 1 to 2 ps before the clock crossing (the aperture in the sign-off table below). All four samplers share this lead, so the data-to-edge spacing is unchanged.
+D1 and E1 are the same subcircuit with ck_p and ck_n swapped, so they capture on the falling edge of their clock. With the interpolator's clock at the pins the effective sampling instant sits about 5 ps before the clock crossing at tt and 6.4 ps at ss_hot (the aperture in the sign-off table below). All four samplers share this lead, so the data-to-edge spacing is unchanged.
 
-Each instance loads its clock net with about 60 fF per side at tt (70 fF at ss_hot). Most of this is the diffusion charge of the 4 mA clock pairs. The data input is about 17 fF per side (21 fF at ss_hot). Both figures are small-signal at 4.977 GHz with the other side driven in antiphase, the largest over six static clock and data states, and include the pin wire estimates inside the block.
+Each instance loads its clock net with about 59 fF per side at tt (69 fF at ss_hot). Most of this is the diffusion charge of the 4 mA clock pairs. The data input is about 42 fF per side (49 fF at ss_hot), where the single Nx=2 data pair gave 17 fF (21 fF). Most of it is the junction capacitance of the ten data units, which counts about twice on the side that is switched off, because the common emitter follows the side that conducts. Both figures are small-signal at 4.977 GHz with the other side driven in antiphase, the largest over six static clock and data states, and include the pin wire estimates inside the block.
 
 ## Window and sensitivity
 
@@ -23,19 +25,19 @@ Each instance loads its clock net with about 60 fF per side at tt (70 fF at ss_h
 
 One transient run is a row of frames of two clock periods each. The first rising edge of a frame drives q low, and the second is the test edge. A reference frame raises d one UI ahead of the test edge and sets the nominal clock-to-q and the reference swing. A setup frame raises d at a swept offset from the test edge, and a hold frame drops d at a swept offset after raising it half a period earlier. A capture counts as clean when q is low at the test edge, crosses zero no later than 5 ps after the nominal clock-to-q, and holds at least half the reference swing at 0.45 and 0.9 of a period after the edge. This is the criterion of the older sine-clock deck with one condition added, because a first edge that did not resolve would otherwise let the test pass for free.
 
-Offsets are read at the pins, as the data crossing less the clock crossing of the same test edge. The setup limit is the latest clean setup offset below the earliest failing one, and the hold limit is the earliest clean hold offset above the latest failing one. The window is the hold limit less the setup limit, and the aperture is how far their midpoint leads the clock crossing. For example, at tt the setup limit lies at -1.59 ps and the hold limit at -0.96 ps, which gives a window of 0.63 ps and an aperture of 1.27 ps.
+Offsets are read at the pins, as the data crossing less the clock crossing of the same test edge. The setup limit is the latest clean setup offset below the earliest failing one, and the hold limit is the earliest clean hold offset above the latest failing one. The window is the hold limit less the setup limit, and the aperture is how far their midpoint leads the clock crossing. For example, at tt the setup limit lies at -5.53 ps and the hold limit at -4.73 ps, which gives a window of 0.80 ps and an aperture of 5.13 ps.
 
 Sensitivity frames send one high bit of 1 UI among low bits of the same level, centred on the aperture found in the first run, with the same edges. The level is read as the differential voltage at the pins at the sampling instant, so it includes the kickback of both samplers. The sensitivity is the smallest clean level above the largest failing one, by the same criterion. The lane's eye measurement takes it as its threshold.
 
 Every frame leaves a line in the log (`sampler_window setup|hold|level RUN X Q_BEFORE Q_DEADLINE Q_LATE Q_END`), and `baltrack/sampler.py` grades the record and prints the figures. The deck itself only steers. Its first run sweeps setup offsets from -56 to +4 ps and hold offsets from -20 to +40 ps in 15 ps steps, and levels from 1.5 to 122 mV per side in steps of three. Each of the next two runs puts five tests between the last pass and the first failure of the run before, which leaves a resolution of 0.42 ps and about 3% in level. A sweep that finds no pass or no failure is widened by one step, and the record then shows the missing bracket, which fails the measurement.
 
-The older `bench/blocks/sampler_window.sp` stays as a block testbench. It clocks three samplers from a sine of 200 mV per side (6.3 mV/ps at the crossing) and gives a window of 3.7 ps at tt. The interpolator's clock crosses at 15 to 36 mV/ps, so the sign-off window is several times smaller.
+The older `bench/blocks/sampler_window.sp` stays as a block testbench. It clocks three samplers from a sine of 200 mV per side (6.3 mV/ps at the crossing) and gives a window of 2.1 ps at tt. The interpolator's clock crosses at 15 to 36 mV/ps, so the sign-off window is several times smaller.
 
 ## Offset with mismatch
 
-`bench/sampler_offset.sp` runs one sampler with its lane load, clocked by a 4.977 GHz sine of 300 mVpp a side through 50 ohm on a follower's level. The interpolator is left out here, because its mismatch only moves the clock phase and its transient would make ten samples cost several minutes each. Each run sends a large high bit, a small level a, a large low bit and a small level b, one bit a clock period. Two bisections (ten halvings from plus and minus 60 mV) move a and b until the decision flips. The threshold after a high history and the one after a low history differ by the sampler's hysteresis, about 1 to 2 mV, and their mean is printed as `offset_mv`. A positive offset means the sampler needs a positive differential input to decide high. Levels are read at the pins 30 ps before the clock crossing, where they have settled.
+`bench/sampler_offset.sp` runs one sampler with its lane load, clocked by a 4.977 GHz sine of 300 mVpp a side through 50 ohm on a follower's level. The interpolator is left out here, because its mismatch only moves the clock phase and its transient would make ten samples cost several minutes each. Each run sends a large high bit, a small level a, a large low bit and a small level b, one bit a clock period. Two bisections (ten halvings from plus and minus 60 mV) move a and b until the decision flips. The threshold after a high history and the one after a low history differ by the sampler's hysteresis, under 1 mV, and their mean is printed as `offset_mv`. A positive offset means the sampler needs a positive differential input to decide high. Levels are read at the pins 30 ps before the clock crossing, where they have settled.
 
-With `samples` set, the sign-off command loads the kit's mismatch libraries (`hbt_typ_mismatch`, `mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch`) with a fixed seed per sample. In them every npn13G2 instance takes a Gaussian emitter area factor of 1 with a sigma of 10%, whatever its Nx, which scales its saturation current, junction capacitances and resistances together. An sg13_lv device varies its threshold (3.9 mV um for NMOS) and mobility with 1/sqrt(W L m), and its width and length by a few nm. An rppd resistor varies its sheet resistance (1.5%), width and length (0.01 um each). This leaves out any mismatch of current gain or Early voltage on its own, gradients and layout effects, and any gain in matching from a larger or split HBT, because the area factor does not shrink with Nx. A single npn13G2 pair thus has a VBE mismatch of about 3.7 mV rms at 25 C in this model, whatever its size.
+With `samples` set, the sign-off command loads the kit's mismatch libraries (`hbt_typ_mismatch`, `mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch`) with a fixed seed per sample. In them every npn13G2 instance takes a Gaussian emitter area factor of 1 with a sigma of 10%, whatever its Nx, which scales its saturation current, junction capacitances and resistances together. An sg13_lv device varies its threshold (3.9 mV um for NMOS) and mobility with 1/sqrt(W L m), and its width and length by a few nm. An rppd resistor varies its sheet resistance (1.5%), width and length (0.01 um each). This leaves out any mismatch of current gain or Early voltage on its own, gradients and layout effects, and any gain in matching from a larger HBT, because the area factor does not shrink with Nx. A single npn13G2 pair thus has a VBE mismatch of about 3.7 mV rms at 25 C in this model, whatever its size. Separate instances draw separately, so a side built from N units in parallel averages its spread down by about the square root of N. The rppd spread shrinks with the square root of the area.
 
 ## Random jitter
 
@@ -49,18 +51,17 @@ At tt 39% of the clock noise power at code 0 lies below 300 MHz and 51% between 
 
 ## Sign-off figures
 
-Every figure below comes from the schematic (kit models and the estimated wire loads), run with `signoff sim signoff/baltrack.toml BENCH --corner CORNER`, each run in `build/signoff/baltrack.sim.BENCH/spec/BENCH/CORNER`.
+Every figure below comes from the schematic (kit models and the estimated wire loads), run with `signoff sim signoff/baltrack.toml BENCH --corner CORNER`.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| window (setup + hold), ps | 0.63 | 1.54 | 0.79 | 0.04 | sampler |
-| setup, ps | 1.59 | 3.41 | 1.90 | 1.23 | sampler |
-| hold, ps | -0.96 | -1.87 | -1.11 | -1.19 | sampler |
-| aperture (lead on the clock crossing), ps | 1.27 | 2.64 | 1.51 | 1.21 | sampler |
-| sensitivity, mV differential | 1.34 | 4.92 | 3.58 | 0.25 | sampler |
-| clock-to-q, ps | 7.73 | 10.18 | 8.70 | 5.93 | sampler |
-| clock slew at the pins, code 0, mV/ps | 23.7 | 15.6 | 21.4 | 36.2 | sampler |
-| CPU time of the deck, s | 185 | 205 | 262 | 244 | sampler |
+| window (setup + hold), ps | 0.80 | 2.59 | 1.09 | 0.58 | sampler |
+| setup, ps | 5.53 | 7.73 | 6.77 | 4.86 | sampler |
+| hold, ps | -4.73 | -5.14 | -5.68 | -4.28 | sampler |
+| aperture (lead on the clock crossing), ps | 5.13 | 6.43 | 6.22 | 4.57 | sampler |
+| sensitivity, mV differential | 0.56 | 4.02 | 5.58 | 0.54 | sampler |
+| clock-to-q, ps | 7.70 | 10.26 | 8.64 | 5.82 | sampler |
+| clock slew at the pins, code 0, mV/ps | 24.3 | 15.4 | 22.3 | 37.1 | sampler |
 | random jitter, worse code, ps rms | 0.432 | 0.436 | 0.518 | 0.430 | noise |
 | random jitter at code 0 and code 16, ps rms | 0.431, 0.432 | 0.409, 0.436 | 0.518, 0.491 | 0.421, 0.430 | noise |
 | data path part, ps rms | 0.171 | 0.183 | 0.157 | 0.162 | noise |
@@ -70,9 +71,9 @@ Every figure below comes from the schematic (kit models and the estimated wire l
 | clock noise at code 16, mV rms / slew, mV/ps | 7.88 / 19.9 | 4.89 / 12.4 | 8.79 / 18.9 | 12.11 / 30.4 | noise |
 | CPU time of the deck, s | 87 | 93 | 94 | 105 | noise |
 
-The window is the distance between the last clean setup offset and the first clean hold offset, so it is an upper bound within two steps (0.84 ps) of the true value. With edges this fast the true window is about twice the sensitivity over the data slew, well under a picosecond, so the printed figure between 0.04 and 1.5 ps is mostly where the step grid falls. Every corner meets the 20 ps row by far. The CPU times were taken on a machine shared with other runs.
+The window is the distance between the last clean setup offset and the first clean hold offset, so it is an upper bound within two steps (0.84 ps) of the true value. Every corner meets the 20 ps row by far. The split master moved the aperture from about 1.3 to 5.1 ps at tt, the same for all four samplers, and moved the clock-to-q by about 0.1 ps at most. The sensitivity fell at tt and ss_hot and rose at ss_cold, from 3.6 to 5.6 mV, and at ff_cold, from 0.25 to 0.54 mV. The sampler rows come from runs of `bench/sampler.sp` with the sign-off command on a copy of the tree, and the noise rows from the design with single Nx=2 master pairs, which has not been rerun.
 
-The offset bench ran ten samples at tt (the sign-off command sets the seed of each sample), 44 CPU s each, in `build/signoff/baltrack.sim.sampler_offset/spec/sampler_offset/tt_sample_1` to `tt_sample_10`. The offsets were -3.2, -10.7, 8.1, 15.6, -15.5, 6.6, 14.2, -2.3, -5.5 and -6.6 mV, with 0.7 to 1.9 mV of hysteresis between the two thresholds of each sample. Their mean is 0.1 mV and their sigma 10.5 mV, so the row's mean plus three sigma is 31.7 mV against 10 mV.
+The offset bench ran ten samples at tt (the sign-off command sets the seed of each sample) in `build/signoff/baltrack.sim.sampler_offset/spec/sampler_offset/tt_sample_1` to `tt_sample_10`. The offsets were -0.8, 0.8, -1.4, 2.7, -2.4, -0.6, 5.1, -0.2, 3.7 and -1.7 mV, with 0.6 to 0.9 mV of hysteresis between the two thresholds of each sample. Their mean is 0.5 mV and their sigma 2.5 mV, so the row's mean plus three sigma is 8.1 mV against 10 mV.
 
 ## Design problems met
 
@@ -84,7 +85,9 @@ The offset bench ran ten samples at tt (the sign-off command sets the seed of ea
 
 **Random jitter above its row.** The noise bench gives 0.43 ps at tt and up to 0.52 ps at ss_cold against 0.3 ps. About 0.4 to 0.5 ps of it is the clock path, that is the interpolator's own noise described above. The sampler cannot fix it. A trial on a scratch copy of the interpolator with both input capacitors 2.5 times larger (the same 1:3.5 divider) cut the clock noise at code 0 from 9.0 to 7.7 mV rms and the total to 0.396 ps at tt, because the pairs' own noise then takes over. Meeting the row needs less low-frequency gain or noise in the interpolator itself, which is that block's design. The row stays open.
 
-**Offset three times its row.** Ten samples at tt give a mean of 0.1 mV and a sigma of 10.5 mV, so mean plus three sigma is 31.7 mV against 10 mV. The kit gives every npn13G2 a 10% area spread whatever its size, about 3.7 mV for one pair, and both the master's data pair and its hold pair count towards the input. A run with the same ten seeds on a scratch copy with `mm_ok=0` on every sampler device but the master's data pair still gives a sigma of 7.4 mV. The area factor also scales the emitter resistance, which drops about 29 mV at 2 mA in an Nx=2 device, so that pair adds about 4 mV of IR mismatch to its 3.7 mV of VBE mismatch. A wider data pair would shrink the IR part but never the VBE part, so one pair alone sets three sigma above 10 mV in this model, and the samplers carry no trim. Only splitting each device into parallel unit instances would average the spread, and that changes the block's layout and loads, so it has not been made. The row stays open.
+**Offset three times its row.** With single Nx=2 pairs, ten samples at tt gave a mean of 0.1 mV and a sigma of 10.5 mV, so mean plus three sigma was 31.7 mV against 10 mV. The kit gives every npn13G2 instance one 10% area spread whatever its Nx, about 3.7 mV of VBE for one pair, and the same factor scales the emitter resistance, which drops about 29 mV at 2 mA in an Nx=2 device. We found the share of each part with the same ten seeds on scratch copies that set `mm_ok=0` on all but some devices. The master's data pair alone gave a sigma of 7.4 mV and its hold pair alone 5.5 mV, because the hold pair takes over the tail while the data pair still conducts and so counts at nearly full weight. Every device but those two gave 2.8 mV, and the master loads alone 2.3 mV. The fix splits the master's data and hold pairs into Nx=1 units and makes its loads ten times larger in area at the same 76 ohm. Six data units and six hold units a side gave 1.8 mV of sigma over nine samples, but the tenth sample's operating point did not converge. Four data units a side gave a sigma of 3.2 mV and 9.8 mV for the row, too close to its limit. Five data units a side give 2.5 mV and 8.1 mV. The cost is the data input, 42 fF per side where it was 17 fF, which the limiter sees four times over in the lane. Tail currents and the slave are unchanged.
+
+**Window deck without an operating point at ss_hot.** With the split master the operating point of `bench/blocks/sampler_window.sp` at ss_hot did not converge from its balanced start, also with gmin stepping from the start (`noopiter`). The deck now gives ngspice a starting guess with q low in every sampler, as the data starts low, and converges at all four locked corners. The figures at tt are the same with and without the guess. The capacitance deck got the same guess, because at ff_cold its state with a balanced clock did not converge either. The split master is sensitive to this in other decks as well. In a scan of the offset deck's operating point over mismatch seeds 1 to 30, six data and six hold units a side failed at seed 4, and the present sizes converged at all thirty.
 
 **The model-row fault does not reach the tolerance row.** We ran two tail slips. A master tail of 10 units where 40 are meant still leaves a working flip-flop. At tt it widens the window from 0.63 to 4.8 ps, raises the sensitivity from 1.3 to 27 mV and the clock-to-q from 7.7 to 12.6 ps (schematic, bench sampler, on a scratch copy of the tree with `tests/faults/sampler_master_tail_quarter.patch` applied). On the hand-made tt parameter file of the model tests (`tests/cases/model_params_tt.json`, an estimate and not a simulation), with these figures and 0.43 ps of random jitter, the model gives 0.62 UIpp against 0.68 UIpp with the good sampler. With 4 units the master's loop gain falls below one and it no longer holds its decision, q settles only after the falling edge, and the window deck finds no clean capture at all. The bench would then end with an error, which is no catch. On the same file a window of 50 ps still leaves 0.22 UIpp, while a sensitivity of 200 mV closes the eye altogether, so a fault on this row needs a sampler that has all but stopped working.
 
@@ -94,24 +97,26 @@ The offset bench ran ten samples at tt (the sign-off command sets the seed of ea
 
 All figures come from the schematic (`spice/sampler.sp`) with the lane load on q: 20 fF of wire per side and one npn13G2 Nx=2 pair on a 2 mA tail standing in for a demux_1to2 data input. The rail comes through 0.5 ohm and 1 nH with 30 pF of MIM decoupling. The clock's common mode is made by an npn13G2 follower (Nx=2, 1.5 mA) from vcc - 0.2 V, which gives 1.44 V at tt.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | deck |
-|---|---|---|---|---|---|---|
-| window (setup + hold), ps | 3.7 | 6.2 | 3.7 | 2.8 | 4.6 | sampler_window |
-| setup, ps | 9.4 | 11.5 | 9.8 | 8.2 | 9.6 | sampler_window |
-| hold, ps | -5.7 | -5.4 | -6.1 | -5.4 | -5.0 | sampler_window |
-| clock-to-q at the pins, ps | 9.6 | 11.5 | 10.8 | 7.8 | 8.0 | sampler_tran |
-| q per side at 0.4 period after the edge, mV | 284 | 307 | 282 | 269 | 279 | sampler_tran |
-| q lowest level, 25 ps after the edge to 20 ps before the next, mV | 280 | 253 | 274 | 259 | 268 | sampler_tran |
-| bit errors, 200 and 100 mV per side (21 bits each) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | sampler_tran |
-| vcc current, mA | 8.35 | 8.18 | 7.67 | 8.66 | 8.84 | sampler_tran |
-| smallest tail VDS, nominal levels, V | 0.570 | 0.582 | 0.329 | 0.615 | 0.879 | sampler_stress |
-| smallest tail VDS, clock 0.1 V low, V | 0.476 | 0.489 | 0.236 | 0.520 | 0.785 | sampler_stress |
-| largest HBT VCE, V | 1.25 | 1.18 | 1.31 | 1.29 | 1.16 | sampler_stress |
-| largest sg13_lv VDS, V | 0.80 | 0.80 | 0.55 | 0.85 | 1.10 | sampler_stress |
-| largest sg13_lv VGD, V | 0.33 | 0.29 | 0.27 | 0.42 | 0.68 | sampler_stress |
-| largest sg13_lv VGS, V | 0.47 | 0.51 | 0.51 | 0.43 | 0.43 | sampler_stress |
-| data input, fF per side | 17.3 | 21.2 | 19.3 | 14.4 | 14.3 | sampler_cin |
-| clock input, fF per side | 60.0 | 70.3 | 61.7 | 54.0 | 56.8 | sampler_cin |
+| figure | tt | ss_hot | ss_cold | ff_cold | deck |
+|---|---|---|---|---|---|
+| window (setup + hold), ps | 2.1 | 4.9 | 2.1 | 1.5 | sampler_window |
+| setup, ps | 12.0 | 15.9 | 12.6 | 9.7 | sampler_window |
+| hold, ps | -9.9 | -11.0 | -10.5 | -8.2 | sampler_window |
+| clock-to-q at the pins, ps | 9.6 | 11.6 | 10.8 | 7.8 | sampler_tran |
+| q per side at 0.4 period after the edge, mV | 284 | 307 | 282 | 269 | sampler_tran |
+| q lowest level, 25 ps after the edge to 20 ps before the next, mV | 280 | 255 | 274 | 259 | sampler_tran |
+| bit errors, 200 and 100 mV per side (21 bits each) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | sampler_tran |
+| vcc current, mA | 8.35 | 8.18 | 7.67 | 8.66 | sampler_tran |
+| smallest tail VDS, nominal levels, V | 0.570 | 0.583 | 0.329 | 0.615 | sampler_stress |
+| smallest tail VDS, clock 0.1 V low, V | 0.476 | 0.490 | 0.236 | 0.520 | sampler_stress |
+| largest HBT VCE, V | 1.26 | 1.21 | 1.32 | 1.30 | sampler_stress |
+| largest sg13_lv VDS, V | 0.80 | 0.80 | 0.55 | 0.85 | sampler_stress |
+| largest sg13_lv VGD, V | 0.33 | 0.29 | 0.27 | 0.42 | sampler_stress |
+| largest sg13_lv VGS, V | 0.47 | 0.51 | 0.51 | 0.43 | sampler_stress |
+| data input, fF per side | 41.8 | 48.9 | 47.3 | 35.8 | sampler_cin |
+| clock input, fF per side | 58.6 | 69.0 | 59.9 | 52.7 | sampler_cin |
+
+The ff_hot column of the design with single Nx=2 master pairs has not been rerun. With those pairs the data input was 17.3 fF per side at tt and 21.2 fF at ss_hot, and the clock input 60.0 and 70.3 fF. At ff_cold the capacitance deck prints one ngspice error (`inf, -0.1 out of range`) in the state with the clock high and the data positive, and that state still gives the same figures as its mirror state.
 
 The stress deck runs three level cases. The first uses nominal levels. The second puts the clock's upper level at vcc - 0.3 V under data at vcc - 0.1 V, and the third puts the clock at vcc - 0.1 V with 300 mV per side and data at vcc - 0.3 V with 300 mV per side. Every case decides every bit correctly at every corner, checked in both the transparent and the hold phase.
 
@@ -124,4 +129,4 @@ cp /tmp/headers/ss_hot.spice header.spice
 PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/sampler_window.sp
 ```
 
-The window deck takes about 40 s a corner, the transient and stress decks about 20 to 30 s, and the capacitance deck a few seconds.
+The window deck takes about 40 to 130 CPU s a corner, the transient and stress decks about 10 to 20 s, and the capacitance deck about 10 s.
