@@ -51,6 +51,10 @@ rckn cksn ck_n 50
 
 xs d_p d_n ck_p ck_n q_p q_n vcc 0 vbn sampler
 
+* The sampler starts from q low. Without this guess the operating point of the
+* split master does not converge at ff with 2.375 V and 125 C.
+.nodeset v(xs.m_p)=2.0 v(xs.m_n)=2.3 v(xs.q_p)=2.0 v(xs.q_n)=2.3
+
 * load: demux_1to2 data pair and 20 fF of wire per side
 xcwp q_p 0 cparasitic c=20f
 xcwn q_n 0 cparasitic c=20f
