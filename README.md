@@ -21,33 +21,33 @@ What sets it apart is the interpolator's DAC. Its 32 cells are weighted to the a
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 5fa45db with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named). Figures marked "schematic" are ngspice on the schematic with the kit's models at the named corner (no layout is drawn yet), and figures marked "model" come from the integration model (`model/`) on the parameters that the same bench measured at that corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e48afb9 with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Figures marked "schematic" are ngspice on the schematic with the kit's models at the named corner (no layout is drawn yet), and figures marked "model" come from the integration model (`model/`) on the parameters that the same bench measured at that corner.
 
-The lane bench measures the blocks at its corner, writes the model's parameter file, trains the RTL on the model (cocotb on Icarus) and then runs the transistor lane at the code that the logic found. The lane simulates 256 bits of PRBS7, starting 6.43 ns after a 4 ns rail ramp. That run ended in SIGNOFF FAIL, and the only failures that were not on the pending list were ten pending rows under which nothing failed any more. Those rows were then removed, so the same figures now end in SIGNOFF OPEN, with everything that fails listed in `signoff/pending`. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
+The lane bench measures the blocks at its corner, writes the model's parameter file, trains the RTL on the model (cocotb on Icarus) and then runs the transistor lane at the code that the logic found. The lane sends 256 bits of PRBS7 as two decks of 128 bits, the two halves of one sequence, each starting 6.43 ns after a 4 ns rail ramp, and its eye is folded over both. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
 
 | figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, data and edge lines | schematic | 0 | 0 | 0 | 0 | 0 |
-| data bits compared (of 256 sent) | schematic | 224 | 224 | 224 | 216 | 150 or more |
-| edge bits compared | schematic | 109 | 109 | 109 | 104 |  |
-| edge samples early / late at data transitions | schematic | 62 / 53 | 69 / 46 | 67 / 48 | 66 / 46 | |
-| horizontal eye at the sampler input (UI) | schematic | 0.926 | 0.919 | 0.921 | 0.929 | 0.65 or more |
-| model eye on the same pattern and threshold (UI) | model | 0.942 | 0.931 | 0.939 | 0.947 |  |
-| model against lane eye (%) | model, schematic | 1.64 | 1.24 | 1.99 | 1.93 | 20 or less |
-| sampler sensitivity used as the eye threshold (mV) | schematic | 1.33 | 4.92 | 3.58 | 0.26 |  |
-| interpolator code trained by the logic on the model | model | 108 | 107 | 105 | 110 |  |
-| clk_e after clk_d at the sampler pins, rising / falling (UI) | schematic | 0.4996 / 0.5008 | 0.5006 / 0.5008 | 0.5003 / 0.5004 | 0.5000 / 0.4989 | |
-| power, both rails, with the sixteen demux_1to8 (mW) | schematic | 373 | 330 | 320 | 421 | 750 or less at tt |
-| energy per bit (pJ) | schematic | 37.5 | 33.1 | 32.1 | 42.3 | 75 (stretch 50) at tt |
-| largest npn13G2 VCE from rails-up (V) | schematic | 1.390 | 1.261 | 1.485 | 1.556 | 1.6 or less |
-| largest sg13_lv \|VGS\|, \|VGD\|, \|VDS\| from rails-up (V) | schematic | 1.299 | **1.372** | 1.239 | **1.354** | 1.32 or less |
-| smallest capture margin at the word clock (ps) | schematic | 338 | 360 | 290 | 323 |  |
-| lane CPU seconds per bit | schematic | 3.61 | 1.86 | 2.81 | 4.01 |  |
-| lane bench wall time (s) |  | **1763** | 1418 | **1686** | **2063** | 1500 or less (CI budget, not a row) |
+| data bits compared (of 256 sent) | schematic | 192 | 192 | 192 | 176 | 150 or more |
+| edge bits compared | schematic | 88 | 90 | 90 | 81 |  |
+| edge samples early / late at data transitions | schematic | 60 / 44 | 68 / 34 | 58 / 44 | 49 / 46 | |
+| horizontal eye at the sampler input (UI) | schematic | 0.924 | 0.910 | 0.918 | 0.930 | 0.65 or more |
+| model eye on the same pattern and threshold (UI) | model | 0.937 | 0.928 | 0.937 | 0.943 |  |
+| model against lane eye (%) | model, schematic | 1.46 | 1.96 | 2.00 | 1.47 | 20 or less |
+| sampler sensitivity used as the eye threshold (mV) | schematic | 2.59 | 4.36 | 5.61 | 0.14 |  |
+| interpolator code trained by the logic on the model | model | 109 | 108 | 107 | 112 |  |
+| clk_e after clk_d at the sampler pins, rising / falling (UI) | schematic | 0.5002 / 0.5007 | 0.5001 / 0.5009 | 0.5022 / 0.4989 | 0.5005 / 0.5001 | |
+| power, both rails, with the sixteen demux_1to8 (mW) | schematic | 375 | 330 | 321 | 424 | 750 or less at tt |
+| energy per bit (pJ) | schematic | 37.7 | 33.1 | 32.2 | 42.6 | 75 (stretch 50) at tt |
+| largest npn13G2 VCE from rails-up (V) | schematic | 1.375 | 1.271 | 1.436 | 1.547 | 1.6 or less |
+| largest sg13_lv \|VGS\|, \|VGD\|, \|VDS\| from rails-up (V) | schematic | 1.253 | 1.266 | 1.209 | **1.337** | 1.32 or less |
+| smallest capture margin at the word clock (ps) | schematic | 341 | 367 | 336 | 326 |  |
+| lane CPU seconds per bit, both decks and power-ups | schematic | 3.42 | 2.87 | 3.96 | 5.26 |  |
+| lane bench wall time (s) |  | **1726** | **1722** | **1897** | **2106** | 1500 or less (CI budget, not a row) |
 
-The lane's sg13_lv figure misses at ss_hot and ff_cold on the word clock driver's first inverter during the power-up. It stands unmet in `signoff/pending`. The lane benches took longer than their 25 minutes of wall time at tt, ss_cold and ff_cold in this run, with every other bench sharing the eight cores, and the whole `.ci/run` took 60 minutes (413 CPU minutes) against the 45 it should. That is listed in `signoff/pending` too.
+The lane's sg13_lv figure misses at ff_cold only, on the word clock driver's third inverter (`xm3pn`) at 4.0 ns of the power-up, while the die's 1.2 V rail rings up to 1.296 V after the ramp. It stands unmet in `signoff/pending` with the attempts made. The CI run took 55 minutes on eight cores (357 CPU minutes, 387 tests passed, sign-off rows 45 minutes, faults 9) and ended in SIGNOFF OPEN, exit 0, with both planted faults caught. That is more than the 45 minutes it should take, and each lane bench took longer than its 25 minutes, so `ci_wall_time` stays in `signoff/pending` too.
 
-Levels in the tt lane of the same run, read from its waveforms after 12 ns (schematic):
+Levels in the tt lane of the earlier CI run of commit 5fa45db, before the sampler's master was split into units and the interpolator's core AC coupled to its buffer, read from its waveforms after 12 ns (schematic):
 
 | node | differential swing | common mode |
 |---|---|---|
@@ -59,33 +59,29 @@ Levels in the tt lane of the same run, read from its waveforms after 12 ns (sche
 | demux_1to4 output (`d0q0`) | ±379 mV | 2.22 to 2.33 V |
 | CMOS lines and `word_clk` | -0.03 to 1.24 V, and -0.03 to 1.25 V | |
 
-The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.21 V. The sixteen lines matched the PRBS7 sent in every compared bit.
-
-Block benches and the model, from the same run:
+Block benches and the model, from the CI run:
 
 | figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
 |---|---|---|---|---|---|---|
 | demux bit errors | schematic | 0 | 0 | 0 | 0 | 0 |
 | demux bits compared | schematic | 256 | 256 | 256 | 384 | 128 or more |
-| demux largest sg13_lv voltage (V) | schematic | 1.315 | 1.218 | 1.253 | **1.425** | 1.32 or less (own row) |
-| sampler setup plus hold window (ps) | schematic | 0.65 | 1.55 | 0.76 | 0.55 | 20 or less |
+| demux largest sg13_lv voltage (V) | schematic | 1.283 | 1.218 | 1.252 | **1.333** | 1.32 or less (own row) |
+| sampler setup plus hold window (ps) | schematic | 0.92 | 2.18 | 1.33 | 0.62 | 20 or less |
 | interpolator steps per UI | schematic | 64 | 64 | 64 | 64 | 64 or more |
-| interpolator smallest step (UI) | schematic | 0.0117 | 0.0062 | 0.0069 | 0.0091 | 0 or more |
-| interpolator INL (UI) | schematic | 0.0125 | 0.0144 | 0.0186 | 0.0153 | 0.08 or less |
-| ripple phase, 50 mVpp at 100 MHz on 2.5 V (UIpp) | schematic | 0.0019 | 0.0018 | 0.0019 | 0.0017 | 0.05 or less |
-| ripple phase, same on 1.2 V (UIpp) | schematic | 0.0013 | 0.0014 | 0.0011 | 0.0031 | 0.05 or less (own row) |
-| random jitter at the sampler (ps rms) | schematic | **0.432** | **0.436** | **0.518** | **0.438** | 0.3 or less |
-| jitter tolerance at 10 MHz, estimated 1e-12 (UIpp) | model | 0.748 | 0.718 | 0.722 | 0.751 | 0.2 or more (stretch 0.3) |
-| jitter transfer bandwidth, narrow mode (kHz) | model | 82.3 | 82.7 | 84.8 | 82.1 | 120 or less |
-| jitter transfer peaking, narrow mode (dB) | model | 0.051 | 0.052 | 0.050 | 0.051 | 0.1 or less |
-| model bench wall time (s) |  | 880 | 932 | 920 | 1012 |  |
+| interpolator smallest step (UI) | schematic | 0.0079 | 0.0062 | 0.0049 | 0.0056 | 0 or more |
+| interpolator INL (UI) | schematic | 0.0188 | 0.0173 | 0.0255 | 0.0230 | 0.08 or less |
+| ripple phase, 50 mVpp at 100 MHz on 2.5 V (UIpp) | schematic | 0.0021 | 0.0021 | 0.0019 | 0.0032 | 0.05 or less |
+| ripple phase, same on 1.2 V (UIpp) | schematic | 0.0028 | 0.0012 | 0.0017 | 0.0084 | 0.05 or less (own row) |
+| random jitter at the sampler (ps rms) | schematic | **0.302** | **0.3003** | **0.349** | 0.297 | 0.3 or less |
+| jitter tolerance at 10 MHz, estimated 1e-12 (UIpp) | model | 0.753 | 0.727 | 0.724 | 0.749 | 0.2 or more (stretch 0.3) |
+| jitter transfer bandwidth, narrow mode (kHz) | model | 78.7 | 80.5 | 78.3 | 79.1 | 120 or less |
+| jitter transfer peaking, narrow mode (dB) | model | 0.051 | 0.053 | 0.054 | 0.052 | 0.1 or less |
 
+The mismatch rows ran ten fixed-seed samples at tt on the schematic. The sampler's input-referred offset came to 8.06 mV at three sigma against 10 mV, met since the master's data and hold pairs are built from separate unit devices. The data-to-edge spacing came to 0.064 UI at three sigma against 0.03 UI and stands unmet in `signoff/pending`, with the random jitter. The stress bench (ff with 2.625 V, 1.26 V and 125 C, 64 bits) gave 1.366 V of largest VCE and 1.312 V of largest sg13_lv voltage, both met. The logic bench (RTL on the model, Icarus) ran 13 cases with 0 failures and 0 unknown outputs after reset. Both planted faults were caught. The jitter tolerance is an estimate at 1e-12 that assumes 0.3 ps rms of Gaussian random jitter, or the noise bench's figure where that is larger.
 
-The mismatch rows ran ten fixed-seed samples at tt on the schematic. The sampler's input-referred offset came to 31.7 mV at three sigma (sigma 10.5 mV) against 10 mV, and the data-to-edge spacing to 0.433 UI at three sigma (sigma 0.143 UI) against 0.03 UI. Both are set by the kit's 10% area spread on every npn13G2 instance and stand unmet in `signoff/pending`, with the random jitter. The stress bench (ff with 2.625 V, 1.26 V and 125 C, 64 bits) gave 1.368 V of largest VCE and 1.389 V of largest sg13_lv voltage, the latter unmet. The logic bench (RTL on the model, Icarus) ran 13 cases with 0 failures and 0 unknown outputs after reset. The jitter tolerance is an estimate at 1e-12 that assumes 0.3 ps rms of Gaussian random jitter, or the noise bench's figure where that is larger (it was, at every corner).
+Each block's shortest testbench also ran at seven crossed corners outside CI (`make crossed`, `doc/notes/crossed_corners.md`), and the decks of the blocks changed since ran again. The misses there are listed in `signoff/pending`: an sg13_lv rating in `demux_1to8` with slow cold MOS and a 1.26 V rail, tails under 0.3 V at ss_cold_split, and the sampler's window and stress decks, whose operating point does not converge at the three hot crossings.
 
-Each block's shortest testbench also ran once at seven crossed corners outside CI (`make crossed`, `doc/notes/crossed_corners.md`). Two sg13_lv ratings fail only there, in `demux_1to8` and `word_clock_driver` with slow cold MOS and a 1.26 V rail, and they are listed in `signoff/pending`.
-
-The pictures come from the same CI run at tt: the eye at the sampler input folded against the bits sent (bench lane, schematic), and the model's eye with its bathtub, its tolerance and transfer curves and a training trace at 100 ppm (bench model, model on that corner's block figures).
+The pictures come from the CI run at tt: the eye at the sampler input folded against the bits sent (bench lane, first deck, schematic), and the model's eye with its bathtub, its tolerance and transfer curves and a training trace at 100 ppm (bench model, model on that corner's block figures).
 
 ![Eye at the sampler input, tt](doc/img/eye_tt.png)
 ![Model eye and bathtub, tt](doc/img/model_eye_tt.png)
@@ -93,7 +89,7 @@ The pictures come from the same CI run at tt: the eye at the sampler input folde
 ![Jitter transfer, tt](doc/img/transfer_tt.png)
 ![Training trace, tt](doc/img/training_tt.png)
 
-The lane runs every npn13G2 without self-heating (`selft=0`), because with the kit's self-heating network the power-up stops in NaN. The block runs keep it on, and the front end alone at tt shows 0.848 UI of eye with it against 0.914 UI without. The layout of the interpolator and the logic's OpenROAD flow are not built yet, so their rows and faults stand in `signoff/pending`.
+The lane runs every npn13G2 without self-heating (`selft=0`), because with the kit's self-heating network the power-up stops in NaN. The block runs keep it on, and the front end alone at tt showed 0.848 UI of eye with it against 0.914 UI without (before the sampler change). The layout of the interpolator and the logic's OpenROAD flow are not built yet, so their rows and faults stand in `signoff/pending`.
 
 ## Running it
 

@@ -62,24 +62,24 @@ Every figure below comes from ngspice on the schematic, run with `make crossed` 
 | limiter_ac | limiter_gain_db | 22.84 | 17.78 | 22.24 | 18.28 | 21.04 | 14.66 | 19.41 |
 | limiter_ac | limiter_bw_ghz | 19.18 | 24.54 | 19.05 | 24.69 | 20.08 | 19.86 | 22.21 |
 | limiter_ac | output_cm_below_vcc_v | 0.1749 | 0.1528 | 0.1627 | 0.1588 | 0.1843 | 0.1478 | 0.1674 |
-| pi_stress | tail_vds_min_v | 0.489 | 0.499 | 0.46 | 0.525 | 0.545 | 0.431 | 0.458 |
-| pi_stress | hbt_vce_max_v | 1.514 | 1.259 | 1.492 | 1.401 | 1.338 | 1.276 | 1.298 |
-| pi_stress | lv_max_v | 1.31 | 1.177 | 1.31 | 1.181 | 1.233 | 1.191 | 1.179 |
+| pi_stress | tail_vds_min_v | 0.491 | 0.502 | 0.466 | 0.526 | 0.55 | 0.432 | 0.459 |
+| pi_stress | hbt_vce_max_v | 1.486 | 1.261 | 1.453 | 1.404 | 1.319 | 1.286 | 1.304 |
+| pi_stress | lv_max_v | 1.31 | 1.177 | 1.31 | 1.207 | 1.233 | 1.191 | 1.179 |
 | sampler_tran | bit_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | sampler_tran | small_input_bit_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| sampler_tran | clk_to_q_ps | 11.02 | 7.831 | 10.8 | 7.983 | 9.809 | 9.161 | 8.823 |
-| sampler_tran | q_swing_mv | 308 | 265.6 | 282.3 | 278.8 | 321.7 | 258.9 | 290.7 |
-| sampler_tran | tail_min_v | 0.5666 | 0.6395 | 0.329 | 0.8791 | 0.7591 | 0.5822 | 0.7601 |
-| sampler_window | window_ps | 3.711 | not run | 3.707 | not run | not run | 7.727 | not run |
-| sampler_window | setup_ps | 10.39 | not run | 9.838 | not run | not run | 10.93 | not run |
-| sampler_window | hold_ps | -6.684 | not run | -6.131 | not run | not run | -3.201 | not run |
-| sampler_window | clk_to_q_ps | 11.39 | not run | 11.15 | not run | not run | 9.817 | not run |
-| sampler_stress | bit_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| sampler_stress | tail_vds_min_v | 0.473 | 0.5459 | **0.2361** | 0.7851 | 0.6652 | 0.4895 | 0.6662 |
-| sampler_stress | hbt_vce_max_v | 1.312 | 1.154 | 1.306 | 1.162 | 1.157 | 1.18 | 1.158 |
-| sampler_stress | lv_vgs_max_v | 0.5138 | 0.4256 | 0.5141 | 0.4254 | 0.4255 | 0.5145 | 0.4921 |
-| sampler_stress | lv_vgd_max_v | 0.2792 | 0.4384 | 0.2729 | 0.6787 | 0.5584 | 0.2873 | 0.4928 |
-| sampler_stress | lv_vds_max_v | 0.7923 | 0.8636 | 0.5538 | 1.104 | 0.9836 | 0.8014 | 0.9846 |
+| sampler_tran | clk_to_q_ps | 11.01 | 7.846 | 10.79 | 7.993 | 9.818 | 9.193 | 8.835 |
+| sampler_tran | q_swing_mv | 307.9 | 265.9 | 282.3 | 278.9 | 321.8 | 259.7 | 290.9 |
+| sampler_tran | tail_min_v | 0.567 | 0.6399 | 0.3292 | 0.8796 | 0.7595 | 0.5827 | 0.7605 |
+| sampler_window | window_ps | 1.838 | incomplete | 2.133 | incomplete | 2.433 | 6.402 | incomplete |
+| sampler_window | setup_ps | 13.13 | incomplete | 12.62 | incomplete | 13.25 | 14.72 | incomplete |
+| sampler_window | hold_ps | -11.29 | incomplete | -10.48 | incomplete | -10.82 | -8.318 | incomplete |
+| sampler_window | clk_to_q_ps | 11.38 | incomplete | 11.14 | incomplete | 10.21 | 9.841 | incomplete |
+| sampler_stress | bit_errors | 0 | incomplete | 0 | incomplete | 0 | 0 | incomplete |
+| sampler_stress | tail_vds_min_v | 0.4733 | incomplete | **0.2363** | incomplete | 0.6656 | 0.4898 | incomplete |
+| sampler_stress | hbt_vce_max_v | 1.324 | incomplete | 1.318 | incomplete | 1.184 | 1.207 | incomplete |
+| sampler_stress | lv_vgs_max_v | 0.5138 | incomplete | 0.5141 | incomplete | 0.4255 | 0.5145 | incomplete |
+| sampler_stress | lv_vgd_max_v | 0.2795 | incomplete | 0.2727 | incomplete | 0.5589 | 0.2874 | incomplete |
+| sampler_stress | lv_vds_max_v | 0.7926 | incomplete | 0.5541 | incomplete | 0.9841 | 0.8016 | incomplete |
 | divider_stress | division_ratio_error_max | 0.0002346 | 0.0002272 | 0.0004123 | 0.00015 | 7.963e-05 | 0.0002048 | 0.0001052 |
 | divider_stress | swing_min_mv | 294.7 | 283.5 | 258.5 | 306.4 | 309.7 | 264.6 | 303.1 |
 | divider_stress | tail_min_v | 0.5278 | 0.6239 | 0.3106 | 0.8426 | 0.7443 | 0.5719 | 0.7397 |
@@ -103,27 +103,27 @@ Every figure below comes from ngspice on the schematic, run with `make crossed` 
 | cml_to_cmos_tran | duty_cycle_pct_400mv | 51.14 | 49.35 | 51.23 | 45.81 | 49.35 | 50.81 | 49.98 |
 | cml_to_cmos_tran | duty_cycle_pct_200mv | 51.15 | 49.09 | 51.23 | 44.19 | 49.11 | 50.79 | 49.83 |
 | word_clock_driver_stress | tail_min_v | 0.4914 | 0.5713 | **0.2728** | 0.7912 | 0.6899 | 0.5144 | 0.6865 |
-| word_clock_driver_stress | hbt_vce_max_v | 1.442 | 1.182 | 1.476 | 1.17 | 1.048 | 1.252 | 1.122 |
-| word_clock_driver_stress | hbt_vce_min_v | 0.3795 | 0.2827 | 0.4442 | 0.267 | 0.1669 | 0.3884 | 0.2107 |
-| word_clock_driver_stress | lv_max_v | **1.334** | 1.176 | **1.332** | 1.177 | 1.239 | 1.178 | 1.181 |
-| word_clock_driver_stress | out_swing_min_pct | 107.6 | 104.5 | 107.6 | 104.5 | 104.2 | 105.9 | 104.8 |
-| word_clock_driver_tran | delay_ps_trapezoid | 234.2 | 185.6 | 243.4 | 183.8 | 171.2 | 296.4 | 221.3 |
-| word_clock_driver_tran | delay_ps_sine | 261.9 | 209 | 270.2 | 207.3 | 193.5 | 329.2 | 247.2 |
-| word_clock_driver_tran | delay_ps_full_range | 226.1 | 178.5 | 234.1 | 177.1 | 166.3 | 285.1 | 213.9 |
-| word_clock_driver_tran | duty_pct_trapezoid | 48.54 | 49.54 | 48.24 | 49.57 | 49.69 | 48.77 | 49.8 |
-| word_clock_driver_tran | duty_pct_sine | 49.03 | 49.92 | 48.72 | 49.93 | 49.99 | 48.79 | 50.19 |
-| word_clock_driver_tran | duty_pct_full_range | 48.03 | 49.4 | 47.66 | 49.44 | 49.76 | 48.11 | 49.63 |
-| word_clock_driver_tran | rise_10_90_ps_trapezoid | 41.63 | 40.14 | 41.65 | 40.12 | 40.14 | 54.7 | 47.18 |
+| word_clock_driver_stress | hbt_vce_max_v | 1.44 | 1.181 | 1.474 | 1.169 | 1.047 | 1.252 | 1.121 |
+| word_clock_driver_stress | hbt_vce_min_v | 0.3877 | 0.2863 | 0.4525 | 0.2698 | 0.1675 | 0.3935 | 0.2122 |
+| word_clock_driver_stress | lv_max_v | 1.316 | 1.175 | 1.316 | 1.176 | 1.239 | 1.178 | 1.18 |
+| word_clock_driver_stress | out_swing_min_pct | 107.8 | 104.6 | 107.7 | 104.6 | 104.2 | 106 | 104.9 |
+| word_clock_driver_tran | delay_ps_trapezoid | 235.5 | 186.7 | 244.7 | 184.9 | 172.8 | 297.7 | 222.7 |
+| word_clock_driver_tran | delay_ps_sine | 263.1 | 210.1 | 271.4 | 208.4 | 195 | 330.3 | 248.5 |
+| word_clock_driver_tran | delay_ps_full_range | 227.1 | 179.6 | 235.2 | 178.3 | 168.2 | 286.3 | 215.3 |
+| word_clock_driver_tran | duty_pct_trapezoid | 48.64 | 49.48 | 48.35 | 49.49 | 49.49 | 48.84 | 49.72 |
+| word_clock_driver_tran | duty_pct_sine | 49.07 | 49.84 | 48.78 | 49.83 | 49.77 | 48.84 | 50.09 |
+| word_clock_driver_tran | duty_pct_full_range | 48.18 | 49.36 | 47.83 | 49.38 | 49.51 | 48.24 | 49.55 |
+| word_clock_driver_tran | rise_10_90_ps_trapezoid | 41.61 | 40.02 | 41.65 | 40 | 40.02 | 54.61 | 47.03 |
 | bias_tran | vbn_v | 0.5087 | 0.419 | 0.5085 | 0.4201 | 0.4197 | 0.5032 | 0.4857 |
 | bias_tran | tail40_ma | 4.047 | 4.098 | 4.037 | 4.127 | 4.116 | 3.887 | 4.035 |
 | bias_tran | tail_vs_standin_pct | -0.04455 | -0.7243 | -0.3024 | -0.03093 | -0.3004 | -3.702 | -0.5711 |
 | bias_tran | tail_vcc_pct_per_v | 1.033 | 2.787 | 1.033 | 2.787 | 2.786 | 1.158 | 1.845 |
 | bias_tran | vbn_settle_2mv_ns | 4.371 | 6.368 | 4.55 | 6.035 | 6.494 | 10.44 | 6.316 |
 | bias_tran | hbt_vce_max_v | 1.466 | 1.213 | 1.434 | 1.315 | 1.249 | 1.242 | 1.242 |
-| demux_1to8_tran | ld_rise_slack_ps | 338.2 | 351.8 | 338.2 | 351.8 | 351.7 | 323.1 | 336.4 |
-| demux_1to8_tran | ld_fall_slack_ps | 318.2 | 346.3 | 318.2 | 346.3 | 344.1 | 295.4 | 332.6 |
-| demux_1to8_tran | en_close_margin_ps | 359.7 | 365.8 | 359.7 | 365.8 | 373.6 | 343.6 | 355.9 |
-| demux_1to8_tran | lv_max_v | **1.379** | 1.198 | **1.379** | 1.198 | 1.267 | 1.223 | 1.215 |
+| demux_1to8_tran | ld_rise_slack_ps | 339 | 351.6 | 339 | 351.6 | 351.9 | 322 | 335.8 |
+| demux_1to8_tran | ld_fall_slack_ps | 318.2 | 345.6 | 318.2 | 345.6 | 343.7 | 291.8 | 330.9 |
+| demux_1to8_tran | en_close_margin_ps | 368.9 | 373.7 | 368.9 | 373.7 | 380.3 | 370 | 367.7 |
+| demux_1to8_tran | lv_max_v | **1.383** | 1.199 | **1.383** | 1.199 | 1.268 | 1.218 | 1.214 |
 | demux | bit_errors | not run | not run | not run | not run | not run | 0 | 0 |
 | demux | bits_compared | not run | not run | not run | not run | not run | 256 | 256 |
 | demux | word_out_early_ps | not run | not run | not run | not run | not run | 221.5 | 268 |
@@ -143,16 +143,17 @@ For the misses we also ran the same decks at two locked corners:
 
 ## Misses
 
-Two misses are new at the crossings, and both are on the high 1.2 V rail with slow, cold MOS devices, a case that no locked corner has (ss_cold runs the 1.2 V rail at 1.14 V and ff_cold has fast devices).
+The decks of the blocks that changed since the first runs (the sampler's split master, the AC-coupled interpolator, the word clock driver's gate clamps and matched third inverters, and the demux_1to8 enable NAND) ran again at every crossing, and their rows above are from those runs.
 
 | block | crossing | figure | locked corners | likely cause |
 |---|---|---|---|---|
-| demux_1to8 | ss_cold_high, ss_cold_split | 1.379 V on `xgyt` (its drain, node `gym`, reaches 1.379 V against a 1.266 V rail as `ldl2b` rises) | 1.258 V at ss_cold, 1.344 V at ff_cold on `xw7.xnp` | the rising `ldl2b` couples through the gate of `xgyp1` into `gym`, the middle node of the PMOS stack, before the narrow tie `xgyt` (0.3 um, slowest at ss and -40 C) pulls it down |
-| word_clock_driver | ss_cold_high (1.334 V), ss_cold_split (1.332 V) | node `third_p` to ground | 1.235 V at ss_cold, 1.306 V at ff_cold | `third_p` is the output of the n path's third inverter, which drives only 2 fF of wire, so its own gate-drain capacitance carries the fast `second_n` edge past the rail, most where the inverter is slowest and the rail highest |
+| demux_1to8 | ss_cold_high, ss_cold_split | 1.383 V on `xgyt` (its drain, node `gym`, against a 1.266 V rail as `ldl2b` rises) | 1.258 V at ss_cold in the first runs | the rising `ldl2b` couples through the gate of `xgyp1` into `gym`, the middle node of the PMOS stack, before the narrow tie `xgyt` (0.3 um, slowest at ss and -40 C) pulls it down |
+| sampler | ff_hot_low, ff_hot_split, sf_hot_low | `sampler_window` and `sampler_stress` stop at their operating point | the sampler bench and the lane run at every locked corner | the split master's latches give ngspice several solutions near balance at 125 C with fast npn13G2, and gmin and source stepping both fail; the window deck already starts from q low, and the stress deck now does too, but neither has been run again at these crossings |
+
+The word clock driver's `third_p` miss is mended: with the n path's third inverter loaded like the p path's, the stress deck gives 1.316 V at ss_cold_high and ss_cold_split, in place of 1.334 and 1.332 V.
 
 Three tails sit under the tail unit's 0.3 V at ss_cold_split: the sampler (0.236 V, with the clock 0.1 V under its nominal level), the converter's NMOS pair (0.232 V) and the word clock driver (0.273 V). None of these decks feeds the 1.2 V rail into the tail, and each figure is the same at the locked ss_cold (0.236 and 0.224 V in the sampler's and the converter's own notes, 0.273 V in our run), so the crossing adds nothing here. Every deck still gives 0 errors at that crossing.
 
-Note that `demux_1to8_tran` already misses 1.32 V at ff_cold on a word latch device (`xw7.xnp`, 1.344 V), a locked corner.
 
 ## Close to a limit
 
