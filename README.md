@@ -47,17 +47,19 @@ The lane bench measures the blocks at its corner, writes the model's parameter f
 
 The lane's sg13_lv figure misses at ff_cold only, on the word clock driver's third inverter (`xm3pn`) at 4.0 ns of the power-up, while the die's 1.2 V rail rings up to 1.296 V after the ramp. It stands unmet in `signoff/pending` with the attempts made. The CI run took 55 minutes on eight cores (357 CPU minutes, 387 tests passed, sign-off rows 45 minutes, faults 9) and ended in SIGNOFF OPEN, exit 0, with both planted faults caught. That is more than the 45 minutes it should take, and each lane bench took longer than its 25 minutes, so `ci_wall_time` stays in `signoff/pending` too.
 
-Levels in the tt lane of the earlier CI run of commit 5fa45db, before the sampler's master was split into units and the interpolator's core AC coupled to its buffer, read from its waveforms after 12 ns (schematic):
+Levels in the tt lane of the CI run, read from the waveforms of both decks after 12 ns (schematic). The two decks agree within 2 mV.
 
 | node | differential swing | common mode |
 |---|---|---|
-| pads (`rx`) | ±95 mV | 2.39 to 2.41 V |
-| limiter output (`din`) | ±351 mV | 2.23 to 2.34 V |
-| `clk_d`, `clk_e` at the samplers | ±338, ±340 mV, duty cycle 49.96 and 50.04 % | 1.37 to 1.40 V |
-| sampler outputs (`sd0`, `se1`) | ±489, ±490 mV | 2.17 to 2.38 V |
+| pads (`rx`) | ±91 mV | 2.39 to 2.40 V |
+| limiter output (`din`) | ±338 mV | 2.23 to 2.34 V |
+| `clk_d`, `clk_e` at the samplers | ±336, ±336 mV, duty cycle 50.00 and 49.97 % | 1.37 to 1.41 V |
+| sampler outputs (`sd0`, `se1`) | ±476, ±477 mV | 2.17 to 2.37 V |
 | divider outputs (`c2i`, `c4q`) | ±307, ±304 mV | 1.36 to 1.46 V |
-| demux_1to4 output (`d0q0`) | ±379 mV | 2.22 to 2.33 V |
+| demux_1to4 output (`d0q0`) | ±376 mV | 2.22 to 2.33 V |
 | CMOS lines and `word_clk` | -0.03 to 1.24 V, and -0.03 to 1.25 V | |
+
+The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.21 V. The limiter's swing is 13 mV smaller than in the earlier run of 5fa45db (±351 mV), because the samplers' data inputs now carry 42 fF a side in place of 17. The sixteen lines matched the PRBS7 sent in every compared bit (0 errors in 192 data and 88 edge bits).
 
 Block benches and the model, from the CI run:
 
@@ -89,7 +91,7 @@ The pictures come from the CI run at tt: the eye at the sampler input folded aga
 ![Jitter transfer, tt](doc/img/transfer_tt.png)
 ![Training trace, tt](doc/img/training_tt.png)
 
-The lane runs every npn13G2 without self-heating (`selft=0`), because with the kit's self-heating network the power-up stops in NaN. The block runs keep it on, and the front end alone at tt showed 0.848 UI of eye with it against 0.914 UI without (before the sampler change). The layout of the interpolator and the logic's OpenROAD flow are not built yet, so their rows and faults stand in `signoff/pending`.
+The lane runs every npn13G2 without self-heating (`selft=0`), because with the kit's self-heating network the power-up stops in NaN. The block runs keep it on, and the front end alone at tt showed 0.848 UI of eye with it against 0.914 UI without, in the lane bench's front-end run of an earlier commit, before the sampler and interpolator changes (schematic). The layout of the interpolator and the logic's OpenROAD flow are not built yet, so their rows and faults stand in `signoff/pending`.
 
 ## Running it
 

@@ -32,6 +32,10 @@ Each failure met while building the first lane, with its cause and the fix. The 
 
 **CI took 60 minutes against 45.** The CI run of the lane with the logic and the model took 60 minutes on eight cores (413 CPU minutes), and the lane benches 24 to 34 minutes each against 25. The lane and model benches each simulated the same block runs at their corner, and the interpolator, ripple, noise and sampler benches simulated them a third time, about 15 CPU minutes a corner each time. The block benches are now commands of `bench/lane.py` like the lane and model, and every bench at a corner shares one run of each block deck. A run is keyed by the content of its deck, of the project files it includes, and of the corner's header and cells with comments left out, so a changed cell, another corner or a mismatch sample gets a run of its own, and a run with a missing file is made again. The ripple deck runs its four cases as four decks and the code sweep its two halves as two decks, in parallel (3.8 CPU minutes against 5.0 for ripple at tt, and the sweep within 0.004 UI of the single run at every code, with the same INL and smallest step). The logic bench runs its cases in four Icarus processes (116 s against 386 s of wall time at tt). The lane runs as two decks of 128 bits, the two halves of one PRBS7 sequence, each with its own power-up, and its eye is folded over both at one delay. At tt on a loaded machine the lane bench then took 13.7 minutes in place of 22.6, with 192 data bits compared in place of 224 (scratch `signoff sim` runs of the schematic). In the CI run of commit e48afb9 the whole `.ci/run` took 55 minutes (357 CPU minutes against 413), and the lane benches 29 to 35 minutes. The sign-off starts the four lane benches together with the four demux benches, whose 10 ps runs take about 17 CPU minutes each, so the lanes' block runs share the cores with them and take 14 to 18 minutes before training can start. Both figures stay over their budgets, and `ci_wall_time` stays open.
 
+**The second half of the code sweep started at code 60.** The first split sweep moved every line edge of the second part by the time of code 65's step, so the edges of codes 61 to 64 still lay after time zero and the part started four codes early, which the sweep reader refused. Every edge before the part's first code now sits 100 ns before time zero, and the split sweep reads within 0.004 UI of the single run.
+
+**The lane's 1.2 V rail rings at power-up.** At ff_cold the die's vdd rose to 1.296 V 0.3 ns after the 4 ns ramp ended and rang at about 650 MHz, which is 1 nH of package against 60 pF of decoupling with a Q near 8. The word clock driver's third inverter followed it to 1.337 V (CI run of e48afb9), so `lv_voltage` still misses there after the driver's own fixes. A damped decoupling branch on the die is the next step. It is not tried yet.
+
 **The front end stopped with self-heating on.** The front-end run takes the cells as the deck benches do, with self-heating on. With a 5 ps step cap it stopped in "timestep too small" at the first limiter stage's input follower at tt, after 2.5 ns with the default solver and 4.4 ns with KLU. With a 2 ps cap it runs through.
 
 **Self-heating narrows the front end's eye by 0.07 UI.** The same 160-bit front-end run at tt gave a horizontal eye of 0.848 UI at the zero threshold with the kit's self-heating on and 0.914 UI with `selft=0`, and the least-squares pulse fit left 19.8 mV and 12.5 mV rms. The difference is pattern-dependent delay from the thermal memory of the HBTs. The lane deck still runs with `selft=0`, so its eye is optimistic by about that much until its power-up solves with self-heating on. The model's pulse comes from the front end with self-heating on, but a linear fit cannot carry thermal memory, so the model's eye does not see it either.
@@ -91,6 +95,8 @@ Each failure met while building the first lane, with its cause and the fix. The 
 **The word clock driver's first inverters saw 1.35 to 1.39 V at power-up.** The driver's collectors rise with vcc to about 1.8 V before its tail turns on, and the 150 fF coupling capacitors carried that rise onto the first inverters' gates, which the 20 kohm bias pulls back to the threshold only over about 3 ns. At rails-up the gates still sat 0.4 to 0.75 V above the threshold. A block power-up deck (`bench/blocks/word_clock_driver_powerup.sp`, with the lane's rail ramp and package, the real bias and both dividers) reproduced it with 1.38 to 1.43 V at tt, ss_hot, ff_cold and ff_cold with 125 C. Diodes from each gate to the replica did not clamp enough (1.336 V at ss_hot), because the upper device's threshold rises with its source on the replica. A 2u PMOS from each gate to the replica, with its body on vdd, now holds the gates within about one threshold of it while the rails ramp. The deck then gives 1.273, 1.292, 1.236, 1.319 and 1.290 V at tt, ss_hot, ss_cold, ff_cold and ff_cold with 125 C (schematic). The ff_cold figure comes from a Miller kick on second_n while vdd rings up to 1.281 V after the ramp, not from the gates. The n path's third inverter now drives a dummy of the output driver's gates, so both paths carry the same load, and the ss_cold_high crossing gives 1.316 V in place of 1.334 V. The ss_cold delay grew from 309.2 to 310.8 ps.
 
 **The demultiplexers' device rating at ff_cold.** The demux bench read 1.425 V on the word_divider's ck/ckb cross pair, but most of that was integration error. With the bench's 50 ps step cap the trapezoidal rule crossed each clock edge in two or three points, and the nodes then rang from one point to the next. On `bench/blocks/word_divider_stress.sp` (one real demux_1to8 and stand-ins for the other fifteen) the bench's options read 1.361 V where a 5 ps cap reads 1.332 V and a fine run 1.335 V, and a 10 ps cap comes within 8 mV for 1.5 times the CPU time, so the demux bench now runs at 10 ps. The overshoot that is left is edges coupling into light nodes through gate-drain capacitance. We halved the word_divider's first splitter inverter, whose clock edge kicked node a 70 mV past the rail, and narrowed the nmos of demux_1to8's enable NAND, because en opened 50 ps ahead of enb and kicked every word latch 80 mV past the rail. With a 5 ps cap the block deck then gives 1.312 V for the word_divider, which is the word clock's own overshoot at its pins, and 1.334 V for demux_1to8, on the first master's pmos stack when a line edge meets the clock fall, then on the NOR's middle node and the splitter's first node. A stronger ck/ckb driver (2u/1u) and other sizes of the ld inverter and the NAND did not help. The row stays open. At the 10 ps cap the demux bench takes about 17 CPU minutes at ff_cold, and in the first CI run with it all four corners ran into the bench's 30-minute time-out while the lane benches shared the cores, so the bench now has 60 minutes.
+
+**The split sampler stops at its operating point when hot.** With the master built from separate units, the window and stress testbenches fail their operating point at the three crossings with fast npn13G2 and 125 C (gmin and source stepping both fail), and the window and capacitance decks did so at ss_hot and ff_cold until they were given a start with q low. The same start did not help the stress deck at the hot crossings. The sampler bench and the lane, which start from other states or from power-up, run at every locked corner. This is listed as open.
 
 ## Logic
 
