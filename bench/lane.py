@@ -31,13 +31,14 @@ PERIOD = 2 * UI
 LANE_BITS = 256
 LANE_PARTS = 2
 STRESS_BITS = 64
-FRONT_BITS = 160
+FRONT_BITS = 128
 STEP = 5e-12
 
 # A 5 ps step cap stopped the front end with self-heating on at tt, and the lane's
 # power-up at ff_cold with 125 C, in "timestep too small" at the limiter's input
-# follower; 2 ps runs through both. The lane falls back to it only when it must.
-FRONT_STEP = 2e-12
+# follower; 2 ps runs through both. The front end runs at 3 ps, and it and the lane
+# fall back to 2 ps only when they must.
+FRONT_STEP = 3e-12
 FALLBACK_STEP = 2e-12
 
 # The rails rise as a raised cosine over 4 ns. The package's 1 nH against the die's
@@ -164,9 +165,12 @@ def ngspice(folder, deck_name, log_name):
     environment.pop("SPICE_USERINIT_DIR", None)
     log = folder / log_name
     with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    return check_log(log, result.returncode)
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, env=environment,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    say(f"ngspice {folder.name}/{deck_name}: {usage.ru_utime + usage.ru_stime:.0f} CPU s")
+    return check_log(log, process.returncode)
 
 
 def check_log(log, returncode):
@@ -209,18 +213,86 @@ def run_parts(corner, deck_path, parts):
 # A block run is made once for every bench at a corner that asks for it. Its key is
 # the content of its deck, of every project file the deck includes, and of the
 # corner's header and cells, comments left out, so a bench whose cells differ by
-# one device, or another corner or mismatch sample, gets a run of its own.
+# one device, or another corner or mismatch sample, gets a run of its own. Of the
+# cells file only what the deck can reach counts: its lines outside subcircuits and
+# the subcircuits that the deck, its other files or a subcircuit kept name. A deck
+# that holds no sampler shares its run with a copy whose sampler differs.
 RUNS = ROOT / "build" / "block_runs"
 INCLUDE = re.compile(r"(?i)^\.(include|inc|lib)\s+['\"]?([^'\"\s]+)['\"]?")
+WORD = re.compile(r"[^\s(){}=,'\"]+")
 
 
-def run_key(text, spiceinit, local=None):
-    digest = hashlib.sha256(spiceinit.encode())
-    _digest(digest, text, dict(local or {}), set())
+def run_key(text, spiceinit, local=None, cells=None):
+    """The run's key; cells names the include that holds the corner's cells, cut to what the run reaches."""
+    local = dict(local or {})
+    words = set()
+    _texts(text, local, cells, set(), words)
+    # the project's own path stands as $ROOT, so a copy of the project shares the runs
+    digest = hashlib.sha256(spiceinit.replace(str(ROOT), "$ROOT").encode())
+    _digest(digest, text, local, set(), cells, words)
     return digest.hexdigest()
 
 
-def _digest(digest, text, local, seen):
+def _included(name, local, seen):
+    path = Path(local.get(name, name))
+    path = path if path.is_absolute() else ROOT / path
+    if not path.is_file():
+        raise BenchError(f"a run includes {name}, which is missing")
+    if path in seen:
+        raise BenchError(f"{name} includes itself")
+    return path
+
+
+def _project_includes(text, local, seen):
+    """(name, path) of each project file that text includes; the kit's are left out."""
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    for line in text.splitlines():
+        match = INCLUDE.match(line.strip())
+        if match and not match.group(2).startswith(kit):
+            yield match.group(2), _included(match.group(2), local, seen)
+
+
+def _texts(text, local, cells, seen, words):
+    """Collects the lower-case words of the deck and of every file it includes but the cells."""
+    for line in text.splitlines():
+        if not line.strip().startswith("*"):
+            words.update(word.lower() for word in WORD.findall(line))
+    for name, path in _project_includes(text, local, seen):
+        if name != cells:
+            _texts(path.read_text(errors="replace"), {}, None, seen | {path}, words)
+
+
+def cells_reached(text, words):
+    """The cells text cut to its lines outside subcircuits and the subcircuits reached from words."""
+    outside, bodies, current, depth = [], {}, None, 0
+    for line in netlist.logical_lines(text):
+        head = line.split()
+        keyword = head[0].lower()
+        if current is None and keyword == ".subckt" and len(head) > 1:
+            current, depth = head[1].lower(), 1
+            bodies[current] = [line]
+        elif current is not None:
+            bodies[current].append(line)
+            depth += (keyword == ".subckt") - (keyword == ".ends")
+            if depth == 0:
+                current = None
+        else:
+            outside.append(line)
+    if current is not None:
+        raise BenchError(f"the cells' .subckt {current} has no .ends")
+    reached, todo = set(), [name for name in bodies if name in words]
+    while todo:
+        name = todo.pop()
+        if name in reached:
+            continue
+        reached.add(name)
+        inner = {word.lower() for line in bodies[name][1:] for word in WORD.findall(line)}
+        todo += [other for other in bodies if other in inner and other not in reached]
+    kept = outside + [line for name in bodies if name in reached for line in bodies[name]]
+    return "\n".join(kept) + "\n"
+
+
+def _digest(digest, text, local, seen, cells=None, words=()):
     kit = os.environ.get("PDK_ROOT", "/opt/pdk")
     for line in text.splitlines():
         line = line.strip()
@@ -228,17 +300,16 @@ def _digest(digest, text, local, seen):
             continue
         match = INCLUDE.match(line)
         if not match or match.group(2).startswith(kit):
-            digest.update(line.encode() + b"\n")
+            digest.update(line.replace(str(ROOT), "$ROOT").encode() + b"\n")
             continue
         name = match.group(2)
-        path = Path(local.get(name, name))
-        path = path if path.is_absolute() else ROOT / path
-        if not path.is_file():
-            raise BenchError(f"a run includes {name}, which is missing")
-        if path in seen:
-            raise BenchError(f"{name} includes itself")
+        path = _included(name, local, seen)
         digest.update(b".include\n")
-        _digest(digest, path.read_text(errors="replace"), {}, seen | {path})
+        content = path.read_text(errors="replace")
+        if name == cells:
+            digest.update(cells_reached(content, words).encode())
+        else:
+            _digest(digest, content, {}, seen | {path})
 
 
 def shared_run(corner, name, text):
@@ -246,7 +317,7 @@ def shared_run(corner, name, text):
     local = {"header.spice": corner.header, "cells.spice": corner.cells}
     text = text.replace(f".include {corner.header}", ".include header.spice")
     text = text.replace(f".include {corner.cells}", ".include cells.spice")
-    key = run_key(text, corner.spiceinit, local)
+    key = run_key(text, corner.spiceinit, local, cells="cells.spice")
     folder = RUNS / f"{corner.name}-{name}-{key[:20]}"
     RUNS.mkdir(parents=True, exist_ok=True)
     with (RUNS / f"{folder.name}.lock").open("w") as lock:
@@ -474,7 +545,14 @@ def front_end(corner):
     text += data_source(corner, bits, FRONT_START) + clock_sources(corner) + reference()
     text += code_sources(corner, 0) + front_instance()
     save = ["v(xlane.din_p)", "v(xlane.din_n)"]
-    data = run_spice(corner, None, "front", text + transient(stop, FRONT_STEP, save, power_up=False), stop)
+    try:
+        data = run_spice(corner, None, "front", text + transient(stop, FRONT_STEP, save, power_up=False), stop)
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        say(f"the front end stopped at a {FRONT_STEP * 1e12:.0f} ps step cap ({error}); "
+            f"run again at {FALLBACK_STEP * 1e12:.0f} ps")
+        data = run_spice(corner, None, "front", text + transient(stop, FALLBACK_STEP, save, power_up=False), stop)
     return pulse_fit(data.time, data.v("xlane.din_p") - data.v("xlane.din_n"), bits, FRONT_START, stop)
 
 
@@ -1076,7 +1154,7 @@ def main(argv=None):
         results = measure_blocks(corner, bench, paused)
         path, _ = write_parameters(corner, results)
         code = train(corner, path)
-        say(f"the logic trained on the model ends at code {code}")
+        say(f"the logic trained on the model ends at code {code}, after {time.monotonic() - STARTED:.0f} s")
         copy_pictures(corner, corner.folder / "train")
         if paused:
             return run_lane(corner, results, path, code, paused)

@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -355,7 +356,7 @@ def test_run_deck_puts_the_header_and_cells_after_the_title(tmp_path, runs):
 
 def test_shared_run_runs_once_for_the_same_inputs(tmp_path, runs):
     deck = tmp_path / "block.sp"
-    deck.write_text("block testbench\n.param x=1\n.end\n")
+    deck.write_text("block testbench\n.param x=1\nxa n1 a\n.end\n")
     first = lane.run_deck(shared_corner(tmp_path), deck)
     other = tmp_path / "other"
     other.mkdir()
@@ -363,6 +364,62 @@ def test_shared_run_runs_once_for_the_same_inputs(tmp_path, runs):
     assert first == second and len(runs) == 1
     third = lane.run_deck(shared_corner(other, cells=".subckt a x\nr1 x 0 2k\n.ends a\n"), deck)
     assert third != first and len(runs) == 2
+
+
+CELLS = """* cells
+.subckt inner x
+r1 x 0 1k
+.ends inner
+.subckt outer x
+xi x inner
+.ends outer
+.subckt other x
+r1 x 0 1k
+.ends other
+.param shared=1
+"""
+
+
+@pytest.mark.parametrize("change, same", [
+    (("r1 x 0 1k\n.ends other", "r1 x 0 2k\n.ends other"), True),    # a subcircuit the deck never reaches
+    (("r1 x 0 1k\n.ends inner", "r1 x 0 2k\n.ends inner"), False),   # reached through outer
+    (("xi x inner", "xi x inner\nc1 x 0 1f"), False),                  # reached from the deck
+    ((".param shared=1", ".param shared=2"), False),                    # outside every subcircuit
+    (("* cells", "* cells, another comment"), True),
+])
+def test_run_key_counts_only_the_cells_a_deck_reaches(tmp_path, change, same):
+    cells = tmp_path / "cells.in"
+    deck = "deck\n.include cells.spice\nxo n1 outer\n.end\n"
+    cells.write_text(CELLS)
+    key = lane.run_key(deck, "", {"cells.spice": cells}, cells="cells.spice")
+    cells.write_text(CELLS.replace(*change))
+    assert (lane.run_key(deck, "", {"cells.spice": cells}, cells="cells.spice") == key) == same
+
+
+def test_run_key_is_the_same_in_a_copy_of_the_project(tmp_path, monkeypatch):
+    deck = "deck\n.control\nsource {root}/bench/x.sp\n.endc\n.end\n"
+    init = "setcs sourcepath = ( $sourcepath {root} )\n"
+    key = lane.run_key(deck.format(root=lane.ROOT), init.format(root=lane.ROOT))
+    monkeypatch.setattr(lane, "ROOT", tmp_path / "copy")
+    assert lane.run_key(deck.format(root=lane.ROOT), init.format(root=lane.ROOT)) == key
+    assert lane.run_key(deck.format(root="/elsewhere"), init.format(root=lane.ROOT)) != key
+
+
+def test_run_key_reaches_cells_named_in_other_included_files(tmp_path):
+    cells, parent = tmp_path / "cells.in", tmp_path / "parent.sp"
+    parent.write_text(".subckt top x\nxo x other\n.ends top\n")
+    deck = f"deck\n.include cells.spice\n.include {parent}\nxt n1 top\n.end\n"
+    cells.write_text(CELLS)
+    key = lane.run_key(deck, "", {"cells.spice": cells}, cells="cells.spice")
+    cells.write_text(CELLS.replace("r1 x 0 1k\n.ends other", "r1 x 0 2k\n.ends other"))
+    assert lane.run_key(deck, "", {"cells.spice": cells}, cells="cells.spice") != key
+
+
+def test_run_key_fails_on_an_open_subcircuit(tmp_path):
+    cells = tmp_path / "cells.in"
+    cells.write_text(".subckt outer x\nr1 x 0 1k\n")
+    with pytest.raises(lane.BenchError, match="no .ends"):
+        lane.run_key("deck\n.include cells.spice\nxo n1 outer\n", "", {"cells.spice": cells}, cells="cells.spice")
 
 
 def test_shared_run_key_follows_included_files(tmp_path):
@@ -591,3 +648,30 @@ def test_combine_compares_sums_counts_and_needs_one_latency():
 @pytest.mark.parametrize("values, worst", [([0.01, -0.03], -0.03), ([-0.03, 0.01], -0.03), ([0.02, -0.01], 0.02)])
 def test_worst_by_size_in_both_orders(values, worst):
     assert lane.worst_by_size(values) == worst
+
+
+@pytest.mark.parametrize("first_error, steps", [
+    ("ngspice: doAnalyses: TRAN:  Timestep too small; time = 1e-9", ["3.000e-12", "2.000e-12"]),
+    ("ngspice: Error: unknown subckt: xlane", ["3.000e-12"]),
+])
+def test_front_end_runs_again_at_the_fallback_step_only_on_a_step_failure(monkeypatch, first_error, steps):
+    for name in ("head", "data_source", "clock_sources", "reference", "code_sources", "front_instance"):
+        monkeypatch.setattr(lane, name, lambda *args, **kwargs: "")
+    monkeypatch.setattr(lane, "supplies", lambda corner, ramp=0: "")
+    monkeypatch.setattr(lane, "pulse_fit", lambda *args: "fitted")
+    decks = []
+
+    def run(corner, folder, name, text, stop):
+        decks.append(re.search(r"tran (\S+)", text).group(1))
+        if len(decks) == 1:
+            raise lane.BenchError(first_error)
+        return SimpleNamespace(time=np.zeros(1), v=lambda net: np.zeros(1))
+
+    monkeypatch.setattr(lane, "run_spice", run)
+    corner = SimpleNamespace(cells="cells")
+    if len(steps) == 1:
+        with pytest.raises(lane.BenchError, match="unknown subckt"):
+            lane.front_end(corner)
+    else:
+        assert lane.front_end(corner) == "fitted"
+    assert decks == steps

@@ -38,6 +38,16 @@ Each failure met while building the first lane, with its cause and the fix. The 
 
 **The front end stopped with self-heating on.** The front-end run takes the cells as the deck benches do, with self-heating on. With a 5 ps step cap it stopped in "timestep too small" at the first limiter stage's input follower at tt, after 2.5 ns with the default solver and 4.4 ns with KLU. With a 2 ps cap it runs through.
 
+**A damping branch made the 1.2 V rail ring higher.** The damped decoupling branch proposed above was tried: 4.0 ohm of rppd (w=50u, l=0.5u, measured at 4.00 ohm) in series with 120 pF of cap_cmim from the die's vdd to ground, beside the 60 pF. In the lane at ff_cold (schematic, `signoff sim lane --corner ff_cold`, outside CI) the rail rose to 1.3085 V at 4.25 ns, against 1.296 V without it, and the third inverter's VDS to 1.348 V at 4.02 ns, against 1.337 V. The branch adds charge that the package inductor must deliver during the 4 ns ramp, and 4 ohm in series with 120 pF damps the new, lower resonance too little to make up for it. The branch is taken out again. The overshoot is set by how fast the supplies ramp against the package's resonance, and the bench's 4 ns ramp is much faster than a supply rises on a board; the row stays unmet with the driver as it is.
+
+**Runs are shared between copies of the project.** A fault is planted in a copy, and every block run of the copy was run again, because each run's key held the whole cells file and the project's path (in the kit's `sourcepath` line). The key now holds only the cells that the deck reaches (its lines outside subcircuits, and the subcircuits named by the deck, by its other files or by a subcircuit kept) and writes the project's path as `$ROOT`. In a copy with one limiter_stage line changed and `build/block_runs` copied in, the model bench at tt ran the front end and noise decks again and took the sampler, interpolator and ripple runs from the copy's build (`tests/test_lane.py` covers both parts of the key).
+
+**The front end ran at 2 ps over 160 bits.** The front-end run sets when training can start. It now runs at a 3 ps step cap over 128 bits, and falls back to 2 ps only on "timestep too small". At tt it took 191 CPU s against 300, at ff_cold 252 CPU s, and neither needed the fallback. The model's eye at tt moved from 0.937 to 0.927 UI, and the lane's eye at the same corner is 0.924 UI (schematic, outside CI).
+
+**No limiter slip moved the jitter tolerance.** A circuit fault on a model row must move the row and leave the bench running, since a bench that stops is no catch. A limiter_stage fault reruns only the front-end and noise decks in the fault's copy, so five slips in it were tried, each in a copy of the project with the block runs copied in, by the model bench at tt (schematic, outside CI). Both followers' pull-downs drawn 0.5 um wide (four times the resistance) gave an eye of 0.935 UI and a tolerance of 0.742 UIpp, and drawn 58 um long (ten times) 0.915 UI and 0.723 UIpp, against 0.927 UI and 0.741 UIpp with none. The cascode divider's lower resistor drawn 4.6 um long for 46 um gave 0.941 UI and 0.751 UIpp. The positive follower's pull-down alone at ten times left the limiter's output without a crossing, and the loads drawn 13.5 um long for 1.35 um lost bits (crossings differ from the transitions sent at 38 of 105 bit boundaries), so both stopped the front-end run. The limiting front end keeps its eye within 0.03 UI or loses the signal, and no slip in it lands between. A sampler fault reruns four of the five block decks (about 930 CPU s a corner at tt), and the one tried before (a master tail of 10 units in place of 40) left the tolerance at 0.62 UIpp. `fault_circuit_model_row` stays open.
+
+**Gear integration read the demux overshoot low.** The demux bench costs 17 CPU minutes at ff_cold with the trapezoidal rule and a 10 ps step cap. With Gear integration and a 25 ps cap it took 14.6 CPU minutes and gave 1.319 V for the largest sg13_lv voltage, against 1.333 V, with the same 384 bits and no errors (schematic, `signoff sim demux --corner ff_cold` in a scratch copy). The 14 mV come from the integration method, not the circuit, and Gear's damping hides ringing that a 2 ps run shows, so the bench keeps the trapezoidal rule.
+
 **Self-heating narrows the front end's eye by 0.07 UI.** The same 160-bit front-end run at tt gave a horizontal eye of 0.848 UI at the zero threshold with the kit's self-heating on and 0.914 UI with `selft=0`, and the least-squares pulse fit left 19.8 mV and 12.5 mV rms. The difference is pattern-dependent delay from the thermal memory of the HBTs. The lane deck still runs with `selft=0`, so its eye is optimistic by about that much until its power-up solves with self-heating on. The model's pulse comes from the front end with self-heating on, but a linear fit cannot carry thermal memory, so the model's eye does not see it either.
 
 **The interpolator pairs see 2.17 V of VCE at power-up.** With the stress window starting when both rails reach 90% (3.47 ns at tt), the largest VCE in the lane is 2.17 V, on the interpolating pairs of both interpolators (`xq_q_plus_b`, `xq_q_minus_a`, `xq_i_plus_b` and their neighbours) between 3.49 and 3.57 ns, while their AC-coupled bases are still rising towards the pair bias. From the first data bit on the largest VCE is 1.44 V. The largest sg13_lv voltage is 1.306 V on the word clock driver's first inverter (`xm1nn`) at 4.0 ns. At ff_cold with 125 C (bench stress) it was 1.851 V on the same pairs. The interpolator now puts most of its bias and base capacitance on vcc, and the stress bench then gives 1.368 V at ff_cold with 125 C, on the bias follower (`xbias.xqf`) during the power-up. The word clock driver's first inverter still reaches 1.389 V there (`xm1pn`, 4.2 ns), and 1.353 V in the ff_cold lane, against 1.32 V.
