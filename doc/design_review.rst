@@ -137,8 +137,8 @@ The first lane was reviewed after it landed, by reading its netlists and benches
    * - R22
      - The lane cost 5.4 to 6.9 CPU s a bit, and the ff_cold lane alone set CI at 43.5 minutes.
      - serious
-     - Rails rise as a 4 ns raised cosine and bit 0 starts at 6.43 ns. The code search is gone, because the logic gives the code. The block runs start at once while the lane powers up and pauses before bit 0 until the code is known. Every bench at a corner shares one run of each block deck, keyed by its content, the ripple and code-sweep decks run in parallel parts, the logic bench runs its cases in four processes, and the lane runs as two decks of 128 bits.
-     - ``lane_cpu_s_per_bit`` and ``bench_wall_s`` at every corner; the README's table of bench wall times; ``tests/test_lane.py`` (shared runs, lane slices), ``tests/test_interpolator.py`` (a sweep in two parts equals one run), ``tests/test_measure.py`` (an eye over several runs).
+     - Rails rise as a 4 ns raised cosine and bit 0 starts at 6.43 ns. The code search is gone, because the logic gives the code. The block runs start at once while the lane powers up and pauses before bit 0 until the code is known. Every bench at a corner shares one run of each block deck, keyed by its content, the ripple and code-sweep decks run in parallel parts, the logic bench runs its cases in four processes, and the lane runs as two decks of 128 bits. A run's key holds only the cells its deck reaches and writes the project's path as ``$ROOT``, so a fault's copy reruns only the decks its patch reaches. The front end runs at 3 ps over 128 bits, and the tests run beside the sign-off.
+     - ``lane_cpu_s_per_bit`` and ``bench_wall_s`` at every corner; the README's table of bench wall times; ``tests/test_lane.py`` (shared runs, the cells a key counts, lane slices, the front end's fallback step), ``tests/test_interpolator.py`` (a sweep in two parts equals one run), ``tests/test_measure.py`` (an eye over several runs).
    * - R23
      - The word-clock stand-in carried 180 um of gate against 31 um of real clock pins, and the demux bench assumed 230 ps of driver delay where ss_cold gives 314 ps.
      - medium

@@ -33,9 +33,9 @@ vacckn cksn ck_n dc 0 ac {acck} 180
 
 xs d_p d_n ck_p ck_n q_p q_n vcc 0 vbn sampler
 
-* Start the operating point from q low. At ff_cold the balanced clock state does not
+* Start the operating point from the master low (m_p under m_n). At ff_cold the balanced clock state does not
 * converge from the balanced latches of the split master.
-.nodeset v(xs.m_p)=2.2 v(xs.m_n)=2.4 v(xs.q_p)=2.2 v(xs.q_n)=2.4
+.nodeset v(xs.m_p)=2.2 v(xs.m_n)=2.4
 
 * load: demux_1to2 data pair and 20 fF of wire per side
 xcwp q_p 0 cparasitic c=20f

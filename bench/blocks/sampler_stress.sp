@@ -51,9 +51,10 @@ rckn cksn ck_n 50
 
 xs d_p d_n ck_p ck_n q_p q_n vcc 0 vbn sampler
 
-* The sampler starts from q low. Without this guess the operating point of the
-* split master does not converge at ff with 2.375 V and 125 C.
-.nodeset v(xs.m_p)=2.0 v(xs.m_n)=2.3 v(xs.q_p)=2.0 v(xs.q_n)=2.3
+* The master starts low (m_p under m_n). The guess names the master's own nodes,
+* since q_p and q_n are this deck's nets. At the hot fast crossings the operating
+* point still does not converge (doc/notes/crossed_corners.md).
+.nodeset v(xs.m_p)=2.0 v(xs.m_n)=2.3
 
 * load: demux_1to2 data pair and 20 fF of wire per side
 xcwp q_p 0 cparasitic c=20f

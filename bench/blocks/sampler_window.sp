@@ -70,11 +70,11 @@ xref pref cksp cksn vcc vbn cell
 xsetup psetup cksp cksn vcc vbn cell
 xhold phold cksp cksn vcc vbn cell
 
-* Every sampler starts from q low, as its data does. Without this guess the operating
+* Every master starts low (m_p under m_n), as its data does. Without this guess the operating
 * point at ss_hot does not converge from the balanced latches of the split master.
-.nodeset v(xref.xs.m_p)=2.0 v(xref.xs.m_n)=2.3 v(xref.xs.q_p)=2.0 v(xref.xs.q_n)=2.3
-.nodeset v(xsetup.xs.m_p)=2.0 v(xsetup.xs.m_n)=2.3 v(xsetup.xs.q_p)=2.0 v(xsetup.xs.q_n)=2.3
-.nodeset v(xhold.xs.m_p)=2.0 v(xhold.xs.m_n)=2.3 v(xhold.xs.q_p)=2.0 v(xhold.xs.q_n)=2.3
+.nodeset v(xref.xs.m_p)=2.0 v(xref.xs.m_n)=2.3
+.nodeset v(xsetup.xs.m_p)=2.0 v(xsetup.xs.m_n)=2.3
+.nodeset v(xhold.xs.m_p)=2.0 v(xhold.xs.m_n)=2.3
 
 .control
 let period = 200.94e-12

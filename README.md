@@ -21,7 +21,7 @@ What sets it apart is the interpolator's DAC. Its 32 cells are weighted to the a
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e48afb9 with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Figures marked "schematic" are ngspice on the schematic with the kit's models at the named corner (no layout is drawn yet), and figures marked "model" come from the integration model (`model/`) on the parameters that the same bench measured at that corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e1dfcae with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Figures marked "schematic" are ngspice on the schematic with the kit's models at the named corner (no layout is drawn yet), and figures marked "model" come from the integration model (`model/`) on the parameters that the same bench measured at that corner.
 
 The lane bench measures the blocks at its corner, writes the model's parameter file, trains the RTL on the model (cocotb on Icarus) and then runs the transistor lane at the code that the logic found. The lane sends 256 bits of PRBS7 as two decks of 128 bits, the two halves of one sequence, each starting 6.43 ns after a 4 ns rail ramp, and its eye is folded over both. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
 
@@ -32,8 +32,8 @@ The lane bench measures the blocks at its corner, writes the model's parameter f
 | edge bits compared | schematic | 88 | 90 | 90 | 81 |  |
 | edge samples early / late at data transitions | schematic | 60 / 44 | 68 / 34 | 58 / 44 | 49 / 46 | |
 | horizontal eye at the sampler input (UI) | schematic | 0.924 | 0.910 | 0.918 | 0.930 | 0.65 or more |
-| model eye on the same pattern and threshold (UI) | model | 0.937 | 0.928 | 0.937 | 0.943 |  |
-| model against lane eye (%) | model, schematic | 1.46 | 1.96 | 2.00 | 1.47 | 20 or less |
+| model eye on the same pattern and threshold (UI) | model | 0.927 | 0.915 | 0.928 | 0.934 |  |
+| model against lane eye (%) | model, schematic | 0.37 | 0.52 | 1.01 | 0.51 | 20 or less |
 | sampler sensitivity used as the eye threshold (mV) | schematic | 2.59 | 4.36 | 5.61 | 0.14 |  |
 | interpolator code trained by the logic on the model | model | 109 | 108 | 107 | 112 |  |
 | clk_e after clk_d at the sampler pins, rising / falling (UI) | schematic | 0.5002 / 0.5007 | 0.5001 / 0.5009 | 0.5022 / 0.4989 | 0.5005 / 0.5001 | |
@@ -42,24 +42,24 @@ The lane bench measures the blocks at its corner, writes the model's parameter f
 | largest npn13G2 VCE from rails-up (V) | schematic | 1.375 | 1.271 | 1.436 | 1.547 | 1.6 or less |
 | largest sg13_lv \|VGS\|, \|VGD\|, \|VDS\| from rails-up (V) | schematic | 1.253 | 1.266 | 1.209 | **1.337** | 1.32 or less |
 | smallest capture margin at the word clock (ps) | schematic | 341 | 367 | 336 | 326 |  |
-| lane CPU seconds per bit, both decks and power-ups | schematic | 3.42 | 2.87 | 3.96 | 5.26 |  |
-| lane bench wall time (s) |  | **1726** | **1722** | **1897** | **2106** | 1500 or less (CI budget, not a row) |
+| lane CPU seconds per bit, both decks and power-ups | schematic | 3.58 | 2.98 | 4.00 | 5.34 |  |
+| lane bench wall time (s) |  | **1761** | **1779** | **1933** | **2148** | 1500 or less (CI budget, not a row) |
 
-The lane's sg13_lv figure misses at ff_cold only, on the word clock driver's third inverter (`xm3pn`) at 4.0 ns of the power-up, while the die's 1.2 V rail rings up to 1.296 V after the ramp. It stands unmet in `signoff/pending` with the attempts made. The CI run took 55 minutes on eight cores (357 CPU minutes, 387 tests passed, sign-off rows 45 minutes, faults 9) and ended in SIGNOFF OPEN, exit 0, with both planted faults caught. That is more than the 45 minutes it should take, and each lane bench took longer than its 25 minutes, so `ci_wall_time` stays in `signoff/pending` too.
+The lane's sg13_lv figure misses at ff_cold only, on the word clock driver's third inverter (`xm3pn`) at 4.0 ns of the power-up, while the die's 1.2 V rail rings up to 1.296 V after the ramp. A damped decoupling branch on the rail, tried outside CI, made the ringing higher and was taken out again (`doc/design_notes.md`). The row stands unmet in `signoff/pending` with the attempts made. The CI run took 53.5 minutes on eight cores (348 CPU minutes; sign-off rows 45.5 minutes, faults 8, the 397 tests beside them) and ended in SIGNOFF OPEN, exit 0, with both planted faults caught. That is more than the 45 minutes it should take, and each lane bench took longer than its 25 minutes, so `ci_wall_time` stays in `signoff/pending` too.
 
-Levels in the tt lane of the CI run, read from the waveforms of both decks after 12 ns (schematic). The two decks agree within 2 mV.
+Levels in the tt lane of the CI run, read from the waveforms of both decks after 12 ns (schematic): each swing is half the peak-to-peak of the differential, overshoot included, and the two decks agree within 5 mV.
 
 | node | differential swing | common mode |
 |---|---|---|
 | pads (`rx`) | ±91 mV | 2.39 to 2.40 V |
-| limiter output (`din`) | ±338 mV | 2.23 to 2.34 V |
-| `clk_d`, `clk_e` at the samplers | ±336, ±336 mV, duty cycle 50.00 and 49.97 % | 1.37 to 1.41 V |
-| sampler outputs (`sd0`, `se1`) | ±476, ±477 mV | 2.17 to 2.37 V |
+| limiter output (`din`) | ±339 to ±340 mV | 2.23 to 2.33 V |
+| `clk_d`, `clk_e` at the samplers | ±336, ±337 mV, duty cycle 49.99 to 50.00 and 49.97 % | 1.37 to 1.41 V |
+| sampler outputs (`sd0`, `se1`) | ±481 to ±486 mV | 2.17 to 2.37 V |
 | divider outputs (`c2i`, `c4q`) | ±307, ±304 mV | 1.36 to 1.46 V |
-| demux_1to4 output (`d0q0`) | ±376 mV | 2.22 to 2.33 V |
+| demux_1to4 output (`d0q0`) | ±379 to ±380 mV | 2.22 to 2.33 V |
 | CMOS lines and `word_clk` | -0.03 to 1.24 V, and -0.03 to 1.25 V | |
 
-The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.21 V. The limiter's swing is 13 mV smaller than in the earlier run of 5fa45db (±351 mV), because the samplers' data inputs now carry 42 fF a side in place of 17. The sixteen lines matched the PRBS7 sent in every compared bit (0 errors in 192 data and 88 edge bits).
+The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.21 V. The sixteen lines matched the PRBS7 sent in every compared bit (0 errors in 192 data and 88 edge bits).
 
 Block benches and the model, from the CI run:
 
@@ -75,9 +75,9 @@ Block benches and the model, from the CI run:
 | ripple phase, 50 mVpp at 100 MHz on 2.5 V (UIpp) | schematic | 0.0021 | 0.0021 | 0.0019 | 0.0032 | 0.05 or less |
 | ripple phase, same on 1.2 V (UIpp) | schematic | 0.0028 | 0.0012 | 0.0017 | 0.0084 | 0.05 or less (own row) |
 | random jitter at the sampler (ps rms) | schematic | **0.302** | **0.3003** | **0.349** | 0.297 | 0.3 or less |
-| jitter tolerance at 10 MHz, estimated 1e-12 (UIpp) | model | 0.753 | 0.727 | 0.724 | 0.749 | 0.2 or more (stretch 0.3) |
-| jitter transfer bandwidth, narrow mode (kHz) | model | 78.7 | 80.5 | 78.3 | 79.1 | 120 or less |
-| jitter transfer peaking, narrow mode (dB) | model | 0.051 | 0.053 | 0.054 | 0.052 | 0.1 or less |
+| jitter tolerance at 10 MHz, estimated 1e-12 (UIpp) | model | 0.741 | 0.710 | 0.713 | 0.739 | 0.2 or more (stretch 0.3) |
+| jitter transfer bandwidth, narrow mode (kHz) | model | 78.8 | 80.5 | 78.4 | 79.1 | 120 or less |
+| jitter transfer peaking, narrow mode (dB) | model | 0.050 | 0.053 | 0.054 | 0.052 | 0.1 or less |
 
 The mismatch rows ran ten fixed-seed samples at tt on the schematic. The sampler's input-referred offset came to 8.06 mV at three sigma against 10 mV, met since the master's data and hold pairs are built from separate unit devices. The data-to-edge spacing came to 0.064 UI at three sigma against 0.03 UI and stands unmet in `signoff/pending`, with the random jitter. The stress bench (ff with 2.625 V, 1.26 V and 125 C, 64 bits) gave 1.366 V of largest VCE and 1.312 V of largest sg13_lv voltage, both met. The logic bench (RTL on the model, Icarus) ran 13 cases with 0 failures and 0 unknown outputs after reset. Both planted faults were caught. The jitter tolerance is an estimate at 1e-12 that assumes 0.3 ps rms of Gaussian random jitter, or the noise bench's figure where that is larger.
 
@@ -102,7 +102,7 @@ make setup lane
 make test
 ```
 
-`make lane CORNER=ss_hot` runs another corner, `make model`, `make demux` and `make logic` their benches, `make crossed` the block testbenches at the crossed corners, and `make signoff` the whole sign-off. `.ci/run` does all of it as CI does. The lane, model, sampler, noise, interpolator and ripple benches share their block runs at a corner through `build/block_runs/`, where each run is kept under a key made from the content of its deck, cells and corner, so a bench that finds a finished run of the same inputs reads it rather than simulating it again. `make clean` empties it.
+`make lane CORNER=ss_hot` runs another corner, `make model`, `make demux` and `make logic` their benches, `make crossed` the block testbenches at the crossed corners, and `make signoff` the whole sign-off. `.ci/run` does all of it as CI does. The lane, model, sampler, noise, interpolator and ripple benches share their block runs at a corner through `build/block_runs/`, where each run is kept under a key made from the content of its deck, the cells it reaches and the corner, so a bench that finds a finished run of the same inputs reads it rather than simulating it again. A copy of the project with `build/block_runs` in it, such as the sign-off's copy for a planted fault, runs again only the decks that reach a changed cell. `make clean` empties it.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models are loaded from the kit), Python 3 with the packages in `requirements.txt`, GNU make, Icarus Verilog (the logic bench runs it under cocotb, and `.ci/run` installs Debian's if none is on the PATH), and `signoff`, the sign-off command. `signoff run signoff/baltrack.toml` judges every row of the specification at the four corners. Only its last line SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 

@@ -48,6 +48,10 @@ Each failure met while building the first lane, with its cause and the fix. The 
 
 **Gear integration read the demux overshoot low.** The demux bench costs 17 CPU minutes at ff_cold with the trapezoidal rule and a 10 ps step cap. With Gear integration and a 25 ps cap it took 14.6 CPU minutes and gave 1.319 V for the largest sg13_lv voltage, against 1.333 V, with the same 384 bits and no errors (schematic, `signoff sim demux --corner ff_cold` in a scratch copy). The 14 mV come from the integration method, not the circuit, and Gear's damping hides ringing that a 2 ps run shows, so the bench keeps the trapezoidal rule.
 
+**The sampler decks' guess named nodes that do not exist.** The `.nodeset` lines of `sampler_stress.sp`, `sampler_window.sp` and `sampler_cin.sp` set the master and `xs.q_p`, `xs.q_n`, but the outputs are the decks' own nets, so ngspice set only the master and warned about the rest. With the outputs named right, the window deck completed at the sf_hot_low crossing (2.74 ps) and stopped at ff_slow_passives, where it had completed before, and the stress deck stopped at ff_slow_passives as well. The guesses now name the master alone, which is what ngspice used before, and the crossed runs of both decks again give the figures of `doc/notes/crossed_corners.md` (ss_cold_high checked figure by figure). The hot crossings' failure starts in the kit's self-heating network, which reports NaN during the operating point.
+
+**CI still took 53.5 minutes.** The CI run of e1dfcae took 53.5 minutes on eight cores (348 CPU minutes), against 55 for e48afb9, and the lane benches 29 to 36 minutes. The run folders' file times show where it goes. The sign-off keeps eight benches running, and starts them in the order of the rows that name them, the specification's rows first and the project's own after them. The four lanes and the four demux benches start together. The lanes' block runs then share the cores with about fifty other processes and end after 20 to 23 minutes, where they take 5 to 9 minutes alone, and the demux benches take 36 minutes each (17 CPU minutes alone at ff_cold). The block benches, the mismatch samples, the model and logic benches follow in 4 to 10 minutes, and the stress bench, whose rows are the project's own, starts at 37 minutes and runs alone for 8. Measured alone, the lane bench costs 40 CPU minutes at tt (block runs 23, decks 16, demux power 1) and 60 at ff_cold (block runs 35, with the interpolator sweep at 861 CPU s, decks 25); the demux bench 12 to 17, the stress bench 9, the ten spacing samples 14, the ten offset samples 9 and each model evaluation 2. Those rows need about 320 CPU minutes, which is 40 minutes on eight cores even when packed without a gap, so the 45 minutes need less simulation, not only another order. Two steps take the tail off without new simulation: the lane bench at ff_cold can start the stress deck at 125 C as a shared run, since the two headers differ only in `.temp`, and each lane bench can run the model's evaluation beside its decks, so that the stress and model benches find their runs made. By our estimate (not run) that brings CI to about 47 minutes; the rest needs cheaper interpolator sweeps (861 CPU s at ff_cold) and lane decks at ff_cold, or a smaller demux bench. The tests took 12 minutes beside the sign-off and added nothing to its time.
+
 **Self-heating narrows the front end's eye by 0.07 UI.** The same 160-bit front-end run at tt gave a horizontal eye of 0.848 UI at the zero threshold with the kit's self-heating on and 0.914 UI with `selft=0`, and the least-squares pulse fit left 19.8 mV and 12.5 mV rms. The difference is pattern-dependent delay from the thermal memory of the HBTs. The lane deck still runs with `selft=0`, so its eye is optimistic by about that much until its power-up solves with self-heating on. The model's pulse comes from the front end with self-heating on, but a linear fit cannot carry thermal memory, so the model's eye does not see it either.
 
 **The interpolator pairs see 2.17 V of VCE at power-up.** With the stress window starting when both rails reach 90% (3.47 ns at tt), the largest VCE in the lane is 2.17 V, on the interpolating pairs of both interpolators (`xq_q_plus_b`, `xq_q_minus_a`, `xq_i_plus_b` and their neighbours) between 3.49 and 3.57 ns, while their AC-coupled bases are still rising towards the pair bias. From the first data bit on the largest VCE is 1.44 V. The largest sg13_lv voltage is 1.306 V on the word clock driver's first inverter (`xm1nn`) at 4.0 ns. At ff_cold with 125 C (bench stress) it was 1.851 V on the same pairs. The interpolator now puts most of its bias and base capacitance on vcc, and the stress bench then gives 1.368 V at ff_cold with 125 C, on the bias follower (`xbias.xqf`) during the power-up. The word clock driver's first inverter still reaches 1.389 V there (`xm1pn`, 4.2 ns), and 1.353 V in the ff_cold lane, against 1.32 V.

@@ -148,7 +148,7 @@ The decks of the blocks that changed since the first runs (the sampler's split m
 | block | crossing | figure | locked corners | likely cause |
 |---|---|---|---|---|
 | demux_1to8 | ss_cold_high, ss_cold_split | 1.383 V on `xgyt` (its drain, node `gym`, against a 1.266 V rail as `ldl2b` rises) | 1.258 V at ss_cold in the first runs | the rising `ldl2b` couples through the gate of `xgyp1` into `gym`, the middle node of the PMOS stack, before the narrow tie `xgyt` (0.3 um, slowest at ss and -40 C) pulls it down |
-| sampler | ff_hot_low, ff_hot_split, sf_hot_low | `sampler_window` and `sampler_stress` stop at their operating point | the sampler bench and the lane run at every locked corner | the split master's latches give ngspice several solutions near balance at 125 C with fast npn13G2, and gmin and source stepping both fail; both decks start from q low, and both still stop there |
+| sampler | ff_hot_low, ff_hot_split, sf_hot_low | `sampler_window` and `sampler_stress` stop at their operating point | the sampler bench and the lane run at every locked corner | at 125 C with fast npn13G2 the kit's self-heating network reports NaN in its temperature limiting function during the operating point, and gmin stepping, source stepping and the transient operating point then fail; the decks' guess named the output nodes inside the sampler, which ngspice ignored, and with the outputs named right the window deck completed at sf_hot_low (2.74 ps) but stopped at ff_slow_passives, where it had completed, so the guess names the master alone again; a transient operating point with the supplies ramped (`optran 0 0 0 5p 2n 1`) reached a solution at ff_hot_low, and the transient then stopped at its first point in `xs.xqdm_p1` |
 
 The word clock driver's `third_p` miss is mended: with the n path's third inverter loaded like the p path's, the stress deck gives 1.316 V at ss_cold_high and ss_cold_split, in place of 1.334 and 1.332 V.
 
