@@ -91,7 +91,7 @@ The pictures come from the CI run at tt: the eye at the sampler input folded aga
 ![Jitter transfer, tt](doc/img/transfer_tt.png)
 ![Training trace, tt](doc/img/training_tt.png)
 
-The lane runs every npn13G2 without self-heating (`selft=0`), because with the kit's self-heating network the power-up stops in NaN. The block runs keep it on, and the front end alone at tt showed 0.848 UI of eye with it against 0.914 UI without, in the lane bench's front-end run of an earlier commit, before the sampler and interpolator changes (schematic). The layout of the interpolator and the logic's OpenROAD flow are not built yet, so their rows and faults stand in `signoff/pending`.
+The lane runs every npn13G2 without self-heating (`selft=0`), because with the kit's self-heating network the power-up stops in NaN. The block runs keep it on. The front-end block run of the CI run at tt (128 bits at a 3 ps step cap) gave 0.849 UI of eye at the zero threshold with it, and the same deck with `selft=0`, run outside CI on the same commit, 0.913 UI (schematic). The layout of the interpolator and the logic's OpenROAD flow are not built yet, so their rows and faults stand in `signoff/pending`.
 
 ## Running it
 
