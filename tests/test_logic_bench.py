@@ -1,12 +1,14 @@
 """Known answers for the logic bench's own helpers."""
 
+import re
 import sys
 from pathlib import Path
 from xml.etree.ElementTree import ParseError
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "rtl" / "bench"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "rtl" / "bench"))
 
 import harness  # noqa: E402
 from icarus import SimulationError, read_results  # noqa: E402
@@ -99,3 +101,22 @@ def test_groups_deal_every_case_once_longest_first(monkeypatch):
     assert [group[0] for group in dealt] == ["a", "b", "c"]
     assert dealt[2][:2] == ["c", "d"]
     assert run.groups(["a"], count=3) == [["a"]]
+
+
+def sequencer_defaults():
+    text = (ROOT / "rtl" / "sequencer.sv").read_text()
+    return {name: int(value) for name, value in re.findall(r"parameter int (\w+)\s*=\s*(\d+)", text)}
+
+
+def test_earliest_cal_fail_follows_the_sequencer():
+    import test_cdr_logic
+    assert re.search(r"\bsequencer\s+u_sequencer\s*\(", (ROOT / "rtl" / "cdr_logic.sv").read_text()), \
+        "the sequencer is not instantiated with its default time-outs"
+    step = sequencer_defaults()
+    attempts = step["RETRAINS"] + 1
+    start = step["BIAS_UPDATES"] + 1
+    assert test_cdr_logic.CAL_FAIL_EARLIEST == start + attempts * (step["WIDE_TIMEOUT"] + 1) == 62_470
+
+    # every attempt through an early gear shift and the narrow time-out ends sooner
+    through_narrow = start + attempts * (step["WIDE_MIN"] + step["NARROW_TIMEOUT"] + 1)
+    assert through_narrow == 57_350 < test_cdr_logic.CAL_FAIL_EARLIEST

@@ -17,6 +17,10 @@ TRACKED_UPDATES = 50_000
 ACQUIRE_LIMIT = 20_000
 LOCK_LIMIT = 30_000
 
+# With the frequency register on its limit, wide gain ends only by its time-out, so cal_fail
+# comes at the earliest after bias 1,024 + density 1 + 5 x (wide 12,288 + retrain 1) = 62,470.
+CAL_FAIL_EARLIEST = 62_470
+
 
 def record(name, **figures):
     folder = os.environ.get("LOGIC_RESULTS")
@@ -213,25 +217,44 @@ async def cal_fail_270ppm(dut):
     await lane.start()
     lane.plant = make_plant(ppm=270.0, seed=4)
     locked = False
+    narrow_updates = 0
+    first_narrow = None
+
+    # narrow gain at the limit would slip, so the gear must stay in wide for the whole case
+    def gear():
+        nonlocal narrow_updates, first_narrow
+        if int(dut.u_sequencer.narrow.value):
+            narrow_updates += 1
+            if first_narrow is None:
+                first_narrow = lane.words // 2
+        return False
 
     def watch():
         nonlocal locked
+        gear()
         locked |= bool(lane.lock)
         return lane.cal_fail == 1
 
     updates = await lane.run(90_000, watch)
-    record("cal_fail_270ppm", cal_fail_update=updates, retrains=lane.retrains, locked=locked)
+    record("cal_fail_270ppm", cal_fail_update=updates, earliest_cal_fail=CAL_FAIL_EARLIEST,
+           retrains=lane.retrains, locked=locked, narrow_updates=narrow_updates,
+           first_narrow_update=first_narrow)
     assert updates is not None, f"no cal_fail in 90,000 updates (state {lane.state})"
+    assert narrow_updates == 0, \
+        f"narrow gain for {narrow_updates} updates from update {first_narrow}, with the frequency register on its limit"
+    assert updates >= CAL_FAIL_EARLIEST, \
+        f"cal_fail at update {updates}, before the {CAL_FAIL_EARLIEST} that five wide time-outs take"
     assert lane.retrains == 4 and not locked and not lane.lock
-    await lane.run(2000)
+    await lane.run(2000, gear)
     assert lane.cal_fail == 1 and lane.state == "cal_fail", "cal_fail did not hold"
     status = await lane.read(STATUS)
     assert status & 0x4 and (status >> 5) & 0x7 == 4 and (status >> 8) & 0xF == 7, \
         f"STATUS {status:#x} in cal_fail"
 
     lane.write(COMMAND, 0x01)
-    await lane.run(4)
+    await lane.run(4, gear)
     assert lane.cal_fail == 0 and lane.state in ("density", "wide"), "restart did not leave cal_fail"
+    assert narrow_updates == 0, f"narrow gain for {narrow_updates} updates in or after cal_fail"
     check_clean(lane)
 
 

@@ -96,12 +96,14 @@ On each rising edge the bench takes the code that the logic is about to put out,
 | `registers` | CONTROL fields read back, IDENTITY, read-only registers ignore writes, PHASE and FREQUENCY read the loop's registers, STATUS shows the manual step, the gains follow the manual modes |
 | `phase_code_walk` | a step command in auto mode is refused; in hold mode, 128 step commands up and 128 down: each step moves exactly one cell line, the sign toggles exactly at the quadrant crossings, and every code matches the code table |
 | `acquire_plus_100ppm`, `acquire_0ppm`, `acquire_minus_100ppm` | auto mode from reset: gear shift after at least 3,072 updates of wide gain, lock, and over the 50,000 updates after the shift no phase error above 0.25 UI, no retrain, and a frequency register within 0.04 steps of the offset |
-| `cal_fail_270ppm` | 270 ppm ends in `cal_fail` after four retrains without lock, stays there with STATUS showing it, and the restart command leaves it |
+| `cal_fail_270ppm` | 270 ppm ends in `cal_fail` after four retrains without lock, never in narrow gain (`narrow` is watched every update of the case) and no earlier than update 62,470, stays there with STATUS showing it, and the restart command leaves it |
 | `dead_input` | locked at -100 ppm with sampler offsets of -4, +4, -4 and +4 mV (D0, D1, E0, E1), the input goes dead: loss of signal within 200 updates, lock drops, the frequency register does not move while dead, and when the data returns the register is cleared and the loop locks again at -100 ppm |
 | `retrain_after_loss_of_lock` | locked at +100 ppm, the input steps to 0 ppm: lock drops, at least one retrain, lock again with the retrain count back at 0 and the frequency register near 0 |
 | `hold_mode` | locked at +100 ppm, hold freezes code and frequency for 3,000 updates, and auto mode locks again |
 | `prbs7_errors`, `prbs31_errors` | locked at 0 ppm, 427 data bits flipped in the lines over 1,500 updates: the count equals the bits flipped, the plant itself made no error, and in PRBS31 loopback 5 injected errors count 5 |
 | `phase_code_moves` | `phase_code` alone: every code against the code table, and moves of 1, 2 and 3 codes each way from every code move exactly that many cell lines and toggle a sign once per quadrant crossing |
+
+The earliest `cal_fail` at 270 ppm follows from the time-outs. With the frequency register on its limit, wide acquisition can end only by its time-out, so we get 1,024 updates of bias settle, one of density check (the stream check has run all through the bias settle) and five attempts of 12,288 updates in wide gain plus one in retrain, 62,470 updates in all. A gear shift taken at the limit fails the case twice over, because narrow gain is entered and every attempt then ends at the narrow time-out, 1,024 updates sooner than at the wide one.
 
 A case that fails stays in the list and is counted. The bench prints `cases`, `failures` with the failed cases by name, and `reset_unknown_outputs`, and exits non-zero when the build or a simulation cannot run. Its build and logs go to `$SIGNOFF_DIR/logic` (or `build/logic` by hand). `make logic` runs it through the sign-off command.
 
