@@ -18,10 +18,10 @@ TONE_HZ = 100e6
 
 # sampling edges at the sampler pins: (key, positive net, negative net, direction)
 EDGES = (
-    ("clk_d_rise_ui", "clkd_p", "clkd_n", +1),
-    ("clk_d_fall_ui", "clkd_p", "clkd_n", -1),
-    ("clk_e_rise_ui", "clke_p", "clke_n", +1),
-    ("clk_e_fall_ui", "clke_p", "clke_n", -1),
+    ("clk_d_rise_ui", "xclk.clkd_p", "xclk.clkd_n", +1),
+    ("clk_d_fall_ui", "xclk.clkd_p", "xclk.clkd_n", -1),
+    ("clk_e_rise_ui", "xclk.clke_p", "xclk.clke_n", +1),
+    ("clk_e_fall_ui", "xclk.clke_p", "xclk.clke_n", -1),
 )
 
 
@@ -172,10 +172,11 @@ def settle_time(step_time, times, phases):
     return times[first] - step_time, settled
 
 
-def sweep(*parts):
+def sweep(*parts, stride=1):
     """Phases of every code on the four sampling edges, from a code-sweep run in one or more parts.
 
-    The run must step the code 0, 1, ..., 127 and back to 0, and save the two
+    The run must step the code 0, 1, ..., 127 and back to 0 (0, stride, ... with
+    a stride, and then the table holds those codes alone), and save the two
     interpolator outputs, the source clock (ck_i_p_src, ck_i_n_src) and the
     control lines at the pins (sign_i, sign_q, c0 to c31). A run split into parts
     starts each later part from the operating point at the code the part before
@@ -200,9 +201,10 @@ def sweep(*parts):
         runs.append((data, reference, windows))
     windows = [window for _, _, part in runs for window in part]
     codes = [code for _, _, code in windows]
-    if codes != list(range(CODES)) + [0]:
+    expected = list(range(0, CODES, stride)) + [0]
+    if codes != expected:
         raise PhaseError(f"the sweep ran codes {codes[:6]}... ({len(codes)} windows), "
-                         f"not 0 to 127 and back to 0")
+                         f"not 0 to 127 in steps of {stride} and back to 0")
 
     result = {}
     settle = 0.0
@@ -222,7 +224,8 @@ def sweep(*parts):
                 if not settled:
                     unsettled.append((key, codes[number]))
             table.append(phases[-1])
-        result[key] = [float(p) for p in [table[-1]] + table[1:CODES]]
+        result[key] = [float(p) for p in [table[-1]] + table[1:len(expected) - 1]]
+    result["codes"] = expected[:-1]
     result["settle_ui"] = float(settle / UI)
     result["unsettled"] = unsettled
     return result
@@ -268,10 +271,37 @@ def sweep_figures(table):
     }
 
 
-def phases(folders):
-    """Phase of every code on clk_d and clk_e, both edges, and the settling, from the parts' interpolator.raw."""
-    result = sweep(*[raw.read(Path(folder) / "interpolator.raw") for folder in folders])
-    return {key: result[key] for key in [e[0] for e in EDGES] + ["settle_ui"]}
+def phases(folders, stride=1):
+    """Phase of every code on clk_d and clk_e, both edges, and the settling, from the parts' interpolator.raw.
+
+    A sweep with a stride gives every stride-th code, and the codes between are
+    filled in along the unwrapped phase.
+    """
+    result = sweep(*[raw.read(Path(folder) / "interpolator.raw") for folder in folders], stride=stride)
+    table = {key: fill_codes(result["codes"], result[key]) for key in [e[0] for e in EDGES]}
+    return dict(table, settle_ui=result["settle_ui"], measured_codes=result["codes"])
+
+
+def fill_codes(codes, phases):
+    """Phases of all 128 codes from those of the codes given, linear along the unwrapped turn.
+
+    The codes must rise from 0 and the phase must turn once, forwards, over them
+    and the wrap back to code 0.
+    """
+    codes = [int(code) for code in codes]
+    phases = np.asarray(phases, dtype=float)
+    if not codes or codes[0] != 0 or len(codes) != len(phases) or np.any(np.diff(codes) <= 0) \
+            or codes[-1] >= CODES:
+        raise PhaseError(f"codes {codes[:6]}... do not rise from 0 within one turn")
+    if not np.all(np.isfinite(phases)):
+        raise PhaseError("a phase to fill from is not finite")
+    steps = _circular_difference(np.roll(phases, -1), phases)
+    turn = float(np.sum(steps))
+    if abs(turn - 2.0) > 0.5:
+        raise PhaseError(f"the measured codes turn the phase by {turn:.3f} UI, not once round 2 UI")
+    unwrapped = phases[0] + np.concatenate([[0.0], np.cumsum(steps)])
+    filled = np.interp(np.arange(CODES), codes + [CODES], unwrapped)
+    return [float(p) for p in np.mod(filled, 2.0)]
 
 
 # data-to-edge spacing
@@ -371,7 +401,7 @@ def ripple_case(data, rail, code, start, stop):
     Returns peak-to-peak in UI of each, and the tone at the rail pin in mVpp.
     """
     name = f"{rail}{code}"
-    clock = data.v(f"{name}_ck_p") - data.v(f"{name}_ck_n")
+    clock = data.v(f"x{name}.xclk.clkd_p") - data.v(f"x{name}.xclk.clkd_n")
     output = data.v(f"{name}_q_p") - data.v(f"{name}_q_n")
     time = data.time
     rising = crossings(time, clock, +1)
@@ -394,7 +424,7 @@ def ripple_table(parts, start, stop):
     """Every ripple case, each from the one part of the run that holds its copy."""
     table = {}
     for rail, code in RIPPLE_CASES:
-        node = f"{rail}{code}_ck_p"
+        node = f"x{rail}{code}.xclk.clkd_p"
         holding = [data for data in parts if f"v({node})" in data or node in data]
         if len(holding) != 1:
             raise PhaseError(f"{len(holding)} parts of the ripple run hold the copy {rail}{code}, not one")

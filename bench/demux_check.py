@@ -22,7 +22,8 @@ IP_CELLS = ('demux_1to8', 'word_divider', 'word_clock_driver')
 CELL_FILES = [ROOT / 'spice' / (name + '.sp') for name in IP_CELLS]
 RAILS = (('vdd', 'vdd_pad'), ('vcc', 'vcc_pad'))        # die side, pad side
 RAIL_UP = 0.9
-POWER_EDGES = (8, 24)           # clk rising edges that bound the power window, two words
+WORDS = 2                       # complete words the run must hold, 256 bits
+POWER_EDGES = (4, 20)           # clk rising edges that bound the power window, two words
 SAVE_BEGIN = '* Saved nets, written by python3 bench/demux_check.py --update-deck'
 SAVE_END = '* end of saved nets'
 
@@ -192,7 +193,7 @@ def words(time, waves, rail):
     clk_rise = crossings(time, waves['clk'], rail, True)
     wclk_rise = crossings(time, waves['wclk'], rail, True)
     wclk_fall = crossings(time, waves['wclk'], rail, False)
-    if len(clk_rise) < 3 * BITS:
+    if len(clk_rise) < 2 * BITS:
         raise CheckError('only %d rising clk edges' % len(clk_rise))
     period = np.median(np.diff(clk_rise))
 
@@ -226,11 +227,13 @@ def words(time, waves, rail):
     def complete(word, rotation):
         return word[0] - rotation >= max(first_bit, 0)
 
-    # rotation: output j of a word loaded on bit n holds bit n - rotation + j
+    # rotation: output j of a word loaded on bit n holds bit n - rotation + j. Only a
+    # rotation that keeps WORDS words counts, so that one which drops a wrong word
+    # cannot win with fewer bits.
     best = None
     for rotation in range(SEARCH):
         chosen = [word for word in found if complete(word, rotation)]
-        if not chosen:
+        if len(chosen) < WORDS:
             continue
         errors = 0
         for bit_index, _, _, _, bits in chosen:
@@ -241,7 +244,7 @@ def words(time, waves, rail):
         if best is None or errors / compared < best[1] / best[2]:
             best = (rotation, errors, compared, chosen)
     if best is None:
-        raise CheckError('no complete word between wclk edges')
+        raise CheckError('fewer than %d complete words between wclk edges' % WORDS)
     rotation, errors, compared, chosen = best
 
     # output changes of the compared words, from the previous wclk fall to the reading one

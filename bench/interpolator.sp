@@ -17,8 +17,14 @@ interpolator bench: data and edge interpolators over the 128 codes, lane loads
 .param part=-1
 .param from={part == 1 ? 64 : 0}
 .param upto={part == 0 ? 65 : 129}
+
+* With stride s the code moves s steps at a time, every line due within a
+* stride switching together, and only every s-th code is held. The lane's
+* training table takes every fourth code and fills in the rest.
+.param stride=1
+.func at(k) {stride*ceil(k/stride)}
 .param shift={from*dwell + crossing*floor(from/32)}
-.func step(k) {first + (k - 1)*dwell + crossing*floor((k - 1)/32) - shift - (k <= from ? 100n : 0)}
+.func step(k) {first + (at(k)/stride - 1)*dwell + crossing*floor((at(k) - 1)/32) - shift - (k <= from ? 100n : 0)}
 .param stop={step(upto)}
 
 * rails through the package, on-die decoupling
@@ -91,50 +97,27 @@ xline29 c29 code_line vdd_cmos={vdd_cmos} j=29
 xline30 c30 code_line vdd_cmos={vdd_cmos} j=30
 xline31 c31 code_line vdd_cmos={vdd_cmos} j=31
 
-* interpolators, the edge one turned by 90 degrees as in the lane
-xpid ck_i_p ck_i_n ck_q_p ck_q_n sign_i sign_q
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
-+ c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
-+ clkd_p clkd_n vcc vdd 0 vbn phase_interpolator
-xpie ck_q_p ck_q_n ck_i_n ck_i_p sign_i sign_q
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
-+ c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
-+ clke_p clke_n vcc vdd 0 vbn phase_interpolator
+* Both interpolators with the samplers and dividers they clock in the lane. The
+* samplers see steady data, and their outputs and the divider's carry wire only.
+.include spice/clock_pair.sp
+vdin_p din_p_src 0 {vdd - 0.1}
+vdin_n din_n_src 0 {vdd - 0.3}
+rdin_p din_p_src din_p 50
+rdin_n din_n_src din_n 50
+xclk ck_i_p ck_i_n ck_q_p ck_q_n sign_i sign_q
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
++ din_p din_n sd0_p sd0_n sd1_p sd1_n se0_p se0_n se1_p se1_n c2i_p c2i_n c2q_p c2q_n
++ vcc vdd 0 vbn clock_pair
 
-* Lane loads. Each latch clock input is its clock pair under one upper device a
-* side, which stands for the data or hold pair that the pair's collector feeds.
-* A sampler puts Nx=4 and Nx=2 on each clock line (master hold and slave track,
-* or the reverse), the divider Nx=3 and Nx=1. 200 um of wire a side.
-.subckt clock_input ck_a ck_b vcc gnd vbn na=2 nb=4 units=40
-xq_a col_a ck_a tail gnd npn13G2 Nx={na}
-xq_b col_b ck_b tail gnd npn13G2 Nx={nb}
-xtail tail vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m={units}
-xq_upper_a vcc upper col_a gnd npn13G2 Nx={na}
-xq_upper_b vcc upper col_b gnd npn13G2 Nx={nb}
-vupper vcc upper 0.15
-.ends clock_input
-xsd0_master clkd_n clkd_p vcc 0 vbn clock_input
-xsd0_slave clkd_p clkd_n vcc 0 vbn clock_input
-xsd1_master clkd_p clkd_n vcc 0 vbn clock_input
-xsd1_slave clkd_n clkd_p vcc 0 vbn clock_input
-xdiv1_master clkd_p clkd_n vcc 0 vbn clock_input na=1 nb=3 units=6
-xdiv1_slave clkd_n clkd_p vcc 0 vbn clock_input na=1 nb=3 units=6
-xse0_master clke_n clke_p vcc 0 vbn clock_input
-xse0_slave clke_p clke_n vcc 0 vbn clock_input
-xse1_master clke_p clke_n vcc 0 vbn clock_input
-xse1_slave clke_n clke_p vcc 0 vbn clock_input
-xdivx_master clke_p clke_n vcc 0 vbn clock_input na=1 nb=3 units=6
-xdivx_slave clke_n clke_p vcc 0 vbn clock_input na=1 nb=3 units=6
-xcw_clkd_p clkd_p 0 cparasitic c=40f
-xcw_clkd_n clkd_n 0 cparasitic c=40f
-xcw_clke_p clke_p 0 cparasitic c=40f
-xcw_clke_n clke_n 0 cparasitic c=40f
+* Both dividers start with their master high. From their balanced operating
+* point they leave at some later time, and the kick stopped the sweep at 31 ns.
+.ic v(xclk.xdiv1.master_p)={vdd} v(xclk.xdivx.master_p)={vdd}
 
-* A 7 ps step cap reads every phase within 0.17 of a step of a 5 ps run, 0.1 of it
-* common to every code, and takes a fifth less time.
-.tran 7p {stop}
+* A 4 ps step cap. With the clock pair's samplers and dividers as loads, a 7 ps
+* cap stopped at 0.5 ns in "timestep too small" at the bias replica, at tt.
+.tran 4p {stop}
 .control
-save clkd_p clkd_n clke_p clke_n ck_i_p_src ck_i_n_src sign_i sign_q
+save xclk.clkd_p xclk.clkd_n xclk.clke_p xclk.clke_n ck_i_p_src ck_i_n_src sign_i sign_q
 save c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 save c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
 run

@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
-"""Lane, model, stress and block benches: shared block runs, the model's parameters, training and the lane."""
+"""Lane, model, stress and block benches: block runs, the model's parameters, training and the lane."""
 
 import argparse
 import concurrent.futures
-import fcntl
-import hashlib
 import importlib
 import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -60,33 +59,45 @@ EYE_SKIP_UI = 20
 SOURCE_SWING = 0.2
 CLOCK_SWING = 0.1
 PAD_CAP = "100f"    # pad, on top of the ESD diodes' 50 fF
+# The model has no mismatch, so it charges the spacing bench's three-sigma
+# data-to-edge error where that exceeds the row's limit. Figure of bench spacing
+# at tt, ten fixed-seed samples, schematic; the bench's own run repeats it.
+SPACING_MISMATCH_UI = 0.064
 PULSE_STEPS = 32
 PULSE_SPAN_UI = 16
 PULSE_LEAD_UI = 2
 SPACING_LIMITS = (0.35, 0.65)
 
-# Every block run starts at once while the lane powers up, because the longest of them
-# sets when training can start. The lane runs as two decks of 128 bits each, one after
-# the other in the PRBS, each in its own process, so the lane ends in half the time for
-# one more power-up. Each pauses 1 ns before bit 0 until the logic has been trained, then
-# takes its code.
+# Every block run of a bench starts at once, and in the lane bench while the lane
+# powers up, because the longest of them sets when training can start. The lane
+# runs as two decks of 128 bits each, one after the other in the PRBS, each in its
+# own process, so the lane ends in half the time for one more power-up. Each pauses
+# 1 ns before bit 0 until the logic has been trained, then takes its code.
 WORKERS = 6
 PAUSE = DATA_START - 1e-9
-PARENTS = ["spice/limiter.sp", "spice/demux_1to4.sp", "spice/lane.sp"]
+PARENTS = ["spice/limiter.sp", "spice/clock_pair.sp", "spice/demux_1to4.sp", "spice/lane.sp"]
 
 # lane.sp instances that make up the front end, and their wires
-FRONT_INSTANCES = ("xterm", "xlim", "xbias", "xpid", "xpie", "xsd0", "xsd1", "xse0", "xse1",
-                   "xdiv1", "xdivx", "xdc_vcc", "xdc_vdd")
+FRONT_INSTANCES = ("xterm", "xlim", "xbias", "xclk", "xdc_vcc", "xdc_vdd", "xrd_vdd", "xcd_vdd")
 
-# Block decks of the model's parameter file, each with the function that reads its run
-# and the parts it runs in. A deck in parts holds .param part=-1 and runs part k alone
-# at part=k, so the parts go in parallel.
+# A divider found at its balanced operating point leaves it at some later time
+# and kicks the clock lines, so runs from an operating point start both dividers
+# with their master high.
+DIVIDERS = ("xlane.xclk.xdiv1", "xlane.xclk.xdivx")
+
+# Block decks of the model's parameter file, each with the function that reads its
+# run, the parts it runs in and its stride through the codes. A deck in parts holds
+# .param part=-1 and runs part k alone at part=k, so the parts go in parallel. The
+# lane bench trains on a sweep of every fourth code, which put the logic on the
+# same code as the full sweep at all four corners.
 BLOCKS = {
     "sampler": ("bench/sampler.sp", "baltrack.sampler", "window", 1),
     "noise": ("bench/noise.sp", "baltrack.noise", "jitter", 1),
     "interpolator": ("bench/interpolator.sp", "baltrack.interpolator", "phases", 2),
     "ripple": ("bench/ripple.sp", "baltrack.interpolator", "ripple", 4),
 }
+LANE_STRIDE = 4
+STRIDE = ".param stride=1"
 PART = ".param part=-1"
 
 ERROR = re.compile(r"(?im)^.*(\berror\b|timestep too small|aborted|could not find|unknown subckt|"
@@ -129,32 +140,12 @@ class Corner:
             raise BenchError(f"missing the kit's {kit}")
         # decks name the project's files from its root, as the sign-off runs them
         self.spiceinit = kit.read_text() + f"\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
-        self.lane_cells = self.folder / "cells_lane.spice"
-        self.lane_cells.write_text(without_self_heating(self.cells.read_text()))
 
     def run_folder(self, name):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(self.spiceinit)
         return folder
-
-
-def without_self_heating(text):
-    """The cells with every npn13G2 call set to selft=0.
-
-    With the kit's self-heating network the lane's power-up stops in NaN after
-    about 1 ns, so the lane deck runs at the corner's fixed temperature. The block
-    runs keep self-heating on.
-    """
-    out = []
-    for line in text.splitlines():
-        code = re.split(r"[$;]", line)[0]
-        if line.lstrip().lower().startswith("x") and re.search(r"\bnpn13g2\b", code, re.I):
-            if re.search(r"\bselft\s*=", code, re.I):
-                raise BenchError(f"a cell sets selft itself: {line.strip()}")
-            line = code.rstrip() + " selft=0"
-        out.append(line)
-    return "\n".join(out) + "\n"
 
 
 # ngspice
@@ -182,8 +173,8 @@ def check_log(log, returncode):
     return output
 
 
-def run_deck(corner, deck_path, part=None):
-    """A block deck at the corner: its title line, the corner's header and cells, then the rest."""
+def run_deck(corner, deck_path, part=None, stride=1):
+    """A block deck at the corner in its own run folder: its title line, the corner's header and cells, then the rest."""
     deck_path = ROOT / deck_path
     if not deck_path.is_file():
         raise BenchError(f"missing block deck {deck_path}")
@@ -196,176 +187,36 @@ def run_deck(corner, deck_path, part=None):
             raise BenchError(f"{deck_path.name} has no line {PART!r} to run it in parts")
         lines[lines.index(PART)] = f".param part={part}"
         name += f"_part{part}"
+    if stride != 1:
+        if lines.count(STRIDE) != 1:
+            raise BenchError(f"{deck_path.name} has no line {STRIDE!r} to run it with a stride")
+        lines[lines.index(STRIDE)] = f".param stride={stride}"
+        name += f"_stride{stride}"
     text = "\n".join([lines[0], f".include {corner.header}", f".include {corner.cells}", *lines[1:]]) + "\n"
-    return shared_run(corner, name, text)
+    folder = corner.run_folder(name)
+    for old in folder.glob("*.raw"):
+        old.unlink()
+    (folder / f"{deck_path.stem}.sp").write_text(text)
+    ngspice(folder, f"{deck_path.stem}.sp", f"{deck_path.stem}.log")
+    return folder
 
 
-def run_parts(corner, deck_path, parts):
+def run_parts(corner, deck_path, parts, stride=1):
     """The run folders of a deck, run whole or in parts at once."""
     if parts == 1:
-        return [run_deck(corner, deck_path)]
+        return [run_deck(corner, deck_path, stride=stride)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=parts) as pool:
-        return list(pool.map(lambda part: run_deck(corner, deck_path, part), range(parts)))
-
-
-# shared runs
-
-# A block run is made once for every bench at a corner that asks for it. Its key is
-# the content of its deck, of every project file the deck includes, and of the
-# corner's header and cells, comments left out, so a bench whose cells differ by
-# one device, or another corner or mismatch sample, gets a run of its own. Of the
-# cells file only what the deck can reach counts: its lines outside subcircuits and
-# the subcircuits that the deck, its other files or a subcircuit kept name. A deck
-# that holds no sampler shares its run with a copy whose sampler differs.
-RUNS = ROOT / "build" / "block_runs"
-INCLUDE = re.compile(r"(?i)^\.(include|inc|lib)\s+['\"]?([^'\"\s]+)['\"]?")
-WORD = re.compile(r"[^\s(){}=,'\"]+")
-
-
-def run_key(text, spiceinit, local=None, cells=None):
-    """The run's key; cells names the include that holds the corner's cells, cut to what the run reaches."""
-    local = dict(local or {})
-    words = set()
-    _texts(text, local, cells, set(), words)
-    # the project's own path stands as $ROOT, so a copy of the project shares the runs
-    digest = hashlib.sha256(spiceinit.replace(str(ROOT), "$ROOT").encode())
-    _digest(digest, text, local, set(), cells, words)
-    return digest.hexdigest()
-
-
-def _included(name, local, seen):
-    path = Path(local.get(name, name))
-    path = path if path.is_absolute() else ROOT / path
-    if not path.is_file():
-        raise BenchError(f"a run includes {name}, which is missing")
-    if path in seen:
-        raise BenchError(f"{name} includes itself")
-    return path
-
-
-def _project_includes(text, local, seen):
-    """(name, path) of each project file that text includes; the kit's are left out."""
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
-    for line in text.splitlines():
-        match = INCLUDE.match(line.strip())
-        if match and not match.group(2).startswith(kit):
-            yield match.group(2), _included(match.group(2), local, seen)
-
-
-def _texts(text, local, cells, seen, words):
-    """Collects the lower-case words of the deck and of every file it includes but the cells."""
-    for line in text.splitlines():
-        if not line.strip().startswith("*"):
-            words.update(word.lower() for word in WORD.findall(line))
-    for name, path in _project_includes(text, local, seen):
-        if name != cells:
-            _texts(path.read_text(errors="replace"), {}, None, seen | {path}, words)
-
-
-def cells_reached(text, words):
-    """The cells text cut to its lines outside subcircuits and the subcircuits reached from words."""
-    outside, bodies, current, depth = [], {}, None, 0
-    for line in netlist.logical_lines(text):
-        head = line.split()
-        keyword = head[0].lower()
-        if current is None and keyword == ".subckt" and len(head) > 1:
-            current, depth = head[1].lower(), 1
-            bodies[current] = [line]
-        elif current is not None:
-            bodies[current].append(line)
-            depth += (keyword == ".subckt") - (keyword == ".ends")
-            if depth == 0:
-                current = None
-        else:
-            outside.append(line)
-    if current is not None:
-        raise BenchError(f"the cells' .subckt {current} has no .ends")
-    reached, todo = set(), [name for name in bodies if name in words]
-    while todo:
-        name = todo.pop()
-        if name in reached:
-            continue
-        reached.add(name)
-        inner = {word.lower() for line in bodies[name][1:] for word in WORD.findall(line)}
-        todo += [other for other in bodies if other in inner and other not in reached]
-    kept = outside + [line for name in bodies if name in reached for line in bodies[name]]
-    return "\n".join(kept) + "\n"
-
-
-def _digest(digest, text, local, seen, cells=None, words=()):
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        match = INCLUDE.match(line)
-        if not match or match.group(2).startswith(kit):
-            digest.update(line.replace(str(ROOT), "$ROOT").encode() + b"\n")
-            continue
-        name = match.group(2)
-        path = _included(name, local, seen)
-        digest.update(b".include\n")
-        content = path.read_text(errors="replace")
-        if name == cells:
-            digest.update(cells_reached(content, words).encode())
-        else:
-            _digest(digest, content, {}, seen | {path})
-
-
-def shared_run(corner, name, text):
-    """The folder where deck text ran as name.sp, run here or by an earlier bench at this corner."""
-    local = {"header.spice": corner.header, "cells.spice": corner.cells}
-    text = text.replace(f".include {corner.header}", ".include header.spice")
-    text = text.replace(f".include {corner.cells}", ".include cells.spice")
-    key = run_key(text, corner.spiceinit, local, cells="cells.spice")
-    folder = RUNS / f"{corner.name}-{name}-{key[:20]}"
-    RUNS.mkdir(parents=True, exist_ok=True)
-    with (RUNS / f"{folder.name}.lock").open("w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        made = folder / "made_by.json"
-        record = _made(made)
-        if record:
-            say(f"{name} run shared from {folder}, made by {record['bench']}")
-            return folder
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir()
-        for local_name, source in local.items():
-            shutil.copy(source, folder / local_name)
-        (folder / ".spiceinit").write_text(corner.spiceinit)
-        (folder / f"{name}.sp").write_text(text)
-        ngspice(folder, f"{name}.sp", f"{name}.log")
-        files = {path.name: path.stat().st_size for path in sorted(folder.iterdir()) if path.is_file()}
-        made.write_text(json.dumps({"bench": str(corner.folder), "files": files}, indent=1) + "\n")
-        return folder
-
-
-def _made(made):
-    """The record of a finished run, or None where the run or any file it wrote is missing or changed.
-
-    A copy of the project may hold the record without the large files of the run.
-    """
-    try:
-        record = json.loads(made.read_text())
-        files = record["files"]
-        whole = all((made.parent / name).stat().st_size == size for name, size in files.items())
-    except (OSError, ValueError, KeyError, TypeError):
-        return None
-    return record if whole and files else None
+        return list(pool.map(lambda part: run_deck(corner, deck_path, part, stride), range(parts)))
 
 
 def run_spice(corner, folder, name, text, stop):
-    """A deck written here and run in folder, or shared between benches when folder is None."""
+    """A deck written here and run in folder; its waveforms must reach stop."""
     text = text.replace("{name}", name)
-    if folder is None:
-        folder = shared_run(corner, name, text)
-    else:
-        rawfile = folder / f"{name}.raw"
-        if rawfile.exists():
-            rawfile.unlink()
-        (folder / f"{name}.sp").write_text(text)
-        ngspice(folder, f"{name}.sp", f"{name}.log")
     rawfile = folder / f"{name}.raw"
+    if rawfile.exists():
+        rawfile.unlink()
+    (folder / f"{name}.sp").write_text(text)
+    ngspice(folder, f"{name}.sp", f"{name}.log")
     if not rawfile.is_file():
         raise BenchError(f"no raw file from {name}")
     data = raw.read(rawfile)
@@ -522,11 +373,11 @@ def front_instance():
     return text + "\n* the lane's front end\nxlane " + " ".join(kept) + " lane_front\n"
 
 
-def transient(stop, step=STEP, save=None, power_up=True, options="klu"):
+def transient(stop, step=STEP, save=None, power_up=True, options="klu", start=""):
     saves = f".save {' '.join(save)}\n" if save else ""
     return f"""
 .option interp {options}
-{saves}.control
+{start}{saves}.control
 set filetype=binary
 tran {step:.3e} {stop:.4e}{' uic' if power_up else ''}
 write {{name}}.raw
@@ -535,25 +386,43 @@ write {{name}}.raw
 """
 
 
+def dividers_started(corner):
+    return ".ic " + " ".join(f"v({name}.master_p)={corner.vcc}" for name in DIVIDERS) + "\n"
+
+
 # block runs
 
 def front_end(corner):
-    """PRBS through channel, pads, termination and limiter into the samplers, from an operating point."""
+    """PRBS through channel, pads, termination and limiter into the samplers, from an operating point.
+
+    Returns the pulse fit and the waveform at the sampler input with its window.
+    """
     bits = prbs7(FRONT_BITS)
     stop = FRONT_START + FRONT_BITS * UI
     text = head(corner, "lane front end, PRBS7", corner.cells) + supplies(corner, ramp=0)
     text += data_source(corner, bits, FRONT_START) + clock_sources(corner) + reference()
     text += code_sources(corner, 0) + front_instance()
     save = ["v(xlane.din_p)", "v(xlane.din_n)"]
+    folder = corner.run_folder("front")
+    start = dividers_started(corner)
     try:
-        data = run_spice(corner, None, "front", text + transient(stop, FRONT_STEP, save, power_up=False), stop)
+        data = run_spice(corner, folder, "front", text + transient(stop, FRONT_STEP, save, False, start=start), stop)
     except BenchError as error:
         if "timestep too small" not in str(error).lower():
             raise
         say(f"the front end stopped at a {FRONT_STEP * 1e12:.0f} ps step cap ({error}); "
             f"run again at {FALLBACK_STEP * 1e12:.0f} ps")
-        data = run_spice(corner, None, "front", text + transient(stop, FALLBACK_STEP, save, power_up=False), stop)
-    return pulse_fit(data.time, data.v("xlane.din_p") - data.v("xlane.din_n"), bits, FRONT_START, stop)
+        data = run_spice(corner, folder, "front", text + transient(stop, FALLBACK_STEP, save, False, start=start), stop)
+    differential = data.v("xlane.din_p") - data.v("xlane.din_n")
+    fit = pulse_fit(data.time, differential, bits, FRONT_START, stop)
+    return dict(fit, waveform=(data.time, differential, bits, FRONT_START, stop))
+
+
+def source_eye(front, sensitivity_v):
+    """The front end's own eye at the sampler's sensitivity, folded as the pulse fit and the lane are."""
+    time_s, differential, bits, start, stop = front["waveform"]
+    eye = measure.eye(time_s, differential, UI, bits, start, start + EYE_SKIP_UI * UI, stop - 2 * UI, sensitivity_v)
+    return eye.width_ui, eye.bits
 
 
 def pulse_fit(time_s, differential, bits, start, stop):
@@ -573,10 +442,15 @@ def pulse_fit(time_s, differential, bits, start, stop):
     }
 
 
-def block_run(corner, key):
+def block_run(corner, key, stride=1):
     deck, module, function, parts = BLOCKS[key]
-    folders = run_parts(corner, deck, parts)
-    return getattr(importlib.import_module(module), function)(folders if parts > 1 else folders[0])
+    if stride != 1:
+        parts = 1
+    folders = run_parts(corner, deck, parts, stride)
+    reader = getattr(importlib.import_module(module), function)
+    if stride != 1:
+        return reader(folders, stride=stride)
+    return reader(folders if parts > 1 else folders[0])
 
 
 def demux_power(corner, words=4, settle=2):
@@ -644,7 +518,10 @@ def analog_latency_ui(converter_ui=3.0):
 
 
 def parameters(corner, results, front):
-    return {
+    """The model's parameter file; the lane bench's has no noise or ripple section, since it only trains."""
+    sensitivity = float(results["sampler"]["sensitivity_mv"])
+    eye_ui, eye_bits = source_eye(front, sensitivity * 1e-3)
+    params = {
         "format": "baltrack-model/1",
         "corner": corner.name,
         "source": "schematic",
@@ -655,10 +532,17 @@ def parameters(corner, results, front):
         "sampler": _pick(results["sampler"], "sampler", ("window_ps", "sensitivity_mv", "aperture_ps")),
         "interpolator": _pick(results["interpolator"], "interpolator",
                               ("clk_d_rise_ui", "clk_d_fall_ui", "clk_e_rise_ui", "clk_e_fall_ui", "settle_ui")),
-        "noise": _pick(results["noise"], "noise", ("rj_rms_ps",)),
-        "ripple": _pick(results["ripple"], "ripple", ("codes", "vcc_ui_per_mv", "vdd_ui_per_mv")),
         "latency": {"analog_ui": analog_latency_ui()},
+        "spacing": {"mismatch_ui": SPACING_MISMATCH_UI},
     }
+    params["pulse"].update(source_eye_ui=eye_ui, source_bits=eye_bits)
+    if "measured_codes" in results["interpolator"]:
+        params["interpolator"]["measured_codes"] = list(results["interpolator"]["measured_codes"])
+    if "noise" in results:
+        params["noise"] = _pick(results["noise"], "noise", ("rj_rms_ps",))
+    if "ripple" in results:
+        params["ripple"] = _pick(results["ripple"], "ripple", ("codes", "vcc_ui_per_mv", "vdd_ui_per_mv"))
+    return params
 
 
 def _pick(result, block, keys):
@@ -684,13 +568,21 @@ def lane_parts(corner):
 
 
 def measure_blocks(corner, bench, paused=()):
-    """Every block run of the bench at its corner, at most WORKERS at a time."""
-    jobs = {key: (lambda key=key: block_run(corner, key)) for key in ("interpolator", "ripple")}
-    jobs["front"] = lambda: front_end(corner)
-    for key in ("sampler", "noise"):
-        jobs[key] = (lambda key=key: block_run(corner, key))
+    """Every block run of the bench at its corner, in its own run folders, at most WORKERS at a time.
+
+    The lane bench trains on every fourth code; the model bench runs every block
+    deck in full.
+    """
     if bench == "lane":
-        jobs["demux_power"] = lambda: demux_power(corner)
+        jobs = {"front": lambda: front_end(corner),
+                "interpolator": lambda: block_run(corner, "interpolator", LANE_STRIDE),
+                "sampler": lambda: block_run(corner, "sampler"),
+                "demux_power": lambda: demux_power(corner)}
+    else:
+        jobs = {key: (lambda key=key: block_run(corner, key)) for key in ("interpolator", "ripple")}
+        jobs["front"] = lambda: front_end(corner)
+        for key in ("sampler", "noise"):
+            jobs[key] = (lambda key=key: block_run(corner, key))
     results, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {pool.submit(job): name for name, job in jobs.items()}
@@ -748,7 +640,7 @@ def lane(corner, code, count=LANE_BITS, step=STEP):
     folder = corner.run_folder("lane")
     bits = prbs7(count)
     stop = DATA_START + count * UI
-    text = head(corner, f"lane at code {code}", corner.lane_cells) + supplies(corner)
+    text = head(corner, f"lane at code {code}", corner.cells) + supplies(corner)
     text += data_source(corner, bits, DATA_START, RAMP) + clock_sources(corner) + reference()
     text += code_sources(corner, code) + lane_instance(corner)
     data = run_spice(corner, folder, "lane", text + transient(stop, step), stop)
@@ -764,7 +656,7 @@ class PausedLane:
         self.folder = corner.run_folder(name)
         self.bits = list(bits)
         self.stop = DATA_START + len(self.bits) * UI
-        self.text = head(corner, "lane, code set at the pause", corner.lane_cells) + supplies(corner)
+        self.text = head(corner, "lane, code set at the pause", corner.cells) + supplies(corner)
         self.text += data_source(corner, self.bits, DATA_START, RAMP) + clock_sources(corner) + reference()
         self.text += code_sources(corner, 0) + lane_instance(corner) + "\n.option interp klu\n.end\n"
         (self.folder / "lane.sp").write_text(self.text)
@@ -873,11 +765,7 @@ def frame_latency_ui(result, centre_ui):
 
 
 def vote_problem(result):
-    """Why the edge samples at data transitions cannot come from clocks at the crossings, or None.
-
-    A one-sided vote at a fixed code means the code is not the lane's own lock point;
-    edge lines that copy the data lines read early at every transition.
-    """
+    """Why the edge samples at data transitions cannot come from clocks at the crossings, or None."""
     if result["early"] + result["late"] == 0:
         return "no edge sample fell on a data transition"
     if result["late"] == 0 or result["early"] == 0:
@@ -892,7 +780,7 @@ def clock_phase_error_ui(data, start, stop, params, code):
     worst = 0.0
     for key, net, direction in (("clk_d_rise_ui", "clkd", +1), ("clk_d_fall_ui", "clkd", -1),
                                 ("clk_e_rise_ui", "clke", +1), ("clk_e_fall_ui", "clke", -1)):
-        clock = data.v(f"xlane.{net}_p") - data.v(f"xlane.{net}_n")
+        clock = data.v(f"xlane.xclk.{net}_p") - data.v(f"xlane.xclk.{net}_n")
         edges = measure.crossings(data.time, clock, direction=direction)
         edges = edges[(edges >= start) & (edges <= stop)]
         if len(edges) < 4:
@@ -905,8 +793,8 @@ def clock_phase_error_ui(data, start, stop, params, code):
 
 def clock_spacing(data, start, stop):
     """clk_e after clk_d at the sampler pins in UI: rising edges (D0 to E0) and falling (D1 to E1)."""
-    clk_d = data.v("xlane.clkd_p") - data.v("xlane.clkd_n")
-    clk_e = data.v("xlane.clke_p") - data.v("xlane.clke_n")
+    clk_d = data.v("xlane.xclk.clkd_p") - data.v("xlane.xclk.clkd_n")
+    clk_e = data.v("xlane.xclk.clke_p") - data.v("xlane.xclk.clke_n")
     return tuple(float(np.mean(measure.spacing(data.time, clk_d, clk_e, start, stop, direction))) / UI
                  for direction in (+1, -1))
 
@@ -956,7 +844,11 @@ def lane_power(corner, data, start, stop):
 
 
 def model_eye(path, picture=None):
-    """The model's horizontal eye on the parameter file, PRBS7 at the sampler's sensitivity."""
+    """The model's horizontal eye on the parameter file, PRBS7 at the sampler's sensitivity.
+
+    Returns the eye the model charges, never wider than the front end's own
+    waveform, and the pulse's eye before that charge.
+    """
     from model import eye as eye_model
     from model import jitter, plots
     from model import params as model_params
@@ -964,10 +856,18 @@ def model_eye(path, picture=None):
     eye = eye_model.eye(params, "prbs7")
     if picture:
         plots.eye_and_bathtub(params, eye, jitter.budget(params), picture)
-    return eye.width
+    return eye_model.eye_width_ui(params), eye.width
 
 
 STARTED = time.monotonic()
+
+
+def print_bench_time():
+    """Wall and CPU seconds of the bench so far, its ngspice, Icarus and model runs included."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print_figure("bench_wall_s", time.monotonic() - STARTED)
+    print_figure("bench_cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
 
 
 def run_stress(corner):
@@ -977,6 +877,7 @@ def run_stress(corner):
     say(f"largest VCE at {vce_device}, largest sg13_lv voltage at {lv_device}")
     print_figure("hbt_vce_max_v", vce)
     print_figure("lv_max_v", lv)
+    print_bench_time()
     return 0
 
 
@@ -1006,6 +907,23 @@ def worst_by_size(values):
     return max(values, key=abs)
 
 
+def worst_margins(each_deck):
+    """Smallest setup and smallest hold of every line over the decks, each {line: (setup, hold)}."""
+    lines = set(each_deck[0])
+    if any(set(margins) != lines for margins in each_deck):
+        raise BenchError("the lane decks measured different lines")
+    return {name: (min(margins[name][0] for margins in each_deck), min(margins[name][1] for margins in each_deck))
+            for name in sorted(lines)}
+
+
+def worst_stress(each_deck):
+    """Latest rails-up time and largest VCE and sg13_lv voltage over the decks, each (start, (v, device), (v, device))."""
+    rails = max(start for start, _, _ in each_deck)
+    vce = max((each[1] for each in each_deck), key=lambda pair: pair[0])
+    lv = max((each[2] for each in each_deck), key=lambda pair: pair[0])
+    return rails, vce, lv
+
+
 def measure_lane(corner, results, path, code, runs, lane_cpu):
     """Figures of the lane decks at the trained code; runs holds (bits, stop, data, text) of each."""
     sensitivity = float(results["sampler"]["sensitivity_mv"]) * 1e-3
@@ -1013,17 +931,14 @@ def measure_lane(corner, results, path, code, runs, lane_cpu):
     positions = bitmap.read(ROOT / "doc/bit_map.md")
     compared = [compare(corner, bits, stop, data, positions) for bits, stop, data, _ in runs]
     result = combine_compares([each for each, _ in compared])
-    margins = {name: (min(m[name][0] for _, m in compared), min(m[name][1] for _, m in compared))
-               for name in compared[0][1]}
+    margins = worst_margins([m for _, m in compared])
     eye = measure.eye_of_runs([(data.time, data.v("xlane.din_p") - data.v("xlane.din_n"), bits, DATA_START,
                                 DATA_START + EYE_SKIP_UI * UI, stop - 2 * UI) for bits, stop, data, _ in runs],
                               UI, sensitivity)
-    modelled = model_eye(path, corner.folder / "model_eye.png")
+    modelled, pulse_eye = model_eye(path, corner.folder / "model_eye.png")
     power = float(np.mean([lane_power(corner, data, DATA_START, stop) for _, stop, data, _ in runs])) + power_demux
-    stresses = [stress(text, data, corner) for _, _, data, text in runs]
-    rails = max(start for start, _, _ in stresses)
-    vce, vce_device = max((each[1] for each in stresses), key=lambda pair: pair[0])
-    lv, lv_device = max((each[2] for each in stresses), key=lambda pair: pair[0])
+    rails, (vce, vce_device), (lv, lv_device) = worst_stress([stress(text, data, corner)
+                                                              for _, _, data, text in runs])
     each_spacing = [clock_spacing(data, DATA_START, stop - 1e-9) for _, stop, data, _ in runs]
     spacings = tuple(float(np.mean([pair[k] for pair in each_spacing])) for k in (0, 1))
     params = json.loads(Path(path).read_text())
@@ -1056,6 +971,7 @@ def measure_lane(corner, results, path, code, runs, lane_cpu):
     print_figure("clock_phase_error_ui", phase_error)
     print_figure("eye_width_ui", eye.width_ui)
     print_figure("model_eye_width_ui", modelled)
+    print_figure("model_pulse_eye_width_ui", pulse_eye)
     if eye.width_ui > 0:
         print_figure("eye_model_error_pct", 100 * abs(eye.width_ui - modelled) / eye.width_ui)
     print_figure("power_mw", power * 1e3)
@@ -1073,22 +989,32 @@ def measure_lane(corner, results, path, code, runs, lane_cpu):
                           ("e0", ["edge0", "edge1", "edge2", "edge3"]),
                           ("e1", ["edge4", "edge5", "edge6", "edge7"])):
         print_figure(f"capture_margin_{stream}_ps", min(min(margins[n]) for n in names) * 1e12)
-    print_figure("bench_wall_s", time.monotonic() - STARTED)
+    print_bench_time()
     eye_picture(corner, runs[0][2], runs[0][0], sensitivity, eye)
 
-    vote = vote_problem(result)
-    if vote:
-        say(f"{vote}; the lane's clocks lie {phase_error:+.3f} UI from the model's at code {code}, so the "
-            f"code trained on the model is not the lane's lock point")
-    problems = [p for p in (spacing_problem(spacings),) if p]
+    problems = lane_problems(spacings, frame, eye.width_ui, result)
+    if problems:
+        vote = vote_problem(result)
+        if vote:
+            say(f"the lane's clocks lie {phase_error:+.3f} UI from the model's at code {code}")
+        raise BenchError("; ".join(problems))
+    return 0
+
+
+def lane_problems(spacings, frame, eye_width_ui, result):
+    """Why the lane's figures cannot stand, each a sentence; an empty list when they can.
+
+    A vote that reads one way at every data transition fails the lane: edge lines
+    that copy the data lines read early at every one, and at the trained code the
+    lane's votes split about evenly (60/44 to 49/46 over the four corners).
+    """
+    problems = [p for p in (spacing_problem(spacings), vote_problem(result)) if p]
     if frame > frame_bound_ui():
         problems.append(f"the frame latency of {frame:.1f} UI exceeds the {frame_bound_ui():.0f} UI "
                         f"that the model's latency allows")
-    if eye.width_ui == 0:
+    if eye_width_ui == 0:
         problems.append("the lane's eye is closed, so no model error can be given")
-    if problems:
-        raise BenchError("; ".join(problems))
-    return 0
+    return problems
 
 
 def eye_picture(corner, data, bits, sensitivity, eye):
@@ -1122,7 +1048,7 @@ def run_model(path, folder):
 
 
 def run_block_bench(corner, name):
-    """A block bench's figures, from the run that the lane and model benches share."""
+    """A block bench's figures, from its own run of the block deck."""
     sys.path.insert(0, str(ROOT / "bench"))
     import post
     deck, _, _, parts = BLOCKS[name]
@@ -1132,6 +1058,7 @@ def run_block_bench(corner, name):
         post.BENCHES[name](folders)
     except post.ERRORS as error:
         raise BenchError(f"{name}: {error}") from error
+    print_bench_time()
     return 0
 
 
@@ -1173,7 +1100,7 @@ def run_model_bench(corner, path, code):
     for name, value in figures.items():
         print_figure(name, value)
     print_figure("code", code)
-    print_figure("bench_wall_s", time.monotonic() - STARTED)
+    print_bench_time()
     return 0
 
 if __name__ == "__main__":

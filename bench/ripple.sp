@@ -1,6 +1,7 @@
 ripple bench: sampling phase under a 100 MHz tone on either rail, codes 0 and 16
-* Four copies of the data interpolator with its lane load and sampler D0: the
-* tone on the 2.5 V rail at codes 0 and 16, then on the 1.2 V rail. Each copy
+* Four copies of the clock pair, both interpolators with the samplers and
+* dividers they clock: the tone on the 2.5 V rail at codes 0 and 16, then on
+* the 1.2 V rail. The data interpolator's clock and sampler D0 are read. Each copy
 * has its own package path, and the tone source sits between the decoupled die
 * node and the pins of every block, so the pins see exactly 50 mVpp. D0 samples
 * data that toggles every clock, placed 1 UI from its sampling edge, so its
@@ -19,17 +20,6 @@ vck_i_n ck_i_n_src 0 sin({vdd-0.2} -0.1 {fck} 0 0 0)
 vck_q_p ck_q_p_src 0 sin({vdd-0.2} 0.1 {fck} {0.25/fck} 0 0)
 vck_q_n ck_q_n_src 0 sin({vdd-0.2} -0.1 {fck} {0.25/fck} 0 0)
 
-* Clock input of one latch: its clock pair under one upper device a side, which
-* stands for the data or hold pair that the pair's collector feeds.
-.subckt clock_input ck_a ck_b vcc gnd vbn na=2 nb=4 units=40
-xq_a col_a ck_a tail gnd npn13G2 Nx={na}
-xq_b col_b ck_b tail gnd npn13G2 Nx={nb}
-xtail tail vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m={units}
-xq_upper_a vcc upper col_a gnd npn13G2 Nx={na}
-xq_upper_b vcc upper col_b gnd npn13G2 Nx={nb}
-vupper vcc upper 0.15
-.ends clock_input
-
 * data input of a demux_1to2: its two Nx=1 data pairs with their loads
 .subckt data_input d_p d_n vcc gnd vbn
 xq_late_p late_n d_p late_tail gnd npn13G2 Nx=1
@@ -46,7 +36,9 @@ xtail_early early_tail vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=6
 
 * One copy. p cells are on the Q side (code p in the first quadrant). The
 * control lines are driven from the copy's own 1.2 V pin through 1 kohm.
-.subckt ripple_copy ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src ck_p ck_n q_p q_n
+.include spice/clock_pair.sp
+
+.subckt ripple_copy ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src q_p q_n
 + vcc vcc_die vdd vdd_die p=0 vcc_tone=0 vdd_tone=0
 * rails through the package, on-die decoupling, tone in series at the pins
 vvcc vcc_pad 0 {vdd}
@@ -138,11 +130,11 @@ rc30_low c30 0 {30 < p ? 1e12 : 1e3}
 rc31_high vdd c31 {31 < p ? 1e3 : 1e12}
 rc31_low c31 0 {31 < p ? 1e12 : 1e3}
 
-* data interpolator
-xpid ck_i_p ck_i_n ck_q_p ck_q_n sign_i sign_q
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
-+ c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
-+ ck_p ck_n vcc vdd 0 vbn phase_interpolator
+* clocks, samplers and first divider
+xclk ck_i_p ck_i_n ck_q_p ck_q_n sign_i sign_q
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
++ din_p din_n q_p q_n sd1_p sd1_n se0_p se0_n se1_p se1_n c2i_p c2i_n c2q_p c2q_n
++ vcc vdd 0 vbn clock_pair
 
 * Data for D0 from the limiter's rail, 400 mVppd through 50 ohm with 35 ps
 * edges, changing every 2 UI halfway between D0's sampling edges (about 40 ps
@@ -154,42 +146,38 @@ rdata_n din_n_src din_n 50
 xcw_din_p din_p 0 cparasitic c=30f
 xcw_din_n din_n 0 cparasitic c=30f
 
-* sampler D0 into a demux_1to2 data input, D1 and the divider as clock inputs
-xsd0 din_p din_n ck_p ck_n q_p q_n vcc 0 vbn sampler
+* sampler D0 into a demux_1to2 data input
 xdm q_p q_n vcc 0 vbn data_input
-xsd1_master ck_p ck_n vcc 0 vbn clock_input
-xsd1_slave ck_n ck_p vcc 0 vbn clock_input
-xdiv_master ck_p ck_n vcc 0 vbn clock_input na=1 nb=3 units=6
-xdiv_slave ck_n ck_p vcc 0 vbn clock_input na=1 nb=3 units=6
-xcw_ck_p ck_p 0 cparasitic c=40f
-xcw_ck_n ck_n 0 cparasitic c=40f
-xcw_q_p q_p 0 cparasitic c=20f
-xcw_q_n q_n 0 cparasitic c=20f
 .ends ripple_copy
 
 * The four cases, 50 mVpp each. The runner sets part to 0 to 3 to run one
 * case alone, because four small runs in parallel end sooner than one large one.
+* Each copy's dividers start with their master high, not at their balanced point.
 .param part=-1
 .save ck_i_p_src ck_i_n_src
 .if (part < 0 || part == 0)
-xvcc0 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vcc0_ck_p vcc0_ck_n vcc0_q_p vcc0_q_n
+xvcc0 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vcc0_q_p vcc0_q_n
 + vcc0_vcc vcc0_vcc_die vcc0_vdd vcc0_vdd_die ripple_copy p=0 vcc_tone=50m
-.save vcc0_ck_p vcc0_ck_n vcc0_q_p vcc0_q_n vcc0_vcc vcc0_vcc_die
+.save xvcc0.xclk.clkd_p xvcc0.xclk.clkd_n vcc0_q_p vcc0_q_n vcc0_vcc vcc0_vcc_die
+.ic v(xvcc0.xclk.xdiv1.master_p)={vdd} v(xvcc0.xclk.xdivx.master_p)={vdd}
 .endif
 .if (part < 0 || part == 1)
-xvcc16 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vcc16_ck_p vcc16_ck_n vcc16_q_p vcc16_q_n
+xvcc16 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vcc16_q_p vcc16_q_n
 + vcc16_vcc vcc16_vcc_die vcc16_vdd vcc16_vdd_die ripple_copy p=16 vcc_tone=50m
-.save vcc16_ck_p vcc16_ck_n vcc16_q_p vcc16_q_n vcc16_vcc vcc16_vcc_die
+.save xvcc16.xclk.clkd_p xvcc16.xclk.clkd_n vcc16_q_p vcc16_q_n vcc16_vcc vcc16_vcc_die
+.ic v(xvcc16.xclk.xdiv1.master_p)={vdd} v(xvcc16.xclk.xdivx.master_p)={vdd}
 .endif
 .if (part < 0 || part == 2)
-xvdd0 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vdd0_ck_p vdd0_ck_n vdd0_q_p vdd0_q_n
+xvdd0 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vdd0_q_p vdd0_q_n
 + vdd0_vcc vdd0_vcc_die vdd0_vdd vdd0_vdd_die ripple_copy p=0 vdd_tone=50m
-.save vdd0_ck_p vdd0_ck_n vdd0_q_p vdd0_q_n vdd0_vdd vdd0_vdd_die
+.save xvdd0.xclk.clkd_p xvdd0.xclk.clkd_n vdd0_q_p vdd0_q_n vdd0_vdd vdd0_vdd_die
+.ic v(xvdd0.xclk.xdiv1.master_p)={vdd} v(xvdd0.xclk.xdivx.master_p)={vdd}
 .endif
 .if (part < 0 || part == 3)
-xvdd16 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vdd16_ck_p vdd16_ck_n vdd16_q_p vdd16_q_n
+xvdd16 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vdd16_q_p vdd16_q_n
 + vdd16_vcc vdd16_vcc_die vdd16_vdd vdd16_vdd_die ripple_copy p=16 vdd_tone=50m
-.save vdd16_ck_p vdd16_ck_n vdd16_q_p vdd16_q_n vdd16_vdd vdd16_vdd_die
+.save xvdd16.xclk.clkd_p xvdd16.xclk.clkd_n vdd16_q_p vdd16_q_n vdd16_vdd vdd16_vdd_die
+.ic v(xvdd16.xclk.xdiv1.master_p)={vdd} v(xvdd16.xclk.xdivx.master_p)={vdd}
 .endif
 
 .tran 4p {stop}

@@ -54,10 +54,6 @@ rck_q_n ck_q_n_src ck_q_n 50
 * code 0: both signs low, every cell on the I side
 vctl_low ctl_src 0 0
 rctl ctl_src ctl 1k
-xpid ck_i_p ck_i_n ck_q_p ck_q_n ctl ctl
-+ ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl
-+ ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl
-+ clkd_p clkd_n vcc vdd 0 vbn phase_interpolator
 
 * Test frames. Frame numbers are compared with half-integer bounds, because
 * ngspice can take an integer parameter sum as slightly larger than itself.
@@ -80,24 +76,22 @@ rd_n d_n_src din_n 50
 xcwd_p din_p 0 cparasitic c=30f
 xcwd_n din_n 0 cparasitic c=30f
 
-* the samplers on clk_d, and the divider
-xs0 din_p din_n clkd_p clkd_n q0_p q0_n vcc 0 vbn sampler
-xs1 din_p din_n clkd_n clkd_p q1_p q1_n vcc 0 vbn sampler
-xdiv clkd_p clkd_n c2i_p c2i_n c2q_p c2q_n vcc 0 vbn divider
-xcwck_p clkd_p 0 cparasitic c=40f
-xcwck_n clkd_n 0 cparasitic c=40f
+* Both interpolators with the samplers and dividers they clock in the lane.
+* Sampler D0 is the one tested.
+.include spice/clock_pair.sp
+xclk ck_i_p ck_i_n ck_q_p ck_q_n ctl ctl
++ ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl
++ ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl ctl
++ din_p din_n q0_p q0_n q1_p q1_n qe0_p qe0_n qe1_p qe1_n c2i_p c2i_n c2q_p c2q_n
++ vcc vdd 0 vbn clock_pair
 
-* sampler loads: wire and a demux_1to2 each
-xcwq0_p q0_p 0 cparasitic c=20f
-xcwq0_n q0_n 0 cparasitic c=20f
-xcwq1_p q1_p 0 cparasitic c=20f
-xcwq1_n q1_n 0 cparasitic c=20f
+* Both dividers start each run with their master high, as they run in the lane,
+* not at their balanced point.
+.ic v(xclk.xdiv1.master_p)={vdd} v(xclk.xdivx.master_p)={vdd}
+
+* data samplers into a demux_1to2 each, as in the lane
 xdm0 q0_p q0_n c2q_p c2q_n d0a_p d0a_n d0b_p d0b_n vcc 0 vbn demux_1to2
 xdm1 q1_p q1_n c2i_p c2i_n d1a_p d1a_n d1b_p d1b_n vcc 0 vbn demux_1to2
-xcwc2i_p c2i_p 0 cparasitic c=60f
-xcwc2i_n c2i_n 0 cparasitic c=60f
-xcwc2q_p c2q_p 0 cparasitic c=60f
-xcwc2q_n c2q_n 0 cparasitic c=60f
 
 .control
 * Every vector that lives across runs is made before the first analysis, in
@@ -146,7 +140,7 @@ let level_fail_at = 0
 
 * run 0: clock phase at the sampler pins
 tran 2p 0.8n 0 2p
-let ck = v(clkd_p) - v(clkd_n)
+let ck = v(xclk.clkd_p) - v(xclk.clkd_n)
 meas tran tc0 when ck=0 rise=1 from=0.3n to=0.8n
 let tphase = tc0 - floor(tc0/period)*period
 echo "sampler_window phase $&tphase"
@@ -164,7 +158,7 @@ while run <= 3
   alterparam lead = $&lead
   reset
   tran 1p $&stop 0 2p
-  let ck = v(clkd_p) - v(clkd_n)
+  let ck = v(xclk.clkd_p) - v(xclk.clkd_n)
   let dd = v(din_p) - v(din_n)
   let qq = v(q0_p) - v(q0_n)
 

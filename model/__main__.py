@@ -1,4 +1,4 @@
-"""python3 -m model PARAMS_JSON --out DIR [--no-plots]"""
+"""python3 -m model PARAMS_JSON --out DIR [--no-plots] [--eye-only]"""
 
 import argparse
 import json
@@ -14,10 +14,12 @@ def main(argv=None):
     parser.add_argument("params", help="model_params.json written by the lane or model bench")
     parser.add_argument("--out", required=True, help="folder for figures.json and the plots")
     parser.add_argument("--no-plots", action="store_true", help="skip the tolerance curve, training trace and plots")
+    parser.add_argument("--eye-only", action="store_true",
+                        help="the eye and the static charges alone, for a file without noise or ripple figures")
     args = parser.parse_args(argv)
     try:
         params = load(args.params)
-        figures = run(params, args.out, plots=not args.no_plots)
+        figures = run(params, args.out, plots=not args.no_plots, eye_only=args.eye_only)
     except Exception as error:  # any failure must end the bench with an error, never a figure
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -176,9 +176,21 @@ def _zero(x0, x1, y0, y1):
     return x0 + (x1 - x0) * (-y0) / (y1 - y0)
 
 
-def eye_width_ui(params, pattern="prbs7"):
+def pulse_eye_width_ui(params, pattern="prbs7"):
     """Width over which every bit of the pattern clears the threshold by the sensitivity, no jitter."""
     return eye(params, pattern).width
+
+
+def source_deficit_ui(params, pulse_eye=None):
+    """How much wider the pulse's PRBS7 eye is than the source waveform's own eye, or 0."""
+    width = eye(params, "prbs7").width if pulse_eye is None else pulse_eye.width
+    return max(0.0, width - params.source_eye_ui)
+
+
+def eye_width_ui(params):
+    """The model's eye: the pulse's PRBS7 eye less what the linear pulse misses of the source."""
+    pulse_eye = eye(params, "prbs7")
+    return pulse_eye.width - source_deficit_ui(params, pulse_eye)
 
 
 def crossing_slope_v_per_ui(params, pattern="prbs7"):

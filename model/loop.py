@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.plant import BITS_PER_WORD, CODES, E0
+from model.plant import BITS_PER_WORD, CODE_LEAD_UI, CODES, E0
 
 # the logic's own pipeline: the code from update u's vote is put out from update u + 1 + this
 # (doc/logic.md, "Pipeline and latency")
@@ -108,12 +108,12 @@ def locked_filter(plant, ppm, mode="narrow"):
 def latency_updates(params):
     """Loop latency of the phase-only loop, rounded up to whole updates.
 
-    The code from update u's vote is at the pins from the capture of the last word of update
-    u + LOGIC_PIPELINE_UPDATES, which is 64 UI plus the analog latency after the end of that word's
-    first sample, and settles settle_ui later. The phase-only loop uses it from update u + 1 + latency.
+    The code from update u's vote is at the pins CODE_LEAD_UI before the capture of the first word
+    of update u + 1 + LOGIC_PIPELINE_UPDATES, which is 2.5 words after the capture of update u's last
+    word, and settles settle_ui later. The phase-only loop uses it from update u + 1 + latency.
     """
-    delay = LOGIC_PIPELINE_UPDATES + (BITS_PER_WORD + params.latency_analog_ui + params.settle_ui) / UPDATE_BITS
-    return int(math.ceil(delay)) - 1
+    delay = LOGIC_PIPELINE_UPDATES + (params.latency_analog_ui + params.settle_ui - CODE_LEAD_UI) / UPDATE_BITS
+    return max(0, int(math.ceil(delay)))
 
 
 @dataclass

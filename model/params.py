@@ -3,6 +3,7 @@
 import json
 import math
 from dataclasses import dataclass
+from typing import Optional
 
 import numpy as np
 
@@ -27,6 +28,8 @@ class Params:
     pulse_volts: np.ndarray
     pulse_offset_v: float
     pulse_fit_rms_mv: float
+    source_eye_ui: float
+    source_bits: int
     bit_start_ui: float
     window_ps: float
     sensitivity_mv: float
@@ -36,11 +39,20 @@ class Params:
     clk_e_rise_ui: np.ndarray
     clk_e_fall_ui: np.ndarray
     settle_ui: float
-    rj_rms_ps: float
-    ripple_codes: np.ndarray
-    ripple_vcc_ui_per_mv: np.ndarray
-    ripple_vdd_ui_per_mv: np.ndarray
+    spacing_mismatch_ui: Optional[float]
+    rj_rms_ps: Optional[float]
+    ripple_codes: Optional[np.ndarray]
+    ripple_vcc_ui_per_mv: Optional[np.ndarray]
+    ripple_vdd_ui_per_mv: Optional[np.ndarray]
     latency_analog_ui: float
+
+    @property
+    def has_noise(self):
+        return self.rj_rms_ps is not None
+
+    @property
+    def has_ripple(self):
+        return self.ripple_codes is not None
 
     @property
     def ui_s(self):
@@ -58,6 +70,9 @@ def _flatten(tree, prefix, out, where):
     for key, value in tree.items():
         name = f"{prefix}{key}"
         if isinstance(value, dict):
+            if not value:
+                # kept so that an empty optional section is told from an absent one
+                out[name] = value
             _flatten(value, name + ".", out, where)
         else:
             if name in out:
@@ -97,6 +112,26 @@ class _Reader:
             raise ParamsError(f"{self.where}: {key} = {value} must exceed {above}")
         return value
 
+    def whole(self, key, low=None):
+        value = self.number(key, low=low)
+        if value != math.floor(value):
+            raise ParamsError(f"{self.where}: {key} = {value} must be a whole number")
+        return int(value)
+
+    def section(self, name, keys):
+        """True when every key of an optional section is given, False when none is; a part is an error."""
+        if name in self.flat:
+            raise ParamsError(f"{self.where}: {name} must be an object holding {', '.join(keys)}, "
+                              f"not {self.flat[name]!r}")
+        given = [key for key in keys if f"{name}.{key}" in self.flat]
+        if given and len(given) < len(keys):
+            missing = ", ".join(f"{name}.{key}" for key in keys if key not in given)
+            raise ParamsError(f"{self.where}: section {name} lacks {missing}")
+        stray = [key for key in self.flat if key.startswith(name + ".") and key[len(name) + 1:] not in keys]
+        if stray:
+            raise ParamsError(f"{self.where}: unknown key {stray[0]}")
+        return bool(given)
+
     def array(self, key, length=None, min_length=1):
         value = self.raw(key)
         if not isinstance(value, list):
@@ -125,11 +160,20 @@ def parse(tree, where="model parameters"):
     if source not in SOURCES:
         raise ParamsError(f"{where}: source is {source!r}, one of {', '.join(SOURCES)} expected")
 
-    ripple_codes = read.array("ripple.codes")
-    if np.any(ripple_codes != np.round(ripple_codes)) or np.any(ripple_codes < 0) or np.any(ripple_codes >= CODES):
-        raise ParamsError(f"{where}: ripple.codes must be whole codes from 0 to 127")
-    if len(np.unique(np.mod(ripple_codes, 32))) != len(ripple_codes):
-        raise ParamsError(f"{where}: ripple.codes repeat a code modulo 32")
+    # noise, ripple and spacing are optional sections, but a section is given whole or not at all
+    noise = read.section("noise", ("rj_rms_ps",))
+    ripple = read.section("ripple", ("codes", "vcc_ui_per_mv", "vdd_ui_per_mv"))
+    spacing = read.section("spacing", ("mismatch_ui",))
+    ripple_codes = ripple_vcc = ripple_vdd = None
+    if ripple:
+        ripple_codes = read.array("ripple.codes")
+        if np.any(ripple_codes != np.round(ripple_codes)) or np.any(ripple_codes < 0) or \
+                np.any(ripple_codes >= CODES):
+            raise ParamsError(f"{where}: ripple.codes must be whole codes from 0 to 127")
+        if len(np.unique(np.mod(ripple_codes, 32))) != len(ripple_codes):
+            raise ParamsError(f"{where}: ripple.codes repeat a code modulo 32")
+        ripple_vcc = read.array("ripple.vcc_ui_per_mv", len(ripple_codes))
+        ripple_vdd = read.array("ripple.vdd_ui_per_mv", len(ripple_codes))
 
     params = Params(
         path=where,
@@ -142,6 +186,8 @@ def parse(tree, where="model parameters"):
         pulse_volts=read.array("pulse.volts", min_length=4),
         pulse_offset_v=read.number("pulse.offset_v"),
         pulse_fit_rms_mv=read.number("pulse.fit_rms_mv", low=0.0),
+        source_eye_ui=read.number("pulse.source_eye_ui", low=0.0, high=1.0),
+        source_bits=read.whole("pulse.source_bits", low=1),
         bit_start_ui=read.number("bit_start_ui"),
         window_ps=read.number("sampler.window_ps", low=0.0),
         sensitivity_mv=read.number("sampler.sensitivity_mv", low=0.0),
@@ -151,10 +197,11 @@ def parse(tree, where="model parameters"):
         clk_e_rise_ui=read.array("interpolator.clk_e_rise_ui", CODES),
         clk_e_fall_ui=read.array("interpolator.clk_e_fall_ui", CODES),
         settle_ui=read.number("interpolator.settle_ui", low=0.0),
-        rj_rms_ps=read.number("noise.rj_rms_ps", low=0.0),
+        spacing_mismatch_ui=read.number("spacing.mismatch_ui", low=0.0) if spacing else None,
+        rj_rms_ps=read.number("noise.rj_rms_ps", low=0.0) if noise else None,
         ripple_codes=ripple_codes,
-        ripple_vcc_ui_per_mv=read.array("ripple.vcc_ui_per_mv", len(ripple_codes)),
-        ripple_vdd_ui_per_mv=read.array("ripple.vdd_ui_per_mv", len(ripple_codes)),
+        ripple_vcc_ui_per_mv=ripple_vcc,
+        ripple_vdd_ui_per_mv=ripple_vdd,
         latency_analog_ui=read.number("latency.analog_ui", low=0.0),
     )
     if params.pulse_dt_ui * (len(params.pulse_volts) - 1) < 1.0:

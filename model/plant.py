@@ -17,6 +17,10 @@ TABLE_STEPS = 512
 WAVE_STEPS = 2048
 BIT_MAP = Path(__file__).resolve().parents[1] / "doc" / "bit_map.md"
 
+# The logic registers its interpolator lines on the rising edge of wclk and captures the lines on
+# the falling edge, so the code given for a word is at the pins half a word before that word's capture.
+CODE_LEAD_UI = BITS_PER_WORD / 2
+
 # samplers in time order within one clock period: D1, E1, D0, E0
 D1, E1, D0, E0 = range(4)
 # order of sampler_offset_mv and phase_shift_ui, as in the parameter file
@@ -174,16 +178,25 @@ class Plant:
             thresholds[sampler] = sampler_offset_mv[index] * 1e-3
         self.phases = (phases + shift[:, None]).ravel()
         self.threshold = thresholds[self.sampler]
-        vcc = ripple_per_code(params.ripple_codes, params.ripple_vcc_ui_per_mv)
-        vdd = ripple_per_code(params.ripple_codes, params.ripple_vdd_ui_per_mv)
-        self.ripple_ui = 0.5 * (ripple_mvpp * vcc + ripple_vdd_mvpp * vdd)
+        if params.has_ripple:
+            vcc = ripple_per_code(params.ripple_codes, params.ripple_vcc_ui_per_mv)
+            vdd = ripple_per_code(params.ripple_codes, params.ripple_vdd_ui_per_mv)
+            self.ripple_ui = 0.5 * (ripple_mvpp * vcc + ripple_vdd_mvpp * vdd)
+        elif ripple_mvpp or ripple_vdd_mvpp:
+            raise PlantError("ripple was asked for, but the parameter file gives no ripple figures")
+        else:
+            self.ripple_ui = np.zeros(CODES)
         self.has_ripple = bool(np.any(self.ripple_ui))
 
-        # which code call each sample sees: the code of call w is at the pins from the capture of word
-        # w - 1, and settles settle_ui later; samples of word w are captured latency.analog_ui after the first
+        # which code call each sample sees: the code of call w is at the pins CODE_LEAD_UI before the
+        # capture of word w and settles settle_ui later; samples of word w are captured
+        # latency.analog_ui after its first
         within = np.tile(np.array([0.0, 0.5, 1.0, 1.5]), CYCLES_PER_WORD) + self.sample_base
-        delay = params.latency_analog_ui + params.settle_ui
-        lag = (1 + np.floor((within - delay) / BITS_PER_WORD)).astype(np.int64)
+        delay = params.latency_analog_ui + params.settle_ui - CODE_LEAD_UI
+        lag = np.floor((within - delay) / BITS_PER_WORD).astype(np.int64)
+        if np.any(lag > 0):
+            raise PlantError("latency.analog_ui and settle_ui are too short: a sample would see the code "
+                             "of a word not yet asked for")
         self.lags, self.lag_counts = np.unique(lag, return_counts=True)
         self.max_lag = int(-self.lags.min())
 

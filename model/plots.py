@@ -23,10 +23,12 @@ def _save(figure, path):
 
 
 def eye_and_bathtub(params, eye, charges, path):
+    """The pulse's eye, and the bathtub of that eye less the source deficit on each side."""
     pulse = eye_model.Pulse(params)
     bits = eye_model.pattern_bits("prbs7")
     theta = eye.centre + np.linspace(-1.0, 1.0, 161)
     volts = eye_model.fold(pulse, bits, theta)
+    charged = eye_model.Eye(eye.left + charges.half_deficit, eye.right - charges.half_deficit, eye.height_v)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.5), sharex=True)
     top.plot(theta - eye.centre, 1e3 * volts.T, color="tab:blue", linewidth=0.4, alpha=0.35)
     sensitivity = params.sensitivity_mv
@@ -34,17 +36,22 @@ def eye_and_bathtub(params, eye, charges, path):
         top.axhline(level, color="tab:red", linewidth=0.8)
     for edge in (eye.left, eye.right):
         top.axvline(edge - eye.centre, color="tab:red", linewidth=0.8, linestyle="--")
+    for edge in (charged.left, charged.right):
+        top.axvline(edge - eye.centre, color="black", linewidth=0.8)
     top.set_ylabel("sampler input (mV)")
-    top.set_title(f"PRBS7 eye from the pulse response, {eye.width:.3f} UI at +-{sensitivity:g} mV\n{_label(params)}",
-                  fontsize=9)
+    top.set_title(f"PRBS7 eye from the pulse response, {eye.width:.3f} UI at +-{sensitivity:g} mV (dashed),\n"
+                  f"{charged.width:.3f} UI less the source deficit (solid); {_label(params)}", fontsize=9)
     phase = np.linspace(eye.left, eye.right, 201)
-    rate = eye_model.bathtub(eye, charges.sigma_ui, phase)
-    bottom.semilogy(phase - eye.centre, np.maximum(rate, 1e-30), color="tab:blue")
+    bottom.semilogy(phase - eye.centre, np.maximum(eye_model.bathtub(eye, charges.sigma_ui, phase), 1e-30),
+                    color="tab:blue", linestyle="--", linewidth=0.8, label="pulse eye")
+    bottom.semilogy(phase - eye.centre, np.maximum(eye_model.bathtub(charged, charges.sigma_ui, phase), 1e-30),
+                    color="black", label=f"less the source deficit, {2 * charges.half_deficit:.3f} UI")
     bottom.axhline(1e-12, color="gray", linewidth=0.8, linestyle=":")
     bottom.set_ylim(1e-20, 1)
     bottom.set_xlim(-1, 1)
     bottom.set_xlabel("sampling phase from the eye centre (UI)")
     bottom.set_ylabel(f"error rate, {charges.sigma_ui * params.ui_ps:.2f} ps rms")
+    bottom.legend(fontsize=7, loc="lower center")
     _save(figure, path)
 
 
@@ -63,17 +70,25 @@ def tolerance_curve(curve, params, path):
     _save(figure, path)
 
 
-def transfer_curve(frequencies, gains, bandwidth, params, path):
+def transfer_curve(transfer, params, path):
+    """Transfer from every start code, the one with the highest bandwidth drawn heavy."""
     figure, axis = plt.subplots(figsize=(5.5, 3.6))
-    relative = np.asarray(gains) - gains[0]
-    axis.semilogx(frequencies, relative, "o-", color="tab:blue", label="0.15 UIpp, narrow mode")
+    relative = transfer.gains_db - transfer.gains_db[:, :1]
+    worst = transfer.bandwidth_index
+    for index, code in enumerate(transfer.start_codes):
+        if index != worst:
+            axis.semilogx(transfer.frequencies, relative[index], "-", color="tab:gray", linewidth=0.6, alpha=0.6)
+    axis.semilogx(transfer.frequencies, relative[worst], "o-", color="tab:blue",
+                  label=f"start code {transfer.start_codes[worst]}, 0.15 UIpp, narrow mode")
     axis.axhline(-3.0, color="gray", linewidth=0.8, linestyle=":")
-    axis.axvline(bandwidth, color="tab:red", linewidth=0.8, linestyle="--", label=f"-3 dB at {bandwidth / 1e3:.1f} kHz")
+    axis.axvline(transfer.bandwidth_hz, color="tab:red", linewidth=0.8, linestyle="--",
+                 label=f"-3 dB at {transfer.bandwidth_hz / 1e3:.1f} kHz, highest of "
+                       f"{len(transfer.start_codes)} start codes (gray)")
     axis.set_xlabel("jitter frequency (Hz)")
     axis.set_ylabel("transfer (dB from the lowest frequency)")
     axis.set_title(f"Jitter transfer\n{_label(params)}", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7)
     _save(figure, path)
 
 

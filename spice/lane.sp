@@ -10,24 +10,14 @@ xterm rx_p rx_n vcc gnd termination
 xlim rx_p rx_n din_p din_n vcc gnd vbn limiter
 xbias iref vbn vcc vdd gnd bias
 
-* interpolators, the edge one turned by 90 degrees
-xpid ck_i_p ck_i_n ck_q_p ck_q_n phase_sign_i phase_sign_q
+* clocks, samplers and first divider
+xclk ck_i_p ck_i_n ck_q_p ck_q_n phase_sign_i phase_sign_q
 + phase_cell0 phase_cell1 phase_cell2 phase_cell3 phase_cell4 phase_cell5 phase_cell6 phase_cell7 phase_cell8 phase_cell9 phase_cell10 phase_cell11 phase_cell12 phase_cell13 phase_cell14 phase_cell15 phase_cell16 phase_cell17 phase_cell18 phase_cell19 phase_cell20 phase_cell21 phase_cell22 phase_cell23 phase_cell24 phase_cell25 phase_cell26 phase_cell27 phase_cell28 phase_cell29 phase_cell30 phase_cell31
-+ clkd_p clkd_n vcc vdd gnd vbn phase_interpolator
-xpie ck_q_p ck_q_n ck_i_n ck_i_p phase_sign_i phase_sign_q
-+ phase_cell0 phase_cell1 phase_cell2 phase_cell3 phase_cell4 phase_cell5 phase_cell6 phase_cell7 phase_cell8 phase_cell9 phase_cell10 phase_cell11 phase_cell12 phase_cell13 phase_cell14 phase_cell15 phase_cell16 phase_cell17 phase_cell18 phase_cell19 phase_cell20 phase_cell21 phase_cell22 phase_cell23 phase_cell24 phase_cell25 phase_cell26 phase_cell27 phase_cell28 phase_cell29 phase_cell30 phase_cell31
-+ clke_p clke_n vcc vdd gnd vbn phase_interpolator
++ din_p din_n sd0_p sd0_n sd1_p sd1_n se0_p se0_n se1_p se1_n c2i_p c2i_n c2q_p c2q_n
++ vcc vdd gnd vbn clock_pair
 
-* samplers
-xsd0 din_p din_n clkd_p clkd_n sd0_p sd0_n vcc gnd vbn sampler
-xsd1 din_p din_n clkd_n clkd_p sd1_p sd1_n vcc gnd vbn sampler
-xse0 din_p din_n clke_p clke_n se0_p se0_n vcc gnd vbn sampler
-xse1 din_p din_n clke_n clke_p se1_p se1_n vcc gnd vbn sampler
-
-* divider chain, and the dummy that gives clk_e the same load
-xdiv1 clkd_p clkd_n c2i_p c2i_n c2q_p c2q_n vcc gnd vbn divider
+* second divider
 xdiv2 c2i_p c2i_n c4i_p c4i_n c4q_p c4q_n vcc gnd vbn divider
-xdivx clke_p clke_n dxi_p dxi_n dxq_p dxq_n vcc gnd vbn divider
 
 * demultiplexers
 xdm_d0 sd0_p sd0_n c2q_p c2q_n c4q_p c4q_n d0q0_p d0q0_n d0q1_p d0q1_n d0q2_p d0q2_n d0q3_p d0q3_n vcc gnd vbn demux_1to4
@@ -55,51 +45,40 @@ xcv_e1q3 e1q3_p e1q3_n edge7 vcc vdd gnd vbn cml_to_cmos
 xwcd c4q_n c4q_p word_clk vcc vdd gnd vbn word_clock_driver
 
 * wire between blocks
-xcw0 din_p gnd cparasitic c=30f   $ limiter to four samplers, 150 um
-xcw1 din_n gnd cparasitic c=30f
-xcw2 clkd_p gnd cparasitic c=40f   $ interpolator to samplers and divider, 200 um
-xcw3 clkd_n gnd cparasitic c=40f
-xcw4 clke_p gnd cparasitic c=40f   $ same run as clk_d
-xcw5 clke_n gnd cparasitic c=40f
-xcw6 sd0_p gnd cparasitic c=20f   $ sampler to demultiplexer, 100 um
-xcw7 sd0_n gnd cparasitic c=20f
-xcw8 sd1_p gnd cparasitic c=20f
-xcw9 sd1_n gnd cparasitic c=20f
-xcw10 se0_p gnd cparasitic c=20f
-xcw11 se0_n gnd cparasitic c=20f
-xcw12 se1_p gnd cparasitic c=20f
-xcw13 se1_n gnd cparasitic c=20f
-xcw14 c2i_p gnd cparasitic c=60f   $ divider to demultiplexer clocks, 300 um
-xcw15 c2i_n gnd cparasitic c=60f
-xcw16 c2q_p gnd cparasitic c=60f
-xcw17 c2q_n gnd cparasitic c=60f
-xcw18 c4i_p gnd cparasitic c=60f
-xcw19 c4i_n gnd cparasitic c=60f
-xcw20 c4q_p gnd cparasitic c=60f
-xcw21 c4q_n gnd cparasitic c=60f
-xcw22 dxi_p gnd cparasitic c=60f   $ dummy divider loaded as the real one
-xcw23 dxi_n gnd cparasitic c=60f
-xcw24 dxq_p gnd cparasitic c=60f
-xcw25 dxq_n gnd cparasitic c=60f
-xcw26 data0 gnd cparasitic c=20f   $ converter to demultiplexer, 100 um
-xcw27 data1 gnd cparasitic c=20f
-xcw28 data2 gnd cparasitic c=20f
-xcw29 data3 gnd cparasitic c=20f
-xcw30 data4 gnd cparasitic c=20f
-xcw31 data5 gnd cparasitic c=20f
-xcw32 data6 gnd cparasitic c=20f
-xcw33 data7 gnd cparasitic c=20f
-xcw34 edge0 gnd cparasitic c=20f
-xcw35 edge1 gnd cparasitic c=20f
-xcw36 edge2 gnd cparasitic c=20f
-xcw37 edge3 gnd cparasitic c=20f
-xcw38 edge4 gnd cparasitic c=20f
-xcw39 edge5 gnd cparasitic c=20f
-xcw40 edge6 gnd cparasitic c=20f
-xcw41 edge7 gnd cparasitic c=20f
+xcw_din_p din_p gnd cparasitic c=30f   $ limiter to four samplers, 150 um
+xcw_din_n din_n gnd cparasitic c=30f
+xcw_c4i_p c4i_p gnd cparasitic c=60f   $ divider to demultiplexer clocks, 300 um
+xcw_c4i_n c4i_n gnd cparasitic c=60f
+xcw_c4q_p c4q_p gnd cparasitic c=60f
+xcw_c4q_n c4q_n gnd cparasitic c=60f
+xcw_data0 data0 gnd cparasitic c=20f   $ converter to demultiplexer, 100 um
+xcw_data1 data1 gnd cparasitic c=20f
+xcw_data2 data2 gnd cparasitic c=20f
+xcw_data3 data3 gnd cparasitic c=20f
+xcw_data4 data4 gnd cparasitic c=20f
+xcw_data5 data5 gnd cparasitic c=20f
+xcw_data6 data6 gnd cparasitic c=20f
+xcw_data7 data7 gnd cparasitic c=20f
+xcw_edge0 edge0 gnd cparasitic c=20f
+xcw_edge1 edge1 gnd cparasitic c=20f
+xcw_edge2 edge2 gnd cparasitic c=20f
+xcw_edge3 edge3 gnd cparasitic c=20f
+xcw_edge4 edge4 gnd cparasitic c=20f
+xcw_edge5 edge5 gnd cparasitic c=20f
+xcw_edge6 edge6 gnd cparasitic c=20f
+xcw_edge7 edge7 gnd cparasitic c=20f
 
 * on-die decoupling
 xdc_vcc vcc gnd cap_cmim w=100u l=100u m=10   $ 150 pF on the 2.5 V rail
 xdc_vdd vdd gnd cap_cmim w=100u l=100u m=4    $ 60 pF on the 1.2 V rail
+
+* 1.2 V rail damper
+* The package's 1 nH against the 60 pF alone rings at 650 MHz with a Q near 8. Behind
+* sqrt(1 nH / 60 pF) = 4 ohm, thirteen times that capacitance turns the ring into a
+* resistor and lets the 4 ns power-up ramp end without overshoot. The MOS capacitors
+* sit under the MIM plates. They charge through the 4 ohm with a time constant of
+* about 3 ns, so the rail sits up to 20 mV low for a few ns after the ramp.
+xrd_vdd vdd vdd_damp gnd rppd w=50u l=0.5u                        $ 3.8 to 4.3 ohm over the corners
+xcd_vdd gnd vdd_damp gnd gnd sg13_lv_nmos w=10u l=5u ng=1 m=1200  $ 800 pF in 60000 um2, gate at most vdd
 
 .ends lane

@@ -21,13 +21,17 @@ VCC = 2.5
 RAMP = 40e-12
 STEP = 5e-12
 FIRST_RISE = 1e-9
-EDGES = 28
+STOP = 17.5e-9                  # the bench's run ends here
+EDGES = 21                      # clk rising edges before it
 FIRST_LOAD = 7                  # clk edge of the first complete word
 STROBE_DELAY = 150e-12          # wclk rise after the load edge
 EARLY_OUT = 100e-12             # word outputs of lines 0 to 7 after the load edge
 LATE_OUT = 180e-12              # and of lines 8 to 15
+MIDDLE_OUT = 140e-12            # every line but the earliest and latest, where a test sets them
 LINE_BEFORE = 150e-12           # line edges into even bits, before the clk fall
 LINE_AFTER = 120e-12            # line edges into odd bits, after the clk fall
+EARLIER = 20e-12                # one line's edges moved earlier
+LATER = 35e-12                  # and another's later
 CURRENT = 2e-3                  # into the IP's rail
 VDD_UP = 0.5e-9                 # die rails ramp from zero over these times
 VCC_UP = 0.2e-9
@@ -78,9 +82,13 @@ def bump(time, at, peak):
 
 
 def build(flip=None, swap=None, outputs=(EARLY_OUT, LATE_OUT), lines=(LINE_BEFORE, LINE_AFTER),
-          peaks=(IP_PEAK, IP_SECOND)):
-    """Waveforms of an ideal demultiplexer; flip = (word, line, bit), swap = (word, word)."""
-    time = np.arange(0, FIRST_RISE + (EDGES - 0.25) * PERIOD, STEP)
+          peaks=(IP_PEAK, IP_SECOND), first_load=FIRST_LOAD, line_shift=None, line_outputs=None):
+    """Waveforms of an ideal demultiplexer; flip = (word, line, bit), swap = (word, word).
+
+    line_shift moves every edge of the lines it names, and line_outputs sets the
+    output delay of the lines it names, both as {line: seconds}.
+    """
+    time = np.arange(0, STOP, STEP)
     rises = FIRST_RISE + PERIOD * np.arange(EDGES)
     waves = {}
 
@@ -89,19 +97,22 @@ def build(flip=None, swap=None, outputs=(EARLY_OUT, LATE_OUT), lines=(LINE_BEFOR
         clock += [(rise, 1), (rise + PERIOD / 2, 0)]
     waves['clk'] = ramp_wave(time, clock, 0)
 
-    loads = list(range(FIRST_LOAD, EDGES, BITS))
+    # a word whose strobe would fall after the run ends is left out of loads
+    starts = range(first_load, EDGES, BITS)
+    loads = [load for load in starts if rises[load] + STROBE_DELAY + 4 * PERIOD + RAMP < STOP]
     strobe = []
-    for load in loads:
+    for load in starts:
         strobe += [(rises[load] + STROBE_DELAY, 1), (rises[load] + STROBE_DELAY + 4 * PERIOD, 0)]
     waves['wclk'] = ramp_wave(time, strobe, 0)
 
     # bit n is taken on rise n; it starts near the fall before it
     sent = [demux_check.prbs7(EDGES, demux_check.line_offset(k)) for k in range(LINES)]
     for k in range(LINES):
+        shift = (line_shift or {}).get(k, 0.0)
         changes = []
         for n in range(1, EDGES):
             fall = FIRST_RISE + (n - 0.5) * PERIOD
-            changes.append((fall - lines[0] if n % 2 == 0 else fall + lines[1], sent[k][n]))
+            changes.append((shift + (fall - lines[0] if n % 2 == 0 else fall + lines[1]), sent[k][n]))
         waves['d%d' % k] = ramp_wave(time, changes, sent[k][0])
 
     words = [[[sent[k][load - (BITS - 1) + j] for j in range(BITS)] for k in range(LINES)]
@@ -114,6 +125,7 @@ def build(flip=None, swap=None, outputs=(EARLY_OUT, LATE_OUT), lines=(LINE_BEFOR
         words[word][line][bit] ^= 1
     for k in range(LINES):
         delay = outputs[0] if k < LINES // 2 else outputs[1]
+        delay = (line_outputs or {}).get(k, delay)
         for j in range(BITS):
             changes = [(rises[load] + delay, words[index][k][j]) for index, load in enumerate(loads)]
             waves['q%d_%d' % (k, j)] = ramp_wave(time, changes, 0)
@@ -284,6 +296,34 @@ def test_words_output_window_in_both_orders():
         assert late == pytest.approx(LATE_OUT - STROBE_DELAY, abs=2e-12)
 
 
+@pytest.mark.parametrize('early_line, late_line, earlier, later',
+                         [(3, 11, EARLIER, LATER), (11, 3, LATER, EARLIER), (15, 6, EARLIER, LATER),
+                          (6, 15, LATER, EARLIER)])
+def test_line_timing_takes_the_worst_line(early_line, late_line, earlier, later):
+    time, waves, _ = build(line_shift={early_line: -earlier, late_line: later})
+    early, late = demux_check.line_timing(time, waves, RAIL)
+    assert early == pytest.approx(-LINE_BEFORE - earlier, abs=2e-12)
+    assert late == pytest.approx(LINE_AFTER + later, abs=2e-12)
+
+
+@pytest.mark.parametrize('first_line, last_line', [(5, 12), (12, 5), (14, 2), (2, 14)])
+def test_output_window_takes_the_worst_line(first_line, last_line):
+    delays = {k: MIDDLE_OUT for k in range(LINES)}
+    delays[first_line], delays[last_line] = EARLY_OUT, LATE_OUT
+    time, waves, _ = build(line_outputs=delays)
+    errors, _, early, late, _ = demux_check.words(time, waves, RAIL)
+    assert errors == 0
+    assert early == pytest.approx(EARLY_OUT - STROBE_DELAY, abs=2e-12)
+    assert late == pytest.approx(LATE_OUT - STROBE_DELAY, abs=2e-12)
+
+
+def test_words_too_few_fail():
+    time, waves, count = build(first_load=12)
+    assert count == demux_check.WORDS - 1
+    with pytest.raises(demux_check.CheckError, match='complete words'):
+        demux_check.words(time, waves, RAIL)
+
+
 def test_save_block_and_deck_update():
     deck = 'bench\n' + run_deck().replace('.end\n', '.control\ntran 1p 1n\n.endc\n.end\n')
     block = demux_check.save_block(deck, [CELLS])
@@ -333,6 +373,28 @@ def test_known_answer_other_order(tmp_path):
     assert figures['line_late_ps'] == pytest.approx(LINE_AFTER * 1e12, abs=2)
     assert figures['lv_max_v'] == pytest.approx(IP_PEAK, abs=1e-3)
     assert 'xdivider.xm1' in output
+
+
+def test_known_answer_worst_lines(tmp_path):
+    delays = {k: MIDDLE_OUT for k in range(LINES)}
+    delays[9], delays[4] = EARLY_OUT, LATE_OUT
+    folder_with(tmp_path, line_shift={13: -LATER, 7: EARLIER}, line_outputs=delays)
+    code, figures, output = run(tmp_path)
+    assert code == 0, output
+    assert figures['bit_errors'] == 0
+    assert figures['word_out_early_ps'] == pytest.approx((EARLY_OUT - STROBE_DELAY) * 1e12, abs=2)
+    assert figures['word_out_late_ps'] == pytest.approx((LATE_OUT - STROBE_DELAY) * 1e12, abs=2)
+    assert figures['line_early_ps'] == pytest.approx(-(LINE_BEFORE + LATER) * 1e12, abs=2)
+    assert figures['line_late_ps'] == pytest.approx((LINE_AFTER + EARLIER) * 1e12, abs=2)
+
+
+def test_too_few_words_fail(tmp_path):
+    folder_with(tmp_path, first_load=12)
+    code, figures, message = run(tmp_path)
+    assert code == 2
+    assert message.startswith('demux_check:')
+    assert not figures
+    assert 'complete words' in message
 
 
 def test_flipped_bit(tmp_path):

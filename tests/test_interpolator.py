@@ -33,7 +33,7 @@ def synthetic_run(codes, phase_ui, first=1e-9, dwell=0.6e-9, tau=0.0, step=2e-12
     decay = np.exp(-since / tau) if tau > 0 else np.zeros_like(since)
     phase = target - jump * decay * (window > 0)
 
-    names = ["time", "v(ck_i_p_src)", "v(ck_i_n_src)", "v(clkd_p)", "v(clkd_n)", "v(clke_p)", "v(clke_n)",
+    names = ["time", "v(ck_i_p_src)", "v(ck_i_n_src)", "v(xclk.clkd_p)", "v(xclk.clkd_n)", "v(xclk.clke_p)", "v(xclk.clke_n)",
              "v(sign_i)", "v(sign_q)"] + [f"v(c{j})" for j in range(32)]
     columns = [time, 2.3 + 0.1 * np.sin(OMEGA * time), 2.3 - 0.1 * np.sin(OMEGA * time)]
     clock_d = np.sin(OMEGA * (time - phase * UI))
@@ -203,6 +203,33 @@ def test_sweep_in_two_parts_gives_the_phases_of_one_run():
     assert split["clk_d_rise_ui"][37] == pytest.approx(phases[37], abs=2e-3)
 
 
+def test_sweep_with_a_stride_fills_in_the_codes_between():
+    phases = ideal() + 0.004 * np.sin(np.arange(128) / 9.0)
+    measured = list(range(0, 128, 4))
+    thin = pi.sweep(synthetic_run(measured + [0], phases, dwell=0.7e-9, tau=5e-12), stride=4)
+    assert thin["codes"] == measured and len(thin["clk_d_rise_ui"]) == 32
+    filled = pi.fill_codes(thin["codes"], thin["clk_d_rise_ui"])
+    assert len(filled) == 128
+    assert filled[36] == pytest.approx(phases[36], abs=2e-3)
+    assert filled[38] == pytest.approx((phases[36] + phases[40]) / 2, abs=2e-3)
+    assert filled[126] == pytest.approx(np.mod(phases[124] + 2 * pi.STEP_UI, 2.0), abs=3e-3)
+    with pytest.raises(pi.PhaseError):
+        pi.sweep(synthetic_run(measured + [0], phases), stride=1)
+
+
+def test_fill_codes_of_a_known_line_and_bad_tables():
+    codes = list(range(0, 128, 8))
+    line = np.mod(1.9 + np.array(codes) * pi.STEP_UI, 2.0)
+    filled = pi.fill_codes(codes, line)
+    assert filled == pytest.approx(list(np.mod(1.9 + np.arange(128) * pi.STEP_UI, 2.0)), abs=1e-9)
+    with pytest.raises(pi.PhaseError, match="turn"):
+        pi.fill_codes(codes, line[::-1])
+    with pytest.raises(pi.PhaseError, match="rise"):
+        pi.fill_codes([4] + codes[1:], line)
+    with pytest.raises(pi.PhaseError):
+        pi.fill_codes(codes, np.append(line[:-1], np.nan))
+
+
 def test_sweep_parts_must_join_and_cover_every_code():
     phases = ideal()
     first = synthetic_run(list(range(65)), phases)
@@ -223,7 +250,7 @@ def test_spacing_and_ripple_need_their_raw_files(tmp_path):
 
 def test_missing_vector_fails():
     data = synthetic_run(sweep_codes(), ideal())
-    names = [n for n in data.names if n != "v(clke_n)"]
+    names = [n for n in data.names if n != "v(xclk.clke_n)"]
     keep = [data.names.index(n) for n in names]
     with pytest.raises(raw.RawError):
         pi.sweep(raw.Raw(names, data.data[:, keep]))
@@ -297,7 +324,7 @@ def ripple_data(clock_pp_s, output_pp_s, tone_v=0.05, toggle=True):
         output = np.sin(np.pi * (time - 60e-12 - shift - extra) / PERIOD) if toggle else np.ones_like(time)
         die = 2.5 + np.zeros_like(time)
         pin = die + tone_v / 2 * modulation
-        names += [f"v({name}_ck_p)", f"v({name}_ck_n)", f"v({name}_q_p)", f"v({name}_q_n)",
+        names += [f"v(x{name}.xclk.clkd_p)", f"v(x{name}.xclk.clkd_n)", f"v({name}_q_p)", f"v({name}_q_n)",
                   f"v({name}_{rail})", f"v({name}_{rail}_die)"]
         columns += [1.5 + 0.1 * clock, 1.5 - 0.1 * clock, 2.3 + 0.1 * output, 2.3 - 0.1 * output, pin, die]
     return raw.Raw(names, np.column_stack(columns))
@@ -329,7 +356,8 @@ def test_ripple_table_takes_each_case_from_the_part_that_holds_it():
     table = pi.ripple_table([whole], 2.5e-9, 12.5e-9)
     parts = []
     for rail, code in pi.RIPPLE_CASES:
-        keep = [0] + [i for i, name in enumerate(whole.names) if name.startswith(f"v({rail}{code}_")]
+        keep = [0] + [i for i, name in enumerate(whole.names)
+                      if name.startswith((f"v({rail}{code}_", f"v(x{rail}{code}."))]
         parts.append(raw.Raw([whole.names[i] for i in keep], whole.data[:, keep]))
     assert pi.ripple_table(parts[::-1], 2.5e-9, 12.5e-9) == table
     with pytest.raises(pi.PhaseError, match="not one"):

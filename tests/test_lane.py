@@ -104,17 +104,6 @@ def test_pads_follow_the_cap_corner():
     assert not any(line.lower().startswith("c") for line in text.splitlines())
 
 
-def test_without_self_heating_sets_selft_on_every_hbt_call():
-    text = "xq1 c b e 0 npn13G2 Nx=2 $ pair\nxm1 d g s 0 sg13_lv_nmos w=1u l=1u\n* npn13G2 comment\n"
-    out = lane.without_self_heating(text).splitlines()
-    assert out[0] == "xq1 c b e 0 npn13G2 Nx=2 selft=0"
-    assert out[1] == "xm1 d g s 0 sg13_lv_nmos w=1u l=1u"
-    with pytest.raises(lane.BenchError):
-        lane.without_self_heating("xq1 c b e 0 npn13G2 selft=1\n")
-
-
-# front end cut from the lane
-
 def test_front_subcircuit_keeps_the_lane_wiring():
     text = (ROOT / "spice/lane.sp").read_text()
     ports, front = lane.front_subcircuit(text)
@@ -129,13 +118,14 @@ def test_front_subcircuit_keeps_the_lane_wiring():
         assert original[line.split()[0].lower()] == line
     assert "din_p" not in ports and "rx_p" in ports and "data0" not in ports
     wired = [line.split()[1] for line in body if "cparasitic" in line]
-    assert "din_p" in wired and "clkd_p" in wired and "sd0_p" in wired and "c2i_p" in wired
+    assert sorted(wired) == ["din_n", "din_p"]
+    assert "xclk" in names
     assert "data0" not in wired and "c4q_p" not in wired
 
 
 def test_front_subcircuit_fails_on_a_missing_block():
-    text = (ROOT / "spice/lane.sp").read_text().replace("xsd1 ", "xsdx ")
-    with pytest.raises(lane.BenchError, match="xsd1"):
+    text = (ROOT / "spice/lane.sp").read_text().replace("xclk ", "xclx ")
+    with pytest.raises(lane.BenchError, match="xclk"):
         lane.front_subcircuit(text)
 
 
@@ -203,6 +193,40 @@ def test_edge_lines_copied_from_data_lines_fail():
     result, _ = lane.compare(SimpleNamespace(vdd=1.2), sent, stop, run, positions)
     assert result["edge_errors"] == 0
     assert "early" in lane.vote_problem(result)
+    problems = lane.lane_problems((0.5, 0.5), 20.0, 0.9, lane.combine_compares([result, result]))
+    assert len(problems) == 1 and "early" in problems[0]
+
+
+def test_lane_problems_each_in_turn():
+    clean = {"early": 50, "late": 45}
+    assert lane.lane_problems((0.5, 0.5), 20.0, 0.9, clean) == []
+    cases = [(((0.1, 0.5), 20.0, 0.9, clean), "spacing"),
+             (((0.5, 0.5), 20.0, 0.9, {"early": 0, "late": 95}), "late"),
+             (((0.5, 0.5), lane.frame_bound_ui() + 1, 0.9, clean), "frame latency"),
+             (((0.5, 0.5), 20.0, 0.0, clean), "closed")]
+    for arguments, words in cases:
+        problems = lane.lane_problems(*arguments)
+        assert len(problems) == 1 and words in problems[0]
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_worst_margins_over_the_decks_in_both_orders(worse):
+    decks = [{"data0": (100e-12, 300e-12), "edge0": (200e-12, 250e-12)},
+             {"data0": (150e-12, 280e-12), "edge0": (120e-12, 260e-12)}]
+    decks[worse]["data0"] = (40e-12, 90e-12)
+    margins = lane.worst_margins(decks)
+    assert margins["data0"] == (40e-12, 90e-12)
+    assert margins["edge0"] == (120e-12, 250e-12)
+    with pytest.raises(lane.BenchError):
+        lane.worst_margins([decks[0], {"data0": (1, 1)}])
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_worst_stress_over_the_decks_in_both_orders(worse):
+    decks = [(4.1e-9, (1.20, "xlane.a"), (1.10, "xlane.m")), (4.3e-9, (1.25, "xlane.b"), (1.05, "xlane.n"))]
+    decks[worse] = (decks[worse][0], (1.50, "xlane.hot"), (1.30, "xlane.lv"))
+    rails, vce, lv = lane.worst_stress(decks)
+    assert rails == 4.3e-9 and vce == (1.50, "xlane.hot") and lv == (1.30, "xlane.lv")
 
 
 def test_vote_problem_in_both_directions():
@@ -223,12 +247,12 @@ def test_clock_spacing_reads_both_edges_of_the_lane_clocks():
     clk_d = np.sin(2 * np.pi * time / (2 * UI))
     # edge clock 0.5 UI later on its rising edge and 0.56 UI on its falling edge
     clk_e = np.sin(2 * np.pi * (time - 0.53 * UI) / (2 * UI)) + 0.0942
-    run = FakeRun(time, {"xlane.clkd_p": clk_d / 2, "xlane.clkd_n": -clk_d / 2,
-                         "xlane.clke_p": clk_e / 2, "xlane.clke_n": -clk_e / 2})
+    run = FakeRun(time, {"xlane.xclk.clkd_p": clk_d / 2, "xlane.xclk.clkd_n": -clk_d / 2,
+                         "xlane.xclk.clke_p": clk_e / 2, "xlane.xclk.clke_n": -clk_e / 2})
     rise, fall = lane.clock_spacing(run, 0.5e-9, 5e-9)
     assert rise == pytest.approx(0.5, abs=0.005) and fall == pytest.approx(0.56, abs=0.005)
-    swapped = FakeRun(time, {"xlane.clkd_p": clk_e / 2, "xlane.clkd_n": -clk_e / 2,
-                             "xlane.clke_p": clk_d / 2, "xlane.clke_n": -clk_d / 2})
+    swapped = FakeRun(time, {"xlane.xclk.clkd_p": clk_e / 2, "xlane.xclk.clkd_n": -clk_e / 2,
+                             "xlane.xclk.clke_p": clk_d / 2, "xlane.xclk.clke_n": -clk_d / 2})
     rise, fall = lane.clock_spacing(swapped, 0.5e-9, 5e-9)
     assert rise == pytest.approx(1.5, abs=0.005) and fall == pytest.approx(1.44, abs=0.005)
 
@@ -318,24 +342,30 @@ def test_train_reads_one_code_and_fails_otherwise(tmp_path):
 
 # ngspice runs
 
-def shared_corner(tmp_path, cells="* cells\n.subckt a x\nr1 x 0 1k\n.ends a\n"):
+class OwnCorner(SimpleNamespace):
+    def run_folder(self, name):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        return folder
+
+
+def own_corner(tmp_path, cells="* cells\n.subckt a x\nr1 x 0 1k\n.ends a\n"):
     header, netlist = tmp_path / "header.in", tmp_path / "cells.in"
     header.write_text("* tt\n.temp 25\n")
     netlist.write_text(cells)
-    return SimpleNamespace(name="tt", header=header, cells=netlist, spiceinit="set num_threads=1\n",
-                           folder=tmp_path / "bench")
+    return OwnCorner(name="tt", header=header, cells=netlist, spiceinit="set num_threads=1\n",
+                     folder=tmp_path / "bench")
 
 
 @pytest.fixture
-def runs(tmp_path, monkeypatch):
+def runs(monkeypatch):
     calls = []
 
     def fake(folder, deck_name, log_name):
-        calls.append(folder)
+        calls.append((folder, deck_name))
         (folder / log_name).write_text("ran\n")
         return ""
 
-    monkeypatch.setattr(lane, "RUNS", tmp_path / "runs")
     monkeypatch.setattr(lane, "ngspice", fake)
     return calls
 
@@ -343,115 +373,45 @@ def runs(tmp_path, monkeypatch):
 def test_run_deck_puts_the_header_and_cells_after_the_title(tmp_path, runs):
     deck = tmp_path / "block.sp"
     deck.write_text("block testbench\n.param x=1\n.end\n")
-    corner = shared_corner(tmp_path)
+    corner = own_corner(tmp_path)
     folder = lane.run_deck(corner, deck)
+    assert folder == corner.folder / "block"
     lines = (folder / "block.sp").read_text().splitlines()
-    assert lines[:3] == ["block testbench", ".include header.spice", ".include cells.spice"]
+    assert lines[:3] == ["block testbench", f".include {corner.header}", f".include {corner.cells}"]
     assert lines[3:] == [".param x=1", ".end"]
-    assert (folder / "header.spice").read_text() == corner.header.read_text()
-    assert (folder / "cells.spice").read_text() == corner.cells.read_text()
     with pytest.raises(lane.BenchError, match="missing"):
         lane.run_deck(corner, tmp_path / "none.sp")
 
 
-def test_shared_run_runs_once_for_the_same_inputs(tmp_path, runs):
+def test_every_bench_runs_its_own_decks(tmp_path, runs):
     deck = tmp_path / "block.sp"
     deck.write_text("block testbench\n.param x=1\nxa n1 a\n.end\n")
-    first = lane.run_deck(shared_corner(tmp_path), deck)
+    first = lane.run_deck(own_corner(tmp_path), deck)
     other = tmp_path / "other"
     other.mkdir()
-    second = lane.run_deck(shared_corner(other, cells="* cells of another bench\n.subckt a x\nr1 x 0 1k\n.ends a\n"), deck)
-    assert first == second and len(runs) == 1
-    third = lane.run_deck(shared_corner(other, cells=".subckt a x\nr1 x 0 2k\n.ends a\n"), deck)
-    assert third != first and len(runs) == 2
+    second = lane.run_deck(own_corner(other), deck)
+    again = lane.run_deck(own_corner(tmp_path), deck)
+    assert [folder for folder, _ in runs] == [first, second, again]
+    assert first != second and first.is_relative_to(tmp_path / "bench") and second.is_relative_to(other)
+    assert not (lane.ROOT / "build" / "block_runs").exists()
 
 
-CELLS = """* cells
-.subckt inner x
-r1 x 0 1k
-.ends inner
-.subckt outer x
-xi x inner
-.ends outer
-.subckt other x
-r1 x 0 1k
-.ends other
-.param shared=1
-"""
-
-
-@pytest.mark.parametrize("change, same", [
-    (("r1 x 0 1k\n.ends other", "r1 x 0 2k\n.ends other"), True),    # a subcircuit the deck never reaches
-    (("r1 x 0 1k\n.ends inner", "r1 x 0 2k\n.ends inner"), False),   # reached through outer
-    (("xi x inner", "xi x inner\nc1 x 0 1f"), False),                  # reached from the deck
-    ((".param shared=1", ".param shared=2"), False),                    # outside every subcircuit
-    (("* cells", "* cells, another comment"), True),
-])
-def test_run_key_counts_only_the_cells_a_deck_reaches(tmp_path, change, same):
-    cells = tmp_path / "cells.in"
-    deck = "deck\n.include cells.spice\nxo n1 outer\n.end\n"
-    cells.write_text(CELLS)
-    key = lane.run_key(deck, "", {"cells.spice": cells}, cells="cells.spice")
-    cells.write_text(CELLS.replace(*change))
-    assert (lane.run_key(deck, "", {"cells.spice": cells}, cells="cells.spice") == key) == same
-
-
-def test_run_key_is_the_same_in_a_copy_of_the_project(tmp_path, monkeypatch):
-    deck = "deck\n.control\nsource {root}/bench/x.sp\n.endc\n.end\n"
-    init = "setcs sourcepath = ( $sourcepath {root} )\n"
-    key = lane.run_key(deck.format(root=lane.ROOT), init.format(root=lane.ROOT))
-    monkeypatch.setattr(lane, "ROOT", tmp_path / "copy")
-    assert lane.run_key(deck.format(root=lane.ROOT), init.format(root=lane.ROOT)) == key
-    assert lane.run_key(deck.format(root="/elsewhere"), init.format(root=lane.ROOT)) != key
-
-
-def test_run_key_reaches_cells_named_in_other_included_files(tmp_path):
-    cells, parent = tmp_path / "cells.in", tmp_path / "parent.sp"
-    parent.write_text(".subckt top x\nxo x other\n.ends top\n")
-    deck = f"deck\n.include cells.spice\n.include {parent}\nxt n1 top\n.end\n"
-    cells.write_text(CELLS)
-    key = lane.run_key(deck, "", {"cells.spice": cells}, cells="cells.spice")
-    cells.write_text(CELLS.replace("r1 x 0 1k\n.ends other", "r1 x 0 2k\n.ends other"))
-    assert lane.run_key(deck, "", {"cells.spice": cells}, cells="cells.spice") != key
-
-
-def test_run_key_fails_on_an_open_subcircuit(tmp_path):
-    cells = tmp_path / "cells.in"
-    cells.write_text(".subckt outer x\nr1 x 0 1k\n")
-    with pytest.raises(lane.BenchError, match="no .ends"):
-        lane.run_key("deck\n.include cells.spice\nxo n1 outer\n", "", {"cells.spice": cells}, cells="cells.spice")
-
-
-def test_shared_run_key_follows_included_files(tmp_path):
-    ladder = tmp_path / "ladder.sp"
-    ladder.write_text("* ladder\nr1 a b 1\n")
-    text = f"deck\n.include {ladder}\n.end\n"
-    key = lane.run_key(text, "")
-    assert lane.run_key(text.replace("deck\n", "deck\n* a comment\n"), "") == key
-    ladder.write_text("* ladder\nr1 a b 2\n")
-    assert lane.run_key(text, "") != key
-    assert lane.run_key(text, "set num_threads=1\n") != lane.run_key(text, "")
-    with pytest.raises(lane.BenchError, match="missing"):
-        lane.run_key(f"deck\n.include {tmp_path / 'none.sp'}\n", "")
-
-
-def test_a_failed_shared_run_is_run_again(tmp_path, runs, monkeypatch):
-    deck = tmp_path / "block.sp"
-    deck.write_text("block testbench\n.end\n")
-    corner = shared_corner(tmp_path)
-
-    def broken(folder, deck_name, log_name):
-        raise lane.BenchError("ngspice: Error")
-
-    monkeypatch.setattr(lane, "ngspice", broken)
-    with pytest.raises(lane.BenchError):
-        lane.run_deck(corner, deck)
-    monkeypatch.undo()
-    monkeypatch.setattr(lane, "RUNS", tmp_path / "runs")
-    ran = []
-    monkeypatch.setattr(lane, "ngspice", lambda folder, deck_name, log_name: ran.append(folder) or "")
-    lane.run_deck(corner, deck)
-    assert len(ran) == 1
+def test_run_deck_sets_the_part_and_the_stride(tmp_path, runs):
+    deck = tmp_path / "sweep.sp"
+    deck.write_text("sweep\n.param part=-1\n.param stride=1\n.end\n")
+    corner = own_corner(tmp_path)
+    folder = lane.run_deck(corner, deck, part=1)
+    assert folder.name == "sweep_part1"
+    assert ".param part=1" in (folder / "sweep.sp").read_text().splitlines()
+    folder = lane.run_deck(corner, deck, stride=4)
+    lines = (folder / "sweep.sp").read_text().splitlines()
+    assert folder.name == "sweep_stride4" and ".param stride=4" in lines and ".param part=-1" in lines
+    deck.write_text("sweep\n.param part=-1\n.end\n")
+    with pytest.raises(lane.BenchError, match="stride"):
+        lane.run_deck(corner, deck, stride=4)
+    (tmp_path / "nopart.sp").write_text("nopart\n.end\n")
+    with pytest.raises(lane.BenchError, match="part"):
+        lane.run_deck(corner, tmp_path / "nopart.sp", part=0)
 
 
 @pytest.mark.parametrize("log, fails", [
@@ -493,23 +453,62 @@ def test_corner_needs_the_signoff_environment(tmp_path):
                      "SIGNOFF_DIR": str(tmp_path)})
 
 
-def test_parameter_file_has_every_key(tmp_path):
-    corner = SimpleNamespace(name="tt", folder=tmp_path)
-    results = {
+def front_waveform(tau_ui=0.1, amplitude=0.3):
+    """PRBS7 at the sampler input through one pole of time constant tau_ui, as the front-end run gives it."""
+    bits = prbs7(lane.FRONT_BITS)
+    start = lane.FRONT_START
+    step = 0.5e-12
+    time = np.arange(0, start + (lane.FRONT_BITS + 1) * UI, step)
+    index = np.clip(np.floor((time - start) / UI).astype(int), 0, len(bits) - 1)
+    drive = amplitude * (2 * np.asarray(bits)[index] - 1.0)
+    alpha = step / (tau_ui * UI)
+    levels = np.empty_like(drive)
+    level = drive[0]
+    for k, target in enumerate(drive):
+        level += alpha * (target - level)
+        levels[k] = level
+    return time, levels, bits, start, start + lane.FRONT_BITS * UI
+
+
+def block_results(**front):
+    return {
         "front": {"dt_ui": 1 / 32, "start_ui": 1.0, "volts": [0.0] * 40, "offset_v": 0.0, "fit_rms_mv": 0.5,
-                  "delay_ui": 3.1},
+                  "delay_ui": 3.1, "waveform": front_waveform(**front)},
         "sampler": {"window_ps": 12.0, "sensitivity_mv": 3.0, "aperture_ps": 2.0},
         "interpolator": {**{k: [0.0] * 128 for k in ("clk_d_rise_ui", "clk_d_fall_ui", "clk_e_rise_ui",
                                                       "clk_e_fall_ui")}, "settle_ui": 5.0},
         "noise": {"rj_rms_ps": 0.2},
         "ripple": {"codes": [0, 16], "vcc_ui_per_mv": [1e-4, 2e-4], "vdd_ui_per_mv": [1e-5, 2e-5]},
     }
-    path, params = lane.write_parameters(corner, results)
+
+
+def test_parameter_file_has_every_key(tmp_path):
+    corner = SimpleNamespace(name="tt", folder=tmp_path)
+    path, params = lane.write_parameters(corner, block_results())
     written = json.loads(path.read_text())
     assert written == params
     assert written["bit_start_ui"] == 0.0
-    assert set(written["pulse"]) == {"dt_ui", "start_ui", "volts", "offset_v", "fit_rms_mv"}
+    assert set(written["pulse"]) == {"dt_ui", "start_ui", "volts", "offset_v", "fit_rms_mv", "source_eye_ui",
+                                     "source_bits"}
     assert written["latency"]["analog_ui"] == lane.analog_latency_ui()
+    assert written["noise"] == {"rj_rms_ps": 0.2} and written["ripple"]["codes"] == [0, 16]
+
+
+def test_lane_parameter_file_leaves_out_noise_and_ripple(tmp_path):
+    results = block_results()
+    del results["noise"], results["ripple"]
+    results["interpolator"]["measured_codes"] = list(range(0, 128, 4))
+    params = lane.parameters(SimpleNamespace(name="tt", folder=tmp_path), results, results["front"])
+    assert "noise" not in params and "ripple" not in params
+    assert params["interpolator"]["measured_codes"][:3] == [0, 4, 8]
+
+
+def test_source_eye_narrows_with_slower_edges():
+    fast = lane.source_eye(block_results()["front"], 3e-3)
+    slow = lane.source_eye(block_results(tau_ui=0.6)["front"], 3e-3)
+    assert fast[1] == slow[1] > 80
+    assert 0.85 < fast[0] <= 1.0 and slow[0] < fast[0] - 0.1
+    assert lane.source_eye(block_results(amplitude=0.002)["front"], 3e-3)[0] == 0.0
 
 
 @pytest.mark.parametrize("late_frame", [0, 5])
@@ -540,7 +539,7 @@ def test_paused_lane_takes_the_code_at_the_pause(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "PAUSE", 1e-9)
     monkeypatch.setattr(lane, "RAMP", 0.2e-9)
     (tmp_path / "lane").mkdir()
-    corner = SimpleNamespace(vcc=2.5, vdd=1.2, lane_cells=tmp_path / "cells",
+    corner = SimpleNamespace(vcc=2.5, vdd=1.2, cells=tmp_path / "cells",
                              run_folder=lambda name: tmp_path / name)
     paused = lane.PausedLane(corner, prbs7(10))
     data, cpu = paused.finish(37)
@@ -577,7 +576,7 @@ def test_paused_lane_is_started_again_once_at_the_fallback_step(tmp_path, monkey
     monkeypatch.setattr(lane, "reference", lambda: "")
     monkeypatch.setattr(lane, "lane_instance", lambda corner: "xbroken a b no_such_block\n")
     (tmp_path / "lane").mkdir()
-    corner = SimpleNamespace(vcc=2.5, vdd=1.2, lane_cells=tmp_path / "cells",
+    corner = SimpleNamespace(vcc=2.5, vdd=1.2, cells=tmp_path / "cells",
                              run_folder=lambda name: tmp_path / name)
     paused = lane.PausedLane(corner, prbs7(10))
     try:
@@ -604,26 +603,24 @@ def test_clock_phase_error_is_lane_less_model(late):
     time = np.arange(0, 6e-9, 0.2e-12)
     clk_d = np.sin(2 * np.pi * (time - (0.2 + late) * UI) / (2 * UI))
     clk_e = np.sin(2 * np.pi * (time - (0.7 + late) * UI) / (2 * UI))
-    run = FakeRun(time, {"xlane.clkd_p": clk_d / 2, "xlane.clkd_n": -clk_d / 2,
-                         "xlane.clke_p": clk_e / 2, "xlane.clke_n": -clk_e / 2})
+    run = FakeRun(time, {"xlane.xclk.clkd_p": clk_d / 2, "xlane.xclk.clkd_n": -clk_d / 2,
+                         "xlane.xclk.clke_p": clk_e / 2, "xlane.xclk.clke_n": -clk_e / 2})
     table = {"clk_d_rise_ui": 0.2, "clk_d_fall_ui": 1.2, "clk_e_rise_ui": 0.7, "clk_e_fall_ui": 1.7}
     params = {"interpolator": {key: [0.0] * 5 + [value] for key, value in table.items()}}
     assert lane.clock_phase_error_ui(run, 0.5e-9, 5.5e-9, params, 5) == pytest.approx(late, abs=0.002)
 
 
-def test_a_shared_run_missing_a_file_is_run_again(tmp_path, runs):
-    deck = tmp_path / "block.sp"
-    deck.write_text("block testbench\n.end\n")
-    corner = shared_corner(tmp_path)
-    folder = lane.run_deck(corner, deck)
-    assert len(runs) == 1
-    (folder / "block.log").unlink()
-    assert lane.run_deck(corner, deck) == folder and len(runs) == 2
-    (folder / "made_by.json").write_text("{not json")
-    lane.run_deck(corner, deck)
-    assert len(runs) == 3
-    lane.run_deck(corner, deck)
-    assert len(runs) == 3
+@pytest.mark.parametrize("edge", ["clk_d_rise_ui", "clk_d_fall_ui", "clk_e_rise_ui", "clk_e_fall_ui"])
+def test_clock_phase_error_takes_each_edge_in_turn(edge):
+    time = np.arange(0, 6e-9, 0.2e-12)
+    clk_d = np.sin(2 * np.pi * (time - 0.2 * UI) / (2 * UI))
+    clk_e = np.sin(2 * np.pi * (time - 0.7 * UI) / (2 * UI))
+    run = FakeRun(time, {"xlane.xclk.clkd_p": clk_d / 2, "xlane.xclk.clkd_n": -clk_d / 2,
+                         "xlane.xclk.clke_p": clk_e / 2, "xlane.xclk.clke_n": -clk_e / 2})
+    table = {"clk_d_rise_ui": 0.2, "clk_d_fall_ui": 1.2, "clk_e_rise_ui": 0.7, "clk_e_fall_ui": 1.7}
+    table = {key: value + (0.01 if key != edge else -0.06) for key, value in table.items()}
+    params = {"interpolator": {key: [value] for key, value in table.items()}}
+    assert lane.clock_phase_error_ui(run, 0.5e-9, 5.5e-9, params, 0) == pytest.approx(0.06, abs=0.002)
 
 
 def test_lane_parts_send_one_prbs_in_slices(monkeypatch):
@@ -658,20 +655,21 @@ def test_front_end_runs_again_at_the_fallback_step_only_on_a_step_failure(monkey
     for name in ("head", "data_source", "clock_sources", "reference", "code_sources", "front_instance"):
         monkeypatch.setattr(lane, name, lambda *args, **kwargs: "")
     monkeypatch.setattr(lane, "supplies", lambda corner, ramp=0: "")
-    monkeypatch.setattr(lane, "pulse_fit", lambda *args: "fitted")
+    monkeypatch.setattr(lane, "pulse_fit", lambda *args: {"fitted": 1})
     decks = []
 
     def run(corner, folder, name, text, stop):
         decks.append(re.search(r"tran (\S+)", text).group(1))
+        assert ".ic v(xlane.xclk.xdiv1.master_p)=2.5 v(xlane.xclk.xdivx.master_p)=2.5" in text
         if len(decks) == 1:
             raise lane.BenchError(first_error)
         return SimpleNamespace(time=np.zeros(1), v=lambda net: np.zeros(1))
 
     monkeypatch.setattr(lane, "run_spice", run)
-    corner = SimpleNamespace(cells="cells")
+    corner = SimpleNamespace(run_folder=lambda name: name, cells="cells", vcc=2.5)
     if len(steps) == 1:
         with pytest.raises(lane.BenchError, match="unknown subckt"):
             lane.front_end(corner)
     else:
-        assert lane.front_end(corner) == "fitted"
+        assert lane.front_end(corner)["fitted"] == 1
     assert decks == steps

@@ -17,12 +17,12 @@ def loaded(**kw):
 
 
 def test_rectangular_pulse_gives_one_ui():
-    assert eye.eye_width_ui(loaded(), "prbs7") == pytest.approx(1.0, abs=1e-6)
+    assert eye.pulse_eye_width_ui(loaded(), "prbs7") == pytest.approx(1.0, abs=1e-6)
 
 
 def test_sensitivity_narrows_a_sharp_eye():
     # the edges are 0.1 UI ramps of 0.2 V, so a transition crosses 20 mV 0.0025 UI into the ramp... both sides
-    width = eye.eye_width_ui(loaded(sensitivity_mv=20.0), "prbs7")
+    width = eye.pulse_eye_width_ui(loaded(sensitivity_mv=20.0), "prbs7")
     assert width == pytest.approx(1 - 2 * 0.05 * 0.02 / 0.2, abs=1e-6)
 
 
@@ -63,7 +63,7 @@ def test_crossing_slope():
 
 
 def test_hand_made_eye_is_plausible():
-    width = eye.eye_width_ui(params.load(HAND_MADE), "prbs7")
+    width = eye.pulse_eye_width_ui(params.load(HAND_MADE), "prbs7")
     assert 0.85 < width < 0.97
 
 
@@ -73,3 +73,19 @@ def test_bathtub_is_symmetric_and_falls_to_the_centre():
     rate = eye.bathtub(edges, 0.01, theta)
     assert rate[0] == pytest.approx(0.25, rel=1e-3) and rate[2] == pytest.approx(0.25, rel=1e-3)
     assert rate[1] < 1e-80
+
+
+@pytest.mark.parametrize("source, deficit", [(0.9, 0.1), (0.75, 0.25), (1.0, 0.0)])
+def test_source_eye_deficit(source, deficit):
+    # the rectangular pulse gives 1 UI, so a narrower source eye is charged the difference
+    loaded = params.parse(ideal_tree(source_eye_ui=source))
+    assert eye.source_deficit_ui(loaded) == pytest.approx(deficit, abs=1e-6)
+    assert eye.eye_width_ui(loaded) == pytest.approx(1.0 - deficit, abs=1e-6)
+    assert eye.pulse_eye_width_ui(loaded) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_wider_source_eye_is_not_credited():
+    # 20 mV narrows the pulse's eye to 0.99 UI; a source eye of 1 UI must not widen it
+    loaded = params.parse(ideal_tree(sensitivity_mv=20.0, source_eye_ui=1.0))
+    assert eye.source_deficit_ui(loaded) == 0.0
+    assert eye.eye_width_ui(loaded) == pytest.approx(0.99, abs=1e-6)

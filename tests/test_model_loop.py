@@ -69,14 +69,41 @@ def test_freq_for_ppm():
     assert loop.freq_for_ppm(-100.0) == 858993
 
 
-def test_latency_in_updates():
-    # 120 UI of analog latency and 8 UI of settling: the code is in place 1.5 updates after the
-    # logic puts it out, rounded up to 2, and the phase-only loop counts one update less
-    loaded = params.load(HAND_MADE)
-    assert loaded.latency_analog_ui + loaded.settle_ui == 128.0
-    assert loop.latency_updates(loaded) == loop.LOGIC_PIPELINE_UPDATES + 1
-    shorter = params.parse(ideal_tree(analog_ui=50.0, settle_ui=8.0))
-    assert loop.latency_updates(shorter) == loop.LOGIC_PIPELINE_UPDATES
+@pytest.mark.parametrize("analog_ui, settle_ui, updates", [(120.0, 8.0, 2), (50.0, 8.0, 2), (20.0, 8.0, 1),
+                                                         (150.0, 10.0, 2), (190.0, 10.0, 3)])
+def test_latency_in_updates(analog_ui, settle_ui, updates):
+    # the code reaches the pins 2.5 words (160 UI) after the capture of the update's last word,
+    # which is analog_ui after that word's first sample; the phase-only loop counts from the end
+    # of the update (64 UI after that first sample) and rounds up
+    loaded = params.parse(ideal_tree(analog_ui=analog_ui, settle_ui=settle_ui))
+    assert loop.latency_updates(loaded) == updates
+    assert updates == int(np.ceil((analog_ui + 160 + settle_ui - 64) / 128))
+
+
+def test_code_reaches_the_samples_two_and_a_half_words_after_capture():
+    # hold mode at one code, then the register steps 16 codes in update 4; its last word (9) is
+    # sampled from 576 UI and captured 100 UI later, so the code is at the pins 160 UI after that,
+    # at 836 UI, which is data sample 4 of word 13
+    plant = Plant(params.parse(ideal_tree(analog_ui=100.0, settle_ui=0.0)), rj_ps=0.0)
+    start = int(round(loop.centre_code(plant)))
+    filter_ = loop.LoopFilter("hold", phase=start << 20)
+    closed = loop.ClosedLoop(plant, filter_)
+    thetas = []
+    word = plant.word
+
+    def recorded(code):
+        lines = word(code)
+        thetas.append(plant.data_theta().copy())
+        return lines
+
+    plant.word = recorded
+    closed.run(4)
+    filter_.phase = (start + 16) << 20
+    closed.run(6)
+    moved = [(index, sample) for index, theta in enumerate(thetas)
+             for sample in np.nonzero(np.abs(theta - thetas[0]) > 1e-9)[0]]
+    assert 64 * moved[0][0] + moved[0][1] == 836
+    assert thetas[-1][0] - thetas[0][0] == pytest.approx(0.25, abs=1e-9)
 
 
 @pytest.mark.parametrize("shift, sign", [(-8, +1), (+8, -1)])

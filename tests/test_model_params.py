@@ -12,7 +12,7 @@ HAND_MADE = str(CASES / "model_params_tt.json")
 
 
 def ideal_tree(pulse=None, dt=0.05, start=-0.5, sensitivity_mv=0.0, bit_start=0.0, edge_lag=0.5,
-               analog_ui=120.0, settle_ui=8.0, ripple=(0.0, 0.0)):
+               analog_ui=120.0, settle_ui=8.0, ripple=(0.0, 0.0), source_eye_ui=1.0):
     """A parameter tree with exact tables: 1/64 UI a code, D1 a UI before D0, edges edge_lag after."""
     if pulse is None:
         pulse = [0.0] * 10 + [0.1] + [0.2] * 19 + [0.1] + [0.0] * 10
@@ -23,7 +23,8 @@ def ideal_tree(pulse=None, dt=0.05, start=-0.5, sensitivity_mv=0.0, bit_start=0.
         "source": "schematic",
         "run": "ideal case written by the test",
         "bit_rate_hz": 9.953e9,
-        "pulse": {"dt_ui": dt, "start_ui": start, "volts": list(pulse), "offset_v": 0.0, "fit_rms_mv": 0.0},
+        "pulse": {"dt_ui": dt, "start_ui": start, "volts": list(pulse), "offset_v": 0.0, "fit_rms_mv": 0.0,
+                  "source_eye_ui": source_eye_ui, "source_bits": 254},
         "bit_start_ui": bit_start,
         "sampler": {"window_ps": 0.0, "sensitivity_mv": sensitivity_mv, "aperture_ps": 0.0},
         "interpolator": {
@@ -74,9 +75,9 @@ def test_garbled_json(tmp_path):
 
 
 @pytest.mark.parametrize("section, key", [
-    (None, "bit_rate_hz"), ("pulse", "volts"), ("pulse", "offset_v"), ("sampler", "aperture_ps"),
-    ("interpolator", "clk_e_fall_ui"), ("interpolator", "settle_ui"), ("noise", "rj_rms_ps"),
-    ("ripple", "vdd_ui_per_mv"), ("latency", "analog_ui"), (None, "run"),
+    (None, "bit_rate_hz"), ("pulse", "volts"), ("pulse", "offset_v"), ("pulse", "source_eye_ui"),
+    ("pulse", "source_bits"), ("sampler", "aperture_ps"), ("interpolator", "clk_e_fall_ui"),
+    ("interpolator", "settle_ui"), ("latency", "analog_ui"), (None, "run"),
 ])
 def test_missing_key(tmp_path, section, key):
     tree = ideal_tree()
@@ -151,3 +152,63 @@ def test_hand_made_file_matches_its_generator():
     spec.loader.exec_module(generator)
     with open(HAND_MADE) as handle:
         assert json.load(handle) == json.loads(json.dumps(generator.parameters()))
+
+
+def test_noise_and_ripple_may_be_left_out(tmp_path):
+    tree = ideal_tree()
+    del tree["noise"], tree["ripple"]
+    loaded = params.load(write(tmp_path, tree))
+    assert not loaded.has_noise and not loaded.has_ripple
+    assert loaded.rj_rms_ps is None and loaded.ripple_codes is None
+    full = params.parse(ideal_tree())
+    assert full.has_noise and full.has_ripple and full.rj_rms_ps == 0.3
+
+
+def test_part_of_the_ripple_section_fails(tmp_path):
+    tree = ideal_tree()
+    del tree["ripple"]["vdd_ui_per_mv"]
+    with pytest.raises(params.ParamsError, match="ripple lacks ripple.vdd_ui_per_mv"):
+        params.load(write(tmp_path, tree))
+
+
+@pytest.mark.parametrize("section, bad", [("noise", {}), ("noise", None), ("ripple", 0.0),
+                                          ("noise", {"rj_ps": 0.3}), ("spacing", {"mismatch": 0.05})])
+def test_garbled_optional_section_fails(tmp_path, section, bad):
+    tree = ideal_tree()
+    tree[section] = bad
+    with pytest.raises(params.ParamsError, match=f"{section}"):
+        params.load(write(tmp_path, tree))
+
+
+def test_spacing_figure_is_optional():
+    assert params.parse(ideal_tree()).spacing_mismatch_ui is None
+    tree = ideal_tree()
+    tree["spacing"] = {"mismatch_ui": 0.064}
+    assert params.parse(tree).spacing_mismatch_ui == 0.064
+
+
+@pytest.mark.parametrize("bad", [-0.01, "0.064", True, None, float("nan")])
+def test_garbled_spacing_figure_fails(tmp_path, bad):
+    tree = ideal_tree()
+    tree["spacing"] = {"mismatch_ui": bad}
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(tree))
+    with pytest.raises(params.ParamsError, match="spacing.mismatch_ui|NaN"):
+        params.load(str(path))
+
+
+@pytest.mark.parametrize("key, bad", [("source_eye_ui", -0.1), ("source_eye_ui", 1.2), ("source_eye_ui", "0.85"),
+                                      ("source_bits", 127.5), ("source_bits", 0), ("source_bits", "128"),
+                                      ("source_bits", True)])
+def test_garbled_source_eye_fails(tmp_path, key, bad):
+    tree = ideal_tree()
+    tree["pulse"][key] = bad
+    with pytest.raises(params.ParamsError, match=key):
+        params.load(write(tmp_path, tree))
+
+
+def test_source_eye_values_kept():
+    tree = ideal_tree(source_eye_ui=0.849)
+    tree["pulse"]["source_bits"] = 128.0
+    loaded = params.parse(tree)
+    assert loaded.source_eye_ui == 0.849 and loaded.source_bits == 128 and isinstance(loaded.source_bits, int)

@@ -56,20 +56,40 @@ def test_dead_input_follows_the_sampler_offsets():
 
 
 def test_code_reaches_the_samples_after_the_latency():
-    # analog 100 UI and settling 8 UI: the code put out during word w reaches the samples of word w
-    # that lie 108 - 64 = 44 UI or more after its first sample
+    # analog 100 UI and settling 8 UI: the code given for word w is at the pins half a word before
+    # that word's capture, 100 - 32 = 68 UI after its first sample, and settles 8 UI later, so it
+    # first moves data sample 76 - 64 = 12 of word w + 1
     plant = Plant(ideal(analog_ui=100.0, settle_ui=8.0), rj_ps=0.0)
     for _ in range(4):
         plant.word(0)
     before = plant.data_theta().copy()
     plant.word(16)
+    assert np.allclose(plant.data_theta(), before, atol=1e-12)
+    plant.word(16)
     after = plant.data_theta()
     moved = np.nonzero(np.abs(after - before) > 1e-9)[0]
     # data sample i lies at i UI into the word
-    assert moved[0] == 44 and len(moved) == 20
+    assert moved[0] == 12 and len(moved) == 52
     assert after[-1] - before[-1] == pytest.approx(0.25, abs=1e-9)
     plant.word(16)
     assert plant.data_theta()[0] - before[0] == pytest.approx(0.25, abs=1e-9)
+
+
+def test_latency_shorter_than_half_a_word_fails():
+    with pytest.raises(PlantError, match="too short"):
+        Plant(ideal(analog_ui=20.0, settle_ui=0.0))
+
+
+def test_plant_without_ripple_figures():
+    tree = ideal_tree()
+    del tree["ripple"], tree["noise"]
+    loaded = params.parse(tree)
+    plant = Plant(loaded, rj_ps=0.0)
+    for _ in range(4):
+        plant.word(0)
+    assert plant.errors() == 0 and not plant.has_ripple
+    with pytest.raises(PlantError, match="no ripple figures"):
+        Plant(loaded, ripple_mvpp=50.0)
 
 
 def test_larger_code_samples_later():

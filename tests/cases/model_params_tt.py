@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes model_params_tt.json, a hand-made parameter file for the model tests.
 
-Every value is an estimate taken from the block notes and the plan, not a simulation.
+Every value is an estimate typed in from the block notes and the plan; nothing here is simulated.
 Run from the repository root: python3 tests/cases/model_params_tt.py
 """
 
@@ -20,6 +20,12 @@ DELAY_UI = 690.0 / UI_PS
 # gives about the 0.90 UI eye that the lane shows at tt
 TAIL = 0.35
 TAIL_UI = 1.2
+
+# the front end's own eye with self-heating at tt, which the linear pulse above overstates, and
+# the data-to-edge spacing at three sigma with mismatch
+SOURCE_EYE_UI = 0.85
+SOURCE_BITS = 128
+SPACING_MISMATCH_UI = 0.064
 
 
 def step(tau):
@@ -57,6 +63,8 @@ def parameters():
             "volts": pulse(dt, start, 8 * 32),
             "offset_v": 0.002,
             "fit_rms_mv": 8.0,
+            "source_eye_ui": SOURCE_EYE_UI,
+            "source_bits": SOURCE_BITS,
         },
         "bit_start_ui": 0.25,
         "sampler": {"window_ps": 4.0, "sensitivity_mv": 20.0, "aperture_ps": 8.0},
@@ -67,6 +75,7 @@ def parameters():
             "clk_e_fall_ui": phase_table(37.3 / UI_PS + 1.506, 0.011),
             "settle_ui": 8.0,
         },
+        "spacing": {"mismatch_ui": SPACING_MISMATCH_UI},
         "noise": {"rj_rms_ps": 0.25},
         "ripple": {
             "codes": [0, 8, 16, 24],

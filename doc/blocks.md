@@ -66,7 +66,7 @@ The edge interpolator is the same block with its inputs turned by 90 degrees (ck
 
 ## Model parameter file
 
-The lane and model benches measure the blocks at their corner and write `model_params.json` in the run folder. `model/params.py` reads it, and fails on a missing file, a missing key, a wrong length or a value that is not a finite number. Times are in UI of 100.47 ps unless the key names another unit. Every phase is a time modulo the 2 UI clock period, counted from t = 0 of the bench, where the source clock `ck_i_p - ck_i_n` crosses zero going up.
+The lane and model benches measure the blocks at their corner and write `model_params.json` in the run folder. `model/params.py` reads it, and fails on a missing file, a missing key, a wrong length or a value that is not a finite number. The `noise`, `ripple` and `spacing` sections are optional, but a section that is given must be given whole. Times are in UI of 100.47 ps unless the key names another unit. Every phase is a time modulo the 2 UI clock period, counted from t = 0 of the bench, where the source clock `ck_i_p - ck_i_n` crosses zero going up.
 
 | key | contents |
 |---|---|
@@ -76,15 +76,17 @@ The lane and model benches measure the blocks at their corner and write `model_p
 | `pulse.dt_ui`, `pulse.start_ui`, `pulse.volts` | pulse response at the sampler input (`din_p - din_n`, volts) to one +1 bit of the source, as the least-squares fit over a PRBS run: the waveform is `offset_v + sum_k a_k h(t - k)` with `a_k` = +1 or -1. Sample i lies at `start_ui + i dt_ui` after the start of its bit at the source |
 | `pulse.offset_v` | the fit's constant term |
 | `pulse.fit_rms_mv` | the fit's rms residual, so the model can say how linear the limiter was |
+| `pulse.source_eye_ui`, `pulse.source_bits` | horizontal eye of the waveform the pulse was fitted from, folded against the bits sent at plus or minus `sampler.sensitivity_mv` (the model's definition of `eye_width_ui`), and the whole number of bits it was taken over |
 | `bit_start_ui` | start of bit 0 at the source, modulo 2 UI |
 | `sampler.window_ps`, `sampler.sensitivity_mv`, `sampler.aperture_ps` | setup plus hold window; the input that the sampler resolves within its window; the sampling instant's lead on the clock crossing at the sampler pins |
 | `interpolator.clk_d_rise_ui`, `clk_d_fall_ui`, `clk_e_rise_ui`, `clk_e_fall_ui` | 128 values each, the crossing at the sampler pins for each code (D0, D1, E0, E1 in that order). Both interpolators run in the sweep, because each loads the shared 50 ohm clock sources and the data interpolator alone reads 0.047 UI early. |
 | `interpolator.settle_ui` | time from a code step at the control pins until the phase is within a quarter step of its final value, the worst step measured |
-| `noise.rj_rms_ps` | random jitter at the sampler, the worse of codes 0 and 16 |
-| `ripple.codes`, `ripple.vcc_ui_per_mv`, `ripple.vdd_ui_per_mv` | sampling phase moved, in UIpp per mVpp of a 100 MHz tone on the die side of each rail, at each listed code; the model repeats the pattern every 32 codes and interpolates between listed codes |
+| `spacing.mismatch_ui` | optional: three-sigma data-to-edge spacing error with mismatch, UI, not negative |
+| `noise.rj_rms_ps` | optional: random jitter at the sampler, the worse of codes 0 and 16 |
+| `ripple.codes`, `ripple.vcc_ui_per_mv`, `ripple.vdd_ui_per_mv` | optional: sampling phase moved, in UIpp per mVpp of a 100 MHz tone on the die side of each rail, at each listed code; the model repeats the pattern every 32 codes and interpolates between listed codes |
 | `latency.analog_ui` | from the sampling instant to the falling edge of the 155.52 MHz word clock that the logic captures the bit on, worst line |
 
-The model adds the logic's own pipeline (below) and the interpolator settling to `latency.analog_ui`, and rounds up to whole updates. Mismatch is not in the file. The model charges the spacing row's limit (0.03 UI) and the sampler offset row's limit (10 mV) as static offsets of the data samplers.
+The model adds the logic's own pipeline (below) and the interpolator settling to `latency.analog_ui`, and rounds up to whole updates. It charges the larger of the spacing row's limit (0.03 UI) and `spacing.mismatch_ui`, or the limit where that is absent, and the sampler offset row's limit (10 mV) as static offsets of the data samplers. Where the noise section is absent the plant and the eye take 0.3 ps rms of random jitter, and where the ripple section is absent the plant has no ripple, but the model then refuses the jitter tolerance and transfer. The lane bench's file serves the training of the logic and the model's eye, so it may leave both out.
 
 ## Loop arithmetic
 

@@ -27,7 +27,7 @@ Example: say wclk rises after clk edge n (the edge that ends the divider's state
 
 ## Benches
 
-`bench/demux.sp` runs sixteen blocks and the divider on the word clock driver with PRBS7 lines (line k starts at bit 8k). Line edges sit 150 ps after the clock fall into odd bits and 150 ps before it into even bits, so every odd bit is squeezed on both sides to the limit the lane allows. The driver's delay depends on the corner (207 ps at tt and 270 ps at ss_cold into this load), so the deck first runs 3.6 ns to measure the falling-edge delay from the source to the demux_1to8 pins, moves the clock source by it with `alterparam`, and then runs 28 bits. The bits give two or three complete words depending on the divider's start state. The IP's own rail (`vdd_ip`) feeds the sixteen blocks and the divider through an ammeter.
+`bench/demux.sp` runs sixteen blocks and the divider on the word clock driver with PRBS7 lines (line k starts at bit 8k). Line edges sit 150 ps after the clock fall into odd bits and 150 ps before it into even bits, so every odd bit is squeezed on both sides to the limit the lane allows. The driver's delay depends on the corner (202 ps at tt and 273 ps at ss_cold into this load), so the deck first runs 3.6 ns to measure the falling-edge delay from the source to the demux_1to8 pins, moves the clock source by it with `alterparam`, and then runs to 17.5 ns (21 bits). The divider's start state sets where the first word boundary falls, and at every corner the wclk fall that reads the second complete word comes by 17.1 ns, so the check compares two words (256 bits). It fails when it finds fewer than two. The IP's own rail (`vdd_ip`) feeds the sixteen blocks and the divider through an ammeter. The die rail carries the lane's damper (about 4 ohm of rppd in series with 800 pF of sg13_lv MOS capacitance) beside its MIM decoupling.
 
 `bench/demux_check.py` reads `demux.raw` and the simulated netlist from the run folder (its argument or `$SIGNOFF_DIR`). It finds the word rotation once, compares every complete word, and prints the figures below. The deck saves only the nets that the check reads. Its `.save` block is written by `python3 bench/demux_check.py --update-deck`, and a test fails when the block no longer matches the cells.
 
@@ -91,20 +91,22 @@ To run the deck by hand, use `signoff sim signoff/baltrack.toml demux --corner C
 
 **en opened ahead of enb.** The NAND that makes enx pulled down through two 0.4u nmos, and the NOR that makes eny pulls up through two 0.4u pmos, which are about half as strong. At the opening edge en therefore rose about 50 ps before enb fell. For that time en alone kicked each word latch's node through the nmos of its pass gate, while the feedback pass gate was already off, and the node went 80 mV past the rail (1.339 V, 5 ps step, ff_cold). The NAND's nmos are now 0.2u. en opens 19 to 25 ps ahead of enb, the latch nodes stay under 1.316 V, and the closing edge is not worse (en falls 21 ps after ckb at ss_cold in the one-block testbench, against 41 ps before).
 
+**The die rail rang through the package.** The bench's die rail has 1 nH of package against its MIM decoupling, and at ff_cold it rang between 1.240 and 1.276 V, mostly between 420 and 660 MHz. The largest sg13_lv voltage, 1.333 V on the clock device of the first master's pmos stack (`xs0.xmp2`), came while the rail stood at 1.267 V, 10 mV over its mean. With the lane's damper on the bench's rail the rail stays between 1.246 and 1.266 V, most of it the word clock's own ripple at 2.5 GHz, and the largest voltage falls to 1.326 V on the same device of another block, with the rail at 1.261 V. The rest is the stack's middle node ma, which rises 72 mV past the rail when the dn edge of a line meets the fall of ck, through the gate-drain capacitance of the data pmos. The row is still missed by 6 mV at ff_cold.
+
 ## Measured figures
 
-All figures come from the schematic. `demux` is `bench/demux.sp` with `bench/demux_check.py`, run by `signoff sim signoff/baltrack.toml demux --corner CORNER` (run folders `build/signoff/baltrack.sim.demux/spec/demux/CORNER`, or the folder given with `--out`). `tran` is `bench/blocks/demux_1to8_tran.sp` with one block and the divider on a CMOS clock through 50 ohm, and `stress` is `bench/blocks/demux_1to8_stress.py` on its raw file. `divider stress` is `bench/blocks/word_divider_stress.sp` with `bench/blocks/word_divider_stress.py`. The demux bench simulates 28 bits on each of the sixteen lines, so a count of zero errors says only that those bits were right. The tt and ss_hot columns of the demux bench come from the design before the smaller splitter inverter in the word_divider and the narrower NAND in demux_1to8, and were not run again. Every other figure is from the present design.
+All figures come from the schematic. `demux` is `bench/demux.sp` with `bench/demux_check.py`, run by `signoff sim signoff/baltrack.toml demux --corner CORNER` (run folders `build/signoff/baltrack.sim.demux/spec/demux/CORNER`, or the folder given with `--out`). `tran` is `bench/blocks/demux_1to8_tran.sp` with one block and the divider on a CMOS clock through 50 ohm, and `stress` is `bench/blocks/demux_1to8_stress.py` on its raw file. `divider stress` is `bench/blocks/word_divider_stress.sp` with `bench/blocks/word_divider_stress.py`. The demux bench simulates 21 bits on each of the sixteen lines and compares two words, so a count of zero errors says only that those 256 bits were right. Its columns come from the present design with the damper on the bench's rail and the run stopped at 17.5 ns. Every other figure is from the present design.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | demux |
-| bits compared | 256 | 256 | 256 | 384 | demux |
-| word clock driver falling delay, source to pins, ps | 207 | 273 | 271 | 158 | demux |
-| line edges against the clk fall at the pins, earliest and latest, ps | -155, +154 | -170, +155 | -159, +152 | -151, +153 | demux |
-| word outputs against the wclk rise, earliest and latest, ps | 281, 427 | 279, 417 | 201, 430 | 327, 419 | demux |
-| largest sg13_lv voltage over the IP's devices, V | 1.315 | 1.248 | 1.218 | 1.404 | demux |
-| power of sixteen demux_1to8 and the word_divider, mW | 5.45 | 4.71 | 4.86 | 6.13 | demux |
-| time of the bench, minutes (CPU at tt and ss_hot, elapsed on one thread at ss_cold and ff_cold) | 8.6 | 9.7 | 9.5 | 11.4 | demux |
+| bits compared | 256 | 256 | 256 | 256 | demux |
+| word clock driver falling delay, source to pins, ps | 202 | 273 | 271 | 151 | demux |
+| line edges against the clk fall at the pins, earliest and latest, ps | -155, +155 | -161, +155 | -156, +153 | -154, +155 | demux |
+| word outputs against the wclk rise, earliest and latest, ps | 313, 416 | 279, 416 | 272, 412 | 342, 416 | demux |
+| largest sg13_lv voltage over the IP's devices, V | 1.276 | 1.251 | 1.208 | 1.326 | demux |
+| power of sixteen demux_1to8 and the word_divider, mW | 5.29 | 4.65 | 4.75 | 5.92 | demux |
+| CPU time of the bench on a shared, loaded machine, minutes | 12.9 | 11.2 | 12.7 | 12.1 | demux |
 | clk pin, demux_1to8, fF | 8.2 | 8.0 | | 8.3 | tran |
 | clk pin, word_divider, fF | 5.8 | 5.7 | | 5.8 | tran |
 | d pin (demux_input and the first master), fF | 2.5 | 2.6 | | 2.5 | tran |
@@ -116,6 +118,6 @@ All figures come from the schematic. `demux` is `bench/demux.sp` with `bench/dem
 | largest sg13_lv voltage, demux_1to8, V | 1.282 | | | 1.334 | divider stress |
 | largest sg13_lv voltage, word_clock_driver, V | 1.247 | | | 1.312 | divider stress |
 
-At ff_cold the demux bench reads 1.404 V on the feedback inverter of the first master of one demux_1to8 (mk at 1.392 V against mn0 at -0.012 V) and 1.402 V across the word_divider's ck/ckb cross pair. Both peaks sit on a single time point between steps of 40 to 50 ps, and the node is back at the rail on the next points. mk reads 0.914, 1.392, 1.191 and 1.312 V on successive points while a 0.3u pmos pulls it up, so these peaks are the integration error described under design failures. The die rail of the bench rings between 1.240 and 1.275 V. The ss_cold and ff_cold runs of the demux bench and the divider stress runs were made with the word_clock_driver's gate clamps and the dummy load on its third_p in place. The ss_hot column of the tran testbench and the ss_cold and ss_hot columns of the divider stress testbench were not run.
+At ff_cold the demux bench reads 1.326 V on the clock device of the first master's pmos stack (`xs0.xmp2`) of one demux_1to8, while its middle node ma stands 72 mV over the rail (see the die rail under design failures). The same device reads 1.321 to 1.325 V in five more blocks, and the nmos of the last flop's slave feedback pass gate (`xs7.xsgn`) reaches 1.321 V. The die rail of the bench stays between 1.246 and 1.266 V. Before the damper, the run to 23.3 ns read 1.333 V at ff_cold, and its waveforms cut at 17.5 ns read 1.333 V as well. At ss_cold the present bench taken to 23.3 ns outside the sign-off read 1.251 V and 256 bits, whole and cut at 17.5 ns, so the shorter run loses no peak at either corner. tt and ss_hot were not run to 23.3 ns. The ss_cold and ff_cold runs of the demux bench and the divider stress runs were made with the word_clock_driver's gate clamps and the dummy load on its third_p in place. The ss_hot column of the tran testbench and the ss_cold and ss_hot columns of the divider stress testbench were not run.
 
 With its 5 ps step, the divider stress testbench shows what is left at ff_cold. In the word_divider the largest voltage is the word clock's own overshoot at the clk pin (1.312 V, from the driver), and inside it 1.310 V on a flop's clocked feedback pair. In demux_1to8 it is 1.334 V on the clock device of the first master's pmos stack, whose middle node ma reaches 1.331 V when a falling line edge meets the clock fall. Next come 1.333 V on the NOR's middle node gym when ldl2b rises, and 1.323 V on its splitter's node a. All three are edges coupled into light nodes through a gate-drain capacitance, and none is fixed. Slowing ldl2b (a 0.6u/0.3u or 0.3u/0.15u inverter) brought gym to 1.324 or 1.310 V but moved ldl2 itself up to 1.318 V, so it was not kept. The one-block stress figure of 1.326 V at ff_cold is also gym. This row is open.

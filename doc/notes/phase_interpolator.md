@@ -36,7 +36,7 @@ The pairs run at less than 0.1 mA per Nx unit. At higher density the emitter res
 
 **Duty cycle under mismatch.** With the kit's mismatch models the data-to-edge spacing reached 0.22 UI in ten samples at tt (sigma 0.166 UI) against 0.006 UI without mismatch, so `data_edge_spacing` was missed. The rise and fall of each clock move apart. Each npn13G2 draws a 10% area offset whatever its Nx (about 2.5 mV of VBE), and at the 95 mVppd pair input that is worth a few picoseconds per pair. With the same seed, HBT mismatch alone gave 0.125 UI and MOS, resistor and capacitor mismatch alone 0.024 UI. HBT mismatch kept only in the interpolating pairs and the bias replica gave 0.17 UI, and kept only in the buffer stages and followers 0.05 UI, so the pairs set most of it.
 
-A slow offset-cancelling loop does not fix this on the spacing bench. The offset that matters changes with the code, because a different pair carries the current at codes 0, 16, 32 and 48, and the bench holds each code for only 1.5 ns. By our estimate, a loop fast enough to follow that would have a small-signal loop gain of several hundred about the balanced operating point, where the noise bench linearizes the block. We AC couple the core to stage 1 instead. The core output is close to a sinusoid, so its DC part is the pair offset and the coupling takes it out. The 0.3 ns time constant lets a code step's offset change die out before the bench reads the edges. The pairs compress their input, so an offset also leaves some even-order distortion, which the coupling cannot remove (about 30 to 60% of the original duty error, from a tanh estimate, at 95 to 200 mVppd). That is why the devices are split as well, to average the kit's per-instance area draw. The same estimate shows the residual does not grow with the pair swing above about 130 mVppd, because the larger signal makes each millivolt of offset count for less. The steps and their figures (schematic, bench spacing at tt, ten fixed-seed mismatch samples, 3 sigma about the mean) were:
+A slow offset-cancelling loop does not fix this on the spacing bench. The offset that matters changes with the code, because a different pair carries the current at codes 0, 16, 32 and 48, and the bench holds each code for only 1.5 ns. By our estimate, a loop fast enough to follow that would have a small-signal loop gain of several hundred about the balanced operating point. We AC couple the core to stage 1 instead. The core output is close to a sinusoid, so its DC part is the pair offset and the coupling takes it out. The 0.3 ns time constant lets a code step's offset change die out before the bench reads the edges. The pairs compress their input, so an offset also leaves some even-order distortion, which the coupling cannot remove (about 30 to 60% of the original duty error, from a tanh estimate, at 95 to 200 mVppd). That is why the devices are split as well, to average the kit's per-instance area draw. The same estimate shows the residual does not grow with the pair swing above about 130 mVppd, because the larger signal makes each millivolt of offset count for less. The steps and their figures (schematic, bench spacing at tt, ten fixed-seed mismatch samples, 3 sigma about the mean) were:
 
 | change | 3 sigma (UI) | samples |
 |---|---|---|
@@ -49,6 +49,8 @@ A slow offset-cancelling loop does not fix this on the spacing bench. The offset
 Where a sample stopped (see below), the figure comes from the other nine, through the same gap measurement as the bench. All runs were made in scratch folders. The row is still missed. Without mismatch the deck gives 0.007 UI for the design, most of it the tail of the coupling transient after the 16-code jumps of the bench, which the loop never makes. In one isolation run of the third step, HBT mismatch in the pairs alone gave 0.005 to 0.011 UI and in the buffer alone 0.008 to 0.020 UI, the latter mostly stage 1 offset against the core swing. On top of the duty errors, the two clocks keep a skew of 0.005 to 0.01 UI in most samples, which follows the buffer delay.
 
 **Random jitter of 0.43 ps.** The noise bench gave 0.432 ps at tt and 0.518 ps at ss_cold against 0.3 ps, of which 0.40 ps at tt came from this block. About 46% of the clock noise power came from the 3 kohm base resistors, most of it below 300 MHz, and 33% from the loaded interpolating pair. The coupling to stage 1 removes the core's noise below its 0.5 GHz corner, which took tt to 0.353 ps. The larger pair swing then lowers the share of the pairs and base resistors. The design gives 0.303 ps at tt and 0.358 ps at ss_cold (schematic, bench noise), so the row is still missed. At code 16 the clock path is now 0.25 ps at tt. In the step before (300 fF coupling capacitors) 46% of its noise power came from the two loaded pairs, 13% from the 1 kohm stage 1 bias resistors, 14% from the base resistors and 10% from the keep-alive pairs. A further step needs more pair current (lower input noise at the same swing), which means larger pairs, a new core load and new headroom checks.
+
+**Noise bench linearised at balance.** The noise bench ran `.noise` about the DC point, where every pair and every buffer stage is balanced, and divided the noise at the sampler pins by the transient's slew there. At code 16 the loaded pairs see 69 mV each where their currents cancel, and the DAC and sink noise, which is common mode at balance, was left out. The larger error was in the buffer. Its two stages are bare pairs that limit, and at code 0 at tt the small-signal gain from the pair bases to the sampler pins at balance (25 at the clock frequency) predicted 76 mV/ps at the pins for the transient's 25 mV/ps. Below the 0.5 GHz coupling corner, where the 1 kohm stage 1 bias resistors put their noise, the buffer's full low-frequency gain applied to a voltage whose real effect is its size over the 4.4 mV/ps slew at the stage 1 input. Holding the pair bases at their crossing alone does not fix that. The bench now takes each stage at its own output crossing and adds the stages' jitter in power (see Random jitter below). At tt the row moved from 0.302 to 0.239 ps (schematic, bench noise).
 
 **Numerical stops with the coupling.** With the coupling in place, one of ten mismatch samples of the spacing deck stopped with "timestep too small" in the `bias` cell's replica transistor (sample 8 of the design at 1.8 ns). In earlier versions the code sweep also stopped near 65 ns. The stop is deterministic for a given netlist and draw, but a change as small as 2% in the length of the stage 1 bias resistors removed it from the sample we tried. The bias line ripples by about 3 mV in both the old and the new design, so we found no circuit cause. The design's own code sweep at tt runs to the end.
 
@@ -63,7 +65,7 @@ All figures come from the schematic at tt unless a corner is named. The sign-off
 | figure | value | limit |
 |---|---|---|
 | `spacing.error_ui`, 3 sigma of 9 samples (sample 8 stopped) | 0.067 UI (mean 0.012, sigma 0.018) | -0.03 to 0.03 |
-| `noise.rj_rms_ps` | 0.303 ps, 0.358 ps at ss_cold (0.302 ps at tt through the present `bench/lane.py` runner) | 0.3 or less |
+| `noise.rj_rms_ps`, each stage at its own crossing | 0.239 ps at tt, 0.296 ps at ss_hot (see Random jitter) | 0.3 or less |
 | `interpolator.steps_per_ui` | 64 | 64 or more |
 | `interpolator.min_step_ui` | 0.0079 UI | 0 or more |
 | `interpolator.inl_ui` | 0.0192 UI | 0.08 or less |
@@ -77,6 +79,66 @@ All figures come from the schematic at tt unless a corner is named. The sign-off
 | output swing and common mode, spacing deck without mismatch | 347 mVpp a side, 1.43 V | |
 
 The output swing and common mode are those of the previous design within a few millivolts. The INL rose from 0.0125 to 0.019 UI with the larger pair swing, and the code 0 delay from 46.7 to 50.1 ps. The other corners of the sweep and ripple benches, and the lane, have not been rerun with this design.
+
+## Random jitter
+
+Random jitter is the noise at a crossing divided by the slew there. The clock path is a chain of limiting stages: the interpolating core, two bare CML pairs and the followers. A stage that limits hands the timing of its input edge on and adds the noise of its own devices at its output, so `bench/noise.sp` takes each stage at its own output crossing, divides the noise it adds there by the slew there, and adds the stages in power. The data path (both limiter stages) is treated the same way, and each code's figure is the root sum of squares of the data and clock parts. The row is the worse of codes 0 and 16.
+
+The deck first runs a short transient with PRBS7 data and the quadrature clocks, and writes the waves from which `baltrack/noise.py` takes the slews (the rms of 1/slew over every crossing, both edges). It then holds the data interpolator's differentials at DC through a source and 100 H across each pair of nodes, which is open from 100 kHz up, and runs `.noise` at each stage's output. A stage's own noise is taken with its input shorted by 1 uF, because the noise before it is already counted at the earlier crossing.
+
+| stage | noise taken at | held state | input shorted |
+|---|---|---|---|
+| core: pairs, DAC, sinks, sign switches, base bias, core loads, coupling | stage 1 input | pair bases at both ends of the core delay, noise power averaged | no (the clock sources are noiseless) |
+| buffer stage 1 | stage 1 output | stage 1 input where it is when stage 1's output crosses | stage 1 input |
+| buffer stage 2 | stage 2 output | stage 2 input where it is when stage 2's output crosses | stage 2 input |
+| followers, sampler and divider clock inputs | sampler clock pins | follower input at zero, which puts the pins at their crossing | follower input |
+| limiter stage 1, termination, channel | limiter midpoint | balanced | no |
+| limiter stage 2, sampler data inputs | sampler data pins | balanced | limiter midpoint |
+
+The core is the one stage with memory. It integrates the pair current on its load, so the stage 1 input crosses about 25 ps after the pair currents cancel, and no single state stands for it. The deck holds the bases once where the pair currents cancel (base_i at zero at code 0, base_i + base_q at zero at code 16) and once where the stage 1 input crosses, and the two noise powers are averaged. The two noise voltages differ by 5 to 25% over the corners (342 and 387 uV at code 16 at tt).
+
+The deck checks its held point against the transient, and the bench fails when a check does not hold. At DC the sampler clock and data pins must sit within 1 mV of zero, and the core within 5 mV of zero where the pair currents cancel. A gain run at the clock frequency, driven by the base slews of the transient, must give the transient's ratio of slews across buffer stage 1 and across stage 2 within 10%. They agree within 6% and 8.5% at the four corners. The followers and the clock loads form a low-pass that crosses about 5 ps after stage 2, when the stage 2 edge has already slowed to 70% of its slew at its own crossing, so the ratio of the two crossing slews (0.57 at code 0, tt) is well below their small-signal gain (0.94). The bench uses no gain across them. For the core no held state can agree, because its slew is an integral of the pair current. With the pairs where the stage 1 input crosses, the gain predicts 2.1 mV/ps at the stage 1 input against the transient's 4.4 at code 0, and 3.1 against 2.7 at code 16 (tt). With the pairs where their currents cancel, a scratch run of the same deck with a gain run there gave 6.1 and 1.8 mV/ps. The first limiter stage agrees within 7.5%. The second limits and at balance shows 1.45 to 1.8 times the transient's ratio, so its own noise is counted high, which the bench allows in that direction only.
+
+Contributions at tt by device group, before any device was changed (schematic, from the same noise runs with ngspice's per-device summary, scratch run `/tmp/noise/tt/contrib2`). Each entry is the group's part of the jitter in ps, with its share of the power of its column in brackets.
+
+| group | clock, code 0 | clock, code 16 | data |
+|---|---|---|---|
+| interpolating pairs | 0.064 (32%) | 0.085 (29%) | |
+| buffer stage 1 | 0.056 (25%) | 0.083 (27%) | |
+| coupling resistors (5 kohm and 1 kohm) | 0.037 (11%) | 0.060 (14%) | |
+| core loads | 0.028 (6%) | 0.045 (8%) | |
+| buffer stage 2 | 0.029 (7%) | 0.040 (6%) | |
+| sign switches and their buffers | 0.018 (3%) | 0.034 (5%) | |
+| base and bias resistors, bias replica | 0.030 (7%) | 0.027 (3%) | |
+| keep-alive sinks | 0.016 (2%) | 0.027 (3%) | |
+| DAC cells | 0.012 (1%) | 0.026 (3%) | |
+| bias cell (vbn) | 0.025 (5%) | 0.025 (2%) | |
+| followers | 0.012 (1%) | 0.014 (1%) | |
+| samplers (clock inputs, data inputs in the data column) | 0.003 | 0.004 | 0.004 |
+| dividers and the edge interpolator | 0.003 | 0.003 | |
+| limiter stage 1 | | | 0.160 (82%) |
+| limiter stage 2 | | | 0.053 (9%) |
+| termination and pads | | | 0.041 (5%) |
+| channel | | | 0.035 (4%) |
+| total | 0.113 | 0.160 | 0.177 |
+
+The pairs, stage 1 and the coupling network carry about 70% of the clock part's power. The data part, mostly the first limiter stage's own devices, is now the larger of the two.
+
+Figures of `signoff sim signoff/baltrack.toml noise --corner CORNER` (schematic, run folders `build/signoff/baltrack.sim.noise/spec/noise/CORNER`, one corner at a time, both codes in one ngspice process). CPU seconds are those of that process on this machine while other simulations shared the eight cores.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| `noise.rj_rms_ps` (code 16 at every corner) | 0.239 | 0.296 | 0.223 | 0.211 | 0.3 or less |
+| `rj_code0_ps` | 0.210 | 0.256 | 0.201 | 0.183 | |
+| `rj_data_ps` | 0.177 | 0.204 | 0.162 | 0.159 | |
+| `rj_clock_code0_ps` | 0.113 | 0.155 | 0.119 | 0.091 | |
+| `rj_clock_code16_ps` | 0.160 | 0.215 | 0.153 | 0.138 | |
+| of which the core, code 16 | 0.135 | 0.170 | 0.133 | 0.121 | |
+| slew at the sampler clock pins, code 16 (mV/ps) | 21.5 | 14.1 | 20.6 | 31.4 | |
+| deck CPU s | 193 | 226 | 169 | 336 | |
+| the previous bench, balanced (earlier runs, not repeated) | 0.302 | 0.300 | 0.349 | 0.297 | |
+
+Every corner meets the row, ss_hot by 1.3%, where the clock edges are slowest. With the core held only where the pair currents cancel, tt would read 0.234 ps, and held only where the stage 1 input crosses, 0.243 ps. No device was changed for this row.
 
 ## Interface notes
 
