@@ -112,7 +112,8 @@ def code_windows(time, sign_i, sign_q, cells):
 
     A step is the earliest crossing of half the control swing by any line at the
     pins, and crossings within GROUP of it belong to the same step. The first
-    window starts at the first time point and the last ends at the last.
+    window starts at the first time point, and takes the crossings within GROUP
+    of it, and the last ends at the last.
     """
     time = np.asarray(time, dtype=float)
     lines = [np.asarray(sign_i, float), np.asarray(sign_q, float)] + [np.asarray(c, float) for c in cells]
@@ -124,8 +125,9 @@ def code_windows(time, sign_i, sign_q, cells):
     threshold = high / 2
     events = np.sort(np.concatenate([crossings(time, line - threshold) for line in lines]))
 
+    # Lines that rise from 0 V at the start of a power-up run belong to the first window.
     steps = []
-    for event in events:
+    for event in events[events > time[0] + GROUP]:
         if not steps or event - steps[-1] > GROUP:
             steps.append(event)
     bounds = [time[0]] + steps + [time[-1]]

@@ -2,11 +2,12 @@ interpolator bench: data and edge interpolators over the 128 codes, lane loads
 * Both interpolators step through codes 1 to 127 and back to 0, one cell line a
 * step as phase_code drives them. Code k starts at step(k). Quadrant crossings
 * dwell longer, because a pair that empties or fills settles more slowly.
-* The waveforms go to interpolator.raw in the current folder for
-* bench/post.py.
+* The deck starts from power-up, because with the samplers' coupled clocks no
+* operating point solves at code 64. The waveforms go to interpolator.raw in the
+* current folder for bench/post.py.
 
 .param fck=4.9765e9
-.param first=3.0n
+.param first=9.0n
 .param dwell=0.46n
 .param crossing=0.84n
 .param edge=50p
@@ -27,12 +28,15 @@ interpolator bench: data and edge interpolators over the 128 codes, lane loads
 .func step(k) {first + (at(k)/stride - 1)*dwell + crossing*floor((at(k) - 1)/32) - shift - (k <= from ? 100n : 0)}
 .param stop={step(upto)}
 
-* rails through the package, on-die decoupling
-vvcc vcc_pad 0 {vdd}
+* Rails through the package, on-die decoupling. Both rise as a raised cosine over
+* 4 ns, as in the lane, and the sweep's first step waits until the bias and the
+* clock phase have settled.
+.func ramp(t) {t >= 4n ? 1 : 0.5 - 0.5*cos(pi*t/4n)}
+bvcc vcc_pad 0 v = {vdd}*ramp(time)
 rvcc vcc_pad vcc_pkg 0.5
 lvcc vcc_pkg vcc 1n
 xcdvcc vcc 0 cap_cmim w=100u l=100u m=10
-vvdd vdd_pad 0 {vdd_cmos}
+bvdd vdd_pad 0 v = {vdd_cmos}*ramp(time)
 rvdd vdd_pad vdd_pkg 0.5
 lvdd vdd_pkg vdd 1n
 xcdvdd vdd 0 cap_cmim w=100u l=100u m=4
@@ -100,8 +104,8 @@ xline31 c31 code_line vdd_cmos={vdd_cmos} j=31
 * Both interpolators with the samplers and dividers they clock in the lane. The
 * samplers see steady data, and their outputs and the divider's carry wire only.
 .include spice/clock_pair.sp
-vdin_p din_p_src 0 {vdd - 0.1}
-vdin_n din_n_src 0 {vdd - 0.3}
+bdin_p din_p_src 0 v = ({vdd} - 0.1)*ramp(time)
+bdin_n din_n_src 0 v = ({vdd} - 0.3)*ramp(time)
 rdin_p din_p_src din_p 50
 rdin_n din_n_src din_n 50
 xclk ck_i_p ck_i_n ck_q_p ck_q_n sign_i sign_q
@@ -109,13 +113,10 @@ xclk ck_i_p ck_i_n ck_q_p ck_q_n sign_i sign_q
 + din_p din_n sd0_p sd0_n sd1_p sd1_n se0_p se0_n se1_p se1_n c2i_p c2i_n c2q_p c2q_n
 + vcc vdd 0 vbn clock_pair
 
-* Both dividers start with their master high. From their balanced operating
-* point they leave at some later time, and the kick stopped the sweep at 31 ns.
-.ic v(xclk.xdiv1.master_p)={vdd} v(xclk.xdivx.master_p)={vdd}
-
-* A 4 ps step cap. With the clock pair's samplers and dividers as loads, a 7 ps
-* cap stopped at 0.5 ns in "timestep too small" at the bias replica, at tt.
-.tran 4p {stop}
+* A 3 ps step cap. With the clock pair's samplers and dividers as loads and the
+* kit's self-heating, 4 to 7 ps caps stopped in "timestep too small" at tt, at
+* times that no solver option moved. The bench runs a stopped part again at 2 ps.
+.tran 3p {stop} uic
 .control
 save xclk.clkd_p xclk.clkd_n xclk.clke_p xclk.clke_n ck_i_p_src ck_i_n_src sign_i sign_q
 save c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15

@@ -80,10 +80,6 @@ PARENTS = ["spice/limiter.sp", "spice/clock_pair.sp", "spice/demux_1to4.sp", "sp
 # lane.sp instances that make up the front end, and their wires
 FRONT_INSTANCES = ("xterm", "xlim", "xbias", "xclk", "xdc_vcc", "xdc_vdd", "xrd_vdd", "xcd_vdd")
 
-# A divider found at its balanced operating point leaves it at some later time
-# and kicks the clock lines, so runs from an operating point start both dividers
-# with their master high.
-DIVIDERS = ("xlane.xclk.xdiv1", "xlane.xclk.xdivx")
 
 # Block decks of the model's parameter file, each with the function that reads its
 # run, the parts it runs in and its stride through the codes. A deck in parts holds
@@ -140,12 +136,34 @@ class Corner:
             raise BenchError(f"missing the kit's {kit}")
         # decks name the project's files from its root, as the sign-off runs them
         self.spiceinit = kit.read_text() + f"\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
+        self.lane_cells = self.folder / "cells_lane.spice"
+        self.lane_cells.write_text(without_self_heating(self.cells.read_text()))
 
     def run_folder(self, name):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(self.spiceinit)
         return folder
+
+
+def without_self_heating(text):
+    """The cells with every npn13G2 call set to selft=0.
+
+    The lane's power-up runs through with the kit's self-heating network, but at
+    tt the lane stopped 3.7 ns after taking its trained code, in "timestep too
+    small" at the word clock driver's input pair, so the lane deck and the lane
+    bench's own front end run at the corner's fixed temperature. Every other
+    block run keeps self-heating on.
+    """
+    out = []
+    for line in text.splitlines():
+        code = re.split(r"[$;]", line)[0]
+        if line.lstrip().lower().startswith("x") and re.search(r"\bnpn13g2\b", code, re.I):
+            if re.search(r"\bselft\s*=", code, re.I):
+                raise BenchError(f"a cell sets selft itself: {line.strip()}")
+            line = code.rstrip() + " selft=0"
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 # ngspice
@@ -174,7 +192,10 @@ def check_log(log, returncode):
 
 
 def run_deck(corner, deck_path, part=None, stride=1):
-    """A block deck at the corner in its own run folder: its title line, the corner's header and cells, then the rest."""
+    """A block deck at the corner in its own run folder: its title line, the corner's header and cells, then the rest.
+
+    A deck that stops in "timestep too small" runs once more at a finer step cap.
+    """
     deck_path = ROOT / deck_path
     if not deck_path.is_file():
         raise BenchError(f"missing block deck {deck_path}")
@@ -197,8 +218,28 @@ def run_deck(corner, deck_path, part=None, stride=1):
     for old in folder.glob("*.raw"):
         old.unlink()
     (folder / f"{deck_path.stem}.sp").write_text(text)
-    ngspice(folder, f"{deck_path.stem}.sp", f"{deck_path.stem}.log")
+    try:
+        ngspice(folder, f"{deck_path.stem}.sp", f"{deck_path.stem}.log")
+    except BenchError as error:
+        finer = finer_step(text)
+        if "timestep too small" not in str(error).lower() or finer is None:
+            raise
+        (folder / f"{deck_path.stem}.log").rename(folder / f"{deck_path.stem}_coarse.log")
+        say(f"{name} stopped ({error}); run again at a {FALLBACK_STEP * 1e12:.0f} ps step cap")
+        (folder / f"{deck_path.stem}.sp").write_text(finer)
+        ngspice(folder, f"{deck_path.stem}.sp", f"{deck_path.stem}.log")
     return folder
+
+
+TRAN = re.compile(r"(?im)^\.tran\s+(\d+(?:\.\d+)?)p\b")
+
+
+def finer_step(text):
+    """The deck with its one .tran step cap set to FALLBACK_STEP, or None where it has no coarser one."""
+    found = TRAN.findall(text)
+    if len(found) != 1 or float(found[0]) <= FALLBACK_STEP * 1e12:
+        return None
+    return TRAN.sub(f".tran {FALLBACK_STEP * 1e12:.0f}p", text)
 
 
 def run_parts(corner, deck_path, parts, stride=1):
@@ -373,11 +414,11 @@ def front_instance():
     return text + "\n* the lane's front end\nxlane " + " ".join(kept) + " lane_front\n"
 
 
-def transient(stop, step=STEP, save=None, power_up=True, options="klu", start=""):
+def transient(stop, step=STEP, save=None, power_up=True, options="klu"):
     saves = f".save {' '.join(save)}\n" if save else ""
     return f"""
 .option interp {options}
-{start}{saves}.control
+{saves}.control
 set filetype=binary
 tran {step:.3e} {stop:.4e}{' uic' if power_up else ''}
 write {{name}}.raw
@@ -386,33 +427,28 @@ write {{name}}.raw
 """
 
 
-def dividers_started(corner):
-    return ".ic " + " ".join(f"v({name}.master_p)={corner.vcc}" for name in DIVIDERS) + "\n"
-
-
 # block runs
 
-def front_end(corner):
+def front_end(corner, cells):
     """PRBS through channel, pads, termination and limiter into the samplers, from an operating point.
 
     Returns the pulse fit and the waveform at the sampler input with its window.
     """
     bits = prbs7(FRONT_BITS)
     stop = FRONT_START + FRONT_BITS * UI
-    text = head(corner, "lane front end, PRBS7", corner.cells) + supplies(corner, ramp=0)
+    text = head(corner, "lane front end, PRBS7", cells) + supplies(corner, ramp=0)
     text += data_source(corner, bits, FRONT_START) + clock_sources(corner) + reference()
     text += code_sources(corner, 0) + front_instance()
     save = ["v(xlane.din_p)", "v(xlane.din_n)"]
     folder = corner.run_folder("front")
-    start = dividers_started(corner)
     try:
-        data = run_spice(corner, folder, "front", text + transient(stop, FRONT_STEP, save, False, start=start), stop)
+        data = run_spice(corner, folder, "front", text + transient(stop, FRONT_STEP, save, power_up=False), stop)
     except BenchError as error:
         if "timestep too small" not in str(error).lower():
             raise
         say(f"the front end stopped at a {FRONT_STEP * 1e12:.0f} ps step cap ({error}); "
             f"run again at {FALLBACK_STEP * 1e12:.0f} ps")
-        data = run_spice(corner, folder, "front", text + transient(stop, FALLBACK_STEP, save, False, start=start), stop)
+        data = run_spice(corner, folder, "front", text + transient(stop, FALLBACK_STEP, save, power_up=False), stop)
     differential = data.v("xlane.din_p") - data.v("xlane.din_n")
     fit = pulse_fit(data.time, differential, bits, FRONT_START, stop)
     return dict(fit, waveform=(data.time, differential, bits, FRONT_START, stop))
@@ -495,17 +531,17 @@ def demux_power(corner, words=4, settle=2):
     return 16 * lines + divider, toggles, len(measured) - 1
 
 
-def frame_bound_ui(converter_ui=3.0):
+def frame_bound_ui(converter_ui=3.5):
     """Bound on the time from sampling the earliest bit of a frame to the word_clk edge that takes it.
 
     In UI: 7 until the frame's last bit is sampled, up to 8 for the ck4 retiming of the
-    CML demultiplexers, the converter (3 UI covers its 300 ps at the slowest corner) and
+    CML demultiplexers, the converter (3.5 UI covers its 309 ps at the slowest corner) and
     up to 8 until word_clk takes the line into demux_1to8.
     """
     return 7 + 8 + converter_ui + 8
 
 
-def analog_latency_ui(converter_ui=3.0):
+def analog_latency_ui(converter_ui=3.5):
     """Sampling instant to the wclk falling edge that the logic captures the bit on, worst line.
 
     The earliest bit of a 64-bit word waits longest: 56 UI for the seven frames after its
@@ -535,7 +571,7 @@ def parameters(corner, results, front):
         "latency": {"analog_ui": analog_latency_ui()},
         "spacing": {"mismatch_ui": SPACING_MISMATCH_UI},
     }
-    params["pulse"].update(source_eye_ui=eye_ui, source_bits=eye_bits)
+    params["pulse"].update(source_eye_ui=eye_ui, source_bits=eye_bits, self_heating=front["self_heating"])
     if "measured_codes" in results["interpolator"]:
         params["interpolator"]["measured_codes"] = list(results["interpolator"]["measured_codes"])
     if "noise" in results:
@@ -570,17 +606,18 @@ def lane_parts(corner):
 def measure_blocks(corner, bench, paused=()):
     """Every block run of the bench at its corner, in its own run folders, at most WORKERS at a time.
 
-    The lane bench trains on every fourth code; the model bench runs every block
-    deck in full.
+    The lane bench runs its front end as its lane deck runs, at selft=0, so that
+    the model's eye it prints compares like with like, and trains on every fourth
+    code. The model bench runs every block deck in full with self-heating.
     """
     if bench == "lane":
-        jobs = {"front": lambda: front_end(corner),
+        jobs = {"front": lambda: dict(front_end(corner, corner.lane_cells), self_heating=False),
                 "interpolator": lambda: block_run(corner, "interpolator", LANE_STRIDE),
                 "sampler": lambda: block_run(corner, "sampler"),
                 "demux_power": lambda: demux_power(corner)}
     else:
         jobs = {key: (lambda key=key: block_run(corner, key)) for key in ("interpolator", "ripple")}
-        jobs["front"] = lambda: front_end(corner)
+        jobs["front"] = lambda: dict(front_end(corner, corner.cells), self_heating=True)
         for key in ("sampler", "noise"):
             jobs[key] = (lambda key=key: block_run(corner, key))
     results, failures = {}, []
@@ -640,7 +677,7 @@ def lane(corner, code, count=LANE_BITS, step=STEP):
     folder = corner.run_folder("lane")
     bits = prbs7(count)
     stop = DATA_START + count * UI
-    text = head(corner, f"lane at code {code}", corner.cells) + supplies(corner)
+    text = head(corner, f"lane at code {code}", corner.lane_cells) + supplies(corner)
     text += data_source(corner, bits, DATA_START, RAMP) + clock_sources(corner) + reference()
     text += code_sources(corner, code) + lane_instance(corner)
     data = run_spice(corner, folder, "lane", text + transient(stop, step), stop)
@@ -656,7 +693,7 @@ class PausedLane:
         self.folder = corner.run_folder(name)
         self.bits = list(bits)
         self.stop = DATA_START + len(self.bits) * UI
-        self.text = head(corner, "lane, code set at the pause", corner.cells) + supplies(corner)
+        self.text = head(corner, "lane, code set at the pause", corner.lane_cells) + supplies(corner)
         self.text += data_source(corner, self.bits, DATA_START, RAMP) + clock_sources(corner) + reference()
         self.text += code_sources(corner, 0) + lane_instance(corner) + "\n.option interp klu\n.end\n"
         (self.folder / "lane.sp").write_text(self.text)

@@ -152,35 +152,32 @@ xdm q_p q_n vcc 0 vbn data_input
 
 * The four cases, 50 mVpp each. The runner sets part to 0 to 3 to run one
 * case alone, because four small runs in parallel end sooner than one large one.
-* Each copy's dividers start with their master high, not at their balanced point.
 .param part=-1
 .save ck_i_p_src ck_i_n_src
 .if (part < 0 || part == 0)
 xvcc0 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vcc0_q_p vcc0_q_n
 + vcc0_vcc vcc0_vcc_die vcc0_vdd vcc0_vdd_die ripple_copy p=0 vcc_tone=50m
 .save xvcc0.xclk.clkd_p xvcc0.xclk.clkd_n vcc0_q_p vcc0_q_n vcc0_vcc vcc0_vcc_die
-.ic v(xvcc0.xclk.xdiv1.master_p)={vdd} v(xvcc0.xclk.xdivx.master_p)={vdd}
 .endif
 .if (part < 0 || part == 1)
 xvcc16 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vcc16_q_p vcc16_q_n
 + vcc16_vcc vcc16_vcc_die vcc16_vdd vcc16_vdd_die ripple_copy p=16 vcc_tone=50m
 .save xvcc16.xclk.clkd_p xvcc16.xclk.clkd_n vcc16_q_p vcc16_q_n vcc16_vcc vcc16_vcc_die
-.ic v(xvcc16.xclk.xdiv1.master_p)={vdd} v(xvcc16.xclk.xdivx.master_p)={vdd}
 .endif
 .if (part < 0 || part == 2)
 xvdd0 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vdd0_q_p vdd0_q_n
 + vdd0_vcc vdd0_vcc_die vdd0_vdd vdd0_vdd_die ripple_copy p=0 vdd_tone=50m
 .save xvdd0.xclk.clkd_p xvdd0.xclk.clkd_n vdd0_q_p vdd0_q_n vdd0_vdd vdd0_vdd_die
-.ic v(xvdd0.xclk.xdiv1.master_p)={vdd} v(xvdd0.xclk.xdivx.master_p)={vdd}
 .endif
 .if (part < 0 || part == 3)
 xvdd16 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vdd16_q_p vdd16_q_n
 + vdd16_vcc vdd16_vcc_die vdd16_vdd vdd16_vdd_die ripple_copy p=16 vdd_tone=50m
 .save xvdd16.xclk.clkd_p xvdd16.xclk.clkd_n vdd16_q_p vdd16_q_n vdd16_vdd vdd16_vdd_die
-.ic v(xvdd16.xclk.xdiv1.master_p)={vdd} v(xvdd16.xclk.xdivx.master_p)={vdd}
 .endif
 
-.tran 4p {stop}
+* A 3 ps step cap. With the clock pair and the kit's self-heating a 4 ps cap
+* stopped at 1 ns in "timestep too small" at tt; a stopped part runs again at 2 ps.
+.tran 3p {stop}
 .control
 run
 set filetype=binary

@@ -85,10 +85,6 @@ xclk ck_i_p ck_i_n ck_q_p ck_q_n ctl ctl
 + din_p din_n q0_p q0_n q1_p q1_n qe0_p qe0_n qe1_p qe1_n c2i_p c2i_n c2q_p c2q_n
 + vcc vdd 0 vbn clock_pair
 
-* Both dividers start each run with their master high, as they run in the lane,
-* not at their balanced point.
-.ic v(xclk.xdiv1.master_p)={vdd} v(xclk.xdivx.master_p)={vdd}
-
 * data samplers into a demux_1to2 each, as in the lane
 xdm0 q0_p q0_n c2q_p c2q_n d0a_p d0a_n d0b_p d0b_n vcc 0 vbn demux_1to2
 xdm1 q1_p q1_n c2i_p c2i_n d1a_p d1a_n d1b_p d1b_n vcc 0 vbn demux_1to2

@@ -91,12 +91,10 @@ xclk ck_i_p ck_i_n ck_q_p ck_q_n sign_i sign_q
 + din_p din_n sd0_p sd0_n sd1_p sd1_n se0_p se0_n se1_p se1_n c2i_p c2i_n c2q_p c2q_n
 + vcc vdd 0 vbn clock_pair
 
-* Both dividers start with their master high, not at their balanced point.
-.ic v(xclk.xdiv1.master_p)={vdd} v(xclk.xdivx.master_p)={vdd}
-
-* A 4 ps step cap: at 5 ps one mismatch sample of the AC-coupled interpolator
-* stopped at 1.8 ns with "timestep too small" in the bias replica.
-.tran 4p {stop}
+* A 3 ps step cap. At 5 ps one mismatch sample of the AC-coupled interpolator
+* stopped in "timestep too small" in the bias replica, and with the clock pair's
+* real loads the code sweep and ripple decks stopped at 4 ps.
+.tran 3p {stop}
 .control
 save xclk.clkd_p xclk.clkd_n xclk.clke_p xclk.clke_n ck_i_p_src ck_i_n_src sign_i sign_q
 save c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15

@@ -11,6 +11,16 @@
 * per npn13G2 instance whatever its Nx. They are therefore built from separate Nx=1
 * units, drawn interleaved, so that each side averages the spread of its units.
 
+* The clock reaches the clock pairs through MIM capacitors, and a divider sets
+* their bases at 0.6 of vcc. Driven directly, the tails sat one base-emitter drop
+* under the interpolator's follower, which left them under 0.3 V at ss_cold.
+xccp ck_p clock_p cap_cmim w=20u l=20u       ; 600 fF, ten times the clock pairs' input
+xccn ck_n clock_n cap_cmim w=20u l=20u       ; 600 fF
+xrbp clock_bias clock_p gnd rppd w=1u l=7.6u  ; 2 kohm, 1.3 ns with the coupling capacitor
+xrbn clock_bias clock_n gnd rppd w=1u l=7.6u  ; 2 kohm
+xrbt vcc clock_bias gnd rppd w=2u l=15.2u     ; 2 kohm, tails over 0.4 V at ss_cold
+xrbb clock_bias gnd gnd rppd w=2u l=22.9u     ; 3 kohm, clock pairs over 0.4 V VCE
+
 * master latch, transparent while ck is low
 xrlm_p vcc m_p gnd rppd w=12u l=3.24u         ; 76 ohm, 10 times the area of 4u x 0.9u to match
 xrlm_n vcc m_n gnd rppd w=12u l=3.24u         ; 76 ohm, 10 times the area of 4u x 0.9u to match
@@ -36,8 +46,8 @@ xqhm_p5 m_n m_p hm gnd npn13G2 Nx=1
 xqhm_n5 m_p m_n hm gnd npn13G2 Nx=1
 xqhm_p6 m_n m_p hm gnd npn13G2 Nx=1
 xqhm_n6 m_p m_n hm gnd npn13G2 Nx=1
-xqcm_t dm ck_n tm gnd npn13G2 Nx=2            ; track side of the 2:1 clock pair
-xqcm_h hm ck_p tm gnd npn13G2 Nx=4            ; hold side, 1 mA per unit keeps the tail up
+xqcm_t dm clock_n tm gnd npn13G2 Nx=2            ; track side of the 2:1 clock pair
+xqcm_h hm clock_p tm gnd npn13G2 Nx=4            ; hold side, 1 mA per unit keeps the tail up
 xmtm tm vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=40   ; 4 mA tail
 
 * slave latch, transparent while ck is high
@@ -47,15 +57,18 @@ xqds_p q_n m_p ds gnd npn13G2 Nx=2            ; 2 mA per unit at full switch, ne
 xqds_n q_p m_n ds gnd npn13G2 Nx=2
 xqhs_p q_n q_p hs gnd npn13G2 Nx=2            ; hold pair, as the data pair
 xqhs_n q_p q_n hs gnd npn13G2 Nx=2
-xqcs_t ds ck_p ts gnd npn13G2 Nx=2            ; track side of the 2:1 clock pair
-xqcs_h hs ck_n ts gnd npn13G2 Nx=4            ; hold side, 1 mA per unit keeps the tail up
+xqcs_t ds clock_p ts gnd npn13G2 Nx=2            ; track side of the 2:1 clock pair
+xqcs_h hs clock_n ts gnd npn13G2 Nx=4            ; hold side, 1 mA per unit keeps the tail up
 xmts ts vbn gnd gnd sg13_lv_nmos w=10u l=1u ng=1 m=40   ; 4 mA tail
 
 * wire loads
 xcw_dp d_p gnd cparasitic c=5f                ; 25 um along the data units
 xcw_dn d_n gnd cparasitic c=5f                ; 25 um along the data units
-xcw_ckp ck_p gnd cparasitic c=6f              ; 30 um to both clock pairs
-xcw_ckn ck_n gnd cparasitic c=6f              ; 30 um to both clock pairs
+xcw_ckp ck_p gnd cparasitic c=6f              ; 10 um and the capacitor's lower plate
+xcw_ckn ck_n gnd cparasitic c=6f              ; 10 um and the capacitor's lower plate
+xcw_clp clock_p gnd cparasitic c=4f           ; 20 um, capacitor to both clock pairs
+xcw_cln clock_n gnd cparasitic c=4f           ; 20 um, capacitor to both clock pairs
+xcw_clb clock_bias gnd cparasitic c=2f        ; 10 um
 xcw_mp m_p gnd cparasitic c=11f               ; 55 um, over the master units to the slave
 xcw_mn m_n gnd cparasitic c=11f               ; 55 um, over the master units to the slave
 xcw_qp q_p gnd cparasitic c=4f                ; 20 um to the output pin

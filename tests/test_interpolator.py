@@ -230,6 +230,20 @@ def test_fill_codes_of_a_known_line_and_bad_tables():
         pi.fill_codes(codes, np.append(line[:-1], np.nan))
 
 
+def test_a_part_from_power_up_takes_its_lines_rising_from_zero():
+    phases = ideal()
+    first = synthetic_run(list(range(65)), phases)
+    second = synthetic_run(list(range(64, 128)) + [0], phases)
+    rising = second.time < 20e-12
+    columns = [name for name in second.names if name in ["v(sign_i)", "v(sign_q)"] + [f"v(c{j})" for j in range(32)]]
+    for name in columns:
+        second.data[rising, second.names.index(name)] = 0.0
+    windows = pi.code_windows(second.time, second.v("sign_i"), second.v("sign_q"),
+                              [second.v(f"c{j}") for j in range(32)])
+    assert windows[0][2] == 64 and windows[1][2] == 65
+    assert pi.sweep(first, second)["clk_d_rise_ui"][70] == pytest.approx(phases[70], abs=2e-3)
+
+
 def test_sweep_parts_must_join_and_cover_every_code():
     phases = ideal()
     first = synthetic_run(list(range(65)), phases)

@@ -104,6 +104,17 @@ def test_pads_follow_the_cap_corner():
     assert not any(line.lower().startswith("c") for line in text.splitlines())
 
 
+def test_without_self_heating_sets_selft_on_every_hbt_call():
+    text = "xq1 c b e 0 npn13G2 Nx=2 $ pair\nxm1 d g s 0 sg13_lv_nmos w=1u l=1u\n* npn13G2 comment\n"
+    out = lane.without_self_heating(text).splitlines()
+    assert out[0] == "xq1 c b e 0 npn13G2 Nx=2 selft=0"
+    assert out[1] == "xm1 d g s 0 sg13_lv_nmos w=1u l=1u"
+    with pytest.raises(lane.BenchError):
+        lane.without_self_heating("xq1 c b e 0 npn13G2 selft=1\n")
+
+
+# front end cut from the lane
+
 def test_front_subcircuit_keeps_the_lane_wiring():
     text = (ROOT / "spice/lane.sp").read_text()
     ports, front = lane.front_subcircuit(text)
@@ -396,6 +407,41 @@ def test_every_bench_runs_its_own_decks(tmp_path, runs):
     assert not (lane.ROOT / "build" / "block_runs").exists()
 
 
+def test_finer_step_sets_the_fallback_cap_once():
+    assert lane.finer_step("deck\n.tran 4p {stop}\n.end\n") == "deck\n.tran 2p {stop}\n.end\n"
+    assert lane.finer_step("deck\n.tran 2p {stop}\n") is None
+    assert lane.finer_step("deck\n.tran 4p 1n\n.tran 4p 2n\n") is None
+    assert lane.finer_step("deck\n.control\ntran 1p 7n\n.endc\n") is None
+
+
+@pytest.mark.parametrize("message, runs_made", [
+    ("ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.1e-08", 2),
+    ("ngspice: Error: unknown subckt: xclk", 1),
+])
+def test_run_deck_runs_again_finer_only_on_a_step_failure(tmp_path, monkeypatch, message, runs_made):
+    deck = tmp_path / "sweep.sp"
+    deck.write_text("sweep\n.tran 3p {stop}\n.end\n")
+    decks = []
+
+    def fake(folder, deck_name, log_name):
+        decks.append((folder / deck_name).read_text())
+        (folder / log_name).write_text("log\n")
+        if len(decks) == 1:
+            raise lane.BenchError(message)
+        return ""
+
+    monkeypatch.setattr(lane, "ngspice", fake)
+    corner = own_corner(tmp_path)
+    if runs_made == 1:
+        with pytest.raises(lane.BenchError, match="unknown subckt"):
+            lane.run_deck(corner, deck)
+    else:
+        folder = lane.run_deck(corner, deck)
+        assert (folder / "sweep_coarse.log").is_file()
+    assert len(decks) == runs_made and ".tran 3p" in decks[0]
+    assert all(".tran 2p" in text for text in decks[1:])
+
+
 def test_run_deck_sets_the_part_and_the_stride(tmp_path, runs):
     deck = tmp_path / "sweep.sp"
     deck.write_text("sweep\n.param part=-1\n.param stride=1\n.end\n")
@@ -473,7 +519,7 @@ def front_waveform(tau_ui=0.1, amplitude=0.3):
 def block_results(**front):
     return {
         "front": {"dt_ui": 1 / 32, "start_ui": 1.0, "volts": [0.0] * 40, "offset_v": 0.0, "fit_rms_mv": 0.5,
-                  "delay_ui": 3.1, "waveform": front_waveform(**front)},
+                  "delay_ui": 3.1, "waveform": front_waveform(**front), "self_heating": True},
         "sampler": {"window_ps": 12.0, "sensitivity_mv": 3.0, "aperture_ps": 2.0},
         "interpolator": {**{k: [0.0] * 128 for k in ("clk_d_rise_ui", "clk_d_fall_ui", "clk_e_rise_ui",
                                                       "clk_e_fall_ui")}, "settle_ui": 5.0},
@@ -489,7 +535,7 @@ def test_parameter_file_has_every_key(tmp_path):
     assert written == params
     assert written["bit_start_ui"] == 0.0
     assert set(written["pulse"]) == {"dt_ui", "start_ui", "volts", "offset_v", "fit_rms_mv", "source_eye_ui",
-                                     "source_bits"}
+                                     "source_bits", "self_heating"}
     assert written["latency"]["analog_ui"] == lane.analog_latency_ui()
     assert written["noise"] == {"rj_rms_ps": 0.2} and written["ripple"]["codes"] == [0, 16]
 
@@ -523,7 +569,7 @@ def test_frame_latency_takes_the_worst_frame(late_frame):
 
 
 def test_latency_bound_holds_the_frame_bound():
-    assert lane.frame_bound_ui() == 26
+    assert lane.frame_bound_ui() == 26.5
     assert lane.analog_latency_ui() == 56 + lane.frame_bound_ui() + 40
 
 
@@ -539,7 +585,7 @@ def test_paused_lane_takes_the_code_at_the_pause(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "PAUSE", 1e-9)
     monkeypatch.setattr(lane, "RAMP", 0.2e-9)
     (tmp_path / "lane").mkdir()
-    corner = SimpleNamespace(vcc=2.5, vdd=1.2, cells=tmp_path / "cells",
+    corner = SimpleNamespace(vcc=2.5, vdd=1.2, lane_cells=tmp_path / "cells",
                              run_folder=lambda name: tmp_path / name)
     paused = lane.PausedLane(corner, prbs7(10))
     data, cpu = paused.finish(37)
@@ -576,7 +622,7 @@ def test_paused_lane_is_started_again_once_at_the_fallback_step(tmp_path, monkey
     monkeypatch.setattr(lane, "reference", lambda: "")
     monkeypatch.setattr(lane, "lane_instance", lambda corner: "xbroken a b no_such_block\n")
     (tmp_path / "lane").mkdir()
-    corner = SimpleNamespace(vcc=2.5, vdd=1.2, cells=tmp_path / "cells",
+    corner = SimpleNamespace(vcc=2.5, vdd=1.2, lane_cells=tmp_path / "cells",
                              run_folder=lambda name: tmp_path / name)
     paused = lane.PausedLane(corner, prbs7(10))
     try:
@@ -660,16 +706,15 @@ def test_front_end_runs_again_at_the_fallback_step_only_on_a_step_failure(monkey
 
     def run(corner, folder, name, text, stop):
         decks.append(re.search(r"tran (\S+)", text).group(1))
-        assert ".ic v(xlane.xclk.xdiv1.master_p)=2.5 v(xlane.xclk.xdivx.master_p)=2.5" in text
         if len(decks) == 1:
             raise lane.BenchError(first_error)
         return SimpleNamespace(time=np.zeros(1), v=lambda net: np.zeros(1))
 
     monkeypatch.setattr(lane, "run_spice", run)
-    corner = SimpleNamespace(run_folder=lambda name: name, cells="cells", vcc=2.5)
+    corner = SimpleNamespace(run_folder=lambda name: name, vcc=2.5)
     if len(steps) == 1:
         with pytest.raises(lane.BenchError, match="unknown subckt"):
-            lane.front_end(corner)
+            lane.front_end(corner, "cells")
     else:
-        assert lane.front_end(corner)["fitted"] == 1
+        assert lane.front_end(corner, "cells")["fitted"] == 1
     assert decks == steps

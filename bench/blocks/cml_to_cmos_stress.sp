@@ -137,7 +137,9 @@ echo "largest sg13_lv stress on $lv_device, largest VCE on $vce_device"
 echo "lv_max_v = $&lv_max"
 echo "hbt_vce_max_v = $&vce_max"
 echo "hbt_vce_min_v = $&vce_min"
+let tail_margin = tail_min - 0.3
 echo "tail_min_v = $&tail_min"
+echo "tail_margin_v = $&tail_margin"
 echo "hbt_tail_min_v = $&sink_min"
 .endc
 

@@ -70,11 +70,9 @@ xref pref cksp cksn vcc vbn cell
 xsetup psetup cksp cksn vcc vbn cell
 xhold phold cksp cksn vcc vbn cell
 
-* Every master starts low (m_p under m_n), as its data does. Without this guess the operating
-* point at ss_hot does not converge from the balanced latches of the split master.
-.nodeset v(xref.xs.m_p)=2.0 v(xref.xs.m_n)=2.3
-.nodeset v(xsetup.xs.m_p)=2.0 v(xsetup.xs.m_n)=2.3
-.nodeset v(xhold.xs.m_p)=2.0 v(xhold.xs.m_n)=2.3
+* No starting guess: with the clock coupled through capacitors every master settles low,
+* as its data does, at all four corners, and the old guess (m_p 0.3 V under m_n) made
+* the operating point fail at tt.
 
 .control
 let period = 200.94e-12

@@ -29,6 +29,8 @@ vsup_vdd vdd_pkg 0 pwl(0n {vdd_cmos*0.00000} 0.25n {vdd_cmos*0.00961} 0.5n {vdd_
 rpkg_vdd vdd_pkg vdd_l 0.5
 lpkg_vdd vdd_l vdd 1n
 xdc_vdd vdd gnd cap_cmim w=100u l=100u m=4
+xrd_vdd vdd vdd_damp gnd rppd w=50u l=0.5u                  $ the lane's damper, 4 ohm and 800 pF
+xcd_vdd gnd vdd_damp gnd gnd sg13_lv_nmos w=10u l=5u ng=1 m=1200
 
 * The rest of the lane's current, as resistors between the package resistor
 * and inductor that draw it at the full rails. The dividers (10.4 mA), the
@@ -110,16 +112,16 @@ let up = time ge t_up
 let running = time ge 6.43e-9
 
 * every sg13_lv device of the driver: name, drain, gate, source
-set names = ( xmt xmrp xmrn xmcp xmcn xm1pp xm1pn xm1np xm1nn xm2pp xm2pn xm2np xm2nn xmkpp xmkpn xmknp xmknn xm3pp xm3pn xm3np xm3nn xmdpd xmdnd xmdp xmdn )
-set drains = ( xdut.tail xdut.trip xdut.trip xdut.trip xdut.trip xdut.first_n xdut.first_n xdut.first_p xdut.first_p xdut.second_p xdut.second_p xdut.second_n xdut.second_n xdut.second_n xdut.second_n xdut.second_p xdut.second_p xdut.third_n xdut.third_n xdut.third_p xdut.third_p vdd ground word_clk word_clk )
-set gates = ( vbn xdut.trip xdut.trip xdut.trip xdut.trip xdut.gate_p xdut.gate_p xdut.gate_n xdut.gate_n xdut.first_n xdut.first_n xdut.first_p xdut.first_p xdut.second_p xdut.second_p xdut.second_n xdut.second_n xdut.second_p xdut.second_p xdut.second_n xdut.second_n xdut.third_p xdut.third_p xdut.third_n xdut.third_n )
-set sources = ( ground vdd ground xdut.gate_p xdut.gate_n vdd ground vdd ground vdd ground vdd ground vdd ground vdd ground vdd ground vdd ground vdd ground vdd ground )
+set names = ( xmt xmsink xmrp xmrn xmcp xmcn xm1pp xm1pn xm1np xm1nn xm2pp xm2pn xm2np xm2nn xmkpp xmkpn xmknp xmknn xm3pp xm3pn xm3np xm3nn xmdpd xmdnd xmdp xmdn )
+set drains = ( xdut.tail xdut.sink xdut.trip xdut.trip xdut.trip xdut.trip xdut.first_n xdut.first_n xdut.first_p xdut.first_p xdut.second_p xdut.second_p xdut.second_n xdut.second_n xdut.second_n xdut.second_n xdut.second_p xdut.second_p xdut.third_n xdut.third_n xdut.third_p xdut.third_p vdd ground word_clk word_clk )
+set gates = ( vbn vbn xdut.trip xdut.trip xdut.trip xdut.trip xdut.gate_p xdut.gate_p xdut.gate_n xdut.gate_n xdut.first_n xdut.first_n xdut.first_p xdut.first_p xdut.second_p xdut.second_p xdut.second_n xdut.second_n xdut.second_p xdut.second_p xdut.second_n xdut.second_n xdut.third_p xdut.third_p xdut.third_n xdut.third_n )
+set sources = ( ground ground vdd ground xdut.gate_p xdut.gate_n vdd ground vdd ground vdd ground vdd ground vdd ground vdd ground vdd ground vdd ground vdd ground vdd ground )
 
 let lv_max = 0
 let lv_running = 0
 set lv_device = none
 let index = 1
-while index le 25
+while index le 26
   set name = $names[$&index]
   set d = $drains[$&index]
   set g = $gates[$&index]

@@ -14,10 +14,10 @@
 .param below=0.2
 .csparam vdd_cmos=vdd_cmos
 
-* Rails through the package path (0.5 ohm, 1 nH) with the lane's decoupling.
-* A DC sink on the die side of each package resistor carries the rest of the
-* lane's current (vcc 130, 150 and 168 mA at 2.375, 2.5 and 2.625 V, vdd
-* 17 mA), so the block sees the lane's own IR drop.
+* Rails through the package path (0.5 ohm, 1 nH) with the lane's decoupling and
+* its 1.2 V damper. A DC sink on the die side of each package resistor carries
+* the rest of the lane's current (vcc 130, 150 and 168 mA at 2.375, 2.5 and
+* 2.625 V, vdd 17 mA), so the block sees the lane's own IR drop.
 .param lane_vcc_ma = {vdd < 2.45 ? 130 : (vdd < 2.55 ? 150 : 168)}
 .param lane_vdd_ma = 17
 vsupply supply 0 {vdd}
@@ -30,6 +30,8 @@ rpackage_cmos supply_cmos package_cmos 0.5
 lpackage_cmos package_cmos vdd 1n
 ilane_cmos package_cmos 0 {(lane_vdd_ma - 1.2)*1m}
 xdecoupling_cmos vdd 0 cap_cmim w=100u l=100u m=4
+xdamper_cmos vdd damp 0 rppd w=50u l=0.5u                      $ the lane's damper, 4 ohm and 800 pF
+xcdamper_cmos 0 damp 0 0 sg13_lv_nmos w=10u l=5u ng=1 m=1200
 iref vcc vbn 100u
 xmref vbn vbn 0 0 sg13_lv_nmos w=10u l=1u ng=1
 
@@ -76,10 +78,12 @@ foreach case 1 2
     let vcc_die_min = vecmin(v(vcc))
   end
 
-  * tail
-  let v = vecmin(v(xdut.tail))
-  if v < tail_min
-    let tail_min = v
+  * tail units: the pair's tail and the base bias sink
+  foreach node tail sink
+    let v = vecmin(v(xdut.$node))
+    if v < tail_min
+      let tail_min = v
+    end
   end
 
   * input pair
@@ -103,7 +107,7 @@ foreach case 1 2
   end
 
   * sg13_lv devices: every gate-source, gate-drain and drain-source difference
-  foreach term v(vbn) v(vbn)-v(xdut.tail) v(xdut.tail) v(vdd)-v(xdut.trip) v(xdut.trip) v(xdut.trip)-v(xdut.gate_p) v(xdut.trip)-v(xdut.gate_n) v(vdd)-v(xdut.gate_p) v(xdut.gate_p) v(xdut.gate_p)-v(xdut.first_n) v(vdd)-v(xdut.first_n) v(xdut.first_n) v(vdd)-v(xdut.gate_n) v(xdut.gate_n) v(xdut.gate_n)-v(xdut.first_p) v(vdd)-v(xdut.first_p) v(xdut.first_p) v(xdut.first_n)-v(xdut.second_p) v(vdd)-v(xdut.second_p) v(xdut.second_p) v(xdut.first_p)-v(xdut.second_n) v(vdd)-v(xdut.second_n) v(xdut.second_n) v(xdut.second_p)-v(xdut.second_n) v(xdut.second_n)-v(xdut.second_p) v(xdut.second_p)-v(xdut.third_n) v(vdd)-v(xdut.third_n) v(xdut.third_n) v(xdut.second_n)-v(xdut.third_p) v(vdd)-v(xdut.third_p) v(xdut.third_p) v(xdut.third_n)-v(word_clk) v(vdd)-v(word_clk) v(word_clk)
+  foreach term v(vbn) v(vbn)-v(xdut.tail) v(xdut.tail) v(vbn)-v(xdut.sink) v(xdut.sink) v(vdd)-v(xdut.trip) v(xdut.trip) v(xdut.trip)-v(xdut.gate_p) v(xdut.trip)-v(xdut.gate_n) v(vdd)-v(xdut.gate_p) v(xdut.gate_p) v(xdut.gate_p)-v(xdut.first_n) v(vdd)-v(xdut.first_n) v(xdut.first_n) v(vdd)-v(xdut.gate_n) v(xdut.gate_n) v(xdut.gate_n)-v(xdut.first_p) v(vdd)-v(xdut.first_p) v(xdut.first_p) v(xdut.first_n)-v(xdut.second_p) v(vdd)-v(xdut.second_p) v(xdut.second_p) v(xdut.first_p)-v(xdut.second_n) v(vdd)-v(xdut.second_n) v(xdut.second_n) v(xdut.second_p)-v(xdut.second_n) v(xdut.second_n)-v(xdut.second_p) v(xdut.second_p)-v(xdut.third_n) v(vdd)-v(xdut.third_n) v(xdut.third_n) v(xdut.second_n)-v(xdut.third_p) v(vdd)-v(xdut.third_p) v(xdut.third_p) v(xdut.third_n)-v(word_clk) v(vdd)-v(word_clk) v(word_clk)
     let lv = vecmax(abs($term))
     if lv > lv_max
       let lv_max = lv
@@ -133,7 +137,9 @@ if lv_max = 0
 end
 if $failed = 0
   echo "vcc_die_min_v = $&vcc_die_min"
+  let tail_margin = tail_min - 0.3
   echo "tail_min_v = $&tail_min"
+  echo "tail_margin_v = $&tail_margin"
   echo "hbt_vce_max_v = $&vce_max"
   echo "hbt_vce_min_v = $&vce_min"
   echo "hbt_vbc_max_v = $&vbc_max"

@@ -35,9 +35,10 @@ Differential ports come as `_p`/`_n` pairs. A clock "rises" when `_p` goes above
 | limiter_stage | in_p in_n out_p out_n vcc gnd vbn | termination (CM about vcc - 0.05 V) or a limiter_stage (upper) | upper CML; next stage, or four sampler data inputs and wire |
 | limiter | in_p in_n out_p out_n vcc gnd vbn | as limiter_stage | two limiter_stage in series |
 | phase_interpolator | ck_i_p ck_i_n ck_q_p ck_q_n sign_i sign_q c0 ... c31 out_p out_n vcc vdd gnd vbn | bench quadrature clocks: 4.977 GHz sine, CM vcc - 0.2 V, 400 mVppd EMF through 50 ohm per side; CMOS control | lower CML clock; two sampler clock inputs, one divider clock input (real or dummy) and wire |
-| sampler | d_p d_n ck_p ck_n q_p q_n vcc gnd vbn | upper data, lower clock | upper CML, changes after ck rises; one demux_1to2 data input and wire |
+| sampler | d_p d_n ck_p ck_n q_p q_n vcc gnd vbn | upper data, lower clock (AC coupled inside, any common mode) | upper CML, changes after ck rises; one demux_1to2 data input and wire |
 | divider | ck_p ck_n i_p i_n q_p q_n vcc gnd vbn | lower clock | lower CML, half the input frequency: i from the master latch, toggling after each rising input edge, q from the slave latch half an input period later; up to eight latch clock inputs, one divider or word_clock_driver input and wire on each |
 | demux_1to2 | d_p d_n ck_p ck_n qa_p qa_n qb_p qb_n vcc gnd vbn | upper data at twice the clock rate, lower clock | upper CML, both outputs change after ck rises; qa holds the earlier bit of the pair |
+| clock_pair | ck_i_p ck_i_n ck_q_p ck_q_n phase_sign_i phase_sign_q phase_cell0 ... phase_cell31 din_p din_n sd0_p sd0_n sd1_p sd1_n se0_p se0_n se1_p se1_n c2i_p c2i_n c2q_p c2q_n vcc vdd gnd vbn | as phase_interpolator, and the limiter's output | both interpolators (the edge one with its inputs turned by 90 degrees), the four samplers on clk_d and clk_e, the first divider on clk_d and the dummy on clk_e, with their wire; the lane and every block deck that holds an interpolator instantiate it |
 | demux_1to4 | d_p d_n ck2_p ck2_n ck4_p ck4_n q0_p q0_n q1_p q1_n q2_p q2_n q3_p q3_n vcc gnd vbn | upper data at 4.977 Gb/s, 2.488 and 1.244 GHz lower clocks | three demux_1to2; q0 to q3 hold four consecutive bits, q0 the earliest |
 | cml_to_cmos | in_p in_n out vcc vdd gnd vbn | upper data at 1.244 Gb/s | CMOS; one demux_1to8 data input and wire |
 | word_clock_driver | ck_p ck_n out vcc vdd gnd vbn | lower clock at 1.244 GHz | CMOS word clock; 0.5 pF of demultiplexer clock pins and wire |
@@ -47,7 +48,7 @@ Differential ports come as `_p`/`_n` pairs. A clock "rises" when `_p` goes above
 
 ## Wire loads
 
-Every net that leaves a device inside a block carries an estimated wire capacitance, drawn as the kit's `cparasitic` element (so it follows the cap corner). Nets between blocks carry their wire estimate in the parent (`limiter`, `demux_1to4`, `lane`). Estimates use about 0.2 fF per um of Metal2 and the distance given beside the element.
+Every net that leaves a device inside a block carries an estimated wire capacitance, drawn as the kit's `cparasitic` element (so it follows the cap corner). Nets between blocks carry their wire estimate in the parent (`limiter`, `clock_pair`, `demux_1to4`, `lane`). Estimates use about 0.2 fF per um of Metal2 and the distance given beside the element.
 
 ## Interpolator code
 

@@ -6,7 +6,7 @@ Each failure met while building the first lane, with its cause and the fix. The 
 
 **The lane's operating point did not solve.** The whole lane (about 1,100 HBTs and MOS devices) failed ngspice's operating point at tt with every homotopy it has: dynamic and true gmin stepping, source stepping and the transient operating point, with the default solver and with KLU, with `.nodeset` on the bias line and with nodesets taken from a partial transient. The front end alone solved. Removing single blocks made it solve or fail with no clear pattern, so no one block is at fault. We now start every lane deck from power-up instead: the rails ramp from zero over 1 ns (`tran ... uic`), the first data bit is held until 10 ns, and the comparison, eye, power and stress windows all start after that.
 
-**Self-heating stops the power-up in NaN.** With the kit's npn13G2 self-heating network on, the power-up transient stopped at about 1 ns with every node at NaN, and ngspice's message blamed the temperature limiting function. It happened with self-heating left on in any one of the sampler, divider, demultiplexer, converter, word clock driver or interpolator, with and without the package inductance, and with a smooth exponential ramp. The lane bench therefore runs every npn13G2 with `selft=0`, at the corner's temperature, on its own copy of the cells. The block testbenches keep self-heating on. This stays open in `signoff/pending`.
+**Self-heating stopped the first power-up in NaN.** With the kit's npn13G2 self-heating network on, the first lane's power-up stopped at about 1 ns with every node at NaN, and ngspice's message blamed the temperature limiting function. The lane ran every npn13G2 at `selft=0` until the later lane was tried again with self-heating on: it ran through 14 ns at tt and 10 ns at tt with 125 C, ff_cold, ss_hot and ss_cold with no NaN and no limiter message (schematic, scratch runs of the cells of bcb3b62). The old failure could not be brought back. The same 1 ns linear ramp with a data source held at its full common mode stops today's blocks at 2.06 ns in "timestep too small" at an edge sampler, with or without self-heating, so that stimulus was the trouble and not the thermal network. The npn13G2 thermal time constant is about 5 ns and hardly depends on Nx, so the devices warm up during the first 10 ns of data. The hottest, the sampler clock tails and the limiter's second followers at 1.8 mW, sit 9.7 K above ambient at 14 ns against about 11 K at steady state. Against the `selft=0` deck at tt from 10 to 14 ns the rails and vbn agree within 0.5 mV and the clock edges within 0.14 ps, and the run costs the same. The lane now runs the corner's cells as they are.
 
 **The bias line took 500 ns to charge.** The tail gates hang about 110 pF on vbn, and the first bias block charged it from the 100 uA reference alone, through a 5 kohm filter. A power-up start needs it charged within a few nanoseconds, so `bias` now copies the reference fifty-fold into a diode of fifty tail units at 5 mA, which charges the line in about 10 ns and holds it stiffer against tail kicks.
 
@@ -38,9 +38,11 @@ Each failure met while building the first lane, with its cause and the fix. The 
 
 **The front end stopped with self-heating on.** The front-end run takes the cells as the deck benches do, with self-heating on. With a 5 ps step cap it stopped in "timestep too small" at the first limiter stage's input follower at tt, after 2.5 ns with the default solver and 4.4 ns with KLU. With a 2 ps cap it runs through.
 
-**A damping branch made the 1.2 V rail ring higher.** The damped decoupling branch proposed above was tried: 4.0 ohm of rppd (w=50u, l=0.5u, measured at 4.00 ohm) in series with 120 pF of cap_cmim from the die's vdd to ground, beside the 60 pF. In the lane at ff_cold (schematic, `signoff sim lane --corner ff_cold`, outside CI) the rail rose to 1.3085 V at 4.25 ns, against 1.296 V without it, and the third inverter's VDS to 1.348 V at 4.02 ns, against 1.337 V. The branch adds charge that the package inductor must deliver during the 4 ns ramp, and 4 ohm in series with 120 pF damps the new, lower resonance too little to make up for it. The branch is taken out again. The overshoot is set by how fast the supplies ramp against the package's resonance, and the bench's 4 ns ramp is much faster than a supply rises on a board; the row stays unmet with the driver as it is.
+**A damping branch made the 1.2 V rail ring higher.** A branch of 4.0 ohm (rppd) in series with 120 pF of cap_cmim beside the 60 pF raised the rail to 1.3085 V at ff_cold and the third inverter to 1.348 V, and was taken out again. The conclusion drawn from it, that damping could not help, was wrong: the branch was far too small. A damper must carry several times the decoupling it damps, behind a resistor near sqrt(L/C).
 
-**Runs are shared between copies of the project.** A fault is planted in a copy, and every block run of the copy was run again, because each run's key held the whole cells file and the project's path (in the kit's `sourcepath` line). The key now holds only the cells that the deck reaches (its lines outside subcircuits, and the subcircuits named by the deck, by its other files or by a subcircuit kept) and writes the project's path as `$ROOT`. In a copy with one limiter_stage line changed and `build/block_runs` copied in, the model bench at tt ran the front end and noise decks again and took the sampler, interpolator and ripple runs from the copy's build (`tests/test_lane.py` covers both parts of the key).
+**A damper sized from the package.** In an RLC model of the rail (4 ns raised-cosine ramp, 0.5 ohm, 1 nH, 60 pF, 17 mA of load) the ramp alone takes the die's vdd to 1.271 V, and 10 mA of load that stops after the ramp brings it to 1.296 V, the lane's figure. 4 ohm with 120 pF gives 1.301 and 1.317 V. With the kit's rppd (3.8 ohm at ff_cold) and 800 pF of sg13_lv MOS capacitance (1200 nmos of 10u by 5u, 60000 um2 under the MIM plates) the model's rail ends the ramp at its settled 1.251 V for that step at any time from 3.6 to 5 ns. In the stress bench at ff_cold and -40 C (schematic, outside CI) the largest sg13_lv voltage is then 1.306 V on the word clock driver's xmdn in steady operation, and xm3pn reads 1.291 V, against 1.337 V, and the die's vdd peaks at 1.259 V in the clock ripple, against 1.296 V after the ramp. The damper charges with a 3 ns time constant, so the rail sits up to 18 mV low for a few ns after the ramp. vcc needs none: it overshoots to 2.690 V and is damped by the lane's load, and it sets neither stress peak. The demux bench carries the same damper on its die rail.
+
+**Runs were shared between benches and copies.** To save CI time the block runs were kept in `build/block_runs` under a key made from the content of each deck, and every bench at a corner, and every copy of the project that the sign-off made for a fault, read the run instead of simulating it. In one CI run the model, sampler, noise, interpolator and ripple benches simulated nothing of their own, and the key read the kit's model files as text, so a changed model or simulator would have reused old runs. The cache, its key and the project-path rewriting are gone. Every bench makes its own runs in its own run folder, and CI time is paid for with less simulation (see "Benches on their own runs" below).
 
 **The front end ran at 2 ps over 160 bits.** The front-end run sets when training can start. It now runs at a 3 ps step cap over 128 bits, and falls back to 2 ps only on "timestep too small". At tt it took 191 CPU s against 300, at ff_cold 252 CPU s, and neither needed the fallback. The model's eye at tt moved from 0.937 to 0.927 UI, and the lane's eye at the same corner is 0.924 UI (schematic, outside CI).
 

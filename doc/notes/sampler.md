@@ -4,6 +4,8 @@ The sampler is a CML master-slave flip-flop built from two npn13G2 latches, each
 
 The master sets the offset, so its data and hold pairs are built from separate Nx=1 units, five a side in the data pair and six a side in the hold pair, and its loads are 12 by 3.24 um where the slave's are 4 by 0.9 um. The kit draws one area spread per npn13G2 instance, so each side averages the spread of its units, and the larger loads match better. The units of both sides are meant to be drawn interleaved. The slave keeps single Nx=2 pairs, because it only ever sees the master's full swing.
 
+The clock reaches the clock pairs through 600 fF MIM capacitors. A divider of 2 and 3 kohm on vcc holds both clock bases at 0.6 of vcc through 2 kohm each, so the tails sit one base-emitter drop under that level, whatever the common mode of the clock that drives the pins. The coupling corner is 120 MHz, far below the 4.977 GHz clock.
+
 Each clock pair is 2:1, with the hold side (Nx=4) twice the track side (Nx=2). This moves each latch's switching threshold about 18 mV towards holding, so around every clock crossing there is a short time in which both latches hold. The same sizing leaves ck_p and ck_n with equal loads (Nx=6 each).
 
 ## Using it
@@ -11,13 +13,13 @@ Each clock pair is 2:1, with the hold side (Nx=4) twice the track side (Nx=2). T
 | port | level | note |
 |---|---|---|
 | d_p, d_n | upper CML | 200 mV per side nominal, 100 mV per side still resolves |
-| ck_p, ck_n | lower CML | rising edge when ck_p goes above ck_n |
+| ck_p, ck_n | lower CML, coupled through capacitors | rising edge when ck_p goes above ck_n; any common mode the clock driver gives |
 | q_p, q_n | upper CML | 270 to 310 mV per side, valid from about 10 ps after the rising edge until the next one |
-| vcc, gnd, vbn | | 8.4 mA from vcc at tt |
+| vcc, gnd, vbn | | 8.9 mA from vcc at tt, 0.5 mA of it in the clock bias divider |
 
-D1 and E1 are the same subcircuit with ck_p and ck_n swapped, so they capture on the falling edge of their clock. With the interpolator's clock at the pins the effective sampling instant sits about 5 ps before the clock crossing at tt and 6.4 ps at ss_hot (the aperture in the sign-off table below). All four samplers share this lead, so the data-to-edge spacing is unchanged.
+D1 and E1 are the same subcircuit with ck_p and ck_n swapped, so they capture on the falling edge of their clock. With the interpolator's clock at the pins the effective sampling instant sits about 5 ps before the clock crossing at tt and 6.4 ps at ss_hot (the aperture in the sign-off table below). All four samplers share this lead, so the data-to-edge spacing is unchanged. Those figures come from the design with the clock on the bases directly. The coupling capacitors add a lead of about 1 ps, the same for all four samplers (the block window deck's setup limit moved from 12.0 to 13.2 ps at tt).
 
-Each instance loads its clock net with about 59 fF per side at tt (69 fF at ss_hot). Most of this is the diffusion charge of the 4 mA clock pairs. The data input is about 42 fF per side (49 fF at ss_hot), where the single Nx=2 data pair gave 17 fF (21 fF). Most of it is the junction capacitance of the ten data units, which counts about twice on the side that is switched off, because the common emitter follows the side that conducts. Both figures are small-signal at 4.977 GHz with the other side driven in antiphase, the largest over six static clock and data states, and include the pin wire estimates inside the block.
+Each instance loads its clock net with about 59 fF per side at tt (66 fF at ss_hot). Most of this is the diffusion charge of the 4 mA clock pairs, seen through the coupling capacitors. The data input is about 42 fF per side (49 fF at ss_hot), where the single Nx=2 data pair gave 17 fF (21 fF). Most of it is the junction capacitance of the ten data units, which counts about twice on the side that is switched off, because the common emitter follows the side that conducts. Both figures are small-signal at 4.977 GHz with the other side driven in antiphase, the largest over six static clock and data states, and include the pin wire estimates inside the block.
 
 ## Window and sensitivity
 
@@ -41,13 +43,7 @@ With `samples` set, the sign-off command loads the kit's mismatch libraries (`hb
 
 ## Random jitter
 
-`bench/noise.sp` builds the lane's front end (source, channel, 100 fF pads, termination and both limiter stages) loaded by four samplers and 30 fF a side, and two interpolators, one at code 0 and one at code 16, each loaded by two samplers, a divider and 40 fF a side. The bench's own source and control resistors are noiseless (`noisy=0`), so the noise comes from the IP, the bias and the channel.
-
-A transient with 40 bits of PRBS7 gives the slew at every zero crossing after 1 ns, and the median magnitude is taken for the data and for each clock. Then `.noise` runs at the DC point with the data source at its common mode and every clock source at its mean, and writes the differential output noise at the sampler pins (data input, clock at code 0, clock at code 16) from 100 kHz to 100 GHz. The noise is integrated over that band. Below 100 kHz the loop follows the phase, and at 100 GHz every spectrum has fallen by more than a decade. Each path's jitter is its integrated noise over its slew, and data and clock are combined as a root sum of squares for each code. `rj_rms_ps` is the worse code.
-
-The DC point is an approximation of the crossing. The limiter stages and the interpolator's buffer stages are balanced, as they are at a crossing. The interpolating pairs sit at their AC-coupled bias, so at code 0 the I pairs are balanced as at the real crossing, but the Q pairs are balanced too where at the real crossing they are steered fully and carry only their 200 uA bleeds. The differential noise of those bleeds is then missed, which we estimate at under 5% of the clock noise power. At code 16 both pairs are partly steered at the real crossing, and the share of the DAC tail noise that reaches the output is missed, under 5% of the power by the same estimate. The samplers and dividers sit at their balanced points, which is how their clock pairs stand at the crossing. The samplers' own decision noise is not in the figure.
-
-At tt 39% of the clock noise power at code 0 lies below 300 MHz and 51% between 300 MHz and 10 GHz. The low part is the thermal noise of the 3 kohm rppd resistors that bias each interpolating pair's bases, filtered by the 120 fF coupling and 300 fF shunt capacitors (kT/C of about 0.1 mV rms per base) and amplified by the interpolator's DC gain. At 1 MHz the two I-pair base resistors give 0.26 uV/rtHz each at the output, out of 0.39 uV/rtHz in all. The upper part comes from the interpolating pairs, the core loads and the buffer stages.
+The noise bench and its method are described in the "Random jitter" section of `doc/notes/phase_interpolator.md`. The samplers' own noise, at their clock and data inputs, is a few hundredths of a picosecond there, against about 0.16 ps from the limiter's first stage and 0.1 to 0.2 ps from the interpolator.
 
 ## Sign-off figures
 
@@ -62,18 +58,10 @@ Every figure below comes from the schematic (kit models and the estimated wire l
 | sensitivity, mV differential | 0.56 | 4.02 | 5.58 | 0.54 | sampler |
 | clock-to-q, ps | 7.70 | 10.26 | 8.64 | 5.82 | sampler |
 | clock slew at the pins, code 0, mV/ps | 24.3 | 15.4 | 22.3 | 37.1 | sampler |
-| random jitter, worse code, ps rms | 0.432 | 0.436 | 0.518 | 0.430 | noise |
-| random jitter at code 0 and code 16, ps rms | 0.431, 0.432 | 0.409, 0.436 | 0.518, 0.491 | 0.421, 0.430 | noise |
-| data path part, ps rms | 0.171 | 0.183 | 0.157 | 0.162 | noise |
-| clock path part at code 0 and code 16, ps rms | 0.396, 0.397 | 0.366, 0.396 | 0.494, 0.466 | 0.388, 0.398 | noise |
-| data noise, mV rms / slew, mV/ps | 4.15 / 24.2 | 3.09 / 16.9 | 4.29 / 27.3 | 5.35 / 32.9 | noise |
-| clock noise at code 0, mV rms / slew, mV/ps | 9.03 / 22.8 | 5.48 / 15.0 | 10.05 / 20.4 | 14.10 / 36.3 | noise |
-| clock noise at code 16, mV rms / slew, mV/ps | 7.88 / 19.9 | 4.89 / 12.4 | 8.79 / 18.9 | 12.11 / 30.4 | noise |
-| CPU time of the deck, s | 87 | 93 | 94 | 105 | noise |
 
-The window is the distance between the last clean setup offset and the first clean hold offset, so it is an upper bound within two steps (0.84 ps) of the true value. Every corner meets the 20 ps row by far. The split master moved the aperture from about 1.3 to 5.1 ps at tt, the same for all four samplers, and moved the clock-to-q by about 0.1 ps at most. The sensitivity fell at tt and ss_hot and rose at ss_cold, from 3.6 to 5.6 mV, and at ff_cold, from 0.25 to 0.54 mV. The sampler rows come from runs of `bench/sampler.sp` with the sign-off command on a copy of the tree, and the noise rows from the design with single Nx=2 master pairs, which has not been rerun.
+The window is the distance between the last clean setup offset and the first clean hold offset, so it is an upper bound within two steps (0.84 ps) of the true value. Every corner meets the 20 ps row by far. The split master moved the aperture from about 1.3 to 5.1 ps at tt, the same for all four samplers, and moved the clock-to-q by about 0.1 ps at most. The sensitivity fell at tt and ss_hot and rose at ss_cold, from 3.6 to 5.6 mV, and at ff_cold, from 0.25 to 0.54 mV. These rows come from runs of `bench/sampler.sp` with the sign-off command on a copy of the tree, before the clock was coupled and before the bench took the clock pair.
 
-The offset bench ran ten samples at tt (the sign-off command sets the seed of each sample) in `build/signoff/baltrack.sim.sampler_offset/spec/sampler_offset/tt_sample_1` to `tt_sample_10`. The offsets were -0.8, 0.8, -1.4, 2.7, -2.4, -0.6, 5.1, -0.2, 3.7 and -1.7 mV, with 0.6 to 0.9 mV of hysteresis between the two thresholds of each sample. Their mean is 0.5 mV and their sigma 2.5 mV, so the row's mean plus three sigma is 8.1 mV against 10 mV.
+The offset bench ran ten samples at tt (the sign-off command sets the seed of each sample) in `build/signoff/baltrack.sim.sampler_offset/spec/sampler_offset/tt_sample_1` to `tt_sample_10`, with the coupled clock. The offsets were -2.80, -0.09, 2.81, -2.73, 1.41, 3.21, -6.55, 2.06, -0.88 and 1.44 mV for samples 1 to 10. Their mean is -0.2 mV and their sigma 3.1 mV, so the row's worse end, mean less three sigma, is -9.4 mV against 10 mV. With the clock on the bases directly the same bench gave -0.8, 0.8, -1.4, 2.7, -2.4, -0.6, 5.1, -0.2, 3.7 and -1.7 mV, a sigma of 2.5 mV and 8.1 mV for the row. A sigma from ten samples is itself uncertain by about a quarter, and the six new instances may also change which spreads each sample draws for the others. We have not separated the two. The margin to the row is now 0.6 mV.
 
 ## Design problems met
 
@@ -87,7 +75,9 @@ The offset bench ran ten samples at tt (the sign-off command sets the seed of ea
 
 **Offset three times its row.** With single Nx=2 pairs, ten samples at tt gave a mean of 0.1 mV and a sigma of 10.5 mV, so mean plus three sigma was 31.7 mV against 10 mV. The kit gives every npn13G2 instance one 10% area spread whatever its Nx, about 3.7 mV of VBE for one pair, and the same factor scales the emitter resistance, which drops about 29 mV at 2 mA in an Nx=2 device. We found the share of each part with the same ten seeds on scratch copies that set `mm_ok=0` on all but some devices. The master's data pair alone gave a sigma of 7.4 mV and its hold pair alone 5.5 mV, because the hold pair takes over the tail while the data pair still conducts and so counts at nearly full weight. Every device but those two gave 2.8 mV, and the master loads alone 2.3 mV. The fix splits the master's data and hold pairs into Nx=1 units and makes its loads ten times larger in area at the same 76 ohm. Six data units and six hold units a side gave 1.8 mV of sigma over nine samples, but the tenth sample's operating point did not converge. Four data units a side gave a sigma of 3.2 mV and 9.8 mV for the row, too close to its limit. Five data units a side give 2.5 mV and 8.1 mV. The cost is the data input, 42 fF per side where it was 17 fF, which the limiter sees four times over in the lane. Tail currents and the slave are unchanged.
 
-**Window deck without an operating point at ss_hot.** With the split master the operating point of `bench/blocks/sampler_window.sp` at ss_hot did not converge from its balanced start, also with gmin stepping from the start (`noopiter`). The deck now gives ngspice a starting guess with q low in every sampler, as the data starts low, and converges at all four locked corners. The figures at tt are the same with and without the guess. The capacitance deck got the same guess, because at ff_cold its state with a balanced clock did not converge either. The split master is sensitive to this in other decks as well. In a scan of the offset deck's operating point over mismatch seeds 1 to 30, six data and six hold units a side failed at seed 4, and the present sizes converged at all thirty.
+**Window deck without an operating point at ss_hot.** With the split master the operating point of `bench/blocks/sampler_window.sp` at ss_hot did not converge from its balanced start, also with gmin stepping from the start (`noopiter`). The deck now gives ngspice a starting guess with q low in every sampler, as the data starts low, and converges at all four locked corners. The figures at tt are the same with and without the guess. The capacitance deck got the same guess, because at ff_cold its state with a balanced clock did not converge either. With the coupled clock the window deck's guess made the operating point fail at tt, while without any guess every master settles low at all four corners, so the window deck has none now. The stress deck's guess was lowered by 0.1 V (m_p 1.9 V, m_n 2.2 V), which converges at all four corners. The split master is sensitive to this in other decks as well. In a scan of the offset deck's operating point over mismatch seeds 1 to 30, six data and six hold units a side failed at seed 4, and the present sizes converged at all thirty.
+
+**Tails under 0.3 V at ss_cold.** With the clock straight on the clock pairs, each tail sat one base-emitter drop under the clock's lower level, and that level is itself a follower's drop under the interpolator's collectors. At ss_cold both drops are largest and the rail is lowest. The interpolator's output common mode is about 1.27 V there, which left 0.311 V on the tails with the lane's IR drop (`bench/blocks/sampler_powerup.sp`), and the stress deck's case with the clock 0.1 V lower gave 0.236 V. Raising the clock's common mode belongs to the interpolator, whose followers cannot gain a drop. The fix couples the clock through 600 fF MIM capacitors and sets the clock bases at 0.6 of vcc from a 2 and 3 kohm divider, through 2 kohm each. The tails then sit at 0.425 V at ss_cold in the stress deck and at 0.427 V behind the real interpolator, whatever level the clock arrives at. A higher ratio gains tail voltage and costs clock pair VCE, which is 0.70 V at its smallest (ss_cold). The bases follow vcc through the divider while the rails ramp, and the power-up deck finds at most 1.15 V of VCE and 0.97 V on a tail unit from rails-up. The cost is 0.5 mA from vcc for the divider, 1.2 mW a sampler, and a lead of about 1 ps on the clock. The window widened from 2.13 to 2.45 ps at tt and from 4.88 to 5.81 ps at ss_hot in the block window deck, most likely because the capacitors pass only about 90% of the clock swing.
 
 **The model-row fault does not reach the tolerance row.** We ran two tail slips. A master tail of 10 units where 40 are meant still leaves a working flip-flop. At tt it widens the window from 0.63 to 4.8 ps, raises the sensitivity from 1.3 to 27 mV and the clock-to-q from 7.7 to 12.6 ps (schematic, bench sampler, on a scratch copy of the tree with `tests/faults/sampler_master_tail_quarter.patch` applied). On the hand-made tt parameter file of the model tests (`tests/cases/model_params_tt.json`, an estimate and not a simulation), with these figures and 0.43 ps of random jitter, the model gives 0.62 UIpp against 0.68 UIpp with the good sampler. With 4 units the master's loop gain falls below one and it no longer holds its decision, q settles only after the falling edge, and the window deck finds no clean capture at all. The bench would then end with an error, which is no catch. On the same file a window of 50 ps still leaves 0.22 UIpp, while a sensitivity of 200 mV closes the eye altogether, so a fault on this row needs a sampler that has all but stopped working.
 
@@ -95,30 +85,39 @@ The offset bench ran ten samples at tt (the sign-off command sets the seed of ea
 
 ## Block testbench figures
 
-All figures come from the schematic (`spice/sampler.sp`) with the lane load on q: 20 fF of wire per side and one npn13G2 Nx=2 pair on a 2 mA tail standing in for a demux_1to2 data input. The rail comes through 0.5 ohm and 1 nH with 30 pF of MIM decoupling. The clock's common mode is made by an npn13G2 follower (Nx=2, 1.5 mA) from vcc - 0.2 V, which gives 1.44 V at tt.
+All figures come from the schematic (`spice/sampler.sp`) with the lane load on q: 20 fF of wire per side and one npn13G2 Nx=2 pair on a 2 mA tail standing in for a demux_1to2 data input. In the window, transient and capacitance decks the rail comes through 0.5 ohm and 1 nH with 30 pF of MIM decoupling. The stress deck has the lane's 150 pF and a DC sink on the die side of the package resistor for the rest of the lane's current, so the sampler sees the lane's IR drop. The clock comes from an npn13G2 follower (Nx=2, 1.5 mA) from vcc - 0.2 V, which gives 1.44 V at tt. The power-up deck clocks D0 and D1 from the real interpolator at code 0, with the real bias and divider, and ramps both rails over 4 ns through the package path as the lane does. Its figures are read from the moment both rails reach 90% (about 3.5 ns), and the tail voltage from the lane's first data bit (6.43 ns).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | deck |
 |---|---|---|---|---|---|
-| window (setup + hold), ps | 2.1 | 4.9 | 2.1 | 1.5 | sampler_window |
-| setup, ps | 12.0 | 15.9 | 12.6 | 9.7 | sampler_window |
-| hold, ps | -9.9 | -11.0 | -10.5 | -8.2 | sampler_window |
-| clock-to-q at the pins, ps | 9.6 | 11.6 | 10.8 | 7.8 | sampler_tran |
-| q per side at 0.4 period after the edge, mV | 284 | 307 | 282 | 269 | sampler_tran |
-| q lowest level, 25 ps after the edge to 20 ps before the next, mV | 280 | 255 | 274 | 259 | sampler_tran |
+| window (setup + hold), ps | 2.45 | 5.81 | 2.15 | 1.55 | sampler_window |
+| setup, ps | 13.2 | 17.1 | 13.8 | 10.9 | sampler_window |
+| hold, ps | -10.8 | -11.3 | -11.7 | -9.4 | sampler_window |
+| clock-to-q at the pins, ps | 9.0 | 10.8 | 10.6 | 7.2 | sampler_tran |
+| q per side at 0.4 period after the edge, mV | 291 | 307 | 302 | 274 | sampler_tran |
+| q lowest level, 25 ps after the edge to 20 ps before the next, mV | 281 | 255 | 288 | 271 | sampler_tran |
 | bit errors, 200 and 100 mV per side (21 bits each) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | sampler_tran |
-| vcc current, mA | 8.35 | 8.18 | 7.67 | 8.66 | sampler_tran |
-| smallest tail VDS, nominal levels, V | 0.570 | 0.583 | 0.329 | 0.615 | sampler_stress |
-| smallest tail VDS, clock 0.1 V low, V | 0.476 | 0.490 | 0.236 | 0.520 | sampler_stress |
-| largest HBT VCE, V | 1.26 | 1.21 | 1.32 | 1.30 | sampler_stress |
-| largest sg13_lv VDS, V | 0.80 | 0.80 | 0.55 | 0.85 | sampler_stress |
-| largest sg13_lv VGD, V | 0.33 | 0.29 | 0.27 | 0.42 | sampler_stress |
+| vcc current, mA | 8.89 | 8.51 | 8.44 | 9.30 | sampler_tran |
+| smallest tail VDS, V (`tail_vds_min_v`) | 0.554 | 0.489 | 0.425 | 0.604 | sampler_stress |
+| its margin to 0.3 V, V (`tail_margin_v`) | 0.254 | 0.189 | 0.125 | 0.304 | sampler_stress |
+| largest HBT VCE, V | 1.15 | 1.17 | 1.18 | 1.17 | sampler_stress |
+| smallest HBT VCE, V (a data pair) | 0.351 | 0.247 | 0.405 | 0.424 | sampler_stress |
+| smallest clock pair VCE, V | 0.745 | 0.782 | 0.696 | 0.757 | sampler_stress |
+| largest sg13_lv VDS, V | 0.68 | 0.61 | 0.55 | 0.73 | sampler_stress |
+| largest sg13_lv VGD, V | 0.21 | 0.10 | 0.08 | 0.31 | sampler_stress |
 | largest sg13_lv VGS, V | 0.47 | 0.51 | 0.51 | 0.43 | sampler_stress |
-| data input, fF per side | 41.8 | 48.9 | 47.3 | 35.8 | sampler_cin |
-| clock input, fF per side | 58.6 | 69.0 | 59.9 | 52.7 | sampler_cin |
+| largest HBT VCE from rails-up, V | 1.14 | 1.15 | 1.14 | 1.15 | sampler_powerup |
+| largest sg13_lv voltage from rails-up, V | 0.85 | 0.82 | 0.63 | 0.97 | sampler_powerup |
+| smallest tail VDS from the first data bit, V | 0.563 | 0.516 | 0.427 | 0.623 | sampler_powerup |
+| data input, fF per side | 41.0 | 46.8 | 46.6 | 35.4 | sampler_cin |
+| clock input, fF per side | 58.9 | 65.7 | 61.3 | 53.2 | sampler_cin |
 
-The ff_hot column of the design with single Nx=2 master pairs has not been rerun. With those pairs the data input was 17.3 fF per side at tt and 21.2 fF at ss_hot, and the clock input 60.0 and 70.3 fF. At ff_cold the capacitance deck prints one ngspice error (`inf, -0.1 out of range`) in the state with the clock high and the data positive, and that state still gives the same figures as its mirror state.
+With the clock on the bases directly the same decks gave a window of 2.13, 4.88, 2.13 and 1.52 ps (tt, ss_hot, ss_cold, ff_cold), and the older stress deck, without the lane's IR drop, gave smallest tail voltages of 0.476, 0.490, 0.236 and 0.520 V, the ss_hot figure from two of its three cases. The power-up deck gave 0.311 V at ss_cold. The ff_hot column of the design with single Nx=2 master pairs has not been rerun. With those pairs the data input was 17.3 fF per side at tt and 21.2 fF at ss_hot, and the clock input 60.0 and 70.3 fF. At ff_cold the capacitance deck prints one ngspice error (`inf, -0.1 out of range`) in the state with the clock high and the data positive, and that state still gives the same figures as its mirror state.
 
-The stress deck runs three level cases. The first uses nominal levels. The second puts the clock's upper level at vcc - 0.3 V under data at vcc - 0.1 V, and the third puts the clock at vcc - 0.1 V with 300 mV per side and data at vcc - 0.3 V with 300 mV per side. Every case decides every bit correctly at every corner, checked in both the transparent and the hold phase.
+The smallest HBT VCE belongs to an upper data pair, whose on device has its base at the data's high level and its collector one swing under vcc. It does not depend on the clock and was 0.231 to 0.253 V at ss_hot before the coupled clock as well, under the 0.4 V at which the npn13G2 model's stated range ends.
+
+The stress deck runs three level cases. The first uses nominal levels. The second puts the clock's upper level at vcc - 0.3 V under data at vcc - 0.1 V, and the third puts the clock at vcc - 0.1 V with 300 mV per side and data at vcc - 0.3 V with 300 mV per side. Every case decides every bit correctly at every corner, checked in both the transparent and the hold phase, and a case that stops before its figures makes the deck print an error and no figures. The power-up deck sends four ones and four zeros at a time and checks that each sampler's q crosses zero as often as the data after the first data bit, give or take one (`samplers_decide`).
+
+At the hot crossings with fast npn13G2 (ff_hot_low, ff_hot_split, ff_slow_passives and sf_hot_low) one case of the stress deck stops at its operating point in the deck's own clock follower (`xqckref`), so the deck reports itself incomplete there, as it did at three of them before. At the locked ss_hot the older deck stopped the same way in its third case, and the present deck completes.
 
 ## Running the decks
 
@@ -129,4 +128,4 @@ cp /tmp/headers/ss_hot.spice header.spice
 PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk ngspice -b $ROOT/bench/blocks/sampler_window.sp
 ```
 
-The window deck takes about 40 to 130 CPU s a corner, the transient and stress decks about 10 to 20 s, and the capacitance deck about 10 s.
+The window deck takes about 50 to 100 CPU s a corner, the power-up deck 75 to 95 s, the transient and stress decks about 15 to 35 s, and the capacitance deck about 10 to 20 s.
