@@ -280,7 +280,10 @@ def phases(folders, stride=1):
     filled in along the unwrapped phase.
     """
     result = sweep(*[raw.read(Path(folder) / "interpolator.raw") for folder in folders], stride=stride)
-    table = {key: fill_codes(result["codes"], result[key]) for key in [e[0] for e in EDGES]}
+    keys = [e[0] for e in EDGES]
+    if stride == 1:
+        return dict({key: result[key] for key in keys}, settle_ui=result["settle_ui"])
+    table = {key: fill_codes(result["codes"], result[key]) for key in keys}
     return dict(table, settle_ui=result["settle_ui"], measured_codes=result["codes"])
 
 

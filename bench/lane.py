@@ -62,7 +62,7 @@ PAD_CAP = "100f"    # pad, on top of the ESD diodes' 50 fF
 # The model has no mismatch, so it charges the spacing bench's three-sigma
 # data-to-edge error where that exceeds the row's limit. Figure of bench spacing
 # at tt, ten fixed-seed samples, schematic; the bench's own run repeats it.
-SPACING_MISMATCH_UI = 0.064
+SPACING_MISMATCH_UI = 0.066
 PULSE_STEPS = 32
 PULSE_SPAN_UI = 16
 PULSE_LEAD_UI = 2
@@ -103,6 +103,10 @@ ERROR = re.compile(r"(?im)^.*(\berror\b|timestep too small|aborted|could not fin
 
 class BenchError(RuntimeError):
     pass
+
+
+class NoLock(BenchError):
+    """The logic ran on the model and did not lock: a result, not a crash."""
 
 
 def say(text):
@@ -658,6 +662,8 @@ def train(corner, path, script=None):
                                 stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
     codes = re.findall(r"(?m)^code = (\d+)\s*$", output)
+    if result.returncode == 1 and not codes and "did not lock" in output:
+        raise NoLock(f"the logic did not lock on the model (see {log})")
     if result.returncode != 0 or len(codes) != 1:
         raise BenchError(f"training failed with exit code {result.returncode} and {len(codes)} codes (see {log})")
     code = int(codes[0])
@@ -1117,7 +1123,14 @@ def main(argv=None):
     try:
         results = measure_blocks(corner, bench, paused)
         path, _ = write_parameters(corner, results)
-        code = train(corner, path)
+        try:
+            code = train(corner, path)
+        except NoLock as error:
+            # The lane needs a code; the model's own figures do not.
+            if paused:
+                raise
+            say(f"{error}; the model's figures follow without a trained code")
+            return run_model_bench(corner, path, None)
         say(f"the logic trained on the model ends at code {code}, after {time.monotonic() - STARTED:.0f} s")
         copy_pictures(corner, corner.folder / "train")
         if paused:
@@ -1136,7 +1149,9 @@ def run_model_bench(corner, path, code):
     say(f"figures from the model on {path}")
     for name, value in figures.items():
         print_figure(name, value)
-    print_figure("code", code)
+    print_figure("trained_lock", 0 if code is None else 1)
+    if code is not None:
+        print_figure("code", code)
     print_bench_time()
     return 0
 

@@ -169,3 +169,68 @@ The first lane was reviewed after it landed, by reading its netlists and benches
      - minor
      - Known-answer tests where each term of a worst-of set wins in turn, unequal values in both orders, and a test per helper of the lane bench.
      - The tests themselves. Each of 24 breaks of the lane measurements and 15 of the demux check, applied to a scratch copy, failed at least one test.
+
+Review of the corners
+---------------------
+
+The lane with its logic, model and block benches was reviewed after it closed at four corners, by reading the netlists, benches, model and RTL, by a clean-clone CI run, by model runs with one term removed at a time, by the logic bench with a slip planted in a copy, by measurement breaks planted in copies under the tests, and by an RLC calculation of the package and decoupling. Each finding below was shown by one of those runs. The last column names what covers it now. Its figures come from the CI run named in the README unless a run is named beside them, and they are from the schematic or the model as marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R29
+     - Block runs were shared. ``bench/lane.py`` kept every block run in ``build/block_runs`` under a content key and handed it to every bench at the corner and to the copies made for faults, so the model, sampler, noise, interpolator and ripple benches simulated nothing of their own, and the key read the kit's files as text.
+     - serious
+     - The cache, its key and the path rewriting are gone. Every bench makes its own runs in its own run folder. The lane bench runs only the front end, the sampler and a sweep of every fourth code for training and the model's eye, and the model bench runs every block deck in full. The demux bench stops at 17.5 ns. Each fault aims at a row of our own at tt.
+     - Each bench's log lists its own ngspice runs with their CPU seconds, and the lane, model and block benches print ``bench_wall_s`` and ``bench_cpu_s``. ``tests/test_lane.py`` checks that two benches run the same deck twice, in their own folders. The README gives each bench's wall and CPU minutes.
+   * - R30
+     - The model's eye was wider than the waveform its pulse was fitted from (0.927 UI from the pulse against 0.849 UI for the tt front end with self-heating), and the agreement row compared two views that both left self-heating out.
+     - serious
+     - The parameter file carries the front end's own eye at the sampler's sensitivity, and the model charges what its pulse misses, on the eye and on the tolerance. The lane was run with self-heating on: its power-up runs through, but at tt it stopped 3.7 ns after taking its trained code in "timestep too small" at the word clock driver's input pair, so the lane deck stays at ``selft=0``. The lane bench builds its own model eye from a front end at ``selft=0``, so the agreement row compares like with like, and the model bench's tolerance is built on the front end with self-heating.
+     - ``lane.eye_model_error_pct``; ``model.eye_deficit_ui`` (0.082 UI at tt, model bench run outside CI); ``tests/test_model_eye.py`` and ``tests/test_model_jitter.py``, in which a narrower source eye lowers the eye and the tolerance by the deficit; ``lane_self_heating`` stays in ``signoff/pending``.
+   * - R31
+     - The noise bench linearised the interpolator at its balanced DC point, which counted the pairs' noise up to four times and left out the DAC and bleed noise.
+     - serious
+     - The noise deck holds each clock stage where it is when its own output crosses, takes each stage's noise at its output with its input shorted, divides by the transient's slew there and adds the stages in power. It checks the held points against the transient. The contributions by device group are in ``doc/notes/phase_interpolator.md``.
+     - ``noise.rj_rms_ps`` at every corner; ``tests/test_noise.py`` holds the conversion to a known answer (10 nV/sqrt(Hz) from 100 kHz to 100 GHz into 10 mV/ps gives 0.316 ps).
+   * - R32
+     - With the "frequency register not at its limit" condition removed from the gear shift, all 13 logic cases passed.
+     - serious
+     - The 270 ppm case asserts that narrow gain is never entered and that ``cal_fail`` comes no earlier than update 62,470, which five wide time-outs take.
+     - The logic bench. With the slip applied to a copy, ``cal_fail_270ppm`` failed on narrow gain entered at update 4,098, and with that assertion removed, on ``cal_fail`` at update 57,351.
+   * - R33
+     - Edge lines copied from the data lines passed the lane with 124 early and 0 late, and six worst-of breaks left every test green.
+     - serious
+     - A vote that reads one way at every data transition fails the lane. Known-answer tests take each term of each worst-of set in turn.
+     - ``tests/test_lane.py`` (copied edge lines through the comparison into the lane's problems), ``tests/test_post.py`` and ``tests/test_demux_check.py``. Applied to scratch copies, each break failed tests: ripple from its first code (3), stress and capture margin from the first deck (2 each), clock phase from the rising ``clk_d`` edge (3), demux timing from line 0 (5 and 8), the closed-eye problem deleted (1), the one-sided vote allowed (2).
+   * - R34
+     - The damping branch tried on the 1.2 V rail (4 ohm with 120 pF) was far too small, and the conclusion drawn from it was wrong.
+     - serious
+     - A damper sized from the package: 3.8 to 4.3 ohm of rppd in series with 800 pF of sg13_lv MOS capacitance beside the 60 pF, on the lane's rail and on the demux bench's. The demux bench's own rating got one more attempt.
+     - ``lane.lv_max_v`` at ff_cold; the stress bench at ff_cold and -40 C read 1.306 V against 1.337 V (schematic, outside CI). ``demux.lv_max_v`` reads 1.326 V at ff_cold and stays in ``signoff/pending``.
+   * - R35
+     - Tails sat below the tail unit's 0.3 V at the locked ss_cold: sampler 0.236 V, ``cml_to_cmos`` 0.232 V, ``word_clock_driver`` 0.273 V.
+     - medium
+     - The sampler's clock reaches its clock pairs through 600 fF with the bases at 0.6 of vcc. The word clock driver's input is coupled the same way, with its bases one IR drop under vcc. The converter's lower divider legs are rhigh, with a 0.2 um pair.
+     - The stress decks print their smallest tail voltage against 0.3 V: sampler 0.425 V, converter 0.336 V, driver 0.410 V at ss_cold (schematic, block decks outside CI).
+   * - R36
+     - The word clock driver's input pair reached 0.239 V of VCE at ss_hot, below the npn13G2 model's valid 0.4 V.
+     - minor
+     - A follower ahead of the pair would cost another base-emitter drop at ss_cold, so the input is AC coupled with its bases set one IR drop under vcc instead.
+     - ``bench/blocks/word_clock_driver_stress.sp``: smallest pair VCE 0.448 V at ss_hot, largest 1.492 V at ff_cold (schematic).
+   * - R37
+     - The model charged the spacing row's limit where the spacing bench measures 0.064 UI, took transfer at code 64 only, and applied a new code half a word early.
+     - minor
+     - The model charges the larger of the limit and ``spacing.mismatch_ui``, takes transfer at eight start codes and reports the worst, and applies a code 2.5 word-clock cycles after its capture.
+     - ``model.jtol_10mhz_uipp``, ``model.jtran_bw_khz``, ``model.jtran_peak_db``; model tests for each term, each shown to fail with the old term.
+   * - R38
+     - No circuit slip could move a row of the model, because the two interpolators and their loads were copied by hand into the block decks.
+     - serious
+     - Both interpolators with the samplers and dividers they clock form the parent ``clock_pair``, which the lane and every block deck instantiate. A slip there, the edge interpolator's quadrature inputs with one sign lost, is a ``[[fault]]`` on ``jitter_tolerance_tt``.
+     - The ``[[fault]]`` with ``tests/faults/edge_interpolator_sign_lost.patch``, run by the sign-off in a copy.

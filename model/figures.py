@@ -96,20 +96,24 @@ def run(params_path, out_dir, plots=True, eye_only=False):
         if at_top:
             notes.append("jtol_10mhz_uipp passed at the top of its search, so it is a lower bound")
         transfer = jitter.transfer(params)
-        if not math.isfinite(transfer.bandwidth_hz):
-            code = transfer.start_codes[transfer.bandwidth_index]
-            raise RuntimeError(f"the transfer from start code {code} never falls 3 dB below its "
-                               f"{transfer.frequencies[0] / 1e3:.0f} kHz gain up to "
-                               f"{transfer.frequencies[-1] / 1e3:.0f} kHz")
+        # A loop that never falls 3 dB within the measured range is reported at
+        # the top frequency, a lower bound, so that a broken loop fails its row
+        # rather than stopping the bench.
+        top_khz = transfer.frequencies[-1] / 1e3
+        for code, bandwidth in zip(transfer.start_codes, transfer.bandwidths_hz):
+            if not math.isfinite(bandwidth):
+                notes.append(f"the transfer from start code {code} never falls 3 dB below its "
+                             f"{transfer.frequencies[0] / 1e3:.0f} kHz gain up to {top_khz:.0f} kHz, "
+                             f"so its bandwidth is given as {top_khz:.0f} kHz, a lower bound")
         figures.update({
             "jtol_10mhz_uipp": tolerance,
-            "jtran_bw_khz": transfer.bandwidth_hz / 1e3,
+            "jtran_bw_khz": min(transfer.bandwidth_hz / 1e3, top_khz),
             "jtran_peak_db": transfer.peaking,
             "jtran_bw_start_code": transfer.start_codes[transfer.bandwidth_index],
             "jtran_peak_start_code": transfer.start_codes[transfer.peaking_index],
         })
         for code, bandwidth, peaking in zip(transfer.start_codes, transfer.bandwidths_hz, transfer.peaking_db):
-            figures[f"jtran_bw_code{code}_khz"] = bandwidth / 1e3
+            figures[f"jtran_bw_code{code}_khz"] = min(bandwidth / 1e3, top_khz)
             figures[f"jtran_peak_code{code}_db"] = peaking
 
     figures.update({

@@ -121,3 +121,44 @@ def test_unknown_names_fail():
         crossed.pick(["nokit_corner"], crossed.CROSSINGS, "corner")
     with pytest.raises(SystemExit):
         crossed.main(["--header", "nokit_corner"])
+
+
+@pytest.mark.parametrize("name", ["tail_running_min_v", "hbt_tail_min_v", "tail_vds_min_v"])
+def test_every_tail_figure_has_the_floor(name):
+    assert crossed.judge({name: 0.29})
+    assert not crossed.judge({name: 0.31})
+
+
+def test_power_up_checks_need_a_one():
+    assert crossed.judge({"samplers_decide": 0})
+    assert crossed.judge({"out_follows": 0})
+    assert not crossed.judge({"samplers_decide": 1, "out_follows": 1})
+    assert crossed.judge({"out_follows": float("nan")})
+
+
+def test_running_lv_figure_is_rated():
+    assert crossed.judge({"lv_running_max_v": 1.35})
+    assert not crossed.judge({"lv_running_max_v": 1.2})
+
+
+def test_power_up_output_read_in_full():
+    text = "\n".join([
+        "largest sg13_lv voltage on xm10, largest VCE on xq2",
+        "rails_up_ns = 3.52",
+        "lv_max_v = 1.2251",
+        "hbt_vce_max_v = 1.19",
+        "tail_running_min_v = 0.2880",
+        "out_follows = 1",
+    ])
+    values = crossed.figures(text)
+    assert [miss[0] for miss in crossed.judge(values)] == ["tail_running_min_v"]
+    assert crossed.errors("error: cml_to_cmos_powerup incomplete")
+
+
+@pytest.mark.parametrize("name", ["sampler_powerup", "cml_to_cmos_powerup", "word_clock_driver_powerup"])
+def test_power_up_decks_print_what_is_shown(name):
+    deck = next(deck for deck in crossed.DECKS if deck.name == name)
+    text = (crossed.ROOT / deck.path).read_text()
+    assert deck.shown
+    for figure in deck.shown:
+        assert f'echo "{figure} = $&' in text

@@ -344,6 +344,15 @@ def test_train_reads_one_code_and_fails_otherwise(tmp_path):
     script.write_text("import sys\nprint('code = 77')\nsys.exit(1)\n")
     with pytest.raises(lane.BenchError):
         lane.train(corner, tmp_path / "p.json", script)
+    script.write_text("import sys\nprint('error: the logic did not lock on the model', file=sys.stderr)\n"
+                      "sys.exit(1)\n")
+    with pytest.raises(lane.NoLock):
+        lane.train(corner, tmp_path / "p.json", script)
+    script.write_text("import sys\nprint('error: the logic did not lock on the model', file=sys.stderr)\n"
+                      "sys.exit(2)\n")
+    with pytest.raises(lane.BenchError) as raised:
+        lane.train(corner, tmp_path / "p.json", script)
+    assert not isinstance(raised.value, lane.NoLock)
     script.write_text("print('code = 130')\n")
     with pytest.raises(lane.BenchError):
         lane.train(corner, tmp_path / "p.json", script)

@@ -58,10 +58,12 @@ def test_garbled_parameter_file_fails(tmp_path, capsys):
     assert "not valid JSON" in capsys.readouterr().err
 
 
-def test_transfer_that_never_falls_fails(tmp_path, capsys, short_runs, monkeypatch):
+def test_transfer_that_never_falls_gives_its_top_frequency(tmp_path, capsys, short_runs, monkeypatch):
     monkeypatch.setattr(jitter, "TRANSFER_HZ", (20e3, 25e3))
-    assert main([HAND_MADE, "--out", str(tmp_path), "--no-plots"]) == 1
-    assert "never falls 3 dB" in capsys.readouterr().err
+    assert main([HAND_MADE, "--out", str(tmp_path), "--no-plots"]) == 0
+    output = capsys.readouterr().out
+    assert "jtran_bw_khz = 25\n" in output
+    assert "never falls 3 dB" in output and "a lower bound" in output
 
 
 def without_noise_and_ripple(tmp_path):

@@ -102,7 +102,7 @@ make setup lane
 make test
 ```
 
-`make lane CORNER=ss_hot` runs another corner, `make model`, `make demux` and `make logic` their benches, `make crossed` the block testbenches at the crossed corners, and `make signoff` the whole sign-off. `.ci/run` does all of it as CI does. The lane, model, sampler, noise, interpolator and ripple benches share their block runs at a corner through `build/block_runs/`, where each run is kept under a key made from the content of its deck, the cells it reaches and the corner, so a bench that finds a finished run of the same inputs reads it rather than simulating it again. A copy of the project with `build/block_runs` in it, such as the sign-off's copy for a planted fault, runs again only the decks that reach a changed cell. `make clean` empties it.
+`make lane CORNER=ss_hot` runs another corner, `make model`, `make demux` and `make logic` their benches, `make crossed` the block testbenches at the crossed corners, and `make signoff` the whole sign-off. `.ci/run` does all of it as CI does. Every bench simulates what it reports in its own run folder under `build/signoff/`, and no run is kept for another bench, corner or copy of the project. `make clean` empties `build/`.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models are loaded from the kit), Python 3 with the packages in `requirements.txt`, GNU make, Icarus Verilog (the logic bench runs it under cocotb, and `.ci/run` installs Debian's if none is on the PATH), and `signoff`, the sign-off command. `signoff run signoff/baltrack.toml` judges every row of the specification at the four corners. Only its last line SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -110,7 +110,7 @@ The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
 
 | folder | contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per block, and the parents `limiter`, `demux_1to4` and `lane` |
+| `spice/` | one hand-written subcircuit per block, and the parents `limiter`, `clock_pair` (both interpolators with the samplers and dividers they clock), `demux_1to4` and `lane` |
 | `bench/` | the lane, model and block benches (`lane.py`, with the block decks and `post.py`, which reads their figures), the demux bench, the channel ladder and its parameters, loads that stand for blocks outside the lane, and each block's own testbenches in `bench/blocks/` |
 | `baltrack/` | Python: channel model, measurements, raw-file and netlist readers |
 | `model/` | the integration model: statistical eye, the bit-level plant, the loop with the RTL's arithmetic, tolerance and transfer (`doc/model.md`) |

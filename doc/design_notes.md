@@ -143,3 +143,35 @@ Each failure met while building the first lane, with its cause and the fix. The 
 ## Integration
 
 **The sweep with one interpolator read 0.047 UI early.** To save CI time the code sweep once ran the data interpolator alone and took clk_e as clk_d plus 0.5 UI. The lane at tt then voted late at every data transition (0 early, 115 late) at the code the logic trained on the model. Both interpolators hang on the same 50 ohm clock sources, and each one's input network slows the clock at the other's pins, so the lone interpolator was 0.044 to 0.049 UI early against the lane. The sweep runs both interpolators again.
+
+## Benches on their own runs
+
+**The clock pair made every block deck dearer.** The block decks carried hand-made copies of both interpolators with stand-in clock inputs, so a slip in the lane's interpolator wiring could not reach the model. Both interpolators now sit with the four samplers and both dividers they clock in the parent `clock_pair`, which the lane and every block deck instantiate. The real loads cost about 1.5 times the CPU of the stand-ins per simulated nanosecond (104 against 68 CPU s for the 8.5 ns spacing deck at tt), and with the kit's self-heating the code sweep stopped in "timestep too small" at 4 to 7 ps step caps at tt, at times that no solver option moved (KLU, Gear, trtol, itl4, looser tolerances, rshunt). The sweep, ripple and spacing decks now cap the step at 3 ps, and `bench/lane.py` runs a deck that stops this way once more at 2 ps. At tt the full sweep then costs about 960 CPU s and the four ripple parts about 1,000 CPU s (schematic, outside CI).
+
+**No operating point at code 64.** With the sampler's coupled clock the sweep's second part, which starts at code 64, found no operating point (gmin and source stepping both failed), and neither `.nodeset` nor `.ic` on the dividers helped. The sweep now starts from power-up like the lane: both rails and the steady data rise as a raised cosine over 4 ns, and the first code step waits until 9 ns. Both parts then run through at tt in about 480 CPU s each. The dividers leave their balanced point by themselves within the first nanosecond.
+
+**The code reader took a power-up as code 0.** The control lines at the pins rise from 0 V through 1 kohm when a run starts from power-up, so the sweep reader saw a 20 ps window of code 0 ahead of code 64 and refused the second part. Crossings within 100 ps of the start now belong to the first window, and a test covers a part that starts this way.
+
+**The resumed lane stopped with self-heating on.** With every npn13G2 self-heating, the lane's power-up ran through, but at tt the first deck stopped 3.7 ns after it took its trained code, in "timestep too small" at the word clock driver's input pair (schematic, `signoff sim lane --corner tt`, outside CI). The lane deck therefore stays at `selft=0`, and the lane bench builds its model eye from a front end at `selft=0` too, so the agreement row compares like with like. The model bench builds its tolerance on the front end with self-heating, and charges what the linear pulse misses of that front end's own eye. `lane_self_heating` stays open.
+
+**The model's eye was wider than the transistors.** At tt the front end with self-heating reads 0.849 UI of eye and the model on its fitted pulse 0.927 UI, with 18 mV rms left by the fit, because a linear pulse cannot carry the HBTs' thermal memory. The parameter file now carries the front end's own eye at the sampler's sensitivity, and the model takes the pulse's eye less what it exceeds that by, and charges the same amount against the tolerance. In the model bench at tt (outside CI) the deficit is 0.082 UI, and the tolerance fell from 0.741 to 0.588 UIpp with this and the terms below.
+
+**Random jitter judged at balance.** The noise bench linearised the whole clock path about its balanced DC point and divided the noise at the sampler pins by the transient's slew. The buffer's two bare pairs limit, so their small-signal gain there overstated the transient's ratio of slews about three times, which counted the core's and the coupling network's noise high, and the DAC and sink noise, common mode at balance, was left out. Holding only the pair bases at their crossing values failed the bench's own gain check by a factor of three. The bench now holds each stage where it is when its own output crosses, takes each stage's noise at its output with its input shorted, divides by the transient's slew there and adds the stages in power, and it checks the held points against the transient. `random_jitter` reads 0.239, 0.296, 0.223 and 0.211 ps at tt, ss_hot, ss_cold and ff_cold (schematic, bench noise, outside CI), against 0.302, 0.300, 0.349 and 0.297 before. Running `.noise` straight after the long transient stopped with "Too many iterations without convergence", so the deck resets first.
+
+**The plant applied each code half a word early.** The plant took the code given for a word as present at the capture of the word before. The RTL registers the interpolator lines on the rising edge of the word clock, half a cycle after the falling edge that captures the word, so a code reaches the pins 2.5 cycles after the capture that decided it, not 2.0. The plant and the phase-only loop now add half a word (32 UI). On the hand-made parameter file this lowered the tolerance from 0.504 to 0.498 UIpp.
+
+**Transfer at one start code.** The code grid moves a bang-bang loop's bandwidth with the start code (80.7 kHz at code 64, 62.4 kHz at codes 16 and 48 on the hand-made file), so transfer is now taken at eight start codes and the worst is reported. Running the 64 lanes of one frequency as one numpy array took 195 CPU s against 37 s for one code, because each step costs the same call overhead whatever the number of lanes. The low-frequency runs are therefore shortened to 2 periods or 50,000 updates of settling and at most 300,000 measured updates over whole periods. A window of other than whole periods moved the 3 kHz gain by 0.012 dB, because the output's mean is taken out and the input's is not.
+
+**A broken interpolator stopped the model bench.** With the edge interpolator's inputs wired with one sign lost, the model's transfer never fell 3 dB below its 1 kHz gain within 300 kHz and the model stopped with an error, and the logic did not lock on the model, so the model bench stopped before it printed the tolerance. A bench that stops catches nothing. A transfer that never falls is now given at the top frequency, a lower bound with a note, and a logic that does not lock is printed as `trained_lock = 0` in the model bench (the lane bench still stops, since it needs a code). On the CI run's tt parameters with the slipped sweep the model gave a tolerance of 0 UIpp (model, outside CI).
+
+**The logic bench could not see a gear shift at the frequency limit.** With the condition removed from the sequencer, every case still passed, and at 270 ppm `cal_fail` only came 5,120 updates sooner. The 270 ppm case now watches `narrow` every update and checks that `cal_fail` comes no earlier than five wide time-outs allow (update 62,470).
+
+**A one-sided vote passed the lane.** Edge lines copied from the data lines gave 0 errors and 124 early, 0 late, and the lane returned 0, because a one-sided vote only reached a progress line. At the trained code the lane's votes split about evenly (60/44 to 49/46 in the CI run of e1dfcae), so a vote that reads one way at every data transition now fails the lane.
+
+**Sampler tails under 0.3 V at ss_cold.** Clocked directly, each sampler tail sat a base-emitter drop under the clock, which is itself a follower's drop under the interpolator's collectors: 0.311 V behind the real interpolator and 0.236 V with the clock 0.1 V lower. The clock now reaches the clock pairs through 600 fF MIM capacitors with the bases at 0.6 of vcc, which gives 0.425 V. The window grew from 2.13 to 2.45 ps at tt in the block deck, the offset's three-sigma end moved from 8.1 to 9.4 mV, and the divider costs 0.5 mA per sampler.
+
+**Word clock driver tail and saturated pair.** Driven by the divider's followers, the driver's emitters sat two drops under the clock: the tail had 0.273 V at ss_cold and the on device 0.239 V of VCE at ss_hot. A follower ahead of the pair would have cost another drop at ss_cold. The clock is now coupled through capacitors, with the bases one IR drop under vcc made by tail units in rppd, so they track the collectors over the rail and the resistor corner. A bleed and 4 kohm gate resistors keep the power-up within the 1.32 V rating. Tail 0.410 V, VCE 0.448 to 1.492 V. A plain divider left 0.269 V of VCE at ss_hot, a smaller swing cost 43 ps at ss_cold, and a bias made of tail units alone took the first gates to 1.37 to 1.39 V at power-up.
+
+**Converter NMOS pair tail at ss_cold.** The PMOS-load, pair and tail stack on 1.14 V leaves a tap window about 0.1 V wide at ss_cold. All-rppd dividers put the tail at 0.225 V, and higher taps pushed the pair into triode at ss_hot. rhigh in the lower divider leg, a 0.2 um pair and 8 um loads give 0.336 V, at a cost of 13 to 24 ps of delay (309 ps at ss_hot), so the lane's frame bound now allows the converter 3.5 UI.
+
+**The demux bench ran to 23.3 ns.** It compared 384 bits at ff_cold where 256 are needed, and costs about 12 CPU minutes a corner. It now stops at 17.5 ns and needs two complete words, and a rotation counts only if it keeps both. Cut at 17.5 ns, the 23.3 ns runs read the same largest sg13_lv voltage at ff_cold (1.3334 V) and ss_cold (1.251 V). With the lane's damper on the bench's die rail the figure at ff_cold is 1.326 V (attempt 7), and the rest is the first master's middle node, kicked 72 mV past the rail by the data edge at the clock's fall.
