@@ -1,6 +1,7 @@
 """Tests of the crossed-corner runner's reading and judging of deck output."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -162,3 +163,31 @@ def test_power_up_decks_print_what_is_shown(name):
     assert deck.shown
     for figure in deck.shown:
         assert f'echo "{figure} = $&' in text
+
+
+def test_a_post_step_that_stops_says_why():
+    command = ["python3", "/somewhere/demux_check.py", "."]
+    text = "reading\ndemux_check: demux.raw lacks the net(s) xdriver.sink\n"
+    assert crossed.stopped(command, 2, text) == (
+        "demux_check.py exit 2 without figures: demux_check: demux.raw lacks the net(s) xdriver.sink")
+    assert crossed.stopped(command, 1, "") == "demux_check.py exit 1 without figures"
+
+
+def test_a_deck_changed_during_its_run_is_stale(tmp_path, monkeypatch):
+    deck_file = tmp_path / "bench" / "probe.sp"
+    deck_file.parent.mkdir()
+    deck_file.write_text("* probe\n.end\n")
+    monkeypatch.setattr(crossed, "ROOT", tmp_path)
+    monkeypatch.setattr(crossed, "RUNS", tmp_path / "build" / "crossed")
+
+    def edit_while_running(command, folder, environment, log):
+        deck_file.write_text("* probe, edited\n.end\n")
+        stamp = deck_file.stat().st_mtime + 5
+        os.utime(deck_file, (stamp, stamp))
+        return 0, "tail_min_v = 0.5\n", 1.0, 1.0
+
+    monkeypatch.setattr(crossed, "execute", edit_while_running)
+    deck = crossed.Deck("probe", "probe", "bench/probe.sp")
+    result = crossed.run(deck, crossed.CROSSINGS[0], pdk_root=str(tmp_path))
+    assert result["figures"] == {"tail_min_v": 0.5}
+    assert crossed.stale([result]) == ["probe at ss_cold_high: bench/probe.sp changed since the run"]

@@ -262,6 +262,8 @@ def execute(command, folder, environment, log):
 def run(deck, corner, pdk_root=None):
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     folder = RUNS / corner.name / deck.name
+    # read before the run, so that a change made while it runs shows as stale
+    stamps = {path: (ROOT / path).stat().st_mtime for path in sources(deck)}
     entry = prepare(deck, corner, folder, pdk_root)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, SPICE_USERINIT_DIR=str(folder))
     log = folder / "run.log"
@@ -275,7 +277,7 @@ def run(deck, corner, pdk_root=None):
         values.update(figures(text, suffix))
         problems += errors(text)
         if code and not figures(text):
-            problems.append(f"{Path(command[1]).name} exit {code} without figures")
+            problems.append(stopped(command, code, text))
     if not values:
         problems.append("no figures")
     result = {
@@ -283,10 +285,16 @@ def run(deck, corner, pdk_root=None):
         "conditions": describe(corner), "folder": str(folder.relative_to(ROOT)),
         "figures": values, "problems": problems, "cpu_s": round(cpu, 1), "wall_s": round(wall, 1),
         "misses": [[name, value, rule.kind, rule.basis] for name, value, rule in judge(values)],
-        "sources": {path: (ROOT / path).stat().st_mtime for path in sources(deck)},
+        "sources": stamps,
     }
     (folder / "result.json").write_text(json.dumps(result, indent=1, default=float) + "\n")
     return result
+
+
+def stopped(command, code, text):
+    """A post step that exits without figures, with the last line it printed."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return f"{Path(command[1]).name} exit {code} without figures" + (f": {lines[-1]}" if lines else "")
 
 
 def sources(deck):
