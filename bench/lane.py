@@ -35,8 +35,8 @@ STEP = 5e-12
 
 # A 5 ps step cap stopped the front end with self-heating on at tt, and the lane's
 # power-up at ff_cold with 125 C, in "timestep too small" at the limiter's input
-# follower; 2 ps runs through both. The front end runs at 3 ps, and it and the lane
-# fall back to 2 ps only when they must.
+# follower; 2 ps runs through both. The front end runs at 3 ps, and it, the lane
+# and the stress lane fall back to 2 ps only when they must.
 FRONT_STEP = 3e-12
 FALLBACK_STEP = 2e-12
 
@@ -914,7 +914,14 @@ def print_bench_time():
 
 
 def run_stress(corner):
-    bits, stop, data, text = lane(corner, 0, STRESS_BITS, FALLBACK_STEP)
+    try:
+        bits, stop, data, text = lane(corner, 0, STRESS_BITS, STEP)
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        say(f"the stress lane stopped at a {STEP * 1e12:.0f} ps step cap ({error}); "
+            f"run again at {FALLBACK_STEP * 1e12:.0f} ps")
+        bits, stop, data, text = lane(corner, 0, STRESS_BITS, FALLBACK_STEP)
     start, (vce, vce_device), (lv, lv_device) = stress(text, data, corner)
     say(f"{STRESS_BITS} bits at code 0, stress from {start * 1e9:.2f} ns when both rails reach 90%")
     say(f"largest VCE at {vce_device}, largest sg13_lv voltage at {lv_device}")

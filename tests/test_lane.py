@@ -703,6 +703,30 @@ def test_worst_by_size_in_both_orders(values, worst):
 
 
 @pytest.mark.parametrize("first_error, steps", [
+    ("ngspice: doAnalyses: TRAN:  Timestep too small; time = 4e-9", [5e-12, 2e-12]),
+    ("ngspice: Error: unknown subckt: xlane", [5e-12]),
+])
+def test_stress_runs_again_at_the_fallback_step_only_on_a_step_failure(monkeypatch, capsys, first_error, steps):
+    made = []
+
+    def fake_lane(corner, code, count, step):
+        made.append(step)
+        if len(made) == 1:
+            raise lane.BenchError(first_error)
+        return [0] * count, 1e-8, "data", "text"
+
+    monkeypatch.setattr(lane, "lane", fake_lane)
+    monkeypatch.setattr(lane, "stress", lambda text, data, corner: (4e-9, (1.4, "xlane.q"), (1.2, "xlane.m")))
+    if len(steps) == 1:
+        with pytest.raises(lane.BenchError, match="unknown subckt"):
+            lane.run_stress(None)
+    else:
+        assert lane.run_stress(None) == 0
+        assert "lv_max_v = 1.2" in capsys.readouterr().out
+    assert made == steps
+
+
+@pytest.mark.parametrize("first_error, steps", [
     ("ngspice: doAnalyses: TRAN:  Timestep too small; time = 1e-9", ["3.000e-12", "2.000e-12"]),
     ("ngspice: Error: unknown subckt: xlane", ["3.000e-12"]),
 ])

@@ -175,3 +175,5 @@ Each failure met while building the first lane, with its cause and the fix. The 
 **Converter NMOS pair tail at ss_cold.** The PMOS-load, pair and tail stack on 1.14 V leaves a tap window about 0.1 V wide at ss_cold. All-rppd dividers put the tail at 0.225 V, and higher taps pushed the pair into triode at ss_hot. rhigh in the lower divider leg, a 0.2 um pair and 8 um loads give 0.336 V, at a cost of 13 to 24 ps of delay (309 ps at ss_hot), so the lane's frame bound now allows the converter 3.5 UI.
 
 **The demux bench ran to 23.3 ns.** It compared 384 bits at ff_cold where 256 are needed, and costs about 12 CPU minutes a corner. It now stops at 17.5 ns and needs two complete words, and a rotation counts only if it keeps both. Cut at 17.5 ns, the 23.3 ns runs read the same largest sg13_lv voltage at ff_cold (1.3334 V) and ss_cold (1.251 V). With the lane's damper on the bench's die rail the figure at ff_cold is 1.326 V (attempt 7), and the rest is the first master's middle node, kicked 72 mV past the rail by the data edge at the clock's fall.
+
+**Demux bench saves behind the cells.** The word clock driver's new bleed node `xdriver.sink` has an sg13_lv device on it, but the `.save` block of `bench/demux.sp` was still written for the old driver, so a crossed run of the demux bench ran its 13 CPU minutes and then stopped in `demux_check.py`. The block is written by `python3 bench/demux_check.py --update-deck`, and `tests/test_demux_check.py` finds a stale block in seconds, so it runs after every cell change.
