@@ -116,6 +116,8 @@ xclk ck_i_p ck_i_n ck_q_p ck_q_n sign_i sign_q
 * A 3 ps step cap. With the clock pair's samplers and dividers as loads and the
 * kit's self-heating, 4 to 7 ps caps stopped in "timestep too small" at tt, at
 * times that no solver option moved. The bench runs a stopped part again at 2 ps.
+* KLU: the default solver's phases to seven digits for 13% less CPU (stride-4 deck, tt)
+.option klu
 .tran 3p {stop} uic
 .control
 save xclk.clkd_p xclk.clkd_n xclk.clke_p xclk.clke_n ck_i_p_src ck_i_n_src sign_i sign_q

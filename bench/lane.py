@@ -198,7 +198,8 @@ def check_log(log, returncode):
 def run_deck(corner, deck_path, part=None, stride=1):
     """A block deck at the corner in its own run folder: its title line, the corner's header and cells, then the rest.
 
-    A deck that stops in "timestep too small" runs once more at a finer step cap.
+    A deck on KLU that finds no operating point runs once more on the default solver, and
+    a deck that stops in "timestep too small" once more at a finer step cap.
     """
     deck_path = ROOT / deck_path
     if not deck_path.is_file():
@@ -221,18 +222,50 @@ def run_deck(corner, deck_path, part=None, stride=1):
     folder = corner.run_folder(name)
     for old in folder.glob("*.raw"):
         old.unlink()
-    (folder / f"{deck_path.stem}.sp").write_text(text)
+    stem = deck_path.stem
+    (folder / f"{stem}.sp").write_text(text)
     try:
-        ngspice(folder, f"{deck_path.stem}.sp", f"{deck_path.stem}.log")
+        ngspice(folder, f"{stem}.sp", f"{stem}.log")
     except BenchError as error:
-        finer = finer_step(text)
-        if "timestep too small" not in str(error).lower() or finer is None:
-            raise
-        (folder / f"{deck_path.stem}.log").rename(folder / f"{deck_path.stem}_coarse.log")
-        say(f"{name} stopped ({error}); run again at a {FALLBACK_STEP * 1e12:.0f} ps step cap")
-        (folder / f"{deck_path.stem}.sp").write_text(finer)
-        ngspice(folder, f"{deck_path.stem}.sp", f"{deck_path.stem}.log")
+        plain = default_solver(text)
+        if plain is None or not no_operating_point(folder / f"{stem}.log"):
+            return run_finer(folder, stem, text, name, error)
+        (folder / f"{stem}.log").rename(folder / f"{stem}_klu.log")
+        say(f"{name} found no operating point on KLU ({error}); run again on the default solver")
+        (folder / f"{stem}.sp").write_text(plain)
+        try:
+            ngspice(folder, f"{stem}.sp", f"{stem}.log")
+        except BenchError as again:
+            return run_finer(folder, stem, plain, name, again)
     return folder
+
+
+def run_finer(folder, stem, text, name, error):
+    """The deck run once more at the fallback step cap, where it stopped in "timestep too small"."""
+    finer = finer_step(text)
+    if "timestep too small" not in str(error).lower() or finer is None:
+        raise error
+    (folder / f"{stem}.log").rename(folder / f"{stem}_coarse.log")
+    say(f"{name} stopped ({error}); run again at a {FALLBACK_STEP * 1e12:.0f} ps step cap")
+    (folder / f"{stem}.sp").write_text(finer)
+    ngspice(folder, f"{stem}.sp", f"{stem}.log")
+    return folder
+
+
+KLU = re.compile(r"(?im)^\.option klu[ \t]*\n")
+NO_OPERATING_POINT = re.compile(r"(?i)operating point could not be simulated|initial timepoint")
+
+
+def default_solver(text):
+    """The deck without its one `.option klu` line, or None where it has none."""
+    if len(KLU.findall(text)) != 1:
+        return None
+    return KLU.sub("", text)
+
+
+def no_operating_point(log):
+    """Whether an ngspice log says that the run found no operating point."""
+    return Path(log).is_file() and NO_OPERATING_POINT.search(Path(log).read_text(errors="replace")) is not None
 
 
 TRAN = re.compile(r"(?im)^\.tran\s+(\d+(?:\.\d+)?)p\b")

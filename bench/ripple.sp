@@ -177,6 +177,9 @@ xvdd16 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vdd16_q_p vdd16_q_n
 
 * A 3 ps step cap. With the clock pair and the kit's self-heating a 4 ps cap
 * stopped at 1 ns in "timestep too small" at tt; a stopped part runs again at 2 ps.
+* KLU: the default solver's figures to seven digits for 20% less CPU (tt); at ss_cold it
+* finds no operating point, and bench/lane.py then runs the deck on the default solver
+.option klu
 .tran 3p {stop}
 .control
 run

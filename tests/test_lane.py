@@ -451,6 +451,63 @@ def test_run_deck_runs_again_finer_only_on_a_step_failure(tmp_path, monkeypatch,
     assert all(".tran 2p" in text for text in decks[1:])
 
 
+def test_default_solver_takes_out_the_one_klu_line():
+    assert lane.default_solver("deck\n.option klu\n.tran 3p 1n\n") == "deck\n.tran 3p 1n\n"
+    assert lane.default_solver("deck\n.option noinit klu\n.tran 3p 1n\n") is None
+    assert lane.default_solver("deck\n.tran 3p 1n\n") is None
+    assert lane.default_solver("deck\n.option klu\n.option klu\n") is None
+
+
+@pytest.mark.parametrize("log, solvers", [
+    ("Error: The operating point could not be simulated successfully.\n", ["klu", "default"]),
+    ("doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with q1\n", ["klu", "default"]),
+    ("doAnalyses: TRAN:  Timestep too small; time = 3.1e-08\n", ["klu", "klu"]),
+    ("Error: unknown subckt: xclk\n", ["klu"]),
+])
+def test_run_deck_leaves_klu_only_where_it_found_no_operating_point(tmp_path, monkeypatch, log, solvers):
+    deck = tmp_path / "ripple.sp"
+    deck.write_text("ripple\n.option klu\n.tran 3p {stop}\n.end\n")
+    decks = []
+
+    def fake(folder, deck_name, log_name):
+        decks.append((folder / deck_name).read_text())
+        (folder / log_name).write_text(log if len(decks) == 1 else "ran\n")
+        if len(decks) == 1:
+            raise lane.BenchError("ngspice: " + log.strip())
+        return ""
+
+    monkeypatch.setattr(lane, "ngspice", fake)
+    corner = own_corner(tmp_path)
+    if len(solvers) == 1:
+        with pytest.raises(lane.BenchError, match="unknown subckt"):
+            lane.run_deck(corner, deck)
+    else:
+        folder = lane.run_deck(corner, deck)
+        kept = "ripple_klu.log" if solvers[1] == "default" else "ripple_coarse.log"
+        assert (folder / kept).read_text() == log
+    assert ["klu" if ".option klu" in text else "default" for text in decks] == solvers
+
+
+def test_run_deck_on_the_default_solver_may_still_go_finer(tmp_path, monkeypatch):
+    deck = tmp_path / "ripple.sp"
+    deck.write_text("ripple\n.option klu\n.tran 3p {stop}\n.end\n")
+    logs = ["Error: The operating point could not be simulated successfully.\n",
+            "doAnalyses: TRAN:  Timestep too small; time = 3.1e-08\n", "ran\n"]
+    decks = []
+
+    def fake(folder, deck_name, log_name):
+        decks.append((folder / deck_name).read_text())
+        (folder / log_name).write_text(logs[len(decks) - 1])
+        if len(decks) < 3:
+            raise lane.BenchError("ngspice: " + logs[len(decks) - 1].strip())
+        return ""
+
+    monkeypatch.setattr(lane, "ngspice", fake)
+    lane.run_deck(own_corner(tmp_path), deck)
+    assert [(".option klu" in text, ".tran 2p" in text) for text in decks] == [
+        (True, False), (False, False), (False, True)]
+
+
 def test_run_deck_sets_the_part_and_the_stride(tmp_path, runs):
     deck = tmp_path / "sweep.sp"
     deck.write_text("sweep\n.param part=-1\n.param stride=1\n.end\n")

@@ -177,3 +177,5 @@ Each failure met while building the first lane, with its cause and the fix. The 
 **The demux bench ran to 23.3 ns.** It compared 384 bits at ff_cold where 256 are needed, and costs about 12 CPU minutes a corner. It now stops at 17.5 ns and needs two complete words, and a rotation counts only if it keeps both. Cut at 17.5 ns, the 23.3 ns runs read the same largest sg13_lv voltage at ff_cold (1.3334 V) and ss_cold (1.251 V). With the lane's damper on the bench's die rail the figure at ff_cold is 1.326 V (attempt 7), and the rest is the first master's middle node, kicked 72 mV past the rail by the data edge at the clock's fall.
 
 **Demux bench saves behind the cells.** The word clock driver's new bleed node `xdriver.sink` has an sg13_lv device on it, but the `.save` block of `bench/demux.sp` was still written for the old driver, so a crossed run of the demux bench ran its 13 CPU minutes and then stopped in `demux_check.py`. The block is written by `python3 bench/demux_check.py --update-deck`, and `tests/test_demux_check.py` finds a stale block in seconds, so it runs after every cell change.
+
+**The model bench ran out of time in CI.** In the CI run of 095ef64 (99.4 minutes, SIGNOFF FAIL) the model bench passed its 30 minutes at all four corners and gave no figure, so the model rows failed and the clock-pair fault could catch nothing. The model benches start last, because their rows come after the block rows, and then four of them share the eight cores with nine decks each; alone at tt the bench costs about 49 CPU minutes. It now has 60 minutes, the sampler, noise, interpolator, ripple and spacing benches, which came within a few minutes of their time-outs in that run (the sampler 15 to 17 of 20 minutes, noise 17 of 20), have about twice their wall time, and the decks where KLU gives the default solver's figures run on KLU. Outside CI, on the decks of that run, the interpolator sweep (crossings within 0.01 ps at ss_cold and ff_cold, 13% less CPU at tt), the sampler deck (the same figures to five digits at all four corners, 15% less) the ripple deck (the same to seven digits at tt, 20% less) and the demux bench (every printed figure the same at all four corners, 15% less) agreed. With KLU the ripple deck found no operating point at ss_cold (singular matrix in the bias), and so did 3 of the 10 spacing samples and 1 of the 10 offset samples, although the ones that ran gave the same figures. `bench/lane.py` therefore runs a KLU deck that finds no operating point once more on the default solver, and the spacing and offset decks, which the sign-off runs itself, stay on the default solver, as does the noise deck, because `.noise` needs it.
