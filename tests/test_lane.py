@@ -423,23 +423,30 @@ def test_finer_step_sets_the_fallback_cap_once():
     assert lane.finer_step("deck\n.control\ntran 1p 7n\n.endc\n") is None
 
 
-@pytest.mark.parametrize("message, runs_made", [
-    ("ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.1e-08", 2),
-    ("ngspice: Error: unknown subckt: xclk", 1),
-])
-def test_run_deck_runs_again_finer_only_on_a_step_failure(tmp_path, monkeypatch, message, runs_made):
-    deck = tmp_path / "sweep.sp"
-    deck.write_text("sweep\n.tran 3p {stop}\n.end\n")
+def fail_first(monkeypatch, logs):
+    """ngspice faked: run k writes logs[k] and fails while a later log follows; returns the decks run."""
     decks = []
 
     def fake(folder, deck_name, log_name):
         decks.append((folder / deck_name).read_text())
-        (folder / log_name).write_text("log\n")
-        if len(decks) == 1:
-            raise lane.BenchError(message)
+        log = logs[min(len(decks), len(logs)) - 1]
+        (folder / log_name).write_text(log)
+        if len(decks) < len(logs):
+            raise lane.BenchError("ngspice: " + log.strip())
         return ""
 
     monkeypatch.setattr(lane, "ngspice", fake)
+    return decks
+
+
+@pytest.mark.parametrize("message, runs_made", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 3.1e-08", 2),
+    ("Error: unknown subckt: xclk", 1),
+])
+def test_run_deck_runs_again_finer_only_on_a_step_failure(tmp_path, monkeypatch, message, runs_made):
+    deck = tmp_path / "sweep.sp"
+    deck.write_text("sweep\n.tran 3p {stop}\n.end\n")
+    decks = fail_first(monkeypatch, [message, "log\n"])
     corner = own_corner(tmp_path)
     if runs_made == 1:
         with pytest.raises(lane.BenchError, match="unknown subckt"):
@@ -467,16 +474,7 @@ def test_default_solver_takes_out_the_one_klu_line():
 def test_run_deck_leaves_klu_only_where_it_found_no_operating_point(tmp_path, monkeypatch, log, solvers):
     deck = tmp_path / "ripple.sp"
     deck.write_text("ripple\n.option klu\n.tran 3p {stop}\n.end\n")
-    decks = []
-
-    def fake(folder, deck_name, log_name):
-        decks.append((folder / deck_name).read_text())
-        (folder / log_name).write_text(log if len(decks) == 1 else "ran\n")
-        if len(decks) == 1:
-            raise lane.BenchError("ngspice: " + log.strip())
-        return ""
-
-    monkeypatch.setattr(lane, "ngspice", fake)
+    decks = fail_first(monkeypatch, [log, "ran\n"])
     corner = own_corner(tmp_path)
     if len(solvers) == 1:
         with pytest.raises(lane.BenchError, match="unknown subckt"):
@@ -491,18 +489,8 @@ def test_run_deck_leaves_klu_only_where_it_found_no_operating_point(tmp_path, mo
 def test_run_deck_on_the_default_solver_may_still_go_finer(tmp_path, monkeypatch):
     deck = tmp_path / "ripple.sp"
     deck.write_text("ripple\n.option klu\n.tran 3p {stop}\n.end\n")
-    logs = ["Error: The operating point could not be simulated successfully.\n",
-            "doAnalyses: TRAN:  Timestep too small; time = 3.1e-08\n", "ran\n"]
-    decks = []
-
-    def fake(folder, deck_name, log_name):
-        decks.append((folder / deck_name).read_text())
-        (folder / log_name).write_text(logs[len(decks) - 1])
-        if len(decks) < 3:
-            raise lane.BenchError("ngspice: " + logs[len(decks) - 1].strip())
-        return ""
-
-    monkeypatch.setattr(lane, "ngspice", fake)
+    decks = fail_first(monkeypatch, ["Error: The operating point could not be simulated successfully.\n",
+                                     "doAnalyses: TRAN:  Timestep too small; time = 3.1e-08\n", "ran\n"])
     lane.run_deck(own_corner(tmp_path), deck)
     assert [(".option klu" in text, ".tran 2p" in text) for text in decks] == [
         (True, False), (False, False), (False, True)]

@@ -122,7 +122,7 @@ These figures come from the RTL of this tree under Icarus on the model's plant w
 | hold | code and frequency unmoved for 3,000 updates, lock again 4,099 updates after auto mode |
 | PRBS7 and PRBS31 | 427 of 427 flipped bits counted over 1,515 updates each, no error of the plant's own, 5 of 5 in loopback |
 
-Training at 0 ppm (`train.py` on the same file, 13 s) locked after 5,122 updates and then sat on code 23 for 61% and code 24 for 39% of 1,000 updates, against a centre of 23.5 that `model/loop.py` works out from the plant.
+Training at 0 ppm (`train.py` on the same file, 40 s on a machine running other benches) locked after 5,122 updates and then sat on codes 23 and 24 for 500 of the 1,000 updates each, against a centre of 23.50 that `model/loop.py` works out from the plant. It prints code 24: of two codes equally common, `training.py` takes the one it met first over those 1,000 updates.
 
 ## Training for the lane
 
