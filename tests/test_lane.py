@@ -443,7 +443,7 @@ def fail_first(monkeypatch, logs):
     ("doAnalyses: TRAN:  Timestep too small; time = 3.1e-08", 2),
     ("Error: unknown subckt: xclk", 1),
 ])
-def test_run_deck_runs_again_finer_only_on_a_step_failure(tmp_path, monkeypatch, message, runs_made):
+def test_run_deck_runs_again_finer_only_on_a_step_failure(tmp_path, monkeypatch, capsys, message, runs_made):
     deck = tmp_path / "sweep.sp"
     deck.write_text("sweep\n.tran 3p {stop}\n.end\n")
     decks = fail_first(monkeypatch, [message, "log\n"])
@@ -454,6 +454,7 @@ def test_run_deck_runs_again_finer_only_on_a_step_failure(tmp_path, monkeypatch,
     else:
         folder = lane.run_deck(corner, deck)
         assert (folder / "sweep_coarse.log").is_file()
+        assert "imestep" not in capsys.readouterr().out
     assert len(decks) == runs_made and ".tran 3p" in decks[0]
     assert all(".tran 2p" in text for text in decks[1:])
 
@@ -471,7 +472,7 @@ def test_default_solver_takes_out_the_one_klu_line():
     ("doAnalyses: TRAN:  Timestep too small; time = 3.1e-08\n", ["klu", "klu"]),
     ("Error: unknown subckt: xclk\n", ["klu"]),
 ])
-def test_run_deck_leaves_klu_only_where_it_found_no_operating_point(tmp_path, monkeypatch, log, solvers):
+def test_run_deck_leaves_klu_only_where_it_found_no_operating_point(tmp_path, monkeypatch, capsys, log, solvers):
     deck = tmp_path / "ripple.sp"
     deck.write_text("ripple\n.option klu\n.tran 3p {stop}\n.end\n")
     decks = fail_first(monkeypatch, [log, "ran\n"])
@@ -483,6 +484,8 @@ def test_run_deck_leaves_klu_only_where_it_found_no_operating_point(tmp_path, mo
         folder = lane.run_deck(corner, deck)
         kept = "ripple_klu.log" if solvers[1] == "default" else "ripple_coarse.log"
         assert (folder / kept).read_text() == log
+        out = capsys.readouterr().out
+        assert kept in out and "imestep" not in out and "rror" not in out
     assert ["klu" if ".option klu" in text else "default" for text in decks] == solvers
 
 
@@ -747,35 +750,26 @@ def test_worst_by_size_in_both_orders(values, worst):
     assert lane.worst_by_size(values) == worst
 
 
-@pytest.mark.parametrize("first_error, steps", [
-    ("ngspice: doAnalyses: TRAN:  Timestep too small; time = 4e-9", [5e-12, 2e-12]),
-    ("ngspice: Error: unknown subckt: xlane", [5e-12]),
-])
-def test_stress_runs_again_at_the_fallback_step_only_on_a_step_failure(monkeypatch, capsys, first_error, steps):
+def test_stress_runs_at_the_fallback_step(monkeypatch, capsys):
     made = []
 
     def fake_lane(corner, code, count, step):
         made.append(step)
-        if len(made) == 1:
-            raise lane.BenchError(first_error)
         return [0] * count, 1e-8, "data", "text"
 
     monkeypatch.setattr(lane, "lane", fake_lane)
     monkeypatch.setattr(lane, "stress", lambda text, data, corner: (4e-9, (1.4, "xlane.q"), (1.2, "xlane.m")))
-    if len(steps) == 1:
-        with pytest.raises(lane.BenchError, match="unknown subckt"):
-            lane.run_stress(None)
-    else:
-        assert lane.run_stress(None) == 0
-        assert "lv_max_v = 1.2" in capsys.readouterr().out
-    assert made == steps
+    assert lane.run_stress(None) == 0
+    assert "lv_max_v = 1.2" in capsys.readouterr().out
+    assert made == [lane.FALLBACK_STEP]
 
 
 @pytest.mark.parametrize("first_error, steps", [
     ("ngspice: doAnalyses: TRAN:  Timestep too small; time = 1e-9", ["3.000e-12", "2.000e-12"]),
     ("ngspice: Error: unknown subckt: xlane", ["3.000e-12"]),
 ])
-def test_front_end_runs_again_at_the_fallback_step_only_on_a_step_failure(monkeypatch, first_error, steps):
+def test_front_end_runs_again_at_the_fallback_step_only_on_a_step_failure(tmp_path, monkeypatch, capsys,
+                                                                         first_error, steps):
     for name in ("head", "data_source", "clock_sources", "reference", "code_sources", "front_instance"):
         monkeypatch.setattr(lane, name, lambda *args, **kwargs: "")
     monkeypatch.setattr(lane, "supplies", lambda corner, ramp=0: "")
@@ -784,15 +778,18 @@ def test_front_end_runs_again_at_the_fallback_step_only_on_a_step_failure(monkey
 
     def run(corner, folder, name, text, stop):
         decks.append(re.search(r"tran (\S+)", text).group(1))
+        (folder / f"{name}.log").write_text(first_error if len(decks) == 1 else "ran\n")
         if len(decks) == 1:
             raise lane.BenchError(first_error)
         return SimpleNamespace(time=np.zeros(1), v=lambda net: np.zeros(1))
 
     monkeypatch.setattr(lane, "run_spice", run)
-    corner = SimpleNamespace(run_folder=lambda name: name, vcc=2.5)
+    corner = SimpleNamespace(run_folder=lambda name: tmp_path, vcc=2.5)
     if len(steps) == 1:
         with pytest.raises(lane.BenchError, match="unknown subckt"):
             lane.front_end(corner, "cells")
     else:
         assert lane.front_end(corner, "cells")["fitted"] == 1
+        assert (tmp_path / "front_coarse.log").read_text() == first_error
+        assert "imestep" not in capsys.readouterr().out
     assert decks == steps
