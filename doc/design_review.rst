@@ -193,7 +193,7 @@ The lane with its logic, model and block benches was reviewed after it closed at
      - The model's eye was wider than the waveform its pulse was fitted from (0.927 UI from the pulse against 0.849 UI for the tt front end with self-heating), and the agreement row compared two views that both left self-heating out.
      - serious
      - The parameter file carries the front end's own eye at the sampler's sensitivity, and the model charges what its pulse misses, on the eye and on the tolerance. The lane was run with self-heating on: its power-up runs through, but at tt it stopped 3.7 ns after taking its trained code in "timestep too small" at the word clock driver's input pair, so the lane deck stays at ``selft=0``. The lane bench builds its own model eye from a front end at ``selft=0``, so the agreement row compares like with like, and the model bench's tolerance is built on the front end with self-heating.
-     - ``lane.eye_model_error_pct``; ``model.eye_deficit_ui`` (0.082 UI at tt, model bench run outside CI); ``tests/test_model_eye.py`` and ``tests/test_model_jitter.py``, in which a narrower source eye lowers the eye and the tolerance by the deficit; ``lane_self_heating`` stays in ``signoff/pending``.
+     - ``lane.eye_model_error_pct``; ``model.eye_deficit_ui`` (0.061 to 0.093 UI over the four corners); ``tests/test_model_eye.py`` and ``tests/test_model_jitter.py``, in which a narrower source eye lowers the eye and the tolerance by the deficit; ``lane_self_heating`` stays in ``signoff/pending``.
    * - R31
      - The noise bench linearised the interpolator at its balanced DC point, which counted the pairs' noise up to four times and left out the DAC and bleed noise.
      - serious
@@ -213,7 +213,7 @@ The lane with its logic, model and block benches was reviewed after it closed at
      - The damping branch tried on the 1.2 V rail (4 ohm with 120 pF) was far too small, and the conclusion drawn from it was wrong.
      - serious
      - A damper sized from the package: 3.8 to 4.3 ohm of rppd in series with 800 pF of sg13_lv MOS capacitance beside the 60 pF, on the lane's rail and on the demux bench's. The demux bench's own rating got one more attempt.
-     - ``lane.lv_max_v`` at ff_cold; the stress bench at ff_cold and -40 C read 1.306 V against 1.337 V (schematic, outside CI). ``demux.lv_max_v`` reads 1.326 V at ff_cold and stays in ``signoff/pending``.
+     - ``lane.lv_max_v``: 1.318 V at ff_cold against 1.337 V before (schematic). ``demux.lv_max_v`` reads 1.328 V at ff_cold and stays in ``signoff/pending``.
    * - R35
      - Tails sat below the tail unit's 0.3 V at the locked ss_cold: sampler 0.236 V, ``cml_to_cmos`` 0.232 V, ``word_clock_driver`` 0.273 V.
      - medium
@@ -233,4 +233,4 @@ The lane with its logic, model and block benches was reviewed after it closed at
      - No circuit slip could move a row of the model, because the two interpolators and their loads were copied by hand into the block decks.
      - serious
      - Both interpolators with the samplers and dividers they clock form the parent ``clock_pair``, which the lane and every block deck instantiate. A slip there, the edge interpolator's quadrature inputs with one sign lost, is a ``[[fault]]`` on ``jitter_tolerance_tt``.
-     - The ``[[fault]]`` with ``tests/faults/edge_interpolator_sign_lost.patch``, run by the sign-off in a copy.
+     - The ``[[fault]]`` with ``tests/faults/edge_interpolator_sign_lost.patch``, run by the sign-off in a copy and caught in the CI run.

@@ -21,67 +21,93 @@ What sets it apart is the interpolator's DAC. Its 32 cells are weighted to the a
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e1dfcae with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Figures marked "schematic" are ngspice on the schematic with the kit's models at the named corner (no layout is drawn yet), and figures marked "model" come from the integration model (`model/`) on the parameters that the same bench measured at that corner.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c5c775d with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Figures marked "schematic" are ngspice on the schematic with the kit's models at the named corner (no layout is drawn yet), and figures marked "model" come from the integration model (`model/`) on the parameters that the named bench measured at that corner. Every bench simulates what it reports in its own run folder: no run is shared between benches, corners or the copies that the sign-off makes for faults.
 
-The lane bench measures the blocks at its corner, writes the model's parameter file, trains the RTL on the model (cocotb on Icarus) and then runs the transistor lane at the code that the logic found. The lane sends 256 bits of PRBS7 as two decks of 128 bits, the two halves of one sequence, each starting 6.43 ns after a 4 ns rail ramp, and its eye is folded over both. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
+The lane bench runs the front end, the sampler deck and a sweep of every fourth interpolator code at its corner, writes the model's parameter file, trains the RTL on the model (cocotb on Icarus) and then runs the transistor lane at the code that the logic found. The lane sends 256 bits of PRBS7 as two decks of 128 bits, the two halves of one sequence, each starting 6.43 ns after a 4 ns rail ramp, and its eye is folded over both. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
 
 | figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, data and edge lines | schematic | 0 | 0 | 0 | 0 | 0 |
 | data bits compared (of 256 sent) | schematic | 192 | 192 | 192 | 176 | 150 or more |
 | edge bits compared | schematic | 88 | 90 | 90 | 81 |  |
-| edge samples early / late at data transitions | schematic | 60 / 44 | 68 / 34 | 58 / 44 | 49 / 46 | |
-| horizontal eye at the sampler input (UI) | schematic | 0.924 | 0.910 | 0.918 | 0.930 | 0.65 or more |
-| model eye on the same pattern and threshold (UI) | model | 0.927 | 0.915 | 0.928 | 0.934 |  |
-| model against lane eye (%) | model, schematic | 0.37 | 0.52 | 1.01 | 0.51 | 20 or less |
-| sampler sensitivity used as the eye threshold (mV) | schematic | 2.59 | 4.36 | 5.61 | 0.14 |  |
-| interpolator code trained by the logic on the model | model | 109 | 108 | 107 | 112 |  |
-| clk_e after clk_d at the sampler pins, rising / falling (UI) | schematic | 0.5002 / 0.5007 | 0.5001 / 0.5009 | 0.5022 / 0.4989 | 0.5005 / 0.5001 | |
-| power, both rails, with the sixteen demux_1to8 (mW) | schematic | 375 | 330 | 321 | 424 | 750 or less at tt |
-| energy per bit (pJ) | schematic | 37.7 | 33.1 | 32.2 | 42.6 | 75 (stretch 50) at tt |
-| largest npn13G2 VCE from rails-up (V) | schematic | 1.375 | 1.271 | 1.436 | 1.547 | 1.6 or less |
-| largest sg13_lv \|VGS\|, \|VGD\|, \|VDS\| from rails-up (V) | schematic | 1.253 | 1.266 | 1.209 | **1.337** | 1.32 or less |
-| smallest capture margin at the word clock (ps) | schematic | 341 | 367 | 336 | 326 |  |
-| lane CPU seconds per bit, both decks and power-ups | schematic | 3.58 | 2.98 | 4.00 | 5.34 |  |
-| lane bench wall time (s) |  | **1761** | **1779** | **1933** | **2148** | 1500 or less (CI budget, not a row) |
+| edge samples early / late at data transitions | schematic | 67 / 37 | 74 / 28 | 81 / 21 | 53 / 42 |  |
+| horizontal eye at the sampler input (UI) | schematic | 0.925 | 0.914 | 0.923 | 0.928 | 0.65 or more |
+| model eye on the same pattern and threshold (UI) | model | 0.912 | 0.909 | 0.914 | 0.915 |  |
+| model against lane eye (%) | model, schematic | 1.44 | 0.52 | 0.98 | 1.45 | 20 or less |
+| sampler sensitivity used as the eye threshold (mV) | schematic | 0.89 | 2.26 | 0.32 | 2.02 |  |
+| interpolator code trained by the logic on the model | model | 109 | 108 | 106 | 112 |  |
+| clk_e after clk_d at the sampler pins, rising / falling (UI) | schematic | 0.5005 / 0.5006 | 0.5000 / 0.5012 | 0.5018 / 0.4993 | 0.5002 / 0.5001 |  |
+| power, both rails, with the sixteen demux_1to8 (mW) | schematic | 399 | 349 | 342 | 453 | 750 or less at tt |
+| energy per bit (pJ) | schematic | 40.1 | 35.1 | 34.4 | 45.5 | 75 (stretch 50) at tt |
+| largest npn13G2 VCE from rails-up (V) | schematic | 1.380 | 1.309 | 1.442 | 1.533 | 1.6 or less |
+| largest sg13_lv \|VGS\|, \|VGD\|, \|VDS\| from rails-up (V) | schematic | 1.249 | 1.182 | 1.204 | 1.318 | 1.32 or less |
+| smallest capture margin at the word clock (ps) | schematic | 328 | 352 | 342 | 316 |  |
+| frame latency, sampling to word_clk (UI) | schematic | 15.9 | 17.0 | 17.0 | 15.1 |  |
+| lane CPU seconds per bit, both decks and power-ups | schematic | 3.35 | 2.69 | 3.52 | 4.82 |  |
 
-The lane's sg13_lv figure misses at ff_cold only, on the word clock driver's third inverter (`xm3pn`) at 4.0 ns of the power-up, while the die's 1.2 V rail rings up to 1.296 V after the ramp. A damped decoupling branch on the rail, tried outside CI, made the ringing higher and was taken out again (`doc/design_notes.md`). The row stands unmet in `signoff/pending` with the attempts made. The CI run took 53.5 minutes on eight cores (348 CPU minutes; sign-off rows 45.5 minutes, faults 8, the 397 tests beside them) and ended in SIGNOFF OPEN, exit 0, with both planted faults caught. That is more than the 45 minutes it should take, and each lane bench took longer than its 25 minutes, so `ci_wall_time` stays in `signoff/pending` too.
+Both sides of the agreement row leave the kit's self-heating out: the lane deck runs every npn13G2 at `selft=0`, and the lane bench builds its model eye from its own front end at `selft=0`. With self-heating on, the lane's power-up runs through, but at tt the first deck stopped 3.7 ns after it took its trained code, in "timestep too small" at the word clock driver's input pair, so `lane_self_heating` stays in `signoff/pending`. Every block run keeps self-heating on, and so does the model bench's front end. Its eye at the sampler's sensitivity is narrower than the eye of the linear pulse fitted to it, and the model charges the difference (`eye_deficit_ui` below) on its eye and its tolerance, so the model never sees a wider eye than the transistors it came from.
 
-Levels in the tt lane of the CI run, read from the waveforms of both decks after 12 ns (schematic): each swing is half the peak-to-peak of the differential, overshoot included, and the two decks agree within 5 mV.
+The lane's largest sg13_lv voltage, 1.318 V at ff_cold, is met with 2 mV to spare, on `xpid.xcell31.xc_n` of the data interpolator. The damper on the die's 1.2 V rail (3.8 ohm of rppd in series with 800 pF of sg13_lv MOS capacitance, sized from the package's 0.5 ohm and 1 nH) took it from 1.337 V. The capture margin is the smallest setup or hold time of the sixteen lines at the word clock, over both decks.
+
+The CI run took 90.2 minutes on eight cores (668 CPU minutes; sign-off rows 78 minutes, faults 12, the 501 tests beside them) and ended in SIGNOFF OPEN, exit 0, with all three planted faults caught. That is more than the 45 minutes it should take, and the lane benches took 19 to 27 minutes against 25, so `ci_wall_time` stays in `signoff/pending`, with what each bench costs:
+
+| bench | runs | wall minutes of each run, tt / ss_hot / ss_cold / ff_cold (or by sample) | CPU minutes of each run | CPU minutes in all |
+|---|---|---|---|---|
+| lane | 4 | 22.8 / 19.4 / 24.3 / 27.3 | 30.2 / 25.8 / 33.3 / 40.2 | 129 |
+| model | 4 | 30.7 / 29.0 / 26.8 / 29.6 | 45.8 / 43.4 / 58.7 / 55.6 | 204 |
+| interpolator | 4 | 12.3 / 10.6 / 18.1 / 19.5 | 15.0 / 13.7 / 19.1 / 20.2 | 68 |
+| ripple | 4 | 8.7 / 8.6 / 20.3 / 14.2 | 13.4 / 12.2 / 21.5 / 17.4 | 65 |
+| sampler | 4 | 11.2 / 9.4 / 12.3 / 12.7 | 8.0 / 6.9 / 8.8 / 9.2 | 33 |
+| noise | 4 | 9.3 / 19.5 / 19.4 / 13.4 | 3.1 / 4.7 / 4.4 / 3.0 | 15 |
+| demux (deck) | 4 | 16.5 / 16.7 / 16.9 / 17.3 | not recorded | not recorded |
+| spacing (deck, 10 samples at tt) | 10 | 3.3 / 3.5 / 3.7 / 3.7 / 3.3 / 3.5 / 3.6 / 3.7 / 5.2 / 6.4 | not recorded | not recorded |
+| sampler_offset (deck, 10 samples at tt) | 10 | 1.1 / 1.2 / 1.1 / 1.0 / 0.8 / 0.8 / 0.5 / 0.7 / 0.8 / 0.8 | not recorded | not recorded |
+| stress (ff_cold, 125 C) | 1 | 17.9 | 7.9 | 8 |
+| logic (no corner) | 1 | 9.4 | not recorded | not recorded |
+
+CPU minutes are the bench's own, printed by `bench/lane.py` for its ngspice and Python processes. The sign-off runs the demux, spacing and offset decks itself and records no CPU for them; their wall time is read from the run folder's file times. Wall times include waiting for cores, since the sign-off keeps eight benches going at once and most benches run several decks in parallel.
+
+Levels in the tt lane of the CI run, read from the waveforms of both decks after 12 ns (schematic): each swing is half the peak-to-peak of the differential, overshoot included, and the two decks agree within 2 mV.
 
 | node | differential swing | common mode |
 |---|---|---|
 | pads (`rx`) | ±91 mV | 2.39 to 2.40 V |
-| limiter output (`din`) | ±339 to ±340 mV | 2.23 to 2.33 V |
-| `clk_d`, `clk_e` at the samplers | ±336, ±337 mV, duty cycle 49.99 to 50.00 and 49.97 % | 1.37 to 1.41 V |
-| sampler outputs (`sd0`, `se1`) | ±481 to ±486 mV | 2.17 to 2.37 V |
-| divider outputs (`c2i`, `c4q`) | ±307, ±304 mV | 1.36 to 1.46 V |
-| demux_1to4 output (`d0q0`) | ±379 to ±380 mV | 2.22 to 2.33 V |
-| CMOS lines and `word_clk` | -0.03 to 1.24 V, and -0.03 to 1.25 V | |
+| limiter output (`din`) | ±338 to ±339 mV | 2.23 to 2.33 V |
+| `clk_d`, `clk_e` at the samplers | ±323, ±324 mV, duty cycle 49.52 to 49.58 and 49.89 to 49.96 % | 1.37 to 1.40 V |
+| sampler outputs (`sd0`, `se1`) | ±464 to ±469 mV | 2.18 to 2.37 V |
+| divider outputs (`c2i`, `c4q`) | ±307, ±302 mV | 1.36 to 1.46 V |
+| demux_1to4 output (`d0q0`) | ±379 mV | 2.22 to 2.33 V |
+| CMOS lines and `word_clk` | -0.03 to 1.23 V, and -0.03 to 1.25 V | |
 
-The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.21 V. The sixteen lines matched the PRBS7 sent in every compared bit (0 errors in 192 data and 88 edge bits).
+The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.20 V. The sixteen lines matched the PRBS7 sent in every compared bit (0 errors in 192 data and 88 edge bits).
 
 Block benches and the model, from the CI run:
 
 | figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
 |---|---|---|---|---|---|---|
 | demux bit errors | schematic | 0 | 0 | 0 | 0 | 0 |
-| demux bits compared | schematic | 256 | 256 | 256 | 384 | 128 or more |
-| demux largest sg13_lv voltage (V) | schematic | 1.283 | 1.218 | 1.252 | **1.333** | 1.32 or less (own row) |
-| sampler setup plus hold window (ps) | schematic | 0.92 | 2.18 | 1.33 | 0.62 | 20 or less |
+| demux bits compared | schematic | 256 | 256 | 256 | 256 | 128 or more |
+| demux largest sg13_lv voltage (V) | schematic | 1.275 | 1.209 | 1.243 | **1.328** | 1.32 or less (own row) |
+| sampler setup plus hold window (ps) | schematic | 0.54 | 2.10 | 0.95 | 0.61 | 20 or less |
 | interpolator steps per UI | schematic | 64 | 64 | 64 | 64 | 64 or more |
-| interpolator smallest step (UI) | schematic | 0.0079 | 0.0062 | 0.0049 | 0.0056 | 0 or more |
-| interpolator INL (UI) | schematic | 0.0188 | 0.0173 | 0.0255 | 0.0230 | 0.08 or less |
-| ripple phase, 50 mVpp at 100 MHz on 2.5 V (UIpp) | schematic | 0.0021 | 0.0021 | 0.0019 | 0.0032 | 0.05 or less |
-| ripple phase, same on 1.2 V (UIpp) | schematic | 0.0028 | 0.0012 | 0.0017 | 0.0084 | 0.05 or less (own row) |
-| random jitter at the sampler (ps rms) | schematic | **0.302** | **0.3003** | **0.349** | 0.297 | 0.3 or less |
-| jitter tolerance at 10 MHz, estimated 1e-12 (UIpp) | model | 0.741 | 0.710 | 0.713 | 0.739 | 0.2 or more (stretch 0.3) |
-| jitter transfer bandwidth, narrow mode (kHz) | model | 78.8 | 80.5 | 78.4 | 79.1 | 120 or less |
-| jitter transfer peaking, narrow mode (dB) | model | 0.050 | 0.053 | 0.054 | 0.052 | 0.1 or less |
+| interpolator smallest step (UI) | schematic | 0.0093 | 0.0046 | 0.0041 | 0.0096 | 0 or more |
+| interpolator INL (UI) | schematic | 0.0211 | 0.0177 | 0.0277 | 0.0197 | 0.08 or less |
+| ripple phase, 50 mVpp at 100 MHz on 2.5 V (UIpp) | schematic | 0.0020 | 0.0022 | 0.0021 | 0.0026 | 0.05 or less |
+| ripple phase, same on 1.2 V (UIpp) | schematic | 0.0028 | 0.0014 | 0.0018 | 0.0081 | 0.05 or less (own row) |
+| random jitter at the sampler (ps rms) | schematic | 0.239 | 0.297 | 0.224 | 0.211 | 0.3 or less |
+| eye deficit: fitted pulse's eye less the self-heating front end's own (UI) | model, schematic | 0.082 | 0.061 | 0.081 | 0.093 |  |
+| model eye with that deficit charged (UI) | model | 0.847 | 0.856 | 0.851 | 0.840 |  |
+| jitter tolerance at 10 MHz, estimated 1e-12 (UIpp) | model | 0.584 | 0.565 | 0.572 | 0.583 | 0.2 or more (stretch 0.3) |
+| jitter transfer bandwidth, narrow mode (kHz) | model | 79.5 | 81.0 | 79.6 | 82.1 | 120 or less |
+| jitter transfer peaking, narrow mode (dB) | model | 0.056 | 0.056 | 0.057 | 0.056 | 0.1 or less |
 
-The mismatch rows ran ten fixed-seed samples at tt on the schematic. The sampler's input-referred offset came to 8.06 mV at three sigma against 10 mV, met since the master's data and hold pairs are built from separate unit devices. The data-to-edge spacing came to 0.064 UI at three sigma against 0.03 UI and stands unmet in `signoff/pending`, with the random jitter. The stress bench (ff with 2.625 V, 1.26 V and 125 C, 64 bits) gave 1.366 V of largest VCE and 1.312 V of largest sg13_lv voltage, both met. The logic bench (RTL on the model, Icarus) ran 13 cases with 0 failures and 0 unknown outputs after reset. Both planted faults were caught. The jitter tolerance is an estimate at 1e-12 that assumes 0.3 ps rms of Gaussian random jitter, or the noise bench's figure where that is larger.
+The model's rows come from bench `model`, which runs every block deck in full at its corner (front end with self-heating, the sampler deck, both halves of the code sweep, the four ripple decks and the noise deck), trains the logic on the model and then runs the model. The jitter tolerance is an estimate at 1e-12 that assumes 0.3 ps rms of Gaussian random jitter, or the noise bench's figure where that is larger, and charges the eye deficit, the spacing bench's 0.066 UI and the ripple. Transfer is the worst of eight start codes.
 
-Each block's shortest testbench also ran at seven crossed corners outside CI (`make crossed`, `doc/notes/crossed_corners.md`), and the decks of the blocks changed since ran again. The misses there are listed in `signoff/pending`: an sg13_lv rating in `demux_1to8` with slow cold MOS and a 1.26 V rail, tails under 0.3 V at ss_cold_split, and the sampler's window and stress decks, whose operating point does not converge at the three hot crossings.
+The mismatch rows ran ten fixed-seed samples at tt on the schematic. The sampler's input-referred offset came to 9.44 mV at three sigma against 10 mV (mean -0.21 mV, sigma 3.07 mV). The data-to-edge spacing came to 0.066 UI at three sigma against 0.03 UI (mean 0.013 UI, sigma 0.018 UI, bench spacing with both interpolators in `clock_pair` under their real samplers and dividers) and stands unmet in `signoff/pending`. The stress bench (ff with 2.625 V, 1.26 V and 125 C, 64 bits at a 2 ps step cap) gave 1.365 V of largest VCE and 1.291 V of largest sg13_lv voltage, both met. The logic bench (RTL on the model, Icarus) ran 13 cases with 0 failures and 0 unknown outputs after reset.
+
+Three planted faults, each a patch that the sign-off applies to a copy, were caught in the CI run: the loop filter's frequency register without its saturation, so that it wraps (`logic_failures`), one DAC cell of the interpolator wired with its I and Q sum ports exchanged (`interpolator_monotonic_tt`), and the edge interpolator's quadrature inputs with one sign lost in `clock_pair` (`jitter_tolerance_tt`, through the model bench).
+
+Each block's shortest testbench also ran at seven crossed corners outside CI (`make crossed`, `doc/notes/crossed_corners.md`). Two misses there stand in `signoff/pending`: `demux_1to8` puts 1.383 V on one sg13_lv device with slow cold MOS and a 1.26 V rail, and the sampler's stress deck finds no operating point for some of its level cases at the four crossings with fast npn13G2 at 125 C. Every other figure there meets its limit, and the tails at ss_cold_split, under 0.3 V before, are now 0.425, 0.371 and 0.411 V.
 
 The pictures come from the CI run at tt: the eye at the sampler input folded against the bits sent (bench lane, first deck, schematic), and the model's eye with its bathtub, its tolerance and transfer curves and a training trace at 100 ppm (bench model, model on that corner's block figures).
 
@@ -91,7 +117,7 @@ The pictures come from the CI run at tt: the eye at the sampler input folded aga
 ![Jitter transfer, tt](doc/img/transfer_tt.png)
 ![Training trace, tt](doc/img/training_tt.png)
 
-The lane runs every npn13G2 without self-heating (`selft=0`), because with the kit's self-heating network the power-up stops in NaN. The block runs keep it on. The front-end block run of the CI run at tt (128 bits at a 3 ps step cap) gave 0.849 UI of eye at the zero threshold with it, and the same deck with `selft=0`, run outside CI on the same commit, 0.913 UI (schematic). The layout of the interpolator and the logic's OpenROAD flow are not built yet, so their rows and faults stand in `signoff/pending`.
+The layout of the interpolator and the logic's OpenROAD flow are not built yet, so their rows and faults stand in `signoff/pending`.
 
 ## Running it
 

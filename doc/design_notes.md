@@ -179,3 +179,7 @@ Each failure met while building the first lane, with its cause and the fix. The 
 **Demux bench saves behind the cells.** The word clock driver's new bleed node `xdriver.sink` has an sg13_lv device on it, but the `.save` block of `bench/demux.sp` was still written for the old driver, so a crossed run of the demux bench ran its 13 CPU minutes and then stopped in `demux_check.py`. The block is written by `python3 bench/demux_check.py --update-deck`, and `tests/test_demux_check.py` finds a stale block in seconds, so it runs after every cell change.
 
 **The model bench ran out of time in CI.** In the CI run of 095ef64 (99.4 minutes, SIGNOFF FAIL) the model bench passed its 30 minutes at all four corners and gave no figure, so the model rows failed and the clock-pair fault could catch nothing. The model benches start last, because their rows come after the block rows, and then four of them share the eight cores with nine decks each; alone at tt the bench costs about 49 CPU minutes. It now has 60 minutes, the sampler, noise, interpolator, ripple and spacing benches, which came within a few minutes of their time-outs in that run (the sampler 15 to 17 of 20 minutes, noise 17 of 20), have about twice their wall time, and the decks where KLU gives the default solver's figures run on KLU. Outside CI, on the decks of that run, the interpolator sweep (crossings within 0.01 ps at ss_cold and ff_cold, 13% less CPU at tt), the sampler deck (the same figures to five digits at all four corners, 15% less) the ripple deck (the same to seven digits at tt, 20% less) and the demux bench (every printed figure the same at all four corners, 15% less) agreed. With KLU the ripple deck found no operating point at ss_cold (singular matrix in the bias), and so did 3 of the 10 spacing samples and 1 of the 10 offset samples, although the ones that ran gave the same figures. `bench/lane.py` therefore runs a KLU deck that finds no operating point once more on the default solver, and the spacing and offset decks, which the sign-off runs itself, stay on the default solver, as does the noise deck, because `.noise` needs it.
+
+**A retry's progress line voided the stress bench.** In the CI run of 57031de the stress lane at ff_cold with 125 C stopped at its 5 ps step cap 4.5 ns into the power-up, at the limiter's input follower, as the note on that corner above says it does, ran again at 2 ps and printed 1.3645 V and 1.291 V. Its progress line quoted ngspice's "Timestep too small" message, and the sign-off voids a run whose output carries one, so both stress rows had no value and the run ended in SIGNOFF FAIL. The stress lane now runs at 2 ps from the start, which also saves the 211 CPU s of the failed attempt, and every retry line of `bench/lane.py` names the log it keeps instead of repeating ngspice's message. The tests check both.
+
+**CI took 90 minutes.** The CI run of c5c775d took 90.2 minutes on eight cores and 668 CPU minutes, against 53.5 and 348 for e1dfcae, with every figure the same as in the run of 57031de before it. The model bench costs 204 CPU minutes over the four corners, because it now runs every block deck itself where it used to take the block benches' runs; the lanes cost 129, and the interpolator, ripple, sampler and noise benches 181 together. The real loads of `clock_pair` and the 3 ps step cap that self-heating needs set the cost of each of those decks. KLU took 13 to 20% off the decks it suits, and the model bench's 60 minutes let it finish, but the run is still twice the 45 minutes. Halving it needs cheaper inputs for the model bench, whose effect on each model figure would first have to be run against the full decks (`ci_wall_time` in `signoff/pending`).

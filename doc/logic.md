@@ -109,13 +109,13 @@ A case that fails stays in the list and is counted. The bench prints `cases`, `f
 
 ## Results
 
-These figures come from the RTL of this tree under Icarus on the model's plant with the hand-made parameter file (`tests/cases/model_params_tt.json`), in bench `logic` of `signoff sim signoff/baltrack.toml logic`. The plant ran with its default 0.3 ps rms random jitter and no sinusoidal jitter or ripple. Phase errors are the plant's, without the random jitter. A tracking case simulates 50,000 updates (6.4 million bits) after the gear shift, which says nothing about a low error rate. All 13 cases passed, with no output unknown after reset, in 344 s of wall time on a machine shared with other benches.
+These figures come from the RTL of this tree under Icarus on the model's plant with the hand-made parameter file (`tests/cases/model_params_tt.json`), in bench `logic` of `signoff sim signoff/baltrack.toml logic`. The plant ran with its default 0.3 ps rms random jitter and no sinusoidal jitter or ripple. Phase errors are the plant's, without the random jitter. A tracking case simulates 50,000 updates (6.4 million bits) after the gear shift, which says nothing about a low error rate. All 13 cases passed, with no output unknown after reset, in the CI run named in the README (565 s of wall time beside other benches) and in a run of the same tree on its own (97 s). The bench logs its figures only for the three acquisition cases, which these runs gave as in the table. The figures of the other rows come from an earlier run of the bench, before the plant applied a new code 2.5 word-clock cycles after its capture instead of 2.0, and were not read again; the cases' assertions passed in both runs.
 
 | case | figures |
 |---|---|
-| acquisition at +100 ppm | gear shift 4,098 updates after reset, lock 1,024 updates later, worst phase error 0.027 UI, frequency register -0.8192 steps for -0.8192 expected |
-| acquisition at 0 ppm | gear shift at 4,098, lock 1,024 later, worst phase error 0.039 UI, frequency register 0.0000 steps |
-| acquisition at -100 ppm | gear shift at 4,098, lock 1,024 later, worst phase error 0.030 UI, frequency register +0.8193 steps |
+| acquisition at +100 ppm | gear shift 4,098 updates after reset, lock 1,024 updates later, worst phase error 0.028 UI, frequency register -0.8191 steps for -0.8192 expected |
+| acquisition at 0 ppm | gear shift at 4,098, lock 1,024 later, worst phase error 0.010 UI, frequency register 0.0000 steps |
+| acquisition at -100 ppm | gear shift at 4,098, lock 1,024 later, worst phase error 0.042 UI, frequency register +0.8193 steps |
 | 270 ppm | `cal_fail` 62,471 updates after reset, after four retrains, never locked |
 | dead input | loss of signal 19 updates after the input died, frequency register unmoved over 5,000 dead updates (two narrow-gain votes, 8 LSB, from live updates still in the pipeline when the input died), retrain 68 updates after the data returned with the register cleared (one wide-gain vote, 2,048 LSB, one update later), lock again after 4,164 updates at +0.818 steps |
 | loss of lock | lock lost 2,072 updates after the step to 0 ppm, one retrain, lock again after 4,097 |

@@ -47,19 +47,19 @@ The noise bench and its method are described in the "Random jitter" section of `
 
 ## Sign-off figures
 
-Every figure below comes from the schematic (kit models and the estimated wire loads), run with `signoff sim signoff/baltrack.toml BENCH --corner CORNER`.
+Every figure below comes from the schematic (kit models and the estimated wire loads), bench `sampler` of the CI run named in the README, with the sampler clocked by the real interpolator in `clock_pair` through its coupling capacitors.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| window (setup + hold), ps | 0.80 | 2.59 | 1.09 | 0.58 | sampler |
-| setup, ps | 5.53 | 7.73 | 6.77 | 4.86 | sampler |
-| hold, ps | -4.73 | -5.14 | -5.68 | -4.28 | sampler |
-| aperture (lead on the clock crossing), ps | 5.13 | 6.43 | 6.22 | 4.57 | sampler |
-| sensitivity, mV differential | 0.56 | 4.02 | 5.58 | 0.54 | sampler |
-| clock-to-q, ps | 7.70 | 10.26 | 8.64 | 5.82 | sampler |
-| clock slew at the pins, code 0, mV/ps | 24.3 | 15.4 | 22.3 | 37.1 | sampler |
+| window (setup + hold), ps | 0.54 | 2.10 | 0.95 | 0.61 | sampler |
+| setup, ps | 5.97 | 8.88 | 7.22 | 5.14 | sampler |
+| hold, ps | -5.44 | -6.78 | -6.28 | -4.53 | sampler |
+| aperture (lead on the clock crossing), ps | 5.70 | 7.83 | 6.75 | 4.83 | sampler |
+| sensitivity, mV differential | 0.89 | 2.26 | 0.32 | 2.02 | sampler |
+| clock-to-q, ps | 7.38 | 9.90 | 8.45 | 5.50 | sampler |
+| clock slew at the pins, code 0, mV/ps | 25.3 | 16.8 | 22.1 | 36.4 | sampler |
 
-The window is the distance between the last clean setup offset and the first clean hold offset, so it is an upper bound within two steps (0.84 ps) of the true value. Every corner meets the 20 ps row by far. The split master moved the aperture from about 1.3 to 5.1 ps at tt, the same for all four samplers, and moved the clock-to-q by about 0.1 ps at most. The sensitivity fell at tt and ss_hot and rose at ss_cold, from 3.6 to 5.6 mV, and at ff_cold, from 0.25 to 0.54 mV. These rows come from runs of `bench/sampler.sp` with the sign-off command on a copy of the tree, before the clock was coupled and before the bench took the clock pair.
+The window is the distance between the last clean setup offset and the first clean hold offset, so it is an upper bound within two steps (0.84 ps) of the true value. Every corner meets the 20 ps row by far. The split master had moved the aperture from about 1.3 to 5.1 ps at tt, the same for all four samplers. With the clock coupled through capacitors and the real clock pair in the bench, the aperture at tt is 5.70 ps and the sensitivity 0.89 mV, against 5.13 ps and 0.56 mV before (runs of `bench/sampler.sp` with the sign-off command on a copy of the tree).
 
 The offset bench ran ten samples at tt (the sign-off command sets the seed of each sample) in `build/signoff/baltrack.sim.sampler_offset/spec/sampler_offset/tt_sample_1` to `tt_sample_10`, with the coupled clock. The offsets were -2.80, -0.09, 2.81, -2.73, 1.41, 3.21, -6.55, 2.06, -0.88 and 1.44 mV for samples 1 to 10. Their mean is -0.2 mV and their sigma 3.1 mV, so the row's worse end, mean less three sigma, is -9.4 mV against 10 mV. With the clock on the bases directly the same bench gave -0.8, 0.8, -1.4, 2.7, -2.4, -0.6, 5.1, -0.2, 3.7 and -1.7 mV, a sigma of 2.5 mV and 8.1 mV for the row. A sigma from ten samples is itself uncertain by about a quarter, and the six new instances may also change which spreads each sample draws for the others. We have not separated the two. The margin to the row is now 0.6 mV.
 
