@@ -45,9 +45,9 @@ The lane bench runs the front end, the sampler deck and a sweep of every fourth 
 | frame latency, sampling to word_clk (UI) | schematic | 15.9 | 17.0 | 17.0 | 15.1 |  |
 | lane CPU seconds per bit, both decks and power-ups | schematic | 3.35 | 2.69 | 3.52 | 4.82 |  |
 
-Both sides of the agreement row leave the kit's self-heating out: the lane deck runs every npn13G2 at `selft=0`, and the lane bench builds its model eye from its own front end at `selft=0`. With self-heating on, the lane's power-up runs through, but at tt the first deck stopped 3.7 ns after it took its trained code, in "timestep too small" at the word clock driver's input pair, so `lane_self_heating` stays in `signoff/pending`. Every block run keeps self-heating on, and so does the model bench's front end. Its eye at the sampler's sensitivity is narrower than the eye of the linear pulse fitted to it, and the model charges the difference (`eye_deficit_ui` below) on its eye and its tolerance, so the model never sees a wider eye than the transistors it came from.
+Both sides of the agreement row leave the kit's self-heating out: the lane deck runs every npn13G2 at `selft=0`, and the lane bench builds its model eye from its own front end at `selft=0`. With self-heating on, the lane's power-up runs through, but at tt the first deck stopped 3.7 ns after it took its trained code, in "timestep too small" at the word clock driver's input pair (schematic, `signoff sim lane --corner tt` outside CI, `doc/design_notes.md`), so `lane_self_heating` stays in `signoff/pending`. Every block run keeps self-heating on, and so does the model bench's front end. Its eye at the sampler's sensitivity is narrower than the eye of the linear pulse fitted to it, and the model charges the difference (`eye_deficit_ui` below) on its eye and its tolerance, so the model never sees a wider eye than the transistors it came from.
 
-The lane's largest sg13_lv voltage, 1.318 V at ff_cold, is met with 2 mV to spare, on `xpid.xcell31.xc_n` of the data interpolator. The damper on the die's 1.2 V rail (3.8 ohm of rppd in series with 800 pF of sg13_lv MOS capacitance, sized from the package's 0.5 ohm and 1 nH) took it from 1.337 V. The capture margin is the smallest setup or hold time of the sixteen lines at the word clock, over both decks.
+The lane's largest sg13_lv voltage, 1.318 V at ff_cold, is met with 2 mV to spare, on `xpid.xcell31.xc_n` of the data interpolator. The damper on the die's 1.2 V rail (3.8 ohm of rppd in series with 800 pF of sg13_lv MOS capacitance, sized from the package's 0.5 ohm and 1 nH) took it from 1.337 V, the figure of the CI run of e1dfcae without it. The capture margin is the smallest setup or hold time of the sixteen lines at the word clock, over both decks.
 
 The CI run took 90.2 minutes on eight cores (668 CPU minutes; sign-off rows 78 minutes, faults 12, the 501 tests beside them) and ended in SIGNOFF OPEN, exit 0, with all three planted faults caught. That is more than the 45 minutes it should take, and the lane benches took 19 to 27 minutes against 25, so `ci_wall_time` stays in `signoff/pending`, with what each bench costs:
 
