@@ -4,27 +4,35 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/baltrack.toml
 
-.PHONY: setup lane eye demux model channel test signoff pending ci clean
+.PHONY: setup layout lane eye demux model channel test signoff pending ci clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-lane:
+# the drawn phase_interpolator, from its script; the GDS is never committed
+layout:
+	$(PYTHON) layout/phase_interpolator.py build/gds/phase_interpolator.gds
+
+# its picture for the README, after make layout
+layout-picture:
+	$(PYTHON) layout/phase_interpolator.py build/gds/phase_interpolator.gds --png doc/img/phase_interpolator_layout.png
+
+lane: layout
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # after make lane: the eye at the sampler input, from that run's raw file
 eye:
 	$(PYTHON) bench/eye_plot.py build/signoff/baltrack.sim.lane/spec/lane/$(CORNER)/lane_part0/lane.raw doc/img/eye_$(CORNER).png
 
-demux:
+demux: layout
 	signoff sim $(CONFIG) demux --corner $(CORNER)
 
-model:
+model: layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # the RTL bench under Icarus, closed around the model's plant; it has no corner
-.PHONY: logic
-logic:
+.PHONY: logic layout-picture
+logic: layout
 	signoff sim $(CONFIG) logic
 
 channel:
@@ -39,14 +47,15 @@ crossed:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/phase_interpolator.toml
 
 pending:
 	@echo "signoff/pending, items still open:"
 	@cat signoff/pending
 
-ci: test signoff pending
+ci: test layout signoff pending
 
 clean:
 	rm -rf build

@@ -23,6 +23,11 @@ EDGES = (
     ("clk_e_rise_ui", "xclk.clke_p", "xclk.clke_n", +1),
     ("clk_e_fall_ui", "xclk.clke_p", "xclk.clke_n", -1),
 )
+# the output of one interpolator alone
+ALONE_EDGES = (
+    ("clk_rise_ui", "clk_p", "clk_n", +1),
+    ("clk_fall_ui", "clk_p", "clk_n", -1),
+)
 
 
 class PhaseError(ValueError):
@@ -174,8 +179,8 @@ def settle_time(step_time, times, phases):
     return times[first] - step_time, settled
 
 
-def sweep(*parts, stride=1):
-    """Phases of every code on the four sampling edges, from a code-sweep run in one or more parts.
+def sweep(*parts, stride=1, edges=EDGES):
+    """Phases of every code on the sampling edges, from a code-sweep run in one or more parts.
 
     The run must step the code 0, 1, ..., 127 and back to 0 (0, stride, ... with
     a stride, and then the table holds those codes alone), and save the two
@@ -211,7 +216,7 @@ def sweep(*parts, stride=1):
     result = {}
     settle = 0.0
     unsettled = []
-    for key, positive, negative, direction in EDGES:
+    for key, positive, negative, direction in edges:
         per_window = []
         for data, reference, part in runs:
             differential = data.v(positive) - data.v(negative)
@@ -262,9 +267,9 @@ def linearity(phases):
     }
 
 
-def sweep_figures(table):
-    """Worst of the four edges: fewest steps per UI, smallest step, largest step and INL."""
-    each = [linearity(table[key]) for key, *_ in EDGES]
+def sweep_figures(table, edges=EDGES):
+    """Worst of the edges: fewest steps per UI, smallest step, largest step and INL."""
+    each = [linearity(table[key]) for key, *_ in edges]
     return {
         "steps_per_ui": min(f["steps_per_ui"] for f in each),
         "min_step_ui": min(f["min_step_ui"] for f in each),

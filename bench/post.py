@@ -21,23 +21,27 @@ def note(text):
     print("# " + text.replace("=", ":"))
 
 
-def interpolator_bench(folders):
-    result = interpolator.sweep(*[raw.read(folder / "interpolator.raw") for folder in folders])
+def interpolator_bench(folders, edges=interpolator.EDGES):
+    result = interpolator.sweep(*[raw.read(folder / "interpolator.raw") for folder in folders], edges=edges)
     if result["unsettled"]:
         note(f"{len(result['unsettled'])} edges not yet within a quarter step at their last crossing: "
              f"{result['unsettled'][:8]}")
-    table = {key: result[key] for key, *_ in interpolator.EDGES}
+    table = {key: result[key] for key, *_ in edges}
     (folders[-1] / "interpolator_phases.json").write_text(json.dumps(
         dict(table, settle_ui=result["settle_ui"]), indent=1))
-    for key, *_ in interpolator.EDGES:
+    for key, *_ in edges:
         each = interpolator.linearity(table[key])
         note(f"{key[:-3]}: steps per UI {each['steps_per_ui']:.3f}, smallest step {each['min_step_ui']:.5f} UI, "
              f"largest {each['max_step_ui']:.5f} UI, INL {each['inl_ui']:.4f} UI")
-    for name, value in interpolator.sweep_figures(table).items():
+    for name, value in interpolator.sweep_figures(table, edges).items():
         figure(name, value)
     figure("settle_ui", result["settle_ui"])
     figure("unsettled_edges", len(result["unsettled"]))
-    figure("code0_delay_ps", table["clk_d_rise_ui"][0] * interpolator.UI * 1e12)
+    figure("code0_delay_ps", table[edges[0][0]][0] * interpolator.UI * 1e12)
+
+
+def interpolator_alone_bench(folders):
+    interpolator_bench(folders, interpolator.ALONE_EDGES)
 
 
 def spacing_bench(folders):
@@ -84,7 +88,7 @@ def one(folders):
     return folders[0]
 
 
-BENCHES = {"interpolator": interpolator_bench, "spacing": spacing_bench, "ripple": ripple_bench,
+BENCHES = {"interpolator": interpolator_bench, "interpolator_alone": interpolator_alone_bench, "spacing": spacing_bench, "ripple": ripple_bench,
            "sampler": sampler_bench, "sampler_offset": sampler_offset_bench, "noise": noise_bench}
 ERRORS = (interpolator.PhaseError, noise.NoiseError, sampler.SamplerError, raw.RawError, OSError)
 

@@ -270,6 +270,41 @@ def test_missing_vector_fails():
         pi.sweep(raw.Raw(names, data.data[:, keep]))
 
 
+
+# one interpolator alone
+
+def alone_run(codes, phases, **keywords):
+    """A code run whose one output is the data clock of synthetic_run, under the names of the alone deck."""
+    data = synthetic_run(codes, phases, **keywords)
+    rename = {"v(xclk.clkd_p)": "v(clk_p)", "v(xclk.clkd_n)": "v(clk_n)"}
+    names = [rename.get(n, n) for n in data.names if n not in ("v(xclk.clke_p)", "v(xclk.clke_n)")]
+    keep = [data.names.index(n) for n in data.names if n not in ("v(xclk.clke_p)", "v(xclk.clke_n)")]
+    return raw.Raw(names, data.data[:, keep])
+
+
+def test_alone_sweep_returns_known_phases_on_both_edges():
+    phases = ideal(0.7)
+    result = pi.sweep(alone_run(sweep_codes(), phases, dwell=0.7e-9, tau=5e-12), edges=pi.ALONE_EDGES)
+    assert result["unsettled"] == []
+    for key, offset in (("clk_rise_ui", 0), ("clk_fall_ui", 1)):
+        assert np.max(np.abs(pi._circular_difference(result[key], phases + offset))) < 1e-4
+
+
+def test_alone_sweep_of_a_clock_pair_run_fails():
+    with pytest.raises(raw.RawError):
+        pi.sweep(synthetic_run(sweep_codes(), ideal()), edges=pi.ALONE_EDGES)
+
+
+@pytest.mark.parametrize("worse", ["clk_rise_ui", "clk_fall_ui"])
+def test_alone_figures_take_the_worse_edge(worse):
+    codes = np.arange(128)
+    bow = (codes - 63.5) ** 2
+    bow -= bow.mean()
+    bow /= np.max(np.abs(bow))
+    table = {key: np.mod(ideal() + 0.02 * bow, 2) for key, *_ in pi.ALONE_EDGES}
+    table[worse] = np.mod(ideal() + 0.05 * bow, 2)
+    assert pi.sweep_figures(table, pi.ALONE_EDGES)["inl_ui"] == pytest.approx(0.05, rel=0.02)
+
 # data-to-edge spacing
 
 def test_spacing_errors_of_known_offsets():

@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,3 +70,26 @@ def test_a_rail_without_cases_fails(monkeypatch, capsys, tmp_path):
 def test_a_missing_raw_file_fails(tmp_path):
     with pytest.raises(OSError):
         post.ripple_bench([tmp_path])
+
+
+def test_interpolator_alone_prints_the_figures_of_its_one_output(monkeypatch, capsys, tmp_path):
+    sys.path.insert(0, str(ROOT / "tests"))
+    from test_interpolator import alone_run, ideal, sweep_codes
+
+    codes = np.arange(128)
+    bow = (codes - 63.5) ** 2
+    bow -= bow.mean()
+    bow *= 0.03 / np.max(np.abs(bow))
+    data = alone_run(sweep_codes(), np.mod(ideal() + bow, 2), dwell=0.7e-9, tau=5e-12)
+    monkeypatch.setattr(post.raw, "read", lambda path: data)
+    post.interpolator_alone_bench([tmp_path])
+    figures = dict(re.fullmatch(r"(\w+) = (\S+)", line).groups()
+                   for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
+    assert float(figures["inl_ui"]) == pytest.approx(0.03, rel=0.03)
+    assert float(figures["steps_per_ui"]) == pytest.approx(64)
+    assert (tmp_path / "interpolator_phases.json").is_file()
+
+
+def test_interpolator_alone_without_its_raw_file_fails(tmp_path):
+    with pytest.raises((OSError, post.raw.RawError)):
+        post.interpolator_alone_bench([tmp_path])

@@ -183,3 +183,37 @@ Each failure met while building the first lane, with its cause and the fix. The 
 **A retry's progress line voided the stress bench.** In the CI run of 57031de the stress lane at ff_cold with 125 C stopped at its 5 ps step cap 4.5 ns into the power-up, at the limiter's input follower, as the note on that corner above says it does, ran again at 2 ps and printed 1.3645 V and 1.291 V. Its progress line quoted ngspice's "Timestep too small" message, and the sign-off voids a run whose output carries one, so both stress rows had no value and the run ended in SIGNOFF FAIL. The stress lane now runs at 2 ps from the start, which also saves the 211 CPU s of the failed attempt, and every retry line of `bench/lane.py` names the log it keeps instead of repeating ngspice's message. The tests check both.
 
 **CI took 90 minutes.** The CI run of c5c775d took 90.2 minutes on eight cores and 668 CPU minutes, against 53.5 and 348 for e1dfcae, with every figure the same as in the run of 57031de before it. The model bench costs 204 CPU minutes over the four corners, because it now runs every block deck itself where it used to take the block benches' runs; the lanes cost 129, and the interpolator, ripple, sampler and noise benches 181 together. The real loads of `clock_pair` and the 3 ps step cap that self-heating needs set the cost of each of those decks. KLU took 13 to 20% off the decks it suits, and the model bench's 60 minutes let it finish, but the run is still twice the 45 minutes. Halving it needs cheaper inputs for the model bench, whose effect on each model figure would first have to be run against the full decks (`ci_wall_time` in `signoff/pending`).
+
+## Layout
+
+The drawn `phase_interpolator` (`layout/phase_interpolator.py`) met each of these on its way to zero DRC errors and an LVS match, checked with `signoff run` on a scratch configuration of the block.
+
+**DAC well tie (NW.e).** The NWell ended flush with the n+ tie strip. It now runs 0.4 um past both ends of the tie.
+
+**DAC substrate tie (pSD.j).** The tie's pSD came within 0.07 um of the inverter's NMOS gate, where 0.30 um is needed. The tie's pSD is narrower and the inverter sits 0.1 um higher.
+
+**Single-finger drains (M2.d).** A 0.23 x 0.4 um pad on a via is under the 0.144 um^2 Metal2 minimum. Drain pads are now 0.3 x 0.5 um.
+
+**Gate-bar vias (M1.b).** A pad drawn across a gate bar came 0.15 um from the last drain strip. Pads on gate bars now run along the bar.
+
+**TopMetal1 notches (TM1.b).** A 1.64 um strap that overlapped a capacitor's top plate left notches narrower than 1.64 um. The strap and the plate link are drawn as one rectangle.
+
+**Via arrays (V1.b1 to V4.b1).** Arrays larger than 3 x 3 need wider spacing, so every array has at most three rows.
+
+**Metal5 ground plane (Slt.c.M5).** Metal5 wider than 30 um needs slits. The plane is drawn as bands under 30 um wide, joined by straps.
+
+**sign_q shorted to vdd.** On the mirrored side the NWell's extent was taken from the wrong device edges, and the well tie's stub crossed a PMOS gate strap. The well now spans both mirrored devices, and the stub sits on the well's far side on both sides.
+
+**vcc in two pieces.** The outer spines and the buffer rails were not joined to the TopMetal1 rail under the core. Two 4 um TopMetal1 straps join them.
+
+**Ground taps as islands.** The plane's keep-out also cut around its own Metal5 via blocks. LVS still matched through the Metal3 ground lines, so only a look at the merged Metal5 found it. The taps are now left out of the keep-out.
+
+**core_p and core_n coupled by 30 fF.** They ran as 1.2 um tracks 0.3 um apart over 180 um. The tracks now run 4.9 um apart and swap heights in the middle of each half, and they couple by 6 fF.
+
+**Unbalanced base tracks.** Only base_n had a ground neighbour on both sides, which left the two bases 13 fF apart. Grounded shields on both sides balanced them but cost each base about 25 fF. The base tracks now swap heights in the middle of their half instead, and the bases match within 0.7 fF at 39 fF.
+
+**The first drawing slowed the clock path by a quarter.** Simulated on its extraction at tt, the slews at the stage 1 input, stage 1's output and stage 2's output fell from 2.70, 12.0 and 31.9 mV/ps on the schematic to 2.10, 9.2 and 24.3 mV/ps at code 16, because those nets carried 31 to 45 fF each where the schematic had estimated 6 to 8 fF, and random jitter rose by about a tenth. A Metal5 ground plane lay over the buffer, the stage 1 input ran beside its tail (13 fF on one side only) and the pairs were 20 to 30% apart. The second drawing cuts the plane clear of every buffer clock wire, lays each pair as a twisted pair of tracks that swap at the axis and moves the tails and the vcc rail away. The buffer nets now carry 10 to 23 fF, and every pair on the clock path matches within 2.1%.
+
+**Sum tracks swapped at the axis.** DAC cell 16 begins exactly on the axis, where the sum tracks swap, so its risers took the heights of the left half and LVS found sum_i and sum_q exchanged. Each cell now takes its heights at its own centre.
+
+**Stage 1 input shorted to ground.** With the input tracks moved up under the bases, the Metal1 stub from each 1 kohm resistor ran into a ring tie bar of stage 1. The stub now runs on Metal2.

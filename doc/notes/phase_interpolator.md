@@ -195,7 +195,7 @@ All figures come from the schematic, run by ngspice from `signoff sim` or from t
 
 The interpolator figures come from two runs of `signoff sim -j 1 --out build/signoff/pi7a signoff/baltrack.toml interpolator --corner tt,ss_hot` and of the same with `--out build/signoff/pi7b` and `--corner ss_cold,ff_cold`, whose run folders are `build/signoff/pi7a/spec/interpolator/CORNER` and `build/signoff/pi7b/spec/interpolator/CORNER`. The same deck with a 5 ps cap, run at all four corners just before, gave a smallest step of 0.0122, 0.0062, 0.0070 and 0.0100 UI and an INL of 0.0134, 0.0145, 0.0192 and 0.0146 UI (tt, ss_hot, ss_cold, ff_cold). The ripple figures come from `signoff sim` of bench ripple at ss_cold, then at tt, ss_hot and ff_cold (`build/signoff/baltrack.sim.ripple/spec/ripple/CORNER`), and the spacing figure from the ten samples in `build/signoff/baltrack.sim.spacing/spec/spacing/tt_sample_N`. The spacing samples ranged from -0.22 to +0.20 UI (sigma 0.166 UI), and the same deck without mismatch gave 0.006 UI. Wall minutes were taken while other simulations shared the eight cores. The CPU times come from runs of the same decks under `/usr/bin/time` in scratch folders, with the previous `bias` cell and, at tt and ss_cold, code stepping from 2 ns. A 13 ns piece of the sweep took 68 CPU s with the 7 ps cap against 85 s with 5 ps. The interpolator deck still costs more than the 5 minutes a corner it was meant to. The fast corner costs most, 43 ms a time point against 27 ms at tt for about the same number of points (14,445 and 13,624 with a 5 ps cap).
 
-The fault `tests/faults/circuit_cell_sums_swapped.patch` wires DAC cell 5 with its sum ports exchanged. On a copy of the tree with the patch applied, `signoff sim signoff/baltrack.toml interpolator --corner tt` (with the deck's earlier 5 ps cap) gave a smallest step of -0.0205 UI (62 rising steps per UI, INL 0.039 UI), so `interpolator_monotonic` fails.
+The interpolator's circuit fault, `tests/faults/clock_pair_sign_lines_crossed.patch`, crosses the two sign lines where `clock_pair` wires the data interpolator. On a copy of the tree with the patch applied, `signoff sim signoff/baltrack.toml interpolator --corner tt` on the extracted block ran to its figures and gave a smallest step of -0.997 UI, no rising steps per UI and an INL of 0.56 UI, so `interpolator_monotonic_tt` fails. It replaced a fault that wired DAC cell 5 with its sum ports exchanged in the schematic, which no bench sees since every bench simulates the extracted block. The layout's fault, `tests/faults/layout_dac_cell_neighbour_width.patch`, draws DAC cell 5 at cell 4's width, and LVS of `signoff/phase_interpolator.toml` reports its tail and both switches at 5.5 um where the schematic has 5.19 um.
 
 
 ## Measured figures
