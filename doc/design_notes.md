@@ -212,7 +212,7 @@ The drawn `phase_interpolator` (`layout/phase_interpolator.py`) met each of thes
 
 **Unbalanced base tracks.** Only base_n had a ground neighbour on both sides, which left the two bases 13 fF apart. Grounded shields on both sides balanced them but cost each base about 25 fF. The base tracks now swap heights in the middle of their half instead, and the bases match within 0.7 fF at 39 fF.
 
-**The first drawing slowed the clock path by a quarter.** Simulated on its extraction at tt, the slews at the stage 1 input, stage 1's output and stage 2's output fell from 2.70, 12.0 and 31.9 mV/ps on the schematic to 2.10, 9.2 and 24.3 mV/ps at code 16, because those nets carried 31 to 45 fF each where the schematic had estimated 6 to 8 fF, and random jitter rose by about a tenth. A Metal5 ground plane lay over the buffer, the stage 1 input ran beside its tail (13 fF on one side only) and the pairs were 20 to 30% apart. The second drawing cuts the plane clear of every buffer clock wire, lays each pair as a twisted pair of tracks that swap at the axis and moves the tails and the vcc rail away. The buffer nets now carry 10 to 23 fF, and every pair on the clock path matches within 2.1%.
+**The first drawing slowed the clock path by a quarter.** Simulated on its extraction at tt, the slews at the stage 1 input, stage 1's output and stage 2's output fell from 2.70, 12.0 and 31.9 mV/ps on the schematic to 2.10, 9.2 and 24.3 mV/ps at code 16, because those nets carried 31 to 45 fF each where the schematic had estimated 6 to 8 fF, and random jitter rose by about a tenth. A Metal5 ground plane lay over the buffer, the stage 1 input ran beside its tail (13 fF on one side only) and the pairs were 20 to 30% apart. The second drawing cuts the plane clear of every buffer clock wire, lays each pair as a twisted pair of tracks that swap at the axis and moves the tails and the vcc rail away. The buffer nets now carry 10 to 23 fF, and every pair on the clock path matches within 2.1%. On the first drawing the noise bench also stopped at tt on its own check, stage 1's gain at its held point 11.6% under the transient's ratio of slews at code 16 (within 1% on the schematic). Removing the one-sided 13 fF from a copy of the extracted netlist, or splitting its merged Nx=8 stage 1 devices back into eight, left the error at 12%, so the slower buffer itself moved the held point. On the second drawing the error is 5.7% at tt and 5.3% at ss_hot. Random jitter still misses at ss_hot (0.314 ps, from 0.296 ps with the schematic's interpolators).
 
 **Sum tracks swapped at the axis.** DAC cell 16 begins exactly on the axis, where the sum tracks swap, so its risers took the heights of the left half and LVS found sum_i and sum_q exchanged. Each cell now takes its heights at its own centre.
 

@@ -148,6 +148,33 @@ The block testbenches in `bench/blocks/` load the output with a master and a sla
 
 **Power-up deck.** `bench/blocks/pi_powerup.sp` runs one interpolator at code 0 from `tran uic` as the lane starts: both rails as a raised cosine over 4 ns through 0.5 ohm and 1 nH with the lane's on-die decoupling, the quadrature clocks at their full common mode from t = 0 through 50 ohm, vbn from `bias` with the rest of the lane's 1056 tail units and the MIM that brings the line to 110 pF, and the interpolator bench's stand-in clock pairs for two samplers and a divider with 40 fF of wire a side. It prints the largest VCE of every npn13G2 in the block from the moment both rails reach 90% (`hbt_vce_max_v`, with the device), the largest from the lane's first data bit on (`hbt_vce_running_v`) and the largest on the interpolating pairs (`pair_vce_max_v`). One corner takes about 25 CPU s.
 
+## Layout
+
+`layout/phase_interpolator.py` draws the block with KLayout's Python module (`make layout` writes `build/gds/phase_interpolator.gds`, which is never committed) from the kit's npn13G2 cell for Nx=1, its PCells for the Nx=2 and Nx=8 devices, the MOS, the rppd resistors and the MIM capacitors, and wires it by hand. The block measures 244.0 x 162.9 um (39,748 um^2).
+
+![Layout](../img/phase_interpolator_layout.png)
+
+The floorplan is symmetric about a vertical axis. The 32 DAC cells form the bottom row in code order at a 5.6 um pitch, so cell k and cell 31 - k, which carry the same weight, sit mirrored about the axis. Above them the steering row holds the I side left of the axis and the Q side right of it, mirrored: the sign switches, the keep-alive sinks, the sign buffers with their capacitors and, on the axis, the pair bias. The core's 40 Nx=2 devices sit in two rows above that, the plus pairs below and the minus pairs above, in an abbaabbaab order mirrored between I and Q, each inside a contacted p+ ring tied to ground. The input coupling, shunt and lift capacitors and the base resistors sit outside the ends of the core. The buffer then runs upwards towards the output pins: the core loads and the coupling to stage 1, stage 1 (eight devices a side around its emitter resistor), stage 2 and the followers, with out_p and out_n at the top edge. Every port is labelled on metal in the top cell.
+
+Supply wires are sized for 1 mA per um of width on Metal1 to Metal5 and 2.5 mA per um on TopMetal1. The vcc rails and spines are 4 um of TopMetal1 and carry the whole 9 mA at 2.25 mA/um. Ground returns through Metal5 bands over the steering row and the buffer, kept under 30 um wide for the slit rule and cut 1.5 um clear of every buffer clock wire. These are our own figures for electromigration, and no tool checked them. The pair emitter tracks, the switch risers and the sum risers are 1.0 um wide and the core emitter bars 1.4 um, and they carry up to 1.8 mA when every cell is on one pair, which is above that figure. They are still to be widened.
+
+Each differential pair on the clock path is laid as two tracks that swap heights at a twist point, so the two nets see the same neighbours. Magic's extraction (capacitance only, `signoff extract`) gives these loads, against the wire estimates that the schematic carried before the layout:
+
+| net | extracted (fF), p / n | schematic estimate (fF) |
+|---|---|---|
+| base_i, base_q | 39.2 / 38.6 | 6 |
+| core | 44.5 / 44.1 | 12 |
+| stage1_in | 19.1 / 19.1 | 8 |
+| stage1 | 23.0 / 23.4 | 6 |
+| stage2 | 9.9 / 10.1 | 6 |
+| out | 4.7 / 4.7 | 4 |
+| sum_i / sum_q | 117.3 / 117.4 | 30 |
+| vbn | 278.5 | 40 |
+
+The block holds 1,703 fF of wiring in all. `signoff/phase_interpolator.toml` checks the drawn block alone: the kit's DRC deck, LVS against `spice/phase_interpolator.sp`, and `interpolator_inl` on `bench/interpolator_alone.sp`, a code sweep of one extracted interpolator under the two samplers and the divider that the data interpolator clocks in the lane. In `signoff/baltrack.toml` the cell has its `layout` key, so every bench that holds it simulates the extracted netlist, and the schematic no longer carries wire estimates.
+
+The extracted netlist joins the eight Nx=1 stage 1 devices of each side into one npn13G2 with Nx=8, and the two of each stage 2 side and each follower into one with Nx=2. The kit's mismatch model draws one area offset per instance whatever its Nx, so a mismatch run of the extracted block sees one offset where the layout has eight, and the data-to-edge spacing reads high. The extracted MOS, on the other hand, come one finger a device (30 devices of 10 um for the stage 2 tail), which costs simulation time.
+
 ## Sign-off benches
 
 Three decks in `bench/` judge the interpolator on the schematic, and `bench/post.py` reads what each deck writes into its run folder, through `baltrack/interpolator.py`. The code sweep runs as two decks (codes 0 to 64, and 64 to 127 and back to 0) and the ripple deck as four, one case each, in parallel. Each deck feeds the quadrature clocks through 50 ohm a side as the lane does (ck_i rises through zero at t = 0, ck_q lags by 90 degrees, 4.9765 GHz), takes both rails through 0.5 ohm and 1 nH to a die node with MIM decoupling (150 pF on vcc, 60 pF on vdd), and makes vbn with the real `bias` cell from a 100 uA reference. The code lines are driven through 1 kohm with 50 ps edges, following the interpolator code table.
