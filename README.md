@@ -105,7 +105,7 @@ The model's rows come from bench `model`, which runs every block deck in full at
 
 The mismatch rows ran ten fixed-seed samples at tt on the schematic. The sampler's input-referred offset came to 9.44 mV at three sigma against 10 mV (mean -0.21 mV, sigma 3.07 mV). The data-to-edge spacing came to 0.066 UI at three sigma against 0.03 UI (mean 0.013 UI, sigma 0.018 UI, bench spacing with both interpolators in `clock_pair` under their real samplers and dividers) and stands unmet in `signoff/pending`. The stress bench (ff with 2.625 V, 1.26 V and 125 C, 64 bits at a 2 ps step cap) gave 1.365 V of largest VCE and 1.291 V of largest sg13_lv voltage, both met. The logic bench (RTL on the model, Icarus) ran 13 cases with 0 failures and 0 unknown outputs after reset.
 
-Three planted faults, each a patch that the sign-off applies to a copy, were caught in the CI run: the loop filter's frequency register without its saturation, so that it wraps (`logic_failures`), one DAC cell of the interpolator wired with its I and Q sum ports exchanged (`interpolator_monotonic_tt`), and the edge interpolator's quadrature inputs with one sign lost in `clock_pair` (`jitter_tolerance_tt`, through the model bench).
+Three planted faults, each a patch that the sign-off applies to a copy, were caught in the CI run: the loop filter's frequency register without its saturation, so that it wraps (`logic_failures`), one DAC cell of the interpolator wired with its I and Q sum ports exchanged (`interpolator_monotonic_tt`), and the edge interpolator's quadrature inputs with one sign lost in `clock_pair` (`jitter_tolerance_tt`, through the model bench). The second has since been replaced by the data interpolator's two sign lines crossed in `clock_pair`, which reaches the benches whether they simulate the interpolator's schematic or its drawing. On a copy of the tree with that patch applied, `signoff sim signoff/baltrack.toml interpolator --corner tt` on the schematic ran to its figures with a smallest step of -0.996 UI, so `interpolator_monotonic_tt` fails (outside CI; the CI run of c849762 caught it on the extracted block in the same way, -0.997 UI outside CI). The drawn block has a fault of its own, DAC cell 5 drawn at its neighbour's width in the layout script, which LVS of `signoff/phase_interpolator.toml` caught in the CI run of c849762.
 
 Each block's shortest testbench also ran at seven crossed corners outside CI (`make crossed`, `doc/notes/crossed_corners.md`). Two misses there stand in `signoff/pending`: `demux_1to8` puts 1.383 V on one sg13_lv device with slow cold MOS and a 1.26 V rail, and the sampler's stress deck finds no operating point for some of its level cases at the four crossings with fast npn13G2 at 125 C. Every other figure there meets its limit, and the tails at ss_cold_split, under 0.3 V before, are now 0.425, 0.371 and 0.411 V.
 
@@ -117,7 +117,22 @@ The pictures come from the CI run at tt: the eye at the sampler input folded aga
 ![Jitter transfer, tt](doc/img/transfer_tt.png)
 ![Training trace, tt](doc/img/training_tt.png)
 
-The layout of the interpolator and the logic's OpenROAD flow are not built yet, so their rows and faults stand in `signoff/pending`.
+### The drawn interpolator
+
+`layout/phase_interpolator.py` draws one `phase_interpolator` with its clock buffer from the kit's npn13G2 cell and PCells, and `make layout` writes its GDS, which is built in CI and never committed. The block measures 244.0 x 162.9 um (39,748 um^2) and carries 1,703 fF of extracted wiring. The floorplan, the current density of its rails and its extracted loads are in `doc/notes/phase_interpolator.md`. `signoff/phase_interpolator.toml` checks the drawn block alone against its schematic less the wire estimates. In a clean-clone run of `.ci/run` on commit c849762 it ended in SIGNOFF PASS: no DRC violation in the kit's deck, LVS matched 318 devices and 44 ports, the layout fault was caught, and the code sweep of the extracted block alone, under the two samplers and the divider that the data interpolator clocks in the lane (`bench/interpolator_alone.sp`), gave:
+
+| figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
+|---|---|---|---|---|---|---|
+| steps per UI | extracted | 64 | 64 | 64 | 64 |  |
+| smallest step (UI) | extracted | 0.0099 | 0.0023 | 0.0023 | 0.0089 |  |
+| INL, both edges of its output (UI) | extracted | 0.0177 | 0.0172 | 0.0247 | 0.0208 | 0.08 or less |
+| settling after a code step (UI) | extracted | 9.4 | 9.2 | 10.2 | 8.7 |  |
+
+![Layout of the phase interpolator](doc/img/phase_interpolator_layout.png)
+
+The lane's benches above still simulate the interpolator's schematic with its wire estimates. In the same run of c849762 every bench that holds the interpolator simulated its extraction instead, in both places of `clock_pair`. The lane carried PRBS7 with 0 errors in 192 data bits at tt, ss_hot and ff_cold (eye 0.925, 0.914 and 0.928 UI), but at ss_cold the sampler deck passed a data level of -0.17 mV and its measurement refused that sensitivity, so the sampler, lane and model benches gave no figures there. The lane's largest sg13_lv voltage read 1.323 V at ff_cold against 1.32 V, random jitter 0.314 ps at ss_hot against 0.3 ps, the data-to-edge spacing 0.148 UI at three sigma, and the sign-off rows took 109 minutes. The interpolator rows met their limits at every corner (64 steps per UI, smallest step 0.0032 UI, INL 0.025 UI), and so did ripple (0.0051 UIpp at most) and the model's tolerance (0.572 UIpp or more at the three corners that ran, model). The switch therefore waits, as `phase_interpolator_in_lane` in `signoff/pending` says.
+
+The logic's OpenROAD flow is not built yet, so its rows stand in `signoff/pending`.
 
 ## Running it
 
@@ -128,9 +143,9 @@ make setup lane
 make test
 ```
 
-`make lane CORNER=ss_hot` runs another corner, `make model`, `make demux` and `make logic` their benches, `make crossed` the block testbenches at the crossed corners, and `make signoff` the whole sign-off. `.ci/run` does all of it as CI does. Every bench simulates what it reports in its own run folder under `build/signoff/`, and no run is kept for another bench, corner or copy of the project. `make clean` empties `build/`.
+`make lane CORNER=ss_hot` runs another corner, `make model`, `make demux` and `make logic` their benches, `make crossed` the block testbenches at the crossed corners, and `make signoff` the whole sign-off. Each of them first draws the interpolator (`make layout`), whose extracted netlist the benches simulate, and `make layout-picture` redraws its picture. `.ci/run` does all of it as CI does. Every bench simulates what it reports in its own run folder under `build/signoff/`, and no run is kept for another bench, corner or copy of the project. `make clean` empties `build/`.
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models are loaded from the kit), Python 3 with the packages in `requirements.txt`, GNU make, Icarus Verilog (the logic bench runs it under cocotb, and `.ci/run` installs Debian's if none is on the PATH), and `signoff`, the sign-off command. `signoff run signoff/baltrack.toml` judges every row of the specification at the four corners. Only its last line SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models are loaded from the kit), Python 3 with the packages in `requirements.txt` (KLayout's Python module among them, with the kit's KLayout PCells), GNU make, Icarus Verilog (the logic bench runs it under cocotb, and `.ci/run` installs Debian's if none is on the PATH), and `signoff`, the sign-off command. `signoff run signoff/baltrack.toml` judges every row of the specification at the four corners, and `signoff run signoff/phase_interpolator.toml` the drawn interpolator alone (DRC, LVS and extraction, which the sign-off runs with the kit's decks). Only its last line SIGNOFF PASS means the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -138,9 +153,10 @@ The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the parents `limiter`, `clock_pair` (both interpolators with the samplers and dividers they clock), `demux_1to4` and `lane` |
 | `bench/` | the lane, model and block benches (`lane.py`, with the block decks and `post.py`, which reads their figures), the demux bench, the channel ladder and its parameters, loads that stand for blocks outside the lane, and each block's own testbenches in `bench/blocks/` |
+| `layout/` | the layout script of the phase interpolator (KLayout) |
 | `baltrack/` | Python: channel model, measurements, raw-file and netlist readers |
 | `model/` | the integration model: statistical eye, the bit-level plant, the loop with the RTL's arithmetic, tolerance and transfer (`doc/model.md`) |
 | `rtl/` | the logic in SystemVerilog, with its cocotb bench and the training entry point (`doc/logic.md`) |
 | `tests/` | tests of the channel model, the model, the logic bench's helpers and every measurement; the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the lane and of the drawn interpolator, the locked limits and the pending list |
 | `doc/` | block interfaces, bit map, design review, design notes and block notes |

@@ -171,7 +171,7 @@ Each differential pair on the clock path is laid as two tracks that swap heights
 | sum_i / sum_q | 117.3 / 117.4 | 30 |
 | vbn | 278.5 | 40 |
 
-The block holds 1,703 fF of wiring in all. `signoff/phase_interpolator.toml` checks the drawn block alone: the kit's DRC deck, LVS against `spice/phase_interpolator.sp`, and `interpolator_inl` on `bench/interpolator_alone.sp`, a code sweep of one extracted interpolator under the two samplers and the divider that the data interpolator clocks in the lane. In `signoff/baltrack.toml` the cell has its `layout` key, so every bench that holds it simulates the extracted netlist, and the schematic no longer carries wire estimates.
+The block holds 1,703 fF of wiring in all. `signoff/phase_interpolator.toml` checks the drawn block alone: the kit's DRC deck, LVS against `spice/phase_interpolator.sp`, and `interpolator_inl` on `bench/interpolator_alone.sp`, a code sweep of one extracted interpolator under the two samplers and the divider that the data interpolator clocks in the lane. LVS compares the drawing with the schematic less its `xw_` wire estimates (`make layout` writes that copy to `build/lvs/`). The lane's benches in `signoff/baltrack.toml` still simulate the schematic with its estimates. A clean-clone CI run of c849762 gave every bench that holds the cell the extracted netlist instead; the sampler deck refused its own sensitivity at ss_cold there and the rows took 109 minutes, so that switch waits (`phase_interpolator_in_lane` in `signoff/pending`).
 
 The extracted netlist joins the eight Nx=1 stage 1 devices of each side into one npn13G2 with Nx=8, and the two of each stage 2 side and each follower into one with Nx=2. The kit's mismatch model draws one area offset per instance whatever its Nx, so a mismatch run of the extracted block sees one offset where the layout has eight, and the data-to-edge spacing reads high. The extracted MOS, on the other hand, come one finger a device (30 devices of 10 um for the stage 2 tail), which costs simulation time.
 
@@ -222,7 +222,7 @@ All figures come from the schematic, run by ngspice from `signoff sim` or from t
 
 The interpolator figures come from two runs of `signoff sim -j 1 --out build/signoff/pi7a signoff/baltrack.toml interpolator --corner tt,ss_hot` and of the same with `--out build/signoff/pi7b` and `--corner ss_cold,ff_cold`, whose run folders are `build/signoff/pi7a/spec/interpolator/CORNER` and `build/signoff/pi7b/spec/interpolator/CORNER`. The same deck with a 5 ps cap, run at all four corners just before, gave a smallest step of 0.0122, 0.0062, 0.0070 and 0.0100 UI and an INL of 0.0134, 0.0145, 0.0192 and 0.0146 UI (tt, ss_hot, ss_cold, ff_cold). The ripple figures come from `signoff sim` of bench ripple at ss_cold, then at tt, ss_hot and ff_cold (`build/signoff/baltrack.sim.ripple/spec/ripple/CORNER`), and the spacing figure from the ten samples in `build/signoff/baltrack.sim.spacing/spec/spacing/tt_sample_N`. The spacing samples ranged from -0.22 to +0.20 UI (sigma 0.166 UI), and the same deck without mismatch gave 0.006 UI. Wall minutes were taken while other simulations shared the eight cores. The CPU times come from runs of the same decks under `/usr/bin/time` in scratch folders, with the previous `bias` cell and, at tt and ss_cold, code stepping from 2 ns. A 13 ns piece of the sweep took 68 CPU s with the 7 ps cap against 85 s with 5 ps. The interpolator deck still costs more than the 5 minutes a corner it was meant to. The fast corner costs most, 43 ms a time point against 27 ms at tt for about the same number of points (14,445 and 13,624 with a 5 ps cap).
 
-The interpolator's circuit fault, `tests/faults/clock_pair_sign_lines_crossed.patch`, crosses the two sign lines where `clock_pair` wires the data interpolator. On a copy of the tree with the patch applied, `signoff sim signoff/baltrack.toml interpolator --corner tt` on the extracted block ran to its figures and gave a smallest step of -0.997 UI, no rising steps per UI and an INL of 0.56 UI, so `interpolator_monotonic_tt` fails. It replaced a fault that wired DAC cell 5 with its sum ports exchanged in the schematic, which no bench sees since every bench simulates the extracted block. The layout's fault, `tests/faults/layout_dac_cell_neighbour_width.patch`, draws DAC cell 5 at cell 4's width, and LVS of `signoff/phase_interpolator.toml` reports its tail and both switches at 5.5 um where the schematic has 5.19 um.
+The interpolator's circuit fault, `tests/faults/clock_pair_sign_lines_crossed.patch`, crosses the two sign lines where `clock_pair` wires the data interpolator. On a copy of the tree with the patch applied, `signoff sim signoff/baltrack.toml interpolator --corner tt` on the extracted block ran to its figures and gave a smallest step of -0.997 UI, no rising steps per UI and an INL of 0.56 UI, so `interpolator_monotonic_tt` fails. It replaced a fault that wired DAC cell 5 with its sum ports exchanged in the interpolator's own schematic, which no bench would see once the benches simulate the drawn block. The layout's fault, `tests/faults/layout_dac_cell_neighbour_width.patch`, draws DAC cell 5 at cell 4's width, and LVS of `signoff/phase_interpolator.toml` reports its tail and both switches at 5.5 um where the schematic has 5.19 um.
 
 
 ## Measured figures
