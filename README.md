@@ -105,7 +105,7 @@ The model's rows come from bench `model`, which runs every block deck in full at
 
 The mismatch rows ran ten fixed-seed samples at tt on the schematic. The sampler's input-referred offset came to 9.44 mV at three sigma against 10 mV (mean -0.21 mV, sigma 3.07 mV). The data-to-edge spacing came to 0.066 UI at three sigma against 0.03 UI (mean 0.013 UI, sigma 0.018 UI, bench spacing with both interpolators in `clock_pair` under their real samplers and dividers) and stands unmet in `signoff/pending`. The stress bench (ff with 2.625 V, 1.26 V and 125 C, 64 bits at a 2 ps step cap) gave 1.365 V of largest VCE and 1.291 V of largest sg13_lv voltage, both met. The logic bench (RTL on the model, Icarus) ran 13 cases with 0 failures and 0 unknown outputs after reset.
 
-Three planted faults, each a patch that the sign-off applies to a copy, were caught in the CI run: the loop filter's frequency register without its saturation, so that it wraps (`logic_failures`), one DAC cell of the interpolator wired with its I and Q sum ports exchanged (`interpolator_monotonic_tt`), and the edge interpolator's quadrature inputs with one sign lost in `clock_pair` (`jitter_tolerance_tt`, through the model bench). The second has since been replaced by the data interpolator's two sign lines crossed in `clock_pair`, which reaches the benches whether they simulate the interpolator's schematic or its drawing. On a copy of the tree with that patch applied, `signoff sim signoff/baltrack.toml interpolator --corner tt` on the schematic ran to its figures with a smallest step of -0.996 UI, so `interpolator_monotonic_tt` fails (outside CI; the same patch on the extracted block gave -0.997 UI, also outside CI). The drawn block has a fault of its own, DAC cell 5 drawn at its neighbour's width in the layout script, which LVS of `signoff/phase_interpolator.toml` caught in the CI run of c849762.
+Three planted faults, each a patch that the sign-off applies to a copy, were caught in the CI run: the loop filter's frequency register without its saturation, so that it wraps (`logic_failures`), one DAC cell of the interpolator wired with its I and Q sum ports exchanged (`interpolator_monotonic_tt`), and the edge interpolator's quadrature inputs with one sign lost in `clock_pair` (`jitter_tolerance_tt`, through the model bench). The second has since been replaced by the data interpolator's two sign lines crossed in `clock_pair`, which reaches the benches whether they simulate the interpolator's schematic or its drawing. On a copy of the tree with that patch applied, `signoff sim signoff/baltrack.toml interpolator --corner tt` on the schematic ran to its figures with a smallest step of -0.996 UI, so `interpolator_monotonic_tt` fails (outside CI), and the CI run of c849762 caught it on the extracted block. The drawn block has a fault of its own, DAC cell 5 drawn at its neighbour's width in the layout script, which LVS of `signoff/phase_interpolator.toml` caught in the CI run of c849762.
 
 Each block's shortest testbench also ran at seven crossed corners outside CI (`make crossed`, `doc/notes/crossed_corners.md`). Two misses there stand in `signoff/pending`: `demux_1to8` puts 1.383 V on one sg13_lv device with slow cold MOS and a 1.26 V rail, and the sampler's stress deck finds no operating point for some of its level cases at the four crossings with fast npn13G2 at 125 C. Every other figure there meets its limit, and the tails at ss_cold_split, under 0.3 V before, are now 0.425, 0.371 and 0.411 V.
 
@@ -130,7 +130,7 @@ The pictures come from the CI run at tt: the eye at the sampler input folded aga
 
 ![Layout of the phase interpolator](doc/img/phase_interpolator_layout.png)
 
-The lane's benches above still simulate the interpolator's schematic with its wire estimates. In the same run of c849762 every bench that holds the interpolator simulated its extraction instead, in both places of `clock_pair`. The lane carried PRBS7 with 0 errors in 192 data bits at tt, ss_hot and ff_cold (eye 0.925, 0.914 and 0.928 UI), but at ss_cold the sampler deck passed a data level of -0.17 mV and its measurement refused that sensitivity, so the sampler, lane and model benches gave no figures there. The lane's largest sg13_lv voltage read 1.323 V at ff_cold against 1.32 V, random jitter 0.314 ps at ss_hot against 0.3 ps, the data-to-edge spacing 0.148 UI at three sigma, and the sign-off rows took 109 minutes. The interpolator rows met their limits at every corner (64 steps per UI, smallest step 0.0032 UI, INL 0.025 UI), and so did ripple (0.0051 UIpp at most) and the model's tolerance (0.572 UIpp or more at the three corners that ran, model). The switch therefore waits, as `phase_interpolator_in_lane` in `signoff/pending` says.
+The lane's benches above still simulate the interpolator's schematic with its wire estimates. In the same run of c849762 every bench that holds the interpolator simulated its extraction instead, in both places of `clock_pair`. The lane carried PRBS7 with 0 errors in 192 data bits at tt, ss_hot and ff_cold (eye 0.925, 0.914 and 0.928 UI), but at ss_cold the sampler deck passed a data level of -0.17 mV and its measurement refused that sensitivity, so the sampler, lane and model benches gave no figures there. The lane's largest sg13_lv voltage read 1.323 V at ff_cold against 1.32 V, random jitter 0.314 ps at ss_hot against 0.3 ps, the data-to-edge spacing 0.148 UI at three sigma, and the sign-off rows took 107 minutes, the whole run 123.3 minutes, over the 120-minute limit of CI. The interpolator rows met their limits at every corner (64 steps per UI, smallest step 0.0032 UI, INL 0.025 UI), and so did ripple (0.0051 UIpp at most) and the model's tolerance (0.572 UIpp or more at the three corners that ran, model). The switch therefore waits, as `phase_interpolator_in_lane` in `signoff/pending` says.
 
 The logic's OpenROAD flow is not built yet, so its rows stand in `signoff/pending`.
 
