@@ -171,7 +171,7 @@ Each differential pair on the clock path is laid as two tracks that swap heights
 | sum_i / sum_q | 117.3 / 117.4 | 30 |
 | vbn | 278.5 | 40 |
 
-The block holds 1,703 fF of wiring in all. `signoff/phase_interpolator.toml` checks the drawn block alone: the kit's DRC deck, LVS against `spice/phase_interpolator.sp`, and `interpolator_inl` on `bench/interpolator_alone.sp`, a code sweep of one extracted interpolator under the two samplers and the divider that the data interpolator clocks in the lane. LVS compares the drawing with the schematic less its `xw_` wire estimates (`make layout` writes that copy to `build/lvs/`). The lane's benches in `signoff/baltrack.toml` still simulate the schematic with its estimates. A clean-clone CI run of c849762 gave every bench that holds the cell the extracted netlist instead; the sampler deck refused its own sensitivity at ss_cold there and the rows took 109 minutes, so that switch waits (`phase_interpolator_in_lane` in `signoff/pending`).
+The block holds 1,703 fF of wiring in all. `signoff/phase_interpolator.toml` checks the drawn block alone: the kit's DRC deck, LVS against `spice/phase_interpolator.sp`, and `interpolator_inl` on `bench/interpolator_alone.sp`, a code sweep of one extracted interpolator under the two samplers and the divider that the data interpolator clocks in the lane. LVS compares the drawing with the schematic less its `xw_` wire estimates (`make layout` writes that copy to `build/lvs/`). The lane's benches in `signoff/baltrack.toml` still simulate the schematic with its estimates. A clean-clone CI run of c849762 gave every bench that holds the cell the extracted netlist instead; the sampler deck refused its own sensitivity at ss_cold there and the run took 123.3 minutes, so that switch waits (`phase_interpolator_in_lane` in `signoff/pending`).
 
 The extracted netlist joins the eight Nx=1 stage 1 devices of each side into one npn13G2 with Nx=8, and the two of each stage 2 side and each follower into one with Nx=2. The kit's mismatch model draws one area offset per instance whatever its Nx, so a mismatch run of the extracted block sees one offset where the layout has eight, and the data-to-edge spacing reads high. The extracted MOS, on the other hand, come one finger a device (30 devices of 10 um for the stage 2 tail), which costs simulation time.
 
