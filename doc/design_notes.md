@@ -219,3 +219,5 @@ The drawn `phase_interpolator` (`layout/phase_interpolator.py`) met each of thes
 **Stage 1 input shorted to ground.** With the input tracks moved up under the bases, the Metal1 stub from each 1 kohm resistor ran into a ring tie bar of stage 1. The stub now runs on Metal2.
 
 **The sampler deck refused its own sensitivity at ss_cold.** With both interpolators extracted, the sampler deck's level search at ss_cold passed a data level of -0.17 mV, so the sampler resolves a zero input the way the deck tests it, and `baltrack/sampler.py` refuses a smallest passing level that is not positive. On the schematic's interpolators the same search gave 0.32 mV there, the smallest of the four corners, so the sampler's systematic offset sits within a fraction of a millivolt of zero and the slower extracted clock moved it across. The deck tests one polarity only, which gives a sensitivity only while the offset works against that polarity. It has to test both and take the worse. That is not done yet, so in the clean-clone CI run of c849762 the sampler, lane and model benches gave no figures at ss_cold. With that and the run's 123.3 minutes, over the CI limit of 120, the lane's benches go on simulating the interpolator's schematic with its wire estimates for now (`phase_interpolator_in_lane` in `signoff/pending`), and the drawn block is signed off alone.
+
+**The extracted lane overran CI's limit.** With the drawn interpolator's extraction in every bench that holds it, the clean-clone CI run of c849762 took 123.3 minutes (sign-off rows 107, faults 16), over the 120 minutes that CI allows, against 90.2 minutes with the schematic's interpolators. The extracted block has its MOS one finger a device (290 against 178 instances in the schematic) and 1,130 capacitors, and the analog configuration's code sweep ran beside the lane's benches. The lane's benches are back on the schematic with its wire estimates until the CPU is found elsewhere (`phase_interpolator_in_lane` and `ci_wall_time` in `signoff/pending`).
