@@ -10,11 +10,8 @@ setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 # the drawn phase_interpolator, from its script; the GDS is never committed
-# and the schematic it is checked against, less the wire estimates that the drawing carries
 layout:
 	$(PYTHON) layout/phase_interpolator.py build/gds/phase_interpolator.gds
-	mkdir -p build/lvs
-	grep -v '^xw_' spice/phase_interpolator.sp > build/lvs/phase_interpolator.sp
 
 # its picture for the README, after make layout
 layout-picture:

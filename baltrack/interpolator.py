@@ -411,7 +411,7 @@ def ripple_case(data, rail, code, start, stop):
     Returns peak-to-peak in UI of each, and the tone at the rail pin in mVpp.
     """
     name = f"{rail}{code}"
-    clock = data.v(f"x{name}.xclk.clkd_p") - data.v(f"x{name}.xclk.clkd_n")
+    clock = data.v(f"x{name}.clkd_p") - data.v(f"x{name}.clkd_n")
     output = data.v(f"{name}_q_p") - data.v(f"{name}_q_n")
     time = data.time
     rising = crossings(time, clock, +1)
@@ -434,7 +434,7 @@ def ripple_table(parts, start, stop):
     """Every ripple case, each from the one part of the run that holds its copy."""
     table = {}
     for rail, code in RIPPLE_CASES:
-        node = f"x{rail}{code}.xclk.clkd_p"
+        node = f"x{rail}{code}.clkd_p"
         holding = [data for data in parts if f"v({node})" in data or node in data]
         if len(holding) != 1:
             raise PhaseError(f"{len(holding)} parts of the ripple run hold the copy {rail}{code}, not one")

@@ -61,6 +61,16 @@ def parse(text):
     return subcircuits, top
 
 
+def extracted_cells(text):
+    """Cells that the sign-off's netlist gives as extracted, from their "* NAME, extracted by ..." headers."""
+    names = []
+    for line in text.splitlines():
+        match = re.fullmatch(r"\*\s*(\w+),\s*extracted by \w+\s*", line)
+        if match:
+            names.append(match.group(1).lower())
+    return names
+
+
 def _instance(line):
     words = [w for w in line.split() if "=" not in w]
     return words[0].lower(), [w.lower() for w in words[1:-1]], words[-1].lower()

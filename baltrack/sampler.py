@@ -35,7 +35,7 @@ def parse(text):
 
     Returns {"phase": s, "references": {run: (tcq_s, q_late_v, q_end_v, clock_slew_v_per_s)},
     "tests": [(kind, run, x, q_before_v, q_deadline_v, q_late_v, q_end_v)]}, where x is the data
-    offset in seconds for setup and hold and the differential data level in volts for level.
+    offset in seconds for setup and hold and the sources' differential data step in volts for level.
     """
     phase = None
     references = {}

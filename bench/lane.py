@@ -3,6 +3,8 @@
 
 import argparse
 import concurrent.futures
+import contextlib
+import fcntl
 import importlib
 import json
 import math
@@ -12,6 +14,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -63,8 +66,9 @@ CLOCK_SWING = 0.1
 PAD_CAP = "100f"    # pad, on top of the ESD diodes' 50 fF
 # The model has no mismatch, so it charges the spacing bench's three-sigma
 # data-to-edge error where that exceeds the row's limit. Figure of bench spacing
-# at tt, ten fixed-seed samples, schematic; the bench's own run repeats it.
-SPACING_MISMATCH_UI = 0.066
+# at tt, ten fixed-seed samples, extracted interpolators, in the clean-clone CI
+# run of c849762; the spacing bench measures it again in every run.
+SPACING_MISMATCH_UI = 0.148
 PULSE_STEPS = 32
 PULSE_SPAN_UI = 16
 PULSE_LEAD_UI = 2
@@ -142,6 +146,8 @@ class Corner:
             raise BenchError(f"missing the kit's {kit}")
         # decks name the project's files from its root, as the sign-off runs them
         self.spiceinit = kit.read_text() + f"\nset num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n"
+        extracted = netlist.extracted_cells(self.cells.read_text())
+        self.source = "schematic with the extracted " + ", ".join(extracted) if extracted else "schematic"
         self.lane_cells = self.folder / "cells_lane.spice"
         self.lane_cells.write_text(without_self_heating(self.cells.read_text()))
 
@@ -174,12 +180,45 @@ def without_self_heating(text):
 
 # ngspice
 
+# The sign-off runs eight benches at once, and most of them run several decks at
+# once, so a run had four to six ngspice processes a core. At four a core the
+# spacing deck took 16% more CPU than at one. Every batch run therefore holds one
+# of as many slots as there are cores, a lock file shared by all benches. The lane
+# decks take none, because they pause for the training.
+SLOTS = os.cpu_count() or 8
+SLOT_FOLDER = "baltrack-ngspice-slots"
+
+
+@contextlib.contextmanager
+def slot(count=SLOTS, wait_s=1.0):
+    """Holds one of count lock files in $BALTRACK_SLOTS (default: a folder in the temporary folder)."""
+    if count < 1:
+        raise BenchError(f"{count} ngspice slots, at least one is needed")
+    folder = Path(os.environ.get("BALTRACK_SLOTS") or Path(tempfile.gettempdir()) / SLOT_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(wait_s)
+
+
 def ngspice(folder, deck_name, log_name):
     """Runs ngspice in batch on a deck in folder and returns its log, failing on any error."""
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     environment.pop("SPICE_USERINIT_DIR", None)
     log = folder / log_name
-    with log.open("w") as handle:
+    with slot(), log.open("w") as handle:
         process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, env=environment,
                                    stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -399,9 +438,13 @@ def code_sources(corner, code):
     lines = ["", f"* interpolator code {code}"]
     levels = [("phase_sign_i", sign_i), ("phase_sign_q", sign_q)]
     levels += [(f"phase_cell{j}", bit) for j, bit in enumerate(cells)]
+    # The logic drives each line through 1 kohm and 200 um of wire to both
+    # interpolators. The lane steps the sources at its pause, so without the wire a
+    # cell's inverter saw a 10 ps edge.
     for net, bit in levels:
         lines.append(f"vctl_{net} {net}_src 0 {corner.vdd if bit else 0}")
         lines.append(f"rctl_{net} {net}_src {net} 1k")
+        lines.append(f"xcw_{net} {net} 0 cparasitic c=40f")
     return "\n".join(lines) + "\n"
 
 
@@ -601,7 +644,7 @@ def parameters(corner, results, front):
     params = {
         "format": "baltrack-model/1",
         "corner": corner.name,
-        "source": "schematic",
+        "source": corner.source,
         "run": str(corner.folder),
         "bit_rate_hz": BIT_RATE,
         "pulse": {key: front[key] for key in ("dt_ui", "start_ui", "volts", "offset_v", "fit_rms_mv")},
@@ -1103,7 +1146,7 @@ def eye_picture(corner, data, bits, sensitivity, eye):
     sys.path.insert(0, str(ROOT / "bench"))
     import eye_plot
     eye_plot.draw(data, bits, DATA_START, sensitivity, eye, corner.folder / "eye.png",
-                  f"sampler input, {corner.name}, schematic")
+                  f"sampler input, {corner.name}, {corner.source}")
 
 
 def run_model(path, folder):

@@ -89,22 +89,31 @@ xclk ck_i_p ck_i_n ck_q_p ck_q_n low low
 * output crosses, and the follower input at zero, which puts the sampler pins at
 * their crossing. Each holds at DC through 100 H, which is open from 100 kHz up,
 * so no noise or gain figure sees it. They sit at 0 V in the transient.
-vhold_i hold_i xclk.xpid.base_i_n 0
-lhold_i hold_i xclk.xpid.base_i_p 100
-vhold_q hold_q xclk.xpid.base_q_n 0
-lhold_q hold_q xclk.xpid.base_q_p 100
-vhold_in hold_in xclk.xpid.stage1_in_n 0
-lhold_in hold_in xclk.xpid.stage1_in_p 100
-vhold_1 hold_1 xclk.xpid.stage1_n 0
-lhold_1 hold_1 xclk.xpid.stage1_p 100
-vhold_2 hold_2 xclk.xpid.stage2_n 0
-lhold_2 hold_2 xclk.xpid.stage2_p 100
+vhold_i hold_i xclk.xd.xpi.base_i_n 0
+lhold_i hold_i xclk.xd.xpi.base_i_p 100
+vhold_q hold_q xclk.xd.xpi.base_q_n 0
+lhold_q hold_q xclk.xd.xpi.base_q_p 100
+vhold_in hold_in xclk.xd.xpi.stage1_in_n 0
+lhold_in hold_in xclk.xd.xpi.stage1_in_p 100
+vhold_1 hold_1 xclk.xd.xpi.stage1_n 0
+lhold_1 hold_1 xclk.xd.xpi.stage1_p 100
+vhold_2 hold_2 xclk.xd.xpi.stage2_n 0
+lhold_2 hold_2 xclk.xd.xpi.stage2_p 100
+
+* The limiter output is held at its crossing the same way in the noise runs.
+* Unheld, it leans on the balanced states of the four samplers' latches, which
+* the solver reached 1.44 mV off at tt when only the order of the netlist
+* changed. Its hold is switched in by rhold_din, because the transient starts
+* with the data low, where the hold's current would stay as an offset.
+vhold_din hold_din din_n 0
+lhold_din hold_din hold_din_series 100
+rhold_din hold_din_series din_p 1e12
 
 * A stage's own noise is taken with its input shorted by 1 uF, so the noise
 * of the stages before it, which those count at their own crossings, stays out.
-cshort_in xclk.xpid.stage1_in_p xclk.xpid.stage1_in_n 1e-18
-cshort_1 xclk.xpid.stage1_p xclk.xpid.stage1_n 1e-18
-cshort_2 xclk.xpid.stage2_p xclk.xpid.stage2_n 1e-18
+cshort_in xclk.xd.xpi.stage1_in_p xclk.xd.xpi.stage1_in_n 1e-18
+cshort_1 xclk.xd.xpi.stage1_p xclk.xd.xpi.stage1_n 1e-18
+cshort_2 xclk.xd.xpi.stage2_p xclk.xd.xpi.stage2_n 1e-18
 cshort_mid mid_p mid_n 1e-18
 
 .control
@@ -133,19 +142,19 @@ foreach code $codes
     let stop = stop_data
   end
   save din_p din_n mid_p mid_n rx_p rx_n xclk.clkd_p xclk.clkd_n
-  save xclk.xpid.stage1_in_p xclk.xpid.stage1_in_n xclk.xpid.stage1_p xclk.xpid.stage1_n
-  save xclk.xpid.stage2_p xclk.xpid.stage2_n
-  save xclk.xpid.base_i_p xclk.xpid.base_i_n xclk.xpid.base_q_p xclk.xpid.base_q_n
+  save xclk.xd.xpi.stage1_in_p xclk.xd.xpi.stage1_in_n xclk.xd.xpi.stage1_p xclk.xd.xpi.stage1_n
+  save xclk.xd.xpi.stage2_p xclk.xd.xpi.stage2_n
+  save xclk.xd.xpi.base_i_p xclk.xd.xpi.base_i_n xclk.xd.xpi.base_q_p xclk.xd.xpi.base_q_n
   tran 1p $&stop 0 2p
   let din = v(din_p) - v(din_n)
   let mid = v(mid_p) - v(mid_n)
   let rx = v(rx_p) - v(rx_n)
   let clk = v(xclk.clkd_p) - v(xclk.clkd_n)
-  let stage1_in = v(xclk.xpid.stage1_in_p) - v(xclk.xpid.stage1_in_n)
-  let stage1 = v(xclk.xpid.stage1_p) - v(xclk.xpid.stage1_n)
-  let stage2 = v(xclk.xpid.stage2_p) - v(xclk.xpid.stage2_n)
-  let base_i = v(xclk.xpid.base_i_p) - v(xclk.xpid.base_i_n)
-  let base_q = v(xclk.xpid.base_q_p) - v(xclk.xpid.base_q_n)
+  let stage1_in = v(xclk.xd.xpi.stage1_in_p) - v(xclk.xd.xpi.stage1_in_n)
+  let stage1 = v(xclk.xd.xpi.stage1_p) - v(xclk.xd.xpi.stage1_n)
+  let stage2 = v(xclk.xd.xpi.stage2_p) - v(xclk.xd.xpi.stage2_n)
+  let base_i = v(xclk.xd.xpi.base_i_p) - v(xclk.xd.xpi.base_i_n)
+  let base_q = v(xclk.xd.xpi.base_q_p) - v(xclk.xd.xpi.base_q_n)
   wrdata noise_tran_{$code}.txt rx mid din clk stage1_in stage1 stage2 base_i base_q
 
   * One rising edge after 0.6 ns: where the pair currents cancel (base_i +
@@ -183,6 +192,7 @@ foreach code $codes
   end
   alter vhold_in dc = hold_in
   alter vhold_1 dc = hold_1
+  alter rhold_din resistance = 1
 
   * The core integrates the pair current on its load, so its output crosses
   * about 25 ps after the pair currents cancel, and no one state stands for
@@ -215,13 +225,13 @@ foreach code $codes
       echo drive_q $&drive_q >> $point
     end
     op
-    let dc_core = v(xclk.xpid.core_p) - v(xclk.xpid.core_n)
+    let dc_core = v(xclk.xd.xpi.core_p) - v(xclk.xd.xpi.core_n)
     echo {$state}_dc_core $&dc_core >> $point
     if $side = 1
-      let dc_base_i = v(xclk.xpid.base_i_p) - v(xclk.xpid.base_i_n)
-      let dc_base_q = v(xclk.xpid.base_q_p) - v(xclk.xpid.base_q_n)
-      let dc_stage1_in = v(xclk.xpid.stage1_in_p) - v(xclk.xpid.stage1_in_n)
-      let dc_stage1 = v(xclk.xpid.stage1_p) - v(xclk.xpid.stage1_n)
+      let dc_base_i = v(xclk.xd.xpi.base_i_p) - v(xclk.xd.xpi.base_i_n)
+      let dc_base_q = v(xclk.xd.xpi.base_q_p) - v(xclk.xd.xpi.base_q_n)
+      let dc_stage1_in = v(xclk.xd.xpi.stage1_in_p) - v(xclk.xd.xpi.stage1_in_n)
+      let dc_stage1 = v(xclk.xd.xpi.stage1_p) - v(xclk.xd.xpi.stage1_n)
       let dc_clk = v(xclk.clkd_p) - v(xclk.clkd_n)
       let dc_din = v(din_p) - v(din_n)
       echo dc_base_i $&dc_base_i >> $point
@@ -232,11 +242,11 @@ foreach code $codes
       echo dc_din $&dc_din >> $point
       alter vpat acmag = 0
       ac lin 1 $&fck $&fck
-      let ac_base_i = mag(v(xclk.xpid.base_i_p) - v(xclk.xpid.base_i_n))
-      let ac_base_q = mag(v(xclk.xpid.base_q_p) - v(xclk.xpid.base_q_n))
-      let ac_stage1_in = mag(v(xclk.xpid.stage1_in_p) - v(xclk.xpid.stage1_in_n))
-      let ac_stage1 = mag(v(xclk.xpid.stage1_p) - v(xclk.xpid.stage1_n))
-      let ac_stage2 = mag(v(xclk.xpid.stage2_p) - v(xclk.xpid.stage2_n))
+      let ac_base_i = mag(v(xclk.xd.xpi.base_i_p) - v(xclk.xd.xpi.base_i_n))
+      let ac_base_q = mag(v(xclk.xd.xpi.base_q_p) - v(xclk.xd.xpi.base_q_n))
+      let ac_stage1_in = mag(v(xclk.xd.xpi.stage1_in_p) - v(xclk.xd.xpi.stage1_in_n))
+      let ac_stage1 = mag(v(xclk.xd.xpi.stage1_p) - v(xclk.xd.xpi.stage1_n))
+      let ac_stage2 = mag(v(xclk.xd.xpi.stage2_p) - v(xclk.xd.xpi.stage2_n))
       let ac_clk = mag(v(xclk.clkd_p) - v(xclk.clkd_n))
       echo ac_base_i $&ac_base_i >> $point
       echo ac_base_q $&ac_base_q >> $point
@@ -250,19 +260,19 @@ foreach code $codes
       alter vck_q_n acmag = 0
       alter vpat acmag = 1
     end
-    noise v(xclk.xpid.stage1_in_p,xclk.xpid.stage1_in_n) vpat dec 10 100k 100g
+    noise v(xclk.xd.xpi.stage1_in_p,xclk.xd.xpi.stage1_in_n) vpat dec 10 100k 100g
     setplot previous
     wrdata noise_core_{$state}_{$code}.txt onoise_spectrum
   end
 
   * each buffer stage, the followers with the clock loads, and the data path
   alter cshort_in c = 1u
-  noise v(xclk.xpid.stage1_p,xclk.xpid.stage1_n) vpat dec 10 100k 100g
+  noise v(xclk.xd.xpi.stage1_p,xclk.xd.xpi.stage1_n) vpat dec 10 100k 100g
   setplot previous
   wrdata noise_stage1_{$code}.txt onoise_spectrum
   alter cshort_in c = 1e-18
   alter cshort_1 c = 1u
-  noise v(xclk.xpid.stage2_p,xclk.xpid.stage2_n) vpat dec 10 100k 100g
+  noise v(xclk.xd.xpi.stage2_p,xclk.xd.xpi.stage2_n) vpat dec 10 100k 100g
   setplot previous
   wrdata noise_stage2_{$code}.txt onoise_spectrum
   alter cshort_1 c = 1e-18

@@ -1,7 +1,7 @@
 ripple bench: sampling phase under a 100 MHz tone on either rail, codes 0 and 16
-* Four copies of the clock pair, both interpolators with the samplers and
-* dividers they clock: the tone on the 2.5 V rail at codes 0 and 16, then on
-* the 1.2 V rail. The data interpolator's clock and sampler D0 are read. Each copy
+* Four copies of the data clock path, the interpolator with the two samplers and
+* the divider it clocks in the lane: the tone on the 2.5 V rail at codes 0 and 16,
+* then on the 1.2 V rail. The clock and sampler D0 are read. Each copy
 * has its own package path, and the tone source sits between the decoupled die
 * node and the pins of every block, so the pins see exactly 50 mVpp. D0 samples
 * data that toggles every clock, placed 1 UI from its sampling edge, so its
@@ -133,8 +133,8 @@ rc31_low c31 0 {31 < p ? 1e12 : 1e3}
 * clocks, samplers and first divider
 xclk ck_i_p ck_i_n ck_q_p ck_q_n sign_i sign_q
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31
-+ din_p din_n q_p q_n sd1_p sd1_n se0_p se0_n se1_p se1_n c2i_p c2i_n c2q_p c2q_n
-+ vcc vdd 0 vbn clock_pair
++ din_p din_n clkd_p clkd_n q_p q_n sd1_p sd1_n c2i_p c2i_n c2q_p c2q_n
++ vcc vdd 0 vbn clock_path
 
 * Data for D0 from the limiter's rail, 400 mVppd through 50 ohm with 35 ps
 * edges, changing every 2 UI halfway between D0's sampling edges (about 40 ps
@@ -157,22 +157,22 @@ xdm q_p q_n vcc 0 vbn data_input
 .if (part < 0 || part == 0)
 xvcc0 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vcc0_q_p vcc0_q_n
 + vcc0_vcc vcc0_vcc_die vcc0_vdd vcc0_vdd_die ripple_copy p=0 vcc_tone=50m
-.save xvcc0.xclk.clkd_p xvcc0.xclk.clkd_n vcc0_q_p vcc0_q_n vcc0_vcc vcc0_vcc_die
+.save xvcc0.clkd_p xvcc0.clkd_n vcc0_q_p vcc0_q_n vcc0_vcc vcc0_vcc_die
 .endif
 .if (part < 0 || part == 1)
 xvcc16 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vcc16_q_p vcc16_q_n
 + vcc16_vcc vcc16_vcc_die vcc16_vdd vcc16_vdd_die ripple_copy p=16 vcc_tone=50m
-.save xvcc16.xclk.clkd_p xvcc16.xclk.clkd_n vcc16_q_p vcc16_q_n vcc16_vcc vcc16_vcc_die
+.save xvcc16.clkd_p xvcc16.clkd_n vcc16_q_p vcc16_q_n vcc16_vcc vcc16_vcc_die
 .endif
 .if (part < 0 || part == 2)
 xvdd0 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vdd0_q_p vdd0_q_n
 + vdd0_vcc vdd0_vcc_die vdd0_vdd vdd0_vdd_die ripple_copy p=0 vdd_tone=50m
-.save xvdd0.xclk.clkd_p xvdd0.xclk.clkd_n vdd0_q_p vdd0_q_n vdd0_vdd vdd0_vdd_die
+.save xvdd0.clkd_p xvdd0.clkd_n vdd0_q_p vdd0_q_n vdd0_vdd vdd0_vdd_die
 .endif
 .if (part < 0 || part == 3)
 xvdd16 ck_i_p_src ck_i_n_src ck_q_p_src ck_q_n_src vdd16_q_p vdd16_q_n
 + vdd16_vcc vdd16_vcc_die vdd16_vdd vdd16_vdd_die ripple_copy p=16 vdd_tone=50m
-.save xvdd16.xclk.clkd_p xvdd16.xclk.clkd_n vdd16_q_p vdd16_q_n vdd16_vdd vdd16_vdd_die
+.save xvdd16.clkd_p xvdd16.clkd_n vdd16_q_p vdd16_q_n vdd16_vdd vdd16_vdd_die
 .endif
 
 * A 3 ps step cap. With the clock pair and the kit's self-heating a 4 ps cap

@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 from dataclasses import dataclass
 from typing import Optional
 
@@ -10,6 +11,8 @@ import numpy as np
 FORMAT = "baltrack-model/1"
 CODES = 128
 SOURCES = ("schematic", "extracted")
+# schematic blocks with some of them drawn, as "schematic with the extracted phase_interpolator"
+MIXED = re.compile(r"schematic with the extracted [a-z0-9_]+(, [a-z0-9_]+)*")
 
 
 class ParamsError(ValueError):
@@ -157,8 +160,9 @@ def parse(tree, where="model parameters"):
     if read.raw("format") != FORMAT:
         raise ParamsError(f"{where}: format is {read.raw('format')!r}, {FORMAT!r} expected")
     source = read.text("source")
-    if source not in SOURCES:
-        raise ParamsError(f"{where}: source is {source!r}, one of {', '.join(SOURCES)} expected")
+    if source not in SOURCES and not MIXED.fullmatch(source):
+        raise ParamsError(f"{where}: source is {source!r}, one of {', '.join(SOURCES)} "
+                          f"or 'schematic with the extracted CELL, ...' expected")
 
     # noise, ripple and spacing are optional sections, but a section is given whole or not at all
     noise = read.section("noise", ("rj_rms_ps",))

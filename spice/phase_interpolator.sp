@@ -12,10 +12,6 @@ xto_q sum_q c tail gnd sg13_lv_nmos w={tail_w} l=0.13u ng=1
 * capacitance. The capacitor holds that kick to about 40 mV at ff_cold.
 xc_c_b c_b gnd cap_cmim w=3.6u l=3.6u                              $ 20 fF
 
-* wire
-xw_c c gnd cparasitic c=3f                                         $ 15 um
-xw_c_b c_b gnd cparasitic c=2f                                     $ 10 um
-xw_tail tail gnd cparasitic c=2f                                   $ 10 um
 .ends phase_interpolator_cell
 
 .subckt phase_interpolator ck_i_p ck_i_n ck_q_p ck_q_n sign_i sign_q
@@ -230,45 +226,4 @@ xq_follow_n2 vcc stage2_n out_n gnd npn13G2 Nx=1
 xr_follow_p out_p gnd gnd rppd w=2u l=5.1u                         $ 690 ohm sink
 xr_follow_n out_n gnd gnd rppd w=2u l=5.1u                         $ 690 ohm sink
 
-* wire
-xw_ck_i_p ck_i_p gnd cparasitic c=4f                               $ 20 um
-xw_ck_i_n ck_i_n gnd cparasitic c=4f                               $ 20 um
-xw_ck_q_p ck_q_p gnd cparasitic c=4f                               $ 20 um
-xw_ck_q_n ck_q_n gnd cparasitic c=4f                               $ 20 um
-xw_bias_base bias_base gnd cparasitic c=4f                         $ 20 um
-xw_bias_emitter bias_emitter gnd cparasitic c=2f                   $ 10 um
-xw_base_i_p base_i_p gnd cparasitic c=6f                           $ 30 um
-xw_base_i_n base_i_n gnd cparasitic c=6f                           $ 30 um
-xw_base_q_p base_q_p gnd cparasitic c=6f                           $ 30 um
-xw_base_q_n base_q_n gnd cparasitic c=6f                           $ 30 um
-xw_emitter_i_plus emitter_i_plus gnd cparasitic c=6f               $ 30 um
-xw_emitter_i_minus emitter_i_minus gnd cparasitic c=6f             $ 30 um
-xw_emitter_q_plus emitter_q_plus gnd cparasitic c=6f               $ 30 um
-xw_emitter_q_minus emitter_q_minus gnd cparasitic c=6f             $ 30 um
-xw_core_p core_p gnd cparasitic c=12f                              $ 60 um
-xw_core_n core_n gnd cparasitic c=12f                              $ 60 um
-xw_core_load core_load gnd cparasitic c=4f                         $ 20 um
-xw_core_mid core_mid gnd cparasitic c=4f                           $ 20 um
-xw_stage1_in_p stage1_in_p gnd cparasitic c=8f                     $ 40 um along the stage 1 row
-xw_stage1_in_n stage1_in_n gnd cparasitic c=8f                     $ 40 um along the stage 1 row
-xw_sign_i sign_i gnd cparasitic c=4f                               $ 20 um
-xw_sign_q sign_q gnd cparasitic c=4f                               $ 20 um
-xw_sign_i_b sign_i_b gnd cparasitic c=4f                           $ 20 um
-xw_sign_i_t sign_i_t gnd cparasitic c=4f                           $ 20 um
-xw_sign_q_b sign_q_b gnd cparasitic c=4f                           $ 20 um
-xw_sign_q_t sign_q_t gnd cparasitic c=4f                           $ 20 um
-xw_sum_i sum_i gnd cparasitic c=30f                                $ 150 um along the cells
-xw_sum_q sum_q gnd cparasitic c=30f                                $ 150 um along the cells
-xw_vbn vbn gnd cparasitic c=40f                                    $ 200 um to the cells and stages
-xw_stage1_emitter stage1_emitter gnd cparasitic c=4f               $ 20 um
-xw_stage1_tail stage1_tail gnd cparasitic c=2f                     $ 10 um
-xw_stage1_load stage1_load gnd cparasitic c=2f                     $ 10 um
-xw_stage1_p stage1_p gnd cparasitic c=6f                           $ 30 um
-xw_stage1_n stage1_n gnd cparasitic c=6f                           $ 30 um
-xw_stage2_emitter stage2_emitter gnd cparasitic c=4f               $ 20 um
-xw_stage2_tail stage2_tail gnd cparasitic c=2f                     $ 10 um
-xw_stage2_p stage2_p gnd cparasitic c=6f                           $ 30 um
-xw_stage2_n stage2_n gnd cparasitic c=6f                           $ 30 um
-xw_out_p out_p gnd cparasitic c=4f                                 $ 20 um
-xw_out_n out_n gnd cparasitic c=4f                                 $ 20 um
 .ends phase_interpolator

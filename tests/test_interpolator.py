@@ -373,7 +373,7 @@ def ripple_data(clock_pp_s, output_pp_s, tone_v=0.05, toggle=True):
         output = np.sin(np.pi * (time - 60e-12 - shift - extra) / PERIOD) if toggle else np.ones_like(time)
         die = 2.5 + np.zeros_like(time)
         pin = die + tone_v / 2 * modulation
-        names += [f"v(x{name}.xclk.clkd_p)", f"v(x{name}.xclk.clkd_n)", f"v({name}_q_p)", f"v({name}_q_n)",
+        names += [f"v(x{name}.clkd_p)", f"v(x{name}.clkd_n)", f"v({name}_q_p)", f"v({name}_q_n)",
                   f"v({name}_{rail})", f"v({name}_{rail}_die)"]
         columns += [1.5 + 0.1 * clock, 1.5 - 0.1 * clock, 2.3 + 0.1 * output, 2.3 - 0.1 * output, pin, die]
     return raw.Raw(names, np.column_stack(columns))

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import lane  # noqa: E402
 from baltrack import bitmap  # noqa: E402
 from baltrack.prbs import prbs7  # noqa: E402
+from model import params as model_params  # noqa: E402
 
 UI = lane.UI
 
@@ -48,6 +49,8 @@ def test_code_sources_drive_the_lines_to_the_cmos_rail():
     assert "vctl_phase_sign_i phase_sign_i_src 0 1.26" in text
     assert "vctl_phase_cell0 phase_cell0_src 0 0" in text
     assert "vctl_phase_cell1 phase_cell1_src 0 1.26" in text
+    assert "xcw_phase_cell31 phase_cell31 0 cparasitic c=40f" in text
+    assert text.count("cparasitic") == 34
 
 
 # stimulus
@@ -556,6 +559,26 @@ def test_corner_needs_the_signoff_environment(tmp_path):
                      "SIGNOFF_DIR": str(tmp_path)})
 
 
+def sign_off_environment(tmp_path, cells):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text(cells)
+    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "2.5", "SIGNOFF_VDD_CMOS": "1.2",
+            "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path / "run")}
+
+
+def test_corner_names_the_extracted_cells_as_the_source(tmp_path):
+    schematic = "* The cells of bench model\n* bias\n.subckt bias a\n.ends bias\n"
+    assert lane.Corner(sign_off_environment(tmp_path, schematic)).source == "schematic"
+    drawn = ("* The cells of bench model\n* phase_interpolator, extracted by Magic\n"
+             ".subckt phase_interpolator a\n.ends phase_interpolator\n* bias\n.subckt bias a\n.ends bias\n")
+    corner = lane.Corner(sign_off_environment(tmp_path, drawn))
+    assert corner.source == "schematic with the extracted phase_interpolator"
+    path, written = lane.write_parameters(corner, block_results())
+    assert written["source"] == corner.source
+    assert model_params.load(path).source == corner.source
+
+
 def front_waveform(tau_ui=0.1, amplitude=0.3):
     """PRBS7 at the sampler input through one pole of time constant tau_ui, as the front-end run gives it."""
     bits = prbs7(lane.FRONT_BITS)
@@ -586,7 +609,7 @@ def block_results(**front):
 
 
 def test_parameter_file_has_every_key(tmp_path):
-    corner = SimpleNamespace(name="tt", folder=tmp_path)
+    corner = SimpleNamespace(name="tt", folder=tmp_path, source="schematic")
     path, params = lane.write_parameters(corner, block_results())
     written = json.loads(path.read_text())
     assert written == params
@@ -601,7 +624,8 @@ def test_lane_parameter_file_leaves_out_noise_and_ripple(tmp_path):
     results = block_results()
     del results["noise"], results["ripple"]
     results["interpolator"]["measured_codes"] = list(range(0, 128, 4))
-    params = lane.parameters(SimpleNamespace(name="tt", folder=tmp_path), results, results["front"])
+    params = lane.parameters(SimpleNamespace(name="tt", folder=tmp_path, source="schematic"), results,
+                             results["front"])
     assert "noise" not in params and "ripple" not in params
     assert params["interpolator"]["measured_codes"][:3] == [0, 4, 8]
 
@@ -632,7 +656,8 @@ def test_latency_bound_holds_the_frame_bound():
 
 def test_paused_lane_takes_the_code_at_the_pause(tmp_path, monkeypatch):
     """A small RC deck in place of the lane: the cell lines read code 0 before the pause and 37 after."""
-    monkeypatch.setattr(lane, "head", lambda corner, title, cells: f"* {title}\n")
+    monkeypatch.setattr(lane, "head", lambda corner, title, cells:
+                        f"* {title}\n.subckt cparasitic a b c=1f\nc1 a b {{c}}\n.ends cparasitic\n")
     monkeypatch.setattr(lane, "data_source", lambda corner, bits, start, ramp=0.0: "")
     monkeypatch.setattr(lane, "clock_sources", lambda corner: "")
     monkeypatch.setattr(lane, "reference", lambda: "")
@@ -649,7 +674,7 @@ def test_paused_lane_takes_the_code_at_the_pause(tmp_path, monkeypatch):
     assert cpu >= 0
     _, _, cells = lane.phase_lines(37)
     before = data.time < 0.9e-9
-    after = data.time > 1.2e-9
+    after = data.time > 1.4e-9
     for j in (0, 4, 5, 31):
         assert np.all(data.v(f"phase_cell{j}")[before] < 0.01)
         assert np.all(np.abs(data.v(f"phase_cell{j}")[after] - 1.2 * cells[j]) < 0.01)
@@ -793,3 +818,36 @@ def test_front_end_runs_again_at_the_fallback_step_only_on_a_step_failure(tmp_pa
         assert (tmp_path / "front_coarse.log").read_text() == first_error
         assert "imestep" not in capsys.readouterr().out
     assert decks == steps
+
+
+# ngspice slots
+
+def test_slots_hand_out_distinct_locks_and_queue_the_rest(tmp_path, monkeypatch):
+    import fcntl
+    import threading
+    monkeypatch.setenv("BALTRACK_SLOTS", str(tmp_path))
+    with lane.slot(count=2, wait_s=0.01) as first, lane.slot(count=2, wait_s=0.01) as second:
+        assert {first, second} == {0, 1}
+        taken = []
+        waiter = threading.Thread(target=lambda: taken.append(lane.slot(count=2, wait_s=0.01).__enter__()))
+        waiter.start()
+        waiter.join(0.3)
+        assert waiter.is_alive() and taken == []
+    waiter.join(2)
+    assert taken == [0]
+
+    # a slot held by another process counts as taken
+    held = open(tmp_path / "slot0", "a")
+    fcntl.flock(held, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    try:
+        with lane.slot(count=3, wait_s=0.01) as index:
+            assert index in (1, 2)
+    finally:
+        held.close()
+
+
+def test_slots_need_at_least_one(tmp_path, monkeypatch):
+    monkeypatch.setenv("BALTRACK_SLOTS", str(tmp_path))
+    with pytest.raises(lane.BenchError, match="slots"):
+        with lane.slot(count=0):
+            pass

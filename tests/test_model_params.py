@@ -131,6 +131,17 @@ def test_wrong_format_and_source(tmp_path):
         params.load(write(tmp_path, tree))
 
 
+def test_source_may_name_extracted_cells(tmp_path):
+    tree = ideal_tree()
+    tree["source"] = "schematic with the extracted phase_interpolator"
+    assert params.load(write(tmp_path, tree)).source == tree["source"]
+    for garbled in ("schematic with the extracted ", "schematic with the extracted phase interpolator",
+                    "extracted with the schematic phase_interpolator"):
+        tree["source"] = garbled
+        with pytest.raises(params.ParamsError, match="source"):
+            params.load(write(tmp_path, tree))
+
+
 def test_key_given_twice(tmp_path):
     tree = ideal_tree()
     tree["latency.analog_ui"] = 10.0

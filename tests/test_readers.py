@@ -139,3 +139,11 @@ xo n1 0 outer
 """
     hbts, moses = netlist.devices(text)
     assert moses == [("xo.xi1.xm1", "n1", "n1", "0")]
+
+
+def test_netlist_lists_the_extracted_cells():
+    text = ("* The cells of bench lane\n* phase_interpolator, extracted by Magic\n.subckt phase_interpolator a\n"
+            ".ends phase_interpolator\n* sampler\n.subckt sampler a\n.ends sampler\n"
+            "* divider, extracted by Magic\n.subckt divider a\n.ends divider\n")
+    assert netlist.extracted_cells(text) == ["phase_interpolator", "divider"]
+    assert netlist.extracted_cells("* sampler\n* a comment, extracted from nowhere in particular\n") == []

@@ -48,7 +48,7 @@ Differential ports come as `_p`/`_n` pairs. A clock "rises" when `_p` goes above
 
 ## Wire loads
 
-Every net that leaves a device inside a block carries an estimated wire capacitance, drawn as the kit's `cparasitic` element (so it follows the cap corner). Nets between blocks carry their wire estimate in the parent (`limiter`, `clock_pair`, `demux_1to4`, `lane`). Estimates use about 0.2 fF per um of Metal2 and the distance given beside the element.
+Every net that leaves a device inside a block carries an estimated wire capacitance, drawn as the kit's `cparasitic` element (so it follows the cap corner). The exception is `phase_interpolator`, which is drawn, and whose extraction carries its wiring. Nets between blocks carry their wire estimate in the parent (`limiter`, `clock_pair`, `demux_1to4`, `lane`). Estimates use about 0.2 fF per um of Metal2 and the distance given beside the element.
 
 ## Interpolator code
 

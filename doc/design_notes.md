@@ -218,6 +218,14 @@ The drawn `phase_interpolator` (`layout/phase_interpolator.py`) met each of thes
 
 **Stage 1 input shorted to ground.** With the input tracks moved up under the bases, the Metal1 stub from each 1 kohm resistor ran into a ring tie bar of stage 1. The stub now runs on Metal2.
 
-**The sampler deck refused its own sensitivity at ss_cold.** With both interpolators extracted, the sampler deck's level search at ss_cold passed a data level of -0.17 mV, so the sampler resolves a zero input the way the deck tests it, and `baltrack/sampler.py` refuses a smallest passing level that is not positive. On the schematic's interpolators the same search gave 0.32 mV there, the smallest of the four corners, so the sampler's systematic offset sits within a fraction of a millivolt of zero and the slower extracted clock moved it across. The deck tests one polarity only, which gives a sensitivity only while the offset works against that polarity. It has to test both and take the worse. That is not done yet, so in the clean-clone CI run of c849762 the sampler, lane and model benches gave no figures at ss_cold. With that and the run's 123.3 minutes, over the CI limit of 120, the lane's benches go on simulating the interpolator's schematic with its wire estimates for now (`phase_interpolator_in_lane` in `signoff/pending`), and the drawn block is signed off alone.
+**The sampler deck refused its own sensitivity at ss_cold.** With both interpolators extracted, the sampler deck's level search at ss_cold passed a frame whose level read -0.17 mV, and `baltrack/sampler.py` refuses a smallest passing level that is not positive, so in the clean-clone CI run of c849762 the sampler, lane and model benches gave no figures at ss_cold. A level frame passes only when the low bits before the high bit are decided low and the high bit high, so it tests both polarities at the level it sends. The level, though, was read at the pins at the sampling instant, where both samplers' kickback sits, and that reading fell below zero while the sources sent a positive step. The deck now records the sources' differential step, which the pins reach on the bit's plateau, so the kickback counts against the sensitivity instead of hiding it. The model bench's sampler run at ss_cold on the extracted interpolators then gave 2.58 mV (`signoff sim model --corner ss_cold`, outside CI), against 0.32 mV read at the pins on the schematic.
 
 **The extracted lane overran CI's limit.** With the drawn interpolator's extraction in every bench that holds it, the clean-clone CI run of c849762 took 123.3 minutes (sign-off rows 107, faults 16), over the 120 minutes that CI allows, against 90.2 minutes with the schematic's interpolators. The extracted block has its MOS one finger a device (290 against 178 instances in the schematic) and 1,130 capacitors, and the analog configuration's code sweep ran beside the lane's benches. The lane's benches are back on the schematic with its wire estimates until the CPU is found elsewhere (`phase_interpolator_in_lane` and `ci_wall_time` in `signoff/pending`).
+
+**DAC cell 31 at 1.323 V in the extracted lane.** With both interpolators extracted, the lane's largest sg13_lv voltage at ff_cold was 1.323 V on the inverter NMOS of DAC cell 31, whose c_b node was kicked below ground when the trained code arrived (1.318 V on the schematic, CI run of c849762). The lane sets the code at its pause by stepping the line sources, which reached the cells through 1 kohm and nothing else, so each inverter saw an edge of about 10 ps. The lines from the logic to both interpolators now carry 200 um of wire (40 fF of `cparasitic` each) in the lane bench. At ff_cold the lane then reads 1.307 V, on the word clock driver, with 0 errors in 192 data bits (extracted interpolators, `signoff sim lane --corner ff_cold`, outside CI).
+
+**Ripple decks on the whole clock pair.** The ripple deck ran four copies of `clock_pair`, so each copy simulated the edge interpolator and its two samplers and dummy divider, which the ripple figures never read, and the deck ran twice, in the ripple bench and in the model bench. `spice/clock_pair.sp` now holds `clock_path`, one interpolator with the two samplers and the divider it clocks, and `clock_pair` is two of them, so the lane's wiring is still written once. Each ripple copy is one `clock_path`, with the tone at its pins as before. At tt the four decks took 229 CPU s together and gave 0.0019 UIpp on vcc and 0.0020 UIpp on vdd (extracted interpolators, `signoff sim ripple --corner tt`, outside CI).
+
+**The noise deck's held point moved with the netlist's order.** After the split into `clock_path`, the noise bench stopped at tt on its own check: the limiter output sat 1.44 mV from its crossing at the held point, against at most 1 mV. The circuit was the same. With the two paths instantiated in the other order the same deck gave 7 uV, so the limiter's balanced point had leaned on where the solver left the four samplers' latches. The limiter output is now held at its crossing through 100 H, as the interpolator's stages are, and the hold is switched in for the noise runs only, because the transient starts with the data low and a hold there would keep its DC current as an offset. At tt random jitter reads 0.246 ps again, the figure before the split.
+
+**The sampler deck at a 2 ps step cap.** The sampler deck runs three times at every corner, in the sampler, lane and model benches. At a 3 ps cap, the cap of the other decks that hold `clock_pair`, it took 275 to 360 CPU s against 348 to 451 s at 2 ps over the four corners, with the extracted interpolators (scratch runs outside the sign-off, six at a time). Setup, hold, aperture and clock-to-q agreed within 0.37 ps and the sensitivity within 3%, which is within two steps of the sweeps (0.84 ps and about 6%). The window moved most at ff_cold, 0.46 ps against 0.93 ps, where both are upper bounds on the same bracket. The deck now runs at 3 ps.

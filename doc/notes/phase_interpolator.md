@@ -171,21 +171,21 @@ Each differential pair on the clock path is laid as two tracks that swap heights
 | sum_i / sum_q | 117.3 / 117.4 | 30 |
 | vbn | 278.5 | 40 |
 
-The block holds 1,703 fF of wiring in all. `signoff/phase_interpolator.toml` checks the drawn block alone: the kit's DRC deck, LVS against `spice/phase_interpolator.sp`, and `interpolator_inl` on `bench/interpolator_alone.sp`, a code sweep of one extracted interpolator under the two samplers and the divider that the data interpolator clocks in the lane. LVS compares the drawing with the schematic less its `xw_` wire estimates (`make layout` writes that copy to `build/lvs/`). The lane's benches in `signoff/baltrack.toml` still simulate the schematic with its estimates. A clean-clone CI run of c849762 gave every bench that holds the cell the extracted netlist instead; the sampler deck refused its own sensitivity at ss_cold there and the run took 123.3 minutes, so that switch waits (`phase_interpolator_in_lane` in `signoff/pending`).
+The block holds 1,703 fF of wiring in all. `signoff/phase_interpolator.toml` checks the drawn block alone: the kit's DRC deck, LVS against `spice/phase_interpolator.sp`, and `interpolator_inl` on `bench/interpolator_alone.sp`, a code sweep of one extracted interpolator under the two samplers and the divider that the data interpolator clocks in the lane. The schematic carries no wire estimates of its own any more, and in `signoff/baltrack.toml` the cell has its layout, so every bench that holds it, the lane among them, simulates the extracted netlist in both places of `clock_pair`.
 
-The extracted netlist joins the eight Nx=1 stage 1 devices of each side into one npn13G2 with Nx=8, and the two of each stage 2 side and each follower into one with Nx=2. The kit's mismatch model draws one area offset per instance whatever its Nx, so a mismatch run of the extracted block sees one offset where the layout has eight, and the data-to-edge spacing reads high. The extracted MOS, on the other hand, come one finger a device (30 devices of 10 um for the stage 2 tail), which costs simulation time.
+The extracted netlist joins the eight Nx=1 stage 1 devices of each side into one npn13G2 with Nx=8, and the two of each stage 2 side and each follower into one with Nx=2. The kit's mismatch model draws one area offset per instance whatever its Nx, so a mismatch run of the extracted block sees one offset where the layout has eight, and the data-to-edge spacing reads high. The extracted MOS, on the other hand, come one finger a device (30 devices of 10 um for the stage 2 tail, 290 against 178 instances in the schematic). On the spacing deck at tt that cost 16% more CPU than the same netlist with its parallel fingers joined, and the 1,130 capacitors 6% (scratch runs outside the sign-off).
 
 ## Sign-off benches
 
-Three decks in `bench/` judge the interpolator on the schematic, and `bench/post.py` reads what each deck writes into its run folder, through `baltrack/interpolator.py`. The code sweep runs as two decks (codes 0 to 64, and 64 to 127 and back to 0) and the ripple deck as four, one case each, in parallel. Each deck feeds the quadrature clocks through 50 ohm a side as the lane does (ck_i rises through zero at t = 0, ck_q lags by 90 degrees, 4.9765 GHz), takes both rails through 0.5 ohm and 1 nH to a die node with MIM decoupling (150 pF on vcc, 60 pF on vdd), and makes vbn with the real `bias` cell from a 100 uA reference. The code lines are driven through 1 kohm with 50 ps edges, following the interpolator code table.
+Three decks in `bench/` judge the interpolator, on its extraction in `signoff/baltrack.toml`, and `bench/post.py` reads what each deck writes into its run folder, through `baltrack/interpolator.py`. The code sweep runs as two decks (codes 0 to 64, and 64 to 127 and back to 0) and the ripple deck as four, one case each, in parallel. Each deck feeds the quadrature clocks through 50 ohm a side as the lane does (ck_i rises through zero at t = 0, ck_q lags by 90 degrees, 4.9765 GHz), takes both rails through 0.5 ohm and 1 nH to a die node with MIM decoupling (150 pF on vcc, 60 pF on vdd), and makes vbn with the real `bias` cell from a 100 uA reference. The code lines are driven through 1 kohm with 50 ps edges, following the interpolator code table.
 
-Every interpolator carries its lane load. In the interpolator and spacing benches each latch clock input is drawn as its clock pair (Nx=2 track and Nx=4 hold for a sampler, Nx=1 and Nx=3 for the divider, on their own tails) under one upper device a side, which stands for the data or hold pair above it, plus 40 fF of wire a side. Real `sampler` and `divider` instances cost more than twice as much per nanosecond and stopped the transient with "timestep too small" at a 5 ps step cap, so they are kept for the ripple bench, which needs a real sampler.
+Every interpolator carries its lane load. The interpolator and spacing benches instantiate `clock_pair`, the lane's own parent of both interpolators with the four samplers and two dividers they clock, and the ripple bench four copies of `clock_path`, its data half, so each deck sees the lane's wiring.
 
 | bench | what it runs | figures |
 |---|---|---|
 | interpolator | data and edge interpolators, codes 1 to 127 and back to 0, one cell line a step | `steps_per_ui`, `min_step_ui`, `inl_ui` (worst of the four edges), `max_step_ui`, `settle_ui` |
 | spacing | both interpolators at codes 0, 16, 32 and 48, 1.5 ns each, ten mismatch samples at tt | `error_ui`, the worst of the four gaps D0 to E0, E0 to D1, D1 to E1 and E1 to D0, less 0.5 UI, with its sign |
-| ripple | four copies of the data interpolator with sampler D0: a 50 mVpp, 100 MHz tone on vcc or on vdd, at code 0 or 16 | `phase_pp_ui` (vcc), `phase_pp_vdd_ui` (vdd), the worse code |
+| ripple | four copies of the data clock path (`clock_path`: the interpolator, samplers D0 and D1 and the divider): a 50 mVpp, 100 MHz tone on vcc or on vdd, at code 0 or 16 | `phase_pp_ui` (vcc), `phase_pp_vdd_ui` (vdd), the worse code |
 
 The code sweep holds each code for 0.46 ns and each quadrant crossing (codes 32, 64, 96 and the wrap to 0) for 1.3 ns, after 3 ns at code 0, 64 ns in all, with a 7 ps step cap. Against a 5 ps cap that reads each phase within 0.17 of a step (0.1 of it common to every code) and saves about a fifth of the time. A code's phase is the last crossing of each edge in its window, which comes 0.26 to 0.46 ns after the step, and code 0 is read after the wrap from 127. INL is taken against the best straight line (least squares) through the 128 unwrapped phases. `steps_per_ui` counts the rising steps over the 128 steps of one turn, the wrap included, and divides by the turn in UI, so it is exactly 64 for a monotonic interpolator that turns once. `settle_ui` is the longest time from a step at the control pins to the first crossing from which the phase stays within a quarter step of its window's last crossing, over every edge that crosses at least three times in its window. It overstates the settling by up to one clock period.
 

@@ -29,7 +29,7 @@ One transient run is a row of frames of two clock periods each. The first rising
 
 Offsets are read at the pins, as the data crossing less the clock crossing of the same test edge. The setup limit is the latest clean setup offset below the earliest failing one, and the hold limit is the earliest clean hold offset above the latest failing one. The window is the hold limit less the setup limit, and the aperture is how far their midpoint leads the clock crossing. For example, at tt the setup limit lies at -5.53 ps and the hold limit at -4.73 ps, which gives a window of 0.80 ps and an aperture of 5.13 ps.
 
-Sensitivity frames send one high bit of 1 UI among low bits of the same level, centred on the aperture found in the first run, with the same edges. The level is read as the differential voltage at the pins at the sampling instant, so it includes the kickback of both samplers. The sensitivity is the smallest clean level above the largest failing one, by the same criterion. The lane's eye measurement takes it as its threshold.
+Sensitivity frames send one high bit of 1 UI among low bits of the same level, centred on the aperture found in the first run, with the same edges. The level is the differential step of the data sources, which the pins reach on the bit's plateau. The sensitivity is the smallest clean level above the largest failing one, by the same criterion, so the kickback of both samplers at the clock edge counts against it. The deck first read the level at the pins at the sampling instant, where that kickback sits, and with the extracted interpolators at ss_cold a clean frame read -0.17 mV there. A frame passes only when the low bits before it are decided low and the high bit high, so both polarities are tested at the level given. The lane's eye measurement takes it as its threshold.
 
 Every frame leaves a line in the log (`sampler_window setup|hold|level RUN X Q_BEFORE Q_DEADLINE Q_LATE Q_END`), and `baltrack/sampler.py` grades the record and prints the figures. The deck itself only steers. Its first run sweeps setup offsets from -56 to +4 ps and hold offsets from -20 to +40 ps in 15 ps steps, and levels from 1.5 to 122 mV per side in steps of three. Each of the next two runs puts five tests between the last pass and the first failure of the run before, which leaves a resolution of 0.42 ps and about 3% in level. A sweep that finds no pass or no failure is widened by one step, and the record then shows the missing bracket, which fails the measurement.
 
