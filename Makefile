@@ -20,9 +20,9 @@ layout-picture:
 lane: layout
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-# after make lane: the eye at the sampler input, from that run's raw file
+# after make lane: the eye at the sampler input that the lane bench drew
 eye:
-	$(PYTHON) bench/eye_plot.py build/signoff/baltrack.sim.lane/spec/lane/$(CORNER)/lane_part0/lane.raw doc/img/eye_$(CORNER).png
+	cp build/signoff/baltrack.sim.lane/spec/lane/$(CORNER)/eye.png doc/img/eye_$(CORNER).png
 
 demux: layout
 	signoff sim $(CONFIG) demux --corner $(CORNER)

@@ -37,7 +37,7 @@ def draw(data, bits, start, sensitivity, eye, png, title):
     axis.set_xlim(-1, 1)
     axis.set_xlabel("time from the eye centre (UI)")
     axis.set_ylabel("differential voltage (mV)")
-    axis.set_title(f"{title}: eye {eye.width_ui:.3f} UI at +-{sensitivity * 1e3:.1f} mV", fontsize=10)
+    axis.set_title(f"{title}\neye {eye.width_ui:.3f} UI at +-{sensitivity * 1e3:.1f} mV", fontsize=10)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(png)
@@ -51,7 +51,7 @@ def main():
     parser.add_argument("--start-ns", type=float, required=True, help="start of bit 0 at the source")
     parser.add_argument("--bits", type=int, default=256)
     parser.add_argument("--sensitivity-mv", type=float, required=True)
-    parser.add_argument("--title", default="sampler input, tt, schematic")
+    parser.add_argument("--title", default="sampler input")
     args = parser.parse_args()
 
     data = raw.read(args.raw)

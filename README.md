@@ -21,65 +21,68 @@ What sets it apart is the interpolator's DAC. Its 32 cells are weighted to the a
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit c5c775d with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Figures marked "schematic" are ngspice on the schematic with the kit's models at the named corner (no layout is drawn yet), and figures marked "model" come from the integration model (`model/`) on the parameters that the named bench measured at that corner. Every bench simulates what it reports in its own run folder: no run is shared between benches, corners or the copies that the sign-off makes for faults.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a58db14 with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Figures marked "extracted" are ngspice with both interpolators simulated from the drawn block's extraction (Magic, capacitance only) and every other block from its schematic, with the kit's models at the named corner. Figures marked "schematic" come from benches that hold no interpolator, and figures marked "model" from the integration model (`model/`) on the parameters that the named bench measured at that corner. Every bench simulates what it reports in its own run folder: no run is shared between benches, corners or the copies that the sign-off makes for faults.
 
 The lane bench runs the front end, the sampler deck and a sweep of every fourth interpolator code at its corner, writes the model's parameter file, trains the RTL on the model (cocotb on Icarus) and then runs the transistor lane at the code that the logic found. The lane sends 256 bits of PRBS7 as two decks of 128 bits, the two halves of one sequence, each starting 6.43 ns after a 4 ns rail ramp, and its eye is folded over both. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
 
 | figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, data and edge lines | schematic | 0 | 0 | 0 | 0 | 0 |
-| data bits compared (of 256 sent) | schematic | 192 | 192 | 192 | 176 | 150 or more |
-| edge bits compared | schematic | 88 | 90 | 90 | 81 |  |
-| edge samples early / late at data transitions | schematic | 67 / 37 | 74 / 28 | 81 / 21 | 53 / 42 |  |
-| horizontal eye at the sampler input (UI) | schematic | 0.925 | 0.914 | 0.923 | 0.928 | 0.65 or more |
-| model eye on the same pattern and threshold (UI) | model | 0.912 | 0.909 | 0.914 | 0.915 |  |
-| model against lane eye (%) | model, schematic | 1.44 | 0.52 | 0.98 | 1.45 | 20 or less |
-| sampler sensitivity used as the eye threshold (mV) | schematic | 0.89 | 2.26 | 0.32 | 2.02 |  |
-| interpolator code trained by the logic on the model | model | 109 | 108 | 106 | 112 |  |
-| clk_e after clk_d at the sampler pins, rising / falling (UI) | schematic | 0.5005 / 0.5006 | 0.5000 / 0.5012 | 0.5018 / 0.4993 | 0.5002 / 0.5001 |  |
-| power, both rails, with the sixteen demux_1to8 (mW) | schematic | 399 | 349 | 342 | 453 | 750 or less at tt |
-| energy per bit (pJ) | schematic | 40.1 | 35.1 | 34.4 | 45.5 | 75 (stretch 50) at tt |
-| largest npn13G2 VCE from rails-up (V) | schematic | 1.380 | 1.309 | 1.442 | 1.533 | 1.6 or less |
-| largest sg13_lv \|VGS\|, \|VGD\|, \|VDS\| from rails-up (V) | schematic | 1.249 | 1.182 | 1.204 | 1.318 | 1.32 or less |
-| smallest capture margin at the word clock (ps) | schematic | 328 | 352 | 342 | 316 |  |
-| frame latency, sampling to word_clk (UI) | schematic | 15.9 | 17.0 | 17.0 | 15.1 |  |
-| lane CPU seconds per bit, both decks and power-ups | schematic | 3.35 | 2.69 | 3.52 | 4.82 |  |
+| PRBS7 bit errors, data and edge lines | extracted | 0 | 0 | 0 | 0 | 0 |
+| data bits compared (of 256 sent) | extracted | 192 | 192 | 176 | 192 | 150 or more |
+| edge bits compared | extracted | 88 | 90 | 79 | 88 |  |
+| edge samples early / late at data transitions | extracted | 71 / 33 | 95 / 7 | 80 / 17 | 69 / 35 |  |
+| horizontal eye at the sampler input (UI) | extracted | 0.923 | 0.912 | 0.921 | 0.928 | 0.65 or more |
+| model eye on the same pattern and threshold (UI) | model | 0.915 | 0.908 | 0.914 | 0.916 |  |
+| model against lane eye (%) | model, extracted | 0.89 | 0.50 | 0.77 | 1.27 | 20 or less |
+| sampler sensitivity used as the eye threshold (mV) | extracted | 3.00 | 3.83 | 2.58 | 1.73 |  |
+| interpolator code trained by the logic on the model | model | 105 | 104 | 103 | 107 |  |
+| clk_e after clk_d at the sampler pins, rising / falling (UI) | extracted | 0.5003 / 0.5006 | 0.5032 / 0.4988 | 0.5049 / 0.4965 | 0.5000 / 0.4998 |  |
+| power, both rails, with the sixteen demux_1to8 (mW) | extracted | 399 | 350 | 342 | 453 | 750 or less at tt |
+| energy per bit (pJ) | extracted | 40.1 | 35.1 | 34.4 | 45.5 | 75 (stretch 50) at tt |
+| largest npn13G2 VCE from rails-up (V) | extracted | 1.393 | 1.309 | 1.441 | 1.539 | 1.6 or less |
+| largest sg13_lv \|VGS\|, \|VGD\|, \|VDS\| from rails-up (V) | extracted | 1.248 | 1.181 | 1.203 | 1.307 | 1.32 or less |
+| smallest capture margin at the word clock (ps) | extracted | 328 | 352 | 342 | 316 |  |
+| frame latency, sampling to word_clk (UI) | extracted | 15.9 | 17.0 | 17.0 | 15.1 |  |
+| lane CPU seconds per bit, both decks and power-ups | extracted | 2.44 | 1.92 | 2.46 | 3.75 |  |
+
+The sensitivity is now the smallest differential step of the sampler deck's data sources that the sampler resolves, with the kickback of both samplers counting against it. It used to be read at the pins at the sampling instant, which gave 0.32 to 2.26 mV in the CI run of c5c775d and a value below zero with the extracted interpolators at ss_cold (`doc/design_notes.md`).
 
 Both sides of the agreement row leave the kit's self-heating out: the lane deck runs every npn13G2 at `selft=0`, and the lane bench builds its model eye from its own front end at `selft=0`. With self-heating on, the lane's power-up runs through, but at tt the first deck stopped 3.7 ns after it took its trained code, in "timestep too small" at the word clock driver's input pair (schematic, `signoff sim lane --corner tt` outside CI, `doc/design_notes.md`), so `lane_self_heating` stays in `signoff/pending`. Every block run keeps self-heating on, and so does the model bench's front end. Its eye at the sampler's sensitivity is narrower than the eye of the linear pulse fitted to it, and the model charges the difference (`eye_deficit_ui` below) on its eye and its tolerance, so the model never sees a wider eye than the transistors it came from.
 
-The lane's largest sg13_lv voltage, 1.318 V at ff_cold, is met with 2 mV to spare, on `xpid.xcell31.xc_n` of the data interpolator. The damper on the die's 1.2 V rail (3.8 ohm of rppd in series with 800 pF of sg13_lv MOS capacitance, sized from the package's 0.5 ohm and 1 nH) took it from 1.337 V, the figure of the CI run of e1dfcae without it. The capture margin is the smallest setup or hold time of the sixteen lines at the word clock, over both decks.
+The lane's largest sg13_lv voltage, 1.307 V at ff_cold, is on `xlane.xwcd.xmkpp` of the word clock driver. With the extracted interpolators it had been 1.323 V on the inverter of DAC cell 31, whose c_b node the trained code kicked below ground when it arrived as a 10 ps edge. The code lines from the logic now carry their 200 um of wire (40 fF each) in the lane bench. The damper on the die's 1.2 V rail (3.8 ohm of rppd in series with 800 pF of sg13_lv MOS capacitance, sized from the package's 0.5 ohm and 1 nH) holds the rail's ringing. The capture margin is the smallest setup or hold time of the sixteen lines at the word clock, over both decks.
 
-The CI run took 90.2 minutes on eight cores (668 CPU minutes; sign-off rows 78 minutes, faults 12, the 501 tests beside them) and ended in SIGNOFF OPEN, exit 0, with all three planted faults caught. That is more than the 45 minutes it should take, and the lane benches took 19 to 27 minutes against 25, so `ci_wall_time` stays in `signoff/pending`, with what each bench costs:
+The CI run took 55.8 minutes on eight cores (407 CPU minutes) and ended in SIGNOFF OPEN, exit 0, with all three planted faults caught. The sign-off rows took 50.5 minutes and the faults 5.3, and the 512 tests ran beside them. That is still more than the 45 minutes it should take, and the lane bench at ss_cold took 25.2 minutes against 25, so `ci_wall_time` stays in `signoff/pending`. The run was 90.2 minutes with the interpolator's schematic (c5c775d) and 123.3 with its extraction before the changes below (c849762). Every batch ngspice run of `bench/lane.py` now holds one of eight slots, a lock file that all benches share, because at four runs a core the spacing deck took 16% more CPU than at one. The ripple decks simulate one clock path in place of the whole clock pair, and the sampler deck runs at a 3 ps step cap. What each bench cost:
 
 | bench | runs | wall minutes of each run, tt / ss_hot / ss_cold / ff_cold (or by sample) | CPU minutes of each run | CPU minutes in all |
 |---|---|---|---|---|
-| lane | 4 | 22.8 / 19.4 / 24.3 / 27.3 | 30.2 / 25.8 / 33.3 / 40.2 | 129 |
-| model | 4 | 30.7 / 29.0 / 26.8 / 29.6 | 45.8 / 43.4 / 58.7 / 55.6 | 204 |
-| interpolator | 4 | 12.3 / 10.6 / 18.1 / 19.5 | 15.0 / 13.7 / 19.1 / 20.2 | 68 |
-| ripple | 4 | 8.7 / 8.6 / 20.3 / 14.2 | 13.4 / 12.2 / 21.5 / 17.4 | 65 |
-| sampler | 4 | 11.2 / 9.4 / 12.3 / 12.7 | 8.0 / 6.9 / 8.8 / 9.2 | 33 |
-| noise | 4 | 9.3 / 19.5 / 19.4 / 13.4 | 3.1 / 4.7 / 4.4 / 3.0 | 15 |
-| demux (deck) | 4 | 16.5 / 16.7 / 16.9 / 17.3 | not recorded | not recorded |
-| spacing (deck, 10 samples at tt) | 10 | 3.3 / 3.5 / 3.7 / 3.7 / 3.3 / 3.5 / 3.6 / 3.7 / 5.2 / 6.4 | not recorded | not recorded |
-| sampler_offset (deck, 10 samples at tt) | 10 | 1.1 / 1.2 / 1.1 / 1.0 / 0.8 / 0.8 / 0.5 / 0.7 / 0.8 / 0.8 | not recorded | not recorded |
-| stress (ff_cold, 125 C) | 1 | 17.9 | 7.9 | 8 |
-| logic (no corner) | 1 | 9.4 | not recorded | not recorded |
+| lane | 4 | 17.4 / 17.6 / 25.2 / 22.9 | 22.7 / 20.1 / 24.6 / 31.9 | 99 |
+| model | 4 | 8.2 / 13.8 / 16.2 / 17.5 | 21.4 / 22.1 / 27.3 / 27.6 | 98 |
+| interpolator | 4 | 9.1 / 8.3 / 11.7 / 11.6 | 11.8 / 10.3 / 13.9 / 15.1 | 51 |
+| ripple | 4 | 2.0 / 3.2 / 2.6 / 6.5 | 4.2 / 3.5 / 3.9 / 5.3 | 17 |
+| sampler | 4 | 5.9 / 6.4 / 7.2 / 8.4 | 4.5 / 4.8 / 5.2 / 5.8 | 20 |
+| noise | 4 | 2.2 / 4.5 / 7.8 / 12.8 | 1.7 / 3.6 / 4.1 / 4.4 | 14 |
+| demux (deck) | 4 | 14.2 / 14.2 / 14.6 / 15.0 | not recorded | not recorded |
+| spacing (deck, 10 samples at tt) | 10 | 3.0 / 3.0 / 2.6 / 5.0 / 2.6 / 3.0 / 2.7 / 2.8 / 2.6 / 2.5 | not recorded | not recorded |
+| sampler_offset (deck, 10 samples at tt) | 10 | 0.6 / 0.6 / 0.6 / 0.6 / 0.5 / 0.6 / 0.3 / 0.4 / 0.6 / 0.6 | not recorded | not recorded |
+| stress (ff_cold, 125 C) | 1 | 5.1 | 5.0 | 5 |
+| logic (no corner) | 1 | 1.2 | not recorded | not recorded |
+| interpolator alone (`signoff/phase_interpolator.toml`, deck) | 4 | 11 / 11 / 13 / 13 | not recorded | not recorded |
 
-CPU minutes are the bench's own, printed by `bench/lane.py` for its ngspice and Python processes. The sign-off runs the demux, spacing and offset decks itself and records no CPU for them; their wall time is read from the run folder's file times. Wall times include waiting for cores, since the sign-off keeps eight benches going at once and most benches run several decks in parallel.
+CPU minutes are the bench's own, printed by `bench/lane.py` for its ngspice and Python processes. The sign-off runs the demux, spacing, offset and interpolator-alone decks itself and records no CPU for them; their wall time is read from the run folder's file times, to the minute for the last row. Wall times include waiting for cores and for ngspice slots.
 
-Levels in the tt lane of the CI run, read from the waveforms of both decks after 12 ns (schematic): each swing is half the peak-to-peak of the differential, overshoot included, and the two decks agree within 2 mV.
+Levels in the tt lane of the CI run, read from the waveforms of both decks after 12 ns (extracted): each swing is half the peak-to-peak of the differential, overshoot included, and the two decks agree within 4 mV.
 
 | node | differential swing | common mode |
 |---|---|---|
 | pads (`rx`) | ±91 mV | 2.39 to 2.40 V |
 | limiter output (`din`) | ±338 to ±339 mV | 2.23 to 2.33 V |
-| `clk_d`, `clk_e` at the samplers | ±323, ±324 mV, duty cycle 49.52 to 49.58 and 49.89 to 49.96 % | 1.37 to 1.40 V |
-| sampler outputs (`sd0`, `se1`) | ±464 to ±469 mV | 2.18 to 2.37 V |
-| divider outputs (`c2i`, `c4q`) | ±307, ±302 mV | 1.36 to 1.46 V |
-| demux_1to4 output (`d0q0`) | ±379 mV | 2.22 to 2.33 V |
+| `clk_d`, `clk_e` at the samplers | ±321, ±322 mV, mean duty cycle 49.99 and 49.98 % | 1.37 to 1.40 V |
+| sampler outputs (`sd0`, `se1`) | ±465 to ±471 mV | 2.18 to 2.37 V |
+| divider outputs (`c2i`, `c4q`) | ±310, ±302 mV | 1.35 to 1.46 V |
+| demux_1to4 output (`d0q0`) | ±379 to ±380 mV | 2.22 to 2.33 V |
 | CMOS lines and `word_clk` | -0.03 to 1.23 V, and -0.03 to 1.25 V | |
 
-The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.20 V. The sixteen lines matched the PRBS7 sent in every compared bit (0 errors in 192 data and 88 edge bits).
+The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.20 V. The bench's own compare found 0 errors in 192 data and 88 edge bits.
 
 Block benches and the model, from the CI run:
 
@@ -88,28 +91,30 @@ Block benches and the model, from the CI run:
 | demux bit errors | schematic | 0 | 0 | 0 | 0 | 0 |
 | demux bits compared | schematic | 256 | 256 | 256 | 256 | 128 or more |
 | demux largest sg13_lv voltage (V) | schematic | 1.275 | 1.209 | 1.243 | **1.328** | 1.32 or less (own row) |
-| sampler setup plus hold window (ps) | schematic | 0.54 | 2.10 | 0.95 | 0.61 | 20 or less |
-| interpolator steps per UI | schematic | 64 | 64 | 64 | 64 | 64 or more |
-| interpolator smallest step (UI) | schematic | 0.0093 | 0.0046 | 0.0041 | 0.0096 | 0 or more |
-| interpolator INL (UI) | schematic | 0.0211 | 0.0177 | 0.0277 | 0.0197 | 0.08 or less |
-| ripple phase, 50 mVpp at 100 MHz on 2.5 V (UIpp) | schematic | 0.0020 | 0.0022 | 0.0021 | 0.0026 | 0.05 or less |
-| ripple phase, same on 1.2 V (UIpp) | schematic | 0.0028 | 0.0014 | 0.0018 | 0.0081 | 0.05 or less (own row) |
-| random jitter at the sampler (ps rms) | schematic | 0.239 | 0.297 | 0.224 | 0.211 | 0.3 or less |
-| eye deficit: fitted pulse's eye less the self-heating front end's own (UI) | model, schematic | 0.082 | 0.061 | 0.081 | 0.093 |  |
-| model eye with that deficit charged (UI) | model | 0.847 | 0.856 | 0.851 | 0.840 |  |
-| jitter tolerance at 10 MHz, estimated 1e-12 (UIpp) | model | 0.584 | 0.565 | 0.572 | 0.583 | 0.2 or more (stretch 0.3) |
-| jitter transfer bandwidth, narrow mode (kHz) | model | 79.5 | 81.0 | 79.6 | 82.1 | 120 or less |
-| jitter transfer peaking, narrow mode (dB) | model | 0.056 | 0.056 | 0.057 | 0.056 | 0.1 or less |
+| sampler setup plus hold window (ps) | extracted | 0.70 | 2.12 | 1.03 | 0.46 | 20 or less |
+| interpolator steps per UI | extracted | 64 | 64 | 64 | 64 | 64 or more |
+| interpolator smallest step (UI) | extracted | 0.0100 | 0.0032 | 0.0040 | 0.0091 | 0 or more |
+| interpolator INL (UI) | extracted | 0.0181 | 0.0167 | 0.0249 | 0.0214 | 0.08 or less |
+| ripple phase, 50 mVpp at 100 MHz on 2.5 V (UIpp) | extracted | 0.0019 | 0.0022 | 0.0018 | 0.0020 | 0.05 or less |
+| ripple phase, same on 1.2 V (UIpp) | extracted | 0.0020 | 0.0016 | 0.0014 | 0.0052 | 0.05 or less (own row) |
+| random jitter at the sampler (ps rms) | extracted | 0.246 | **0.314** | 0.232 | 0.213 | 0.3 or less |
+| eye deficit: fitted pulse's eye less the self-heating front end's own (UI) | model, extracted | 0.079 | 0.061 | 0.079 | 0.091 |  |
+| model eye with that deficit charged (UI) | model | 0.852 | 0.854 | 0.852 | 0.843 |  |
+| jitter tolerance at 10 MHz, estimated 1e-12 (UIpp) | model | 0.426 | 0.410 | 0.408 | 0.408 | 0.2 or more (stretch 0.3) |
+| jitter transfer bandwidth, narrow mode (kHz) | model | 80.9 | 81.8 | 81.7 | 83.7 | 120 or less |
+| jitter transfer peaking, narrow mode (dB) | model | 0.055 | 0.056 | 0.057 | 0.056 | 0.1 or less |
 
-The model's rows come from bench `model`, which runs every block deck in full at its corner (front end with self-heating, the sampler deck, both halves of the code sweep, the four ripple decks and the noise deck), trains the logic on the model and then runs the model. The jitter tolerance is an estimate at 1e-12 that assumes 0.3 ps rms of Gaussian random jitter, or the noise bench's figure where that is larger, and charges the eye deficit, the spacing bench's 0.066 UI and the ripple. Transfer is the worst of eight start codes.
+Random jitter misses at ss_hot, at code 16, and stands in `signoff/pending`. The data path gives 0.205 ps of it and the clock path the rest. On the schematic's interpolators with their wire estimates it was 0.297 ps there (CI run of c5c775d).
 
-The mismatch rows ran ten fixed-seed samples at tt on the schematic. The sampler's input-referred offset came to 9.44 mV at three sigma against 10 mV (mean -0.21 mV, sigma 3.07 mV). The data-to-edge spacing came to 0.066 UI at three sigma against 0.03 UI (mean 0.013 UI, sigma 0.018 UI, bench spacing with both interpolators in `clock_pair` under their real samplers and dividers) and stands unmet in `signoff/pending`. The stress bench (ff with 2.625 V, 1.26 V and 125 C, 64 bits at a 2 ps step cap) gave 1.365 V of largest VCE and 1.291 V of largest sg13_lv voltage, both met. The logic bench (RTL on the model, Icarus) ran 13 cases with 0 failures and 0 unknown outputs after reset.
+The model's rows come from bench `model`, which runs every block deck in full at its corner (front end with self-heating, the sampler deck, both halves of the code sweep, the four ripple decks and the noise deck), trains the logic on the model and then runs the model. The jitter tolerance is an estimate at 1e-12 that assumes 0.3 ps rms of Gaussian random jitter, or the noise bench's figure where that is larger, and charges the eye deficit, the ripple and a data-to-edge spacing error of 0.148 UI, the spacing bench's three-sigma figure on the extracted interpolators in the CI run of c849762. In the CI run of c5c775d, with the schematic's interpolators and 0.066 UI charged, it was 0.565 to 0.584 UIpp. Transfer is the worst of eight start codes.
 
-Three planted faults, each a patch that the sign-off applies to a copy, were caught in the CI run: the loop filter's frequency register without its saturation, so that it wraps (`logic_failures`), one DAC cell of the interpolator wired with its I and Q sum ports exchanged (`interpolator_monotonic_tt`), and the edge interpolator's quadrature inputs with one sign lost in `clock_pair` (`jitter_tolerance_tt`, through the model bench). The second has since been replaced by the data interpolator's two sign lines crossed in `clock_pair`, which reaches the benches whether they simulate the interpolator's schematic or its drawing. On a copy of the tree with that patch applied, `signoff sim signoff/baltrack.toml interpolator --corner tt` on the schematic ran to its figures with a smallest step of -0.996 UI, so `interpolator_monotonic_tt` fails (outside CI), and the CI run of c849762 caught it on the extracted block. The drawn block has a fault of its own, DAC cell 5 drawn at its neighbour's width in the layout script, which LVS of `signoff/phase_interpolator.toml` caught in the CI run of c849762.
+The mismatch rows ran ten fixed-seed samples at tt. The sampler's input-referred offset came to 9.44 mV at three sigma against 10 mV (mean -0.21 mV, sigma 3.07 mV, schematic). The data-to-edge spacing came to 0.130 UI at three sigma against 0.03 UI (mean 0.001 UI, sigma 0.043 UI, extracted, bench spacing with both interpolators in `clock_pair` under their real samplers and dividers) and stands unmet in `signoff/pending`. The extracted netlist joins the eight Nx=1 stage 1 devices of each buffer side into one Nx=8 device, and the kit draws one mismatch offset per instance, so this figure does not average that offset over eight devices as the layout does. The schematic gave 0.066 UI. The stress bench (ff with 2.625 V, 1.26 V and 125 C, 64 bits at a 2 ps step cap, extracted) gave 1.365 V of largest VCE and 1.291 V of largest sg13_lv voltage, both met. The logic bench (RTL on the model, Icarus) ran 13 cases with 0 failures and 0 unknown outputs after reset.
 
-Each block's shortest testbench also ran at seven crossed corners outside CI (`make crossed`, `doc/notes/crossed_corners.md`). Two misses there stand in `signoff/pending`: `demux_1to8` puts 1.383 V on one sg13_lv device with slow cold MOS and a 1.26 V rail, and the sampler's stress deck finds no operating point for some of its level cases at the four crossings with fast npn13G2 at 125 C. Every other figure there meets its limit, and the tails at ss_cold_split, under 0.3 V before, are now 0.425, 0.371 and 0.411 V.
+Three planted faults, each a patch that the sign-off applies to a copy, were caught in the CI run: the loop filter's frequency register without its saturation, so that it wraps (`logic_failures`, 1 failure), the data interpolator's two sign lines crossed in `clock_pair` (`interpolator_monotonic_tt`, smallest step -0.997 UI), and the edge interpolator's quadrature inputs with one sign lost in `clock_pair` (`jitter_tolerance_tt`, 0 UIpp, through the model bench). The drawn block has a fault of its own, DAC cell 5 drawn at its neighbour's width in the layout script, which LVS of `signoff/phase_interpolator.toml` caught.
 
-The pictures come from the CI run at tt: the eye at the sampler input folded against the bits sent (bench lane, first deck, schematic), and the model's eye with its bathtub, its tolerance and transfer curves and a training trace at 100 ppm (bench model, model on that corner's block figures).
+Each block's shortest testbench also ran at seven crossed corners outside CI (`make crossed`, `doc/notes/crossed_corners.md`). Two misses there stand in `signoff/pending`: `demux_1to8` puts 1.383 V on one sg13_lv device with slow cold MOS and a 1.26 V rail, and the sampler's stress deck finds no operating point for some of its level cases at the four crossings with fast npn13G2 at 125 C. Every other figure there meets its limit, and the tails at ss_cold_split, under 0.3 V before, are now 0.425, 0.371 and 0.411 V. Those runs used the interpolator's schematic.
+
+The pictures come from the CI run at tt: the eye at the sampler input folded against the bits sent (bench lane, first deck, extracted), and the model's eye with its bathtub, its tolerance and transfer curves and a training trace at 100 ppm (bench model, model on that corner's block figures).
 
 ![Eye at the sampler input, tt](doc/img/eye_tt.png)
 ![Model eye and bathtub, tt](doc/img/model_eye_tt.png)
@@ -119,7 +124,7 @@ The pictures come from the CI run at tt: the eye at the sampler input folded aga
 
 ### The drawn interpolator
 
-`layout/phase_interpolator.py` draws one `phase_interpolator` with its clock buffer from the kit's npn13G2 cell and PCells, and `make layout` writes its GDS, which is built in CI and never committed. The block measures 244.0 x 162.9 um (39,748 um^2) and carries 1,703 fF of extracted wiring. The floorplan, the current density of its rails and its extracted loads are in `doc/notes/phase_interpolator.md`. `signoff/phase_interpolator.toml` checks the drawn block alone against its schematic less the wire estimates. In a clean-clone run of `.ci/run` on commit c849762 it ended in SIGNOFF PASS: no DRC violation in the kit's deck, LVS matched 318 devices and 44 ports, the layout fault was caught, and the code sweep of the extracted block alone, under the two samplers and the divider that the data interpolator clocks in the lane (`bench/interpolator_alone.sp`), gave:
+`layout/phase_interpolator.py` draws one `phase_interpolator` with its clock buffer from the kit's npn13G2 cell and PCells, and `make layout` writes its GDS, which is built in CI and never committed. The block measures 244.0 x 162.9 um (39,748 um^2) and carries 1,703 fF of extracted wiring. The floorplan, the current density of its rails and its extracted loads are in `doc/notes/phase_interpolator.md`. In `signoff/baltrack.toml` the cell has its layout, so every bench that holds it simulates its extraction, and its schematic carries no wire estimates of its own. `signoff/phase_interpolator.toml` checks the drawn block alone, and in the CI run it ended in SIGNOFF PASS: no DRC violation in the kit's deck, LVS matched 318 devices and 44 ports, the layout fault was caught, and the code sweep of the extracted block alone, under the two samplers and the divider that the data interpolator clocks in the lane (`bench/interpolator_alone.sp`), gave:
 
 | figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
 |---|---|---|---|---|---|---|
@@ -129,8 +134,6 @@ The pictures come from the CI run at tt: the eye at the sampler input folded aga
 | settling after a code step (UI) | extracted | 9.4 | 9.2 | 10.2 | 8.7 |  |
 
 ![Layout of the phase interpolator](doc/img/phase_interpolator_layout.png)
-
-The lane's benches above still simulate the interpolator's schematic with its wire estimates. In the same run of c849762 every bench that holds the interpolator simulated its extraction instead, in both places of `clock_pair`. The lane carried PRBS7 with 0 errors in 192 data bits at tt, ss_hot and ff_cold (eye 0.925, 0.914 and 0.928 UI), but at ss_cold the sampler deck passed a data level of -0.17 mV and its measurement refused that sensitivity, so the sampler, lane and model benches gave no figures there. The lane's largest sg13_lv voltage read 1.323 V at ff_cold against 1.32 V, random jitter 0.314 ps at ss_hot against 0.3 ps, the data-to-edge spacing 0.148 UI at three sigma, and the sign-off rows took 107 minutes, the whole run 123.3 minutes, over the 120-minute limit of CI. The interpolator rows met their limits at every corner (64 steps per UI, smallest step 0.0032 UI, INL 0.025 UI), and so did ripple (0.0051 UIpp at most) and the model's tolerance (0.572 UIpp or more at the three corners that ran, model). The switch therefore waits, as `phase_interpolator_in_lane` in `signoff/pending` says.
 
 The logic's OpenROAD flow is not built yet, so its rows stand in `signoff/pending`.
 
@@ -151,7 +154,7 @@ The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
 
 | folder | contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per block, and the parents `limiter`, `clock_pair` (both interpolators with the samplers and dividers they clock), `demux_1to4` and `lane` |
+| `spice/` | one hand-written subcircuit per block, and the parents `limiter`, `clock_pair` (two `clock_path`, each an interpolator with the samplers and the divider it clocks), `demux_1to4` and `lane` |
 | `bench/` | the lane, model and block benches (`lane.py`, with the block decks and `post.py`, which reads their figures), the demux bench, the channel ladder and its parameters, loads that stand for blocks outside the lane, and each block's own testbenches in `bench/blocks/` |
 | `layout/` | the layout script of the phase interpolator (KLayout) |
 | `baltrack/` | Python: channel model, measurements, raw-file and netlist readers |

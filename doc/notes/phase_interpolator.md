@@ -199,7 +199,7 @@ The lane and model benches run the interpolator and ripple decks in their own ru
 
 ### Figures of the sign-off benches
 
-These figures were taken before the core was AC coupled to the buffer. The section above gives the present design.
+These figures were taken before the core was AC coupled to the buffer and before the block was drawn. The section above gives the present design, and the README gives its figures on the extracted block from the CI run it names.
 
 All figures come from the schematic, run by ngspice from `signoff sim` or from the same deck text in a scratch folder with the corner's model header (named below). CPU times are user seconds of one ngspice process on this machine while seven other simulations ran.
 

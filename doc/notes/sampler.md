@@ -47,19 +47,19 @@ The noise bench and its method are described in the "Random jitter" section of `
 
 ## Sign-off figures
 
-Every figure below comes from the schematic (kit models and the estimated wire loads), bench `sampler` of the CI run named in the README, with the sampler clocked by the real interpolator in `clock_pair` through its coupling capacitors.
+Every figure below comes from bench `sampler` of the CI run named in the README, with the sampler and every block on its schematic and both interpolators in `clock_pair` from the drawn block's extraction, the sampler clocked by the data interpolator through its coupling capacitors.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
-| window (setup + hold), ps | 0.54 | 2.10 | 0.95 | 0.61 | sampler |
-| setup, ps | 5.97 | 8.88 | 7.22 | 5.14 | sampler |
-| hold, ps | -5.44 | -6.78 | -6.28 | -4.53 | sampler |
-| aperture (lead on the clock crossing), ps | 5.70 | 7.83 | 6.75 | 4.83 | sampler |
-| sensitivity, mV differential | 0.89 | 2.26 | 0.32 | 2.02 | sampler |
-| clock-to-q, ps | 7.38 | 9.90 | 8.45 | 5.50 | sampler |
-| clock slew at the pins, code 0, mV/ps | 25.3 | 16.8 | 22.1 | 36.4 | sampler |
+| window (setup + hold), ps | 0.70 | 2.12 | 1.03 | 0.46 | sampler |
+| setup, ps | 6.19 | 8.92 | 7.32 | 5.11 | sampler |
+| hold, ps | -5.49 | -6.80 | -6.29 | -4.65 | sampler |
+| aperture (lead on the clock crossing), ps | 5.84 | 7.86 | 6.81 | 4.88 | sampler |
+| sensitivity, mV differential step of the sources | 3.00 | 3.83 | 2.58 | 1.73 | sampler |
+| clock-to-q, ps | 7.39 | 9.91 | 8.46 | 5.46 | sampler |
+| clock slew at the pins, code 0, mV/ps | 22.9 | 14.9 | 20.9 | 32.4 | sampler |
 
-The window is the distance between the last clean setup offset and the first clean hold offset, so it is an upper bound within two steps (0.84 ps) of the true value. Every corner meets the 20 ps row by far. The split master had moved the aperture from about 1.3 to 5.1 ps at tt, the same for all four samplers. With the clock coupled through capacitors and the real clock pair in the bench, the aperture at tt is 5.70 ps and the sensitivity 0.89 mV, against 5.13 ps and 0.56 mV before (runs of `bench/sampler.sp` with the sign-off command on a copy of the tree).
+The window is the distance between the last clean setup offset and the first clean hold offset, so it is an upper bound within two steps (0.84 ps) of the true value. Every corner meets the 20 ps row by far. The split master had moved the aperture from about 1.3 to 5.1 ps at tt, the same for all four samplers. With the clock coupled through capacitors and the real clock pair in the bench, the aperture at tt was 5.70 ps and the sensitivity, then read at the pins, 0.89 mV, against 5.13 ps and 0.56 mV before (runs of `bench/sampler.sp` with the sign-off command on a copy of the tree, schematic interpolators). The deck now runs at a 3 ps step cap, which moves the window by up to two steps of its sweeps (`doc/design_notes.md`).
 
 The offset bench ran ten samples at tt (the sign-off command sets the seed of each sample) in `build/signoff/baltrack.sim.sampler_offset/spec/sampler_offset/tt_sample_1` to `tt_sample_10`, with the coupled clock. The offsets were -2.80, -0.09, 2.81, -2.73, 1.41, 3.21, -6.55, 2.06, -0.88 and 1.44 mV for samples 1 to 10. Their mean is -0.2 mV and their sigma 3.1 mV, so the row's worse end, mean less three sigma, is -9.4 mV against 10 mV. With the clock on the bases directly the same bench gave -0.8, 0.8, -1.4, 2.7, -2.4, -0.6, 5.1, -0.2, 3.7 and -1.7 mV, a sigma of 2.5 mV and 8.1 mV for the row. A sigma from ten samples is itself uncertain by about a quarter, and the six new instances may also change which spreads each sample draws for the others. We have not separated the two. The margin to the row is now 0.6 mV.
 
