@@ -51,7 +51,7 @@ Both sides of the agreement row leave the kit's self-heating out: the lane deck 
 
 The lane's largest sg13_lv voltage, 1.307 V at ff_cold, is on `xlane.xwcd.xmkpp` of the word clock driver. With the extracted interpolators it had been 1.323 V on the inverter of DAC cell 31, whose c_b node the trained code kicked below ground when it arrived as a 10 ps edge. The code lines from the logic now carry their 200 um of wire (40 fF each) in the lane bench. The damper on the die's 1.2 V rail (3.8 ohm of rppd in series with 800 pF of sg13_lv MOS capacitance, sized from the package's 0.5 ohm and 1 nH) holds the rail's ringing. The capture margin is the smallest setup or hold time of the sixteen lines at the word clock, over both decks.
 
-The CI run took 55.8 minutes on eight cores (407 CPU minutes) and ended in SIGNOFF OPEN, exit 0, with all three planted faults caught. The sign-off rows took 50.5 minutes and the faults 5.3, and the 512 tests ran beside them. That is still more than the 45 minutes it should take, and the lane bench at ss_cold took 25.2 minutes against 25, so `ci_wall_time` stays in `signoff/pending`. The run was 90.2 minutes with the interpolator's schematic (c5c775d) and 123.3 with its extraction before the changes below (c849762). Every batch ngspice run of `bench/lane.py` now holds one of eight slots, a lock file that all benches share, because at four runs a core the spacing deck took 16% more CPU than at one. The ripple decks simulate one clock path in place of the whole clock pair, and the sampler deck runs at a 3 ps step cap. What each bench cost:
+The CI run took 55.8 minutes on eight cores (407 CPU minutes) and ended in SIGNOFF OPEN, exit 0, with all three planted faults caught. The sign-off rows took 50.5 minutes and the faults 5.3, and the 512 tests ran beside them. A second clean-clone run, of b106535, which differs only in the eye picture's title and the documents, printed every figure the same and took 41.5 minutes (297 CPU minutes, sign-off rows 36.3 minutes, faults 5.2), with each bench's CPU about 30% lower and its lane benches at 10.7 to 16.6 minutes, so the machine ran at different speeds in the two runs. The 45 minutes that CI should take were met in the second run and missed in the first, and the lane bench at ss_cold took 25.2 minutes against 25 in the first, so `ci_wall_time` stays in `signoff/pending`. The run was 90.2 minutes with the interpolator's schematic (c5c775d) and 123.3 with its extraction before the changes below (c849762). Every batch ngspice run of `bench/lane.py` now holds one of eight slots, a lock file that all benches share, because at four runs a core the spacing deck took 16% more CPU than at one. The ripple decks simulate one clock path in place of the whole clock pair, and the sampler deck runs at a 3 ps step cap. What each bench cost:
 
 | bench | runs | wall minutes of each run, tt / ss_hot / ss_cold / ff_cold (or by sample) | CPU minutes of each run | CPU minutes in all |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ Levels in the tt lane of the CI run, read from the waveforms of both decks after
 | demux_1to4 output (`d0q0`) | ±379 to ±380 mV | 2.22 to 2.33 V |
 | CMOS lines and `word_clk` | -0.03 to 1.23 V, and -0.03 to 1.25 V | |
 
-The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.20 V. The bench's own compare found 0 errors in 192 data and 88 edge bits.
+The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.20 V. The bench's own compare found 0 errors in 192 data and 88 edge bits. Decoded on their own at mid-bit from 10 ns, the eight data lines of both decks carried the PRBS7 sent, each line every eighth bit, at eight consecutive offsets, in all 80 bits a deck. The edge lines were not checked that way.
 
 Block benches and the model, from the CI run:
 
@@ -114,7 +114,7 @@ Three planted faults, each a patch that the sign-off applies to a copy, were cau
 
 Each block's shortest testbench also ran at seven crossed corners outside CI (`make crossed`, `doc/notes/crossed_corners.md`). Two misses there stand in `signoff/pending`: `demux_1to8` puts 1.383 V on one sg13_lv device with slow cold MOS and a 1.26 V rail, and the sampler's stress deck finds no operating point for some of its level cases at the four crossings with fast npn13G2 at 125 C. Every other figure there meets its limit, and the tails at ss_cold_split, under 0.3 V before, are now 0.425, 0.371 and 0.411 V. Those runs used the interpolator's schematic.
 
-The pictures come from the CI run at tt: the eye at the sampler input folded against the bits sent (bench lane, first deck, extracted), and the model's eye with its bathtub, its tolerance and transfer curves and a training trace at 100 ppm (bench model, model on that corner's block figures).
+The pictures come from the CI run at tt (the eye from the second run, whose title is on two lines): the eye at the sampler input folded against the bits sent (bench lane, first deck, extracted), and the model's eye with its bathtub, its tolerance and transfer curves and a training trace at 100 ppm (bench model, model on that corner's block figures).
 
 ![Eye at the sampler input, tt](doc/img/eye_tt.png)
 ![Model eye and bathtub, tt](doc/img/model_eye_tt.png)
