@@ -233,3 +233,5 @@ The drawn `phase_interpolator` (`layout/phase_interpolator.py`) met each of thes
 **The extracted lane in CI.** With the sampler deck's level taken from its sources, the code lines' wire in the lane, the ripple decks on one clock path, the sampler deck at 3 ps and the ngspice slots, the clean-clone CI run of a58db14 ran every bench that holds the interpolator on its extraction and took 55.8 minutes on eight cores (407 CPU minutes), against 123.3 minutes for c849762. The lane carried PRBS7 with 0 errors in 192, 192, 176 and 192 data bits at tt, ss_hot, ss_cold and ff_cold. The per-bench CPU fell by more than the changes to the decks account for: the sampler deck took 4.5 to 5.8 CPU minutes a corner against 6.9 to 9.2 in the run of c5c775d on the schematic, and the lane 20 to 32 against 26 to 40, so most of the gain came from running at most eight batch runs at once. Random jitter at ss_hot (0.314 ps) and the data-to-edge spacing (0.130 UI) stay unmet in `signoff/pending`, and the run is still over its 45 minutes (`ci_wall_time`).
 
 **Two CI runs of the same benches took 55.8 and 41.5 minutes.** The clean-clone run of b106535, which differs from a58db14 only in the eye picture's title and the documents, printed every figure of every bench the same as the run of a58db14, but took 41.5 minutes and 297 CPU minutes against 55.8 and 407. Every bench's own CPU was about 30% lower (the sampler deck 2.8 to 3.6 CPU minutes a corner against 4.5 to 5.8), so the machine itself ran at different speeds. The CPU figures in the README and in `signoff/pending` therefore carry that much spread, and a change to the benches' cost is judged on runs made one after the other on a quiet machine.
+
+**The eye picture's title and `make eye`.** With the source named in full, the lane bench's eye picture cut its one-line title off at the right edge, so the eye width and threshold now go on a second line. `make eye` called `bench/eye_plot.py` without the bit start and sensitivity that it requires, so it could only fail. It now copies the picture that the lane bench draws itself.
