@@ -4,7 +4,7 @@
 import argparse
 import concurrent.futures
 import contextlib
-import fcntl
+import io
 import importlib
 import json
 import math
@@ -14,7 +14,7 @@ import resource
 import shutil
 import subprocess
 import sys
-import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -24,6 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from baltrack import bitmap, measure, netlist, raw  # noqa: E402
+from baltrack import slots  # noqa: E402
+from baltrack.slots import Slot, SlotError, slot  # noqa: E402
 from baltrack.prbs import prbs7  # noqa: E402
 
 BIT_RATE = 9.953e9
@@ -180,37 +182,9 @@ def without_self_heating(text):
 
 # ngspice
 
-# The sign-off runs eight benches at once, and most of them run several decks at
-# once, so a run had four to six ngspice processes a core. At four a core the
-# spacing deck took 16% more CPU than at one. Every batch run therefore holds one
-# of as many slots as there are cores, a lock file shared by all benches. The lane
-# decks take none, because they pause for the training.
-SLOTS = os.cpu_count() or 8
-SLOT_FOLDER = "baltrack-ngspice-slots"
-
-
-@contextlib.contextmanager
-def slot(count=SLOTS, wait_s=1.0):
-    """Holds one of count lock files in $BALTRACK_SLOTS (default: a folder in the temporary folder)."""
-    if count < 1:
-        raise BenchError(f"{count} ngspice slots, at least one is needed")
-    folder = Path(os.environ.get("BALTRACK_SLOTS") or Path(tempfile.gettempdir()) / SLOT_FOLDER)
-    folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(count):
-            handle = open(folder / f"slot{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(wait_s)
+# Every ngspice run holds one of the slots of baltrack.slots (as many as cores), and so
+# do the logic's training and the model run: the block runs, the lane decks while they
+# simulate, and the decks that the sign-off's deck benches name (bench deck below).
 
 
 def ngspice(folder, deck_name, log_name):
@@ -236,34 +210,65 @@ def check_log(log, returncode):
     return output
 
 
+def read_deck(deck_path):
+    """The lines of a deck of the project, which must start with a title line."""
+    deck_path = ROOT / deck_path
+    if not deck_path.is_file():
+        raise BenchError(f"missing deck {deck_path}")
+    lines = deck_path.read_text().splitlines()
+    if not lines or not lines[0].strip():
+        raise BenchError(f"{deck_path.name} has no title line")
+    return deck_path, lines
+
+
+def run_name(deck_path, part=None, stride=1):
+    """The run folder's name of a block deck, run whole, in a part or with a stride."""
+    name = Path(deck_path).stem
+    if part is not None:
+        name += f"_part{part}"
+    if stride != 1:
+        name += f"_stride{stride}"
+    return name
+
+
 def run_deck(corner, deck_path, part=None, stride=1):
     """A block deck at the corner in its own run folder: its title line, the corner's header and cells, then the rest.
 
     A deck on KLU that finds no operating point runs once more on the default solver, and
     a deck that stops in "timestep too small" once more at a finer step cap.
     """
-    deck_path = ROOT / deck_path
-    if not deck_path.is_file():
-        raise BenchError(f"missing block deck {deck_path}")
-    lines = deck_path.read_text().splitlines()
-    if not lines or not lines[0].strip():
-        raise BenchError(f"{deck_path.name} has no title line")
-    name = deck_path.stem
+    deck_path, lines = read_deck(deck_path)
+    name = run_name(deck_path, part, stride)
     if part is not None:
         if lines.count(PART) != 1:
             raise BenchError(f"{deck_path.name} has no line {PART!r} to run it in parts")
         lines[lines.index(PART)] = f".param part={part}"
-        name += f"_part{part}"
     if stride != 1:
         if lines.count(STRIDE) != 1:
             raise BenchError(f"{deck_path.name} has no line {STRIDE!r} to run it with a stride")
         lines[lines.index(STRIDE)] = f".param stride={stride}"
-        name += f"_stride{stride}"
     text = "\n".join([lines[0], f".include {corner.header}", f".include {corner.cells}", *lines[1:]]) + "\n"
     folder = corner.run_folder(name)
+    return run_text(folder, deck_path.stem, text, name)
+
+
+def run_bench_deck(corner, deck_path):
+    """A deck bench's deck as run.sp in the bench's own run folder, as the sign-off lays out a deck's run.
+
+    The cells are included by their name in that folder (cells.spice), so a check that
+    reads the simulated netlist from run.sp finds them; the corner's header keeps its path.
+    """
+    deck_path, lines = read_deck(deck_path)
+    folder = corner.run_folder(".")
+    cells = os.path.relpath(corner.cells, folder)
+    text = "\n".join([lines[0], f".include {corner.header}", f".include {cells}", *lines[1:]]) + "\n"
+    return run_text(folder, "run", text, deck_path.stem)
+
+
+def run_text(folder, stem, text, name):
+    """The deck text as stem.sp in folder, run with the fallbacks of run_deck; returns the folder."""
     for old in folder.glob("*.raw"):
         old.unlink()
-    stem = deck_path.stem
     (folder / f"{stem}.sp").write_text(text)
     try:
         ngspice(folder, f"{stem}.sp", f"{stem}.log")
@@ -721,6 +726,23 @@ def measure_blocks(corner, bench, paused=()):
     return results
 
 
+def model_problem(path):
+    """Why the model has no sampling instants on the parameter file's block figures, or None.
+
+    An interpolator whose phase does not turn once through the clock period over the
+    128 codes (a sign line crossed, say) leaves the plant no instant to sample at. That
+    is a measured result of the blocks, which their own rows carry, and not a failure of
+    the bench; the model's rows then have no figure, and fail for it.
+    """
+    from model import params as model_params
+    from model import plant
+    try:
+        plant.sampler_phases(model_params.load(path))
+    except plant.PlantError as error:
+        return f"the measured blocks give the model no sampling instants: {error}"
+    return None
+
+
 def write_parameters(corner, results):
     params = parameters(corner, results, results["front"])
     path = corner.folder / "model_params.json"
@@ -737,7 +759,7 @@ def train(corner, path, script=None):
     folder = corner.folder / "train"
     folder.mkdir(exist_ok=True)
     log = folder / "train.log"
-    with log.open("w") as handle:
+    with slot(), log.open("w") as handle:
         result = subprocess.run([sys.executable, str(script), str(path), "--out", str(folder)], cwd=ROOT,
                                 stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
@@ -772,7 +794,14 @@ def lane(corner, code, count=LANE_BITS, step=STEP):
 
 class PausedLane:
     """The lane deck in ngspice's pipe mode: it powers up at code 0 while the blocks are
-    measured, stops at PAUSE, and goes on at the trained code once it is known."""
+    measured, stops at PAUSE, and goes on at the trained code once it is known.
+
+    It holds an ngspice slot while it simulates. A watcher frees the slot as soon as
+    the deck pauses or ends, because the block runs that the training waits for need
+    slots too, and the deck takes a slot again before it resumes.
+    """
+
+    POLL_S = 2.0
 
     def __init__(self, corner, bits, name="lane", step=STEP):
         self.corner = corner
@@ -784,6 +813,8 @@ class PausedLane:
         self.text += code_sources(corner, 0) + lane_instance(corner) + "\n.option interp klu\n.end\n"
         (self.folder / "lane.sp").write_text(self.text)
         self.log = self.folder / "lane.log"
+        self.slot = Slot()
+        self.watcher = None
         self.start(step)
 
     def start(self, step):
@@ -793,10 +824,19 @@ class PausedLane:
             rawfile.unlink()
         environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
         environment.pop("SPICE_USERINIT_DIR", None)
+        self.slot.acquire()
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=environment, text=True,
                                         stdin=subprocess.PIPE, stdout=self.log.open("w"), stderr=subprocess.STDOUT)
         self.send("set noaskquit", "set filetype=binary", "source lane.sp",
                   f"stop when time gt {PAUSE:.6e}", f"tran {step:.3e} {self.stop:.6e} uic")
+        self.watcher = threading.Thread(target=self.free_at_pause, daemon=True)
+        self.watcher.start()
+
+    def free_at_pause(self):
+        """Frees the slot once the deck no longer simulates: paused, failed or ended."""
+        while self.state()[0] == "running":
+            time.sleep(self.POLL_S)
+        self.slot.release()
 
     def send(self, *lines):
         self.process.stdin.write("".join(line + "\n" for line in lines))
@@ -833,14 +873,16 @@ class PausedLane:
             self.rescue()
             if self.state()[0] == "paused":
                 break
-            time.sleep(2)
+            time.sleep(self.POLL_S)
+        self.watcher.join()
         sign_i, sign_q, cells = phase_lines(code)
         levels = [("phase_sign_i", sign_i), ("phase_sign_q", sign_q)]
         levels += [(f"phase_cell{j}", bit) for j, bit in enumerate(cells)]
-        self.send("delete all", *[f"alter vctl_{net} = {self.corner.vdd if bit else 0}" for net, bit in levels],
-                  "resume", "write lane.raw", "quit")
-        self.process.stdin.close()
-        _, status, usage = os.wait4(self.process.pid, 0)
+        with self.slot:
+            self.send("delete all", *[f"alter vctl_{net} = {self.corner.vdd if bit else 0}" for net, bit in levels],
+                      "resume", "write lane.raw", "quit")
+            self.process.stdin.close()
+            _, status, usage = os.wait4(self.process.pid, 0)
         self.process.returncode = os.waitstatus_to_exitcode(status)
         check_log(self.log, self.process.returncode)
         rawfile = self.folder / "lane.raw"
@@ -855,6 +897,9 @@ class PausedLane:
         if self.process.poll() is None:
             self.process.kill()
             self.process.wait()
+        if self.watcher is not None:
+            self.watcher.join()
+        self.slot.release()
 
 
 def compare(corner, bits, stop, data, positions):
@@ -987,11 +1032,15 @@ STARTED = time.monotonic()
 
 
 def print_bench_time():
-    """Wall and CPU seconds of the bench so far, its ngspice, Icarus and model runs included."""
+    """Wall and CPU seconds of the bench so far, its ngspice, Icarus and model runs included.
+
+    The slot wait adds the waits of every thread, so with runs in parallel it may exceed the wall time.
+    """
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print_figure("bench_wall_s", time.monotonic() - STARTED)
     print_figure("bench_cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+    print_figure("bench_slot_wait_s", slots.waited_s())
 
 
 def run_stress(corner):
@@ -1152,18 +1201,11 @@ def eye_picture(corner, data, bits, sensitivity, eye):
 def run_model(path, folder):
     """Every figure of the model on the parameter file, from python3 -m model."""
     log = folder / "model.log"
-    with log.open("w") as handle:
+    with slot(), log.open("w") as handle:
         result = subprocess.run([sys.executable, "-m", "model", str(path), "--out", str(folder)], cwd=ROOT,
                                 stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
-    figures = {}
-    for line in output.splitlines():
-        if line.startswith("#") or not line.strip():
-            continue
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
-            raise BenchError(f"unparsed line in the model's output: {line!r} (see {log})")
-        figures[match.group(1)] = float(match.group(2))
+    figures = read_figures(output, f"the model's output (see {log})", echo=False)
     wanted = ("jtol_10mhz_uipp", "jtran_bw_khz", "jtran_peak_db", "eye_width_ui")
     missing = [name for name in wanted if name not in figures]
     if result.returncode != 0 or missing:
@@ -1172,39 +1214,111 @@ def run_model(path, folder):
     return figures
 
 
-def run_block_bench(corner, name):
-    """A block bench's figures, from its own run of the block deck."""
+# The block rows' figures come from the model bench's own block runs, read by the
+# measurements of bench/post.py; the ripple figures carry the prefix ripple_.
+BLOCK_FIGURES = ("sampler", "interpolator", "ripple", "noise")
+
+
+def block_folders(corner, key):
+    """The run folders of the bench's block run of a BLOCKS deck, whole, in every part."""
+    deck, _, _, parts = BLOCKS[key]
+    folders = [corner.folder / run_name(deck, part) for part in (range(parts) if parts > 1 else [None])]
+    missing = [str(folder) for folder in folders if not folder.is_dir()]
+    if missing:
+        raise BenchError(f"no block run of {key} in {', '.join(missing)}")
+    return folders
+
+
+def block_figures(corner, keys=BLOCK_FIGURES):
+    """Every figure of the block runs named, from their run folders; notes go to the log at once."""
     sys.path.insert(0, str(ROOT / "bench"))
     import post
-    deck, _, _, parts = BLOCKS[name]
-    folders = run_parts(corner, deck, parts)
-    say("figures of " + ", ".join(str(folder) for folder in folders))
-    try:
-        post.BENCHES[name](folders)
-    except post.ERRORS as error:
-        raise BenchError(f"{name}: {error}") from error
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        for key in keys:
+            try:
+                post.BLOCK_FIGURES[key](block_folders(corner, key))
+            except post.ERRORS as error:
+                raise BenchError(f"{key}: {error}") from error
+    return read_figures(printed.getvalue(), "the block figures")
+
+
+def read_figures(text, what, echo=True):
+    """The "name = number" lines of text in order; a line that is neither that nor a "#" note fails.
+
+    With echo the notes go to the log as they come.
+    """
+    figures = {}
+    for line in text.splitlines():
+        if line.startswith("#") or not line.strip():
+            if echo and line.strip():
+                print(line, flush=True)
+            continue
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            raise BenchError(f"unparsed line in {what}: {line!r}")
+        if match.group(1) in figures:
+            raise BenchError(f"{what} give {match.group(1)} twice")
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"unparsed line in {what}: {line!r}") from None
+    return figures
+
+
+def run_bench_deck_and_post(corner, deck, post):
+    """A deck bench: its deck in a slot in the bench's run folder, then its post command there."""
+    folder = run_bench_deck(corner, deck)
+    if post:
+        environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+        result = subprocess.run(post, cwd=ROOT, env=environment, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
+        if result.returncode != 0:
+            raise BenchError(f"{' '.join(post)} failed with exit code {result.returncode}: "
+                             f"{result.stdout.strip()[-400:]}")
+        for line in result.stdout.splitlines():
+            if re.fullmatch(r"\w+ = \S+", line.strip()):
+                print(line.strip(), flush=True)
+            elif line.strip():
+                say(line.lstrip("# "))
     print_bench_time()
     return 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["lane", "model", "stress", "block"])
-    parser.add_argument("block", nargs="?", choices=sorted(BLOCKS))
+    parser.add_argument("bench", choices=["lane", "model", "stress", "deck"])
+    parser.add_argument("deck", nargs="?", help="with bench deck: the deck, from the project's root")
+    parser.add_argument("post", nargs=argparse.REMAINDER,
+                        help="with bench deck: the command that reads the run folder ($SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
     bench = arguments.bench
-    if (bench == "block") != (arguments.block is not None):
-        parser.error("a block is named with bench block, and only then")
+    if (bench == "deck") != (arguments.deck is not None):
+        parser.error("a deck is named with bench deck, and only then")
     corner = Corner()
     if bench == "stress":
         return run_stress(corner)
-    if bench == "block":
-        return run_block_bench(corner, arguments.block)
+    if bench == "deck":
+        return run_bench_deck_and_post(corner, arguments.deck, arguments.post)
 
     paused = lane_parts(corner) if bench == "lane" else []
     try:
         results = measure_blocks(corner, bench, paused)
+        blocks = {}
+        if bench == "model":
+            blocks = block_figures(corner)
+            say("block figures from the model bench's own block runs")
+            for name, value in blocks.items():
+                print_figure(name, value)
         path, _ = write_parameters(corner, results)
+        problem = model_problem(path)
+        if problem:
+            # The blocks' own rows carry what they measured; the lane needs a code.
+            if paused:
+                raise BenchError(f"the logic cannot be trained: {problem}")
+            say(f"{problem}; neither the logic nor the model runs, so the model's figures are not given")
+            print_bench_time()
+            return 0
         try:
             code = train(corner, path)
         except NoLock as error:
@@ -1212,21 +1326,25 @@ def main(argv=None):
             if paused:
                 raise
             say(f"{error}; the model's figures follow without a trained code")
-            return run_model_bench(corner, path, None)
+            return run_model_bench(corner, path, None, blocks)
         say(f"the logic trained on the model ends at code {code}, after {time.monotonic() - STARTED:.0f} s")
         copy_pictures(corner, corner.folder / "train")
         if paused:
             return run_lane(corner, results, path, code, paused)
-        return run_model_bench(corner, path, code)
+        return run_model_bench(corner, path, code, blocks)
     finally:
         for lane_part in paused:
             lane_part.abort()
 
 
-def run_model_bench(corner, path, code):
+def run_model_bench(corner, path, code, blocks=()):
+    """The model's figures on the parameter file; none may share a name with a block figure printed before."""
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
     figures = run_model(path, folder)
+    twice = sorted(set(figures) & set(blocks))
+    if twice:
+        raise BenchError(f"the model and the block runs both give {', '.join(twice)}")
     copy_pictures(corner, folder)
     say(f"figures from the model on {path}")
     for name, value in figures.items():
@@ -1237,10 +1355,11 @@ def run_model_bench(corner, path, code):
     print_bench_time()
     return 0
 
+
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, raw.RawError, bitmap.BitMapError,
+    except (BenchError, SlotError, measure.MeasureError, raw.RawError, bitmap.BitMapError,
             netlist.NetlistError, OSError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the block benches, read from the folder where their deck ran."""
+"""Figures of the deck benches and of the model bench's block runs, read from the folders where their decks ran."""
 
 import json
 import os
@@ -54,6 +54,7 @@ def spacing_bench(folders):
 
 
 def ripple_bench(folders):
+    """The ripple figures, each named ripple_..., since the model bench prints them beside others."""
     parts = [raw.read(folder / "ripple.raw") for folder in folders]
     table = interpolator.ripple_table(parts, *interpolator.RIPPLE_WINDOW)
     for (rail, code), case in table.items():
@@ -61,10 +62,10 @@ def ripple_bench(folders):
              f"sampler output {case['output_pp_ui']:.4f} UIpp")
     worst = {rail: max(case["phase_pp_ui"] for (r, _), case in table.items() if r == rail)
              for rail in ("vcc", "vdd")}
-    figure("phase_pp_ui", worst["vcc"])
-    figure("phase_pp_vdd_ui", worst["vdd"])
-    figure("tone_vcc_mvpp", min(case["rail_mvpp"] for (r, _), case in table.items() if r == "vcc"))
-    figure("tone_vdd_mvpp", min(case["rail_mvpp"] for (r, _), case in table.items() if r == "vdd"))
+    figure("ripple_phase_pp_ui", worst["vcc"])
+    figure("ripple_phase_pp_vdd_ui", worst["vdd"])
+    figure("ripple_tone_vcc_mvpp", min(case["rail_mvpp"] for (r, _), case in table.items() if r == "vcc"))
+    figure("ripple_tone_vdd_mvpp", min(case["rail_mvpp"] for (r, _), case in table.items() if r == "vdd"))
 
 
 def sampler_bench(folders):
@@ -88,8 +89,12 @@ def one(folders):
     return folders[0]
 
 
-BENCHES = {"interpolator": interpolator_bench, "interpolator_alone": interpolator_alone_bench, "spacing": spacing_bench, "ripple": ripple_bench,
-           "sampler": sampler_bench, "sampler_offset": sampler_offset_bench, "noise": noise_bench}
+# The deck benches' figures, read from the run folder that the command names
+BENCHES = {"interpolator_alone": interpolator_alone_bench, "spacing": spacing_bench,
+           "sampler_offset": sampler_offset_bench}
+# The block rows' figures, which the model bench reads from its own block runs
+BLOCK_FIGURES = {"sampler": sampler_bench, "interpolator": interpolator_bench, "ripple": ripple_bench,
+                 "noise": noise_bench}
 ERRORS = (interpolator.PhaseError, noise.NoiseError, sampler.SamplerError, raw.RawError, OSError)
 
 

@@ -828,13 +828,16 @@ def test_slots_hand_out_distinct_locks_and_queue_the_rest(tmp_path, monkeypatch)
     monkeypatch.setenv("BALTRACK_SLOTS", str(tmp_path))
     with lane.slot(count=2, wait_s=0.01) as first, lane.slot(count=2, wait_s=0.01) as second:
         assert {first, second} == {0, 1}
+        waiting = lane.slot(count=2, wait_s=0.01)
         taken = []
-        waiter = threading.Thread(target=lambda: taken.append(lane.slot(count=2, wait_s=0.01).__enter__()))
+        waiter = threading.Thread(target=lambda: taken.append(waiting.acquire()))
         waiter.start()
         waiter.join(0.3)
         assert waiter.is_alive() and taken == []
+    # both slots are free again, and the waiter may take either
     waiter.join(2)
-    assert taken == [0]
+    assert not waiter.is_alive() and len(taken) == 1 and taken[0] in (0, 1)
+    waiting.release()
 
     # a slot held by another process counts as taken
     held = open(tmp_path / "slot0", "a")
@@ -846,8 +849,266 @@ def test_slots_hand_out_distinct_locks_and_queue_the_rest(tmp_path, monkeypatch)
         held.close()
 
 
+def test_a_slot_is_released_and_taken_again(tmp_path, monkeypatch):
+    monkeypatch.setenv("BALTRACK_SLOTS", str(tmp_path))
+    one = lane.Slot(count=1, wait_s=0.01)
+    assert one.acquire() == 0 and one.held
+    with pytest.raises(lane.SlotError, match="already held"):
+        one.acquire()
+    one.release()
+    assert not one.held
+    one.release()                       # releasing a free slot changes nothing
+    with lane.Slot(count=1, wait_s=0.01) as index:
+        assert index == 0
+    assert one.acquire() == 0
+    one.release()
+
+
+def test_slots_default_to_the_module_count_and_count_their_wait(tmp_path, monkeypatch):
+    import threading
+    from baltrack import slots
+    monkeypatch.setenv("BALTRACK_SLOTS", str(tmp_path))
+    monkeypatch.setattr(slots, "SLOTS", 1)
+    assert lane.Slot().count == 1
+    before = slots.waited_s()
+    first = lane.Slot(wait_s=0.01)
+    first.acquire()
+    threading.Timer(0.3, first.release).start()
+    with lane.Slot(wait_s=0.01):
+        assert slots.waited_s() - before >= 0.25
+
+
+def fake_pipe_ngspice(tmp_path, monkeypatch):
+    """A stand-in for ngspice -p: it pauses 0.3 s after the tran line and ends when its input closes."""
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text('#!/bin/sh\nwhile read line; do case "$line" in tran*) sleep 0.3; '
+                                  'echo "stop: condition met";; esac; done\n')
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{__import__('os').environ['PATH']}")
+
+
+def paused_part(tmp_path):
+    """A PausedLane on the stand-in, without the lane's deck."""
+    part = object.__new__(lane.PausedLane)
+    part.folder = tmp_path / "lane_part0"
+    part.folder.mkdir()
+    part.log = part.folder / "lane.log"
+    part.stop = 1e-9
+    part.slot = lane.Slot(count=1, wait_s=0.01)
+    part.watcher = None
+    part.POLL_S = 0.02
+    return part
+
+
+def test_the_paused_lane_frees_its_slot_at_the_pause(tmp_path, monkeypatch):
+    monkeypatch.setenv("BALTRACK_SLOTS", str(tmp_path / "slots"))
+    fake_pipe_ngspice(tmp_path, monkeypatch)
+    part = paused_part(tmp_path)
+    part.start(lane.STEP)
+    try:
+        import threading
+        assert part.slot.held and part.state()[0] == "running"
+        other = lane.Slot(count=1, wait_s=0.01)
+        taken = []
+        waiter = threading.Thread(target=lambda: taken.append(other.acquire()), daemon=True)
+        waiter.start()
+        waiter.join(0.1)
+        assert waiter.is_alive() and taken == []   # the deck simulates and holds the one slot
+        waiter.join(5)
+        assert taken == [0]                        # it paused and let the slot go
+        assert part.state()[0] == "paused" and not part.slot.held
+        other.release()
+    finally:
+        part.abort()
+    assert not part.slot.held
+
+
+def test_an_aborted_lane_frees_its_slot(tmp_path, monkeypatch):
+    monkeypatch.setenv("BALTRACK_SLOTS", str(tmp_path / "slots"))
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\nsleep 30\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{__import__('os').environ['PATH']}")
+    part = paused_part(tmp_path)
+    part.start(lane.STEP)
+    assert part.slot.held
+    part.abort()
+    assert not part.slot.held and part.process.poll() is not None
+    with lane.Slot(count=1, wait_s=0.01) as index:
+        assert index == 0
+
+
 def test_slots_need_at_least_one(tmp_path, monkeypatch):
     monkeypatch.setenv("BALTRACK_SLOTS", str(tmp_path))
-    with pytest.raises(lane.BenchError, match="slots"):
+    with pytest.raises(lane.SlotError, match="slots"):
         with lane.slot(count=0):
             pass
+
+
+# deck benches through the slots
+
+def test_a_deck_bench_runs_as_run_sp_in_its_own_folder(tmp_path, runs):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench deck\n.param x=1\n.end\n")
+    corner = own_corner(tmp_path)
+    corner.folder.mkdir()
+    corner.cells = corner.folder / "cells.spice"
+    corner.cells.write_text("* cells\n")
+    folder = lane.run_bench_deck(corner, deck)
+    assert folder == corner.folder and runs == [(folder, "run.sp")]
+    lines = (folder / "run.sp").read_text().splitlines()
+    # the cells by their name in the folder, so a check that reads run.sp finds them
+    assert lines == ["bench deck", f".include {corner.header}", ".include cells.spice", ".param x=1", ".end"]
+    with pytest.raises(lane.BenchError, match="missing"):
+        lane.run_bench_deck(corner, tmp_path / "none.sp")
+
+
+def test_a_deck_bench_prints_its_post_figures_and_its_time(tmp_path, runs, capsys):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench deck\n.end\n")
+    corner = own_corner(tmp_path)
+    post = [sys.executable, "-c", "import os; print('offset_mv = 1.5'); print('read', os.environ['SIGNOFF_DIR'])"]
+    assert lane.run_bench_deck_and_post(corner, deck, post) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "offset_mv = 1.5" in out
+    assert f"# read {corner.folder}" in out        # other lines are notes
+    assert any(line.startswith("bench_cpu_s = ") for line in out)
+
+
+def test_a_failing_post_fails_the_deck_bench(tmp_path, runs):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench deck\n.end\n")
+    post = [sys.executable, "-c", "import sys; print('no run'); sys.exit(2)"]
+    with pytest.raises(lane.BenchError, match="exit code 2"):
+        lane.run_bench_deck_and_post(own_corner(tmp_path), deck, post)
+
+
+def test_the_deck_bench_needs_its_deck():
+    with pytest.raises(SystemExit):
+        lane.main(["deck"])
+    with pytest.raises(SystemExit):
+        lane.main(["model", "bench/demux.sp"])
+
+
+# the block rows on the model bench
+
+def block_corner(tmp_path, keys=lane.BLOCK_FIGURES):
+    """A corner whose folder holds the run folders of the model bench's block runs."""
+    corner = SimpleNamespace(folder=tmp_path)
+    for key in keys:
+        deck, _, _, parts = lane.BLOCKS[key]
+        for part in (range(parts) if parts > 1 else [None]):
+            (tmp_path / lane.run_name(deck, part)).mkdir()
+    return corner
+
+
+def fake_block_figures(monkeypatch, printed):
+    """post.BLOCK_FIGURES stood in by printers of the given lines; returns the folders each was given."""
+    import post
+    given = {}
+
+    def printer(key):
+        def run(folders):
+            given[key] = folders
+            print(printed[key])
+        return run
+
+    monkeypatch.setattr(post, "BLOCK_FIGURES", {key: printer(key) for key in printed})
+    return given
+
+
+def test_block_figures_read_every_part_of_each_block_run(tmp_path, monkeypatch, capsys):
+    printed = {"sampler": "window_ps = 0.7", "interpolator": "# a note\nmin_step_ui = 0.01",
+               "ripple": "ripple_phase_pp_ui = 0.0019", "noise": "rj_rms_ps = 0.246"}
+    given = fake_block_figures(monkeypatch, printed)
+    figures = lane.block_figures(block_corner(tmp_path))
+    assert figures == {"window_ps": 0.7, "min_step_ui": 0.01, "ripple_phase_pp_ui": 0.0019, "rj_rms_ps": 0.246}
+    assert [f.name for f in given["interpolator"]] == ["interpolator_part0", "interpolator_part1"]
+    assert [f.name for f in given["ripple"]] == [f"ripple_part{k}" for k in range(4)]
+    assert [f.name for f in given["sampler"]] == ["sampler"] and [f.name for f in given["noise"]] == ["noise"]
+    assert "# a note" in capsys.readouterr().out
+
+
+def test_block_figures_fail_on_a_name_given_twice_or_a_garbled_line(tmp_path, monkeypatch):
+    corner = block_corner(tmp_path, ["sampler", "noise"])
+    fake_block_figures(monkeypatch, {"sampler": "window_ps = 0.7", "noise": "window_ps = 0.8"})
+    with pytest.raises(lane.BenchError, match="window_ps twice"):
+        lane.block_figures(corner, ["sampler", "noise"])
+    fake_block_figures(monkeypatch, {"sampler": "window_ps = 0.7", "noise": "rj_rms_ps is 0.2"})
+    with pytest.raises(lane.BenchError, match="unparsed"):
+        lane.block_figures(corner, ["sampler", "noise"])
+    fake_block_figures(monkeypatch, {"sampler": "window_ps = fast", "noise": "rj_rms_ps = 0.2"})
+    with pytest.raises(lane.BenchError, match="unparsed"):
+        lane.block_figures(corner, ["sampler", "noise"])
+
+
+def test_block_figures_fail_without_a_block_run(tmp_path, monkeypatch):
+    corner = block_corner(tmp_path, ["sampler"])
+    fake_block_figures(monkeypatch, {"sampler": "window_ps = 0.7", "noise": "rj_rms_ps = 0.2"})
+    with pytest.raises(lane.BenchError, match="no block run of noise"):
+        lane.block_figures(corner, ["sampler", "noise"])
+
+
+def test_a_failing_measurement_fails_the_block_figures(tmp_path):
+    # the real measurements, on run folders that hold no run
+    for key in ("sampler", "interpolator", "ripple", "noise"):
+        (tmp_path / key).mkdir()
+        with pytest.raises(lane.BenchError, match=key):
+            lane.block_figures(block_corner(tmp_path / key, [key]), [key])
+
+
+def test_the_model_may_not_give_a_block_figure_again(tmp_path, monkeypatch, capsys):
+    corner = SimpleNamespace(folder=tmp_path)
+    monkeypatch.setattr(lane, "run_model", lambda path, folder: {"jtol_10mhz_uipp": 0.42, "rj_rms_ps": 0.3})
+    with pytest.raises(lane.BenchError, match="rj_rms_ps"):
+        lane.run_model_bench(corner, tmp_path / "params.json", 105, {"rj_rms_ps": 0.246})
+    assert lane.run_model_bench(corner, tmp_path / "params.json", 105, {"window_ps": 0.7}) == 0
+    assert "jtol_10mhz_uipp = 0.42" in capsys.readouterr().out
+
+
+# a broken interpolator on the model bench
+
+def crossed_params(tmp_path):
+    """The hand-made tt parameter file with clk_d's quadrants taken out of order, as crossed sign lines give."""
+    params = json.loads((ROOT / "tests/cases/model_params_tt.json").read_text())
+    rise = params["interpolator"]["clk_d_rise_ui"]
+    params["interpolator"]["clk_d_rise_ui"] = rise[32:64] + rise[:32] + rise[96:] + rise[64:96]
+    path = tmp_path / "crossed.json"
+    path.write_text(json.dumps(params))
+    return path
+
+
+def test_the_model_problem_names_an_interpolator_that_does_not_turn_once(tmp_path):
+    assert lane.model_problem(ROOT / "tests/cases/model_params_tt.json") is None
+    assert "sampling instants" in lane.model_problem(crossed_params(tmp_path))
+
+
+def fake_model_bench(tmp_path, monkeypatch, problem):
+    corner = SimpleNamespace(folder=tmp_path, name="tt")
+    monkeypatch.setattr(lane, "Corner", lambda: corner)
+    monkeypatch.setattr(lane, "lane_parts", lambda corner: [SimpleNamespace(abort=lambda: None)])
+    monkeypatch.setattr(lane, "measure_blocks", lambda corner, bench, paused: {})
+    monkeypatch.setattr(lane, "block_figures", lambda corner: {"min_step_ui": -0.997})
+    monkeypatch.setattr(lane, "write_parameters", lambda corner, results: (tmp_path / "p.json", {}))
+    monkeypatch.setattr(lane, "model_problem", lambda path: problem)
+
+    def no_training(corner, path):
+        raise AssertionError("trained on a model with no sampling instants")
+
+    monkeypatch.setattr(lane, "train", no_training)
+
+
+def test_the_model_bench_gives_its_block_figures_where_the_model_cannot_run(tmp_path, monkeypatch, capsys):
+    fake_model_bench(tmp_path, monkeypatch, "the measured blocks give the model no sampling instants: x")
+    assert lane.main(["model"]) == 0
+    out = capsys.readouterr().out
+    assert "min_step_ui = -0.997" in out and "jtol_10mhz_uipp" not in out
+    assert "the model's figures are not given" in out
+
+
+def test_the_lane_bench_fails_where_the_model_cannot_run(tmp_path, monkeypatch):
+    fake_model_bench(tmp_path, monkeypatch, "the measured blocks give the model no sampling instants: x")
+    with pytest.raises(lane.BenchError, match="cannot be trained"):
+        lane.main(["lane"])

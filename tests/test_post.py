@@ -47,8 +47,8 @@ def test_ripple_takes_the_worse_code_of_each_rail(monkeypatch, capsys, tmp_path,
     cases = {("vcc", vcc_worse): case(0.031, 20.0), ("vcc", vcc_better): case(0.012, 20.0),
              ("vdd", vdd_worse): case(0.0074, 10.0), ("vdd", vdd_better): case(0.0029, 10.0)}
     figures = run_ripple(monkeypatch, capsys, tmp_path, cases)
-    assert figures["phase_pp_ui"] == pytest.approx(0.031)
-    assert figures["phase_pp_vdd_ui"] == pytest.approx(0.0074)
+    assert figures["ripple_phase_pp_ui"] == pytest.approx(0.031)
+    assert figures["ripple_phase_pp_vdd_ui"] == pytest.approx(0.0074)
 
 
 @pytest.mark.parametrize("vcc_smaller, vdd_smaller", [(16, 0), (0, 16)])
@@ -57,8 +57,8 @@ def test_tone_is_the_smaller_of_each_rail(monkeypatch, capsys, tmp_path, vcc_sma
     cases = {("vcc", vcc_smaller): case(0.02, 18.5), ("vcc", vcc_larger): case(0.02, 41.0),
              ("vdd", vdd_smaller): case(0.005, 7.25), ("vdd", vdd_larger): case(0.005, 15.0)}
     figures = run_ripple(monkeypatch, capsys, tmp_path, cases)
-    assert figures["tone_vcc_mvpp"] == pytest.approx(18.5)
-    assert figures["tone_vdd_mvpp"] == pytest.approx(7.25)
+    assert figures["ripple_tone_vcc_mvpp"] == pytest.approx(18.5)
+    assert figures["ripple_tone_vdd_mvpp"] == pytest.approx(7.25)
 
 
 def test_a_rail_without_cases_fails(monkeypatch, capsys, tmp_path):

@@ -13,10 +13,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from icarus import ROOT, SOURCES, simulate  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+
+from baltrack.slots import slot  # noqa: E402
+
 DEFAULT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 
-# The cases run in parallel groups, each in its own Icarus process. Seconds a case
-# took at tt set the groups; a case not listed counts as 10 s.
+# The cases run in parallel groups, each in its own Icarus process, which holds one of
+# the simulation slots that every bench shares. Seconds a case took at tt set the
+# groups; a case not listed counts as 10 s.
 GROUPS = 4
 SECONDS = {"acquire_plus_100ppm": 86, "cal_fail_270ppm": 83, "acquire_minus_100ppm": 75,
            "acquire_0ppm": 73, "hold_mode": 15, "dead_input": 14, "retrain_after_loss_of_lock": 13}
@@ -42,7 +47,8 @@ def groups(names, count=GROUPS):
 
 
 def run_group(folder, environment, group):
-    return simulate("cdr_logic", "test_cdr_logic", SOURCES, folder, environment, testcase=group)
+    with slot():
+        return simulate("cdr_logic", "test_cdr_logic", SOURCES, folder, environment, testcase=group)
 
 
 def run_all(folder, environment, wanted):
@@ -84,8 +90,9 @@ def main():
     try:
         cases = run_all(folder, environment, options.case or case_names())
         if not options.case:
-            cases += simulate("phase_code", "test_phase_code", ["phase_code.sv"], folder,
-                              environment)
+            with slot():
+                cases += simulate("phase_code", "test_phase_code", ["phase_code.sv"], folder,
+                                  environment)
     except Exception as error:  # a build or simulator failure gives no figures
         print(f"error: {error}", file=sys.stderr)
         return 2
