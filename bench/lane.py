@@ -185,6 +185,10 @@ def without_self_heating(text):
 # Every ngspice run holds one of the slots of baltrack.slots (as many as cores), and so
 # do the logic's training and the model run: the block runs, the lane decks while they
 # simulate, and the decks that the sign-off's deck benches name (bench deck below).
+# The lane bench's runs wait first (main sets FIRST), because a lane bench is the
+# longest chain of runs, each waiting on the one before, while every other bench is
+# a set of runs side by side.
+FIRST = False
 
 
 def ngspice(folder, deck_name, log_name):
@@ -192,7 +196,7 @@ def ngspice(folder, deck_name, log_name):
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     environment.pop("SPICE_USERINIT_DIR", None)
     log = folder / log_name
-    with slot(), log.open("w") as handle:
+    with slot(first=FIRST), log.open("w") as handle:
         process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, env=environment,
                                    stdout=handle, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -759,7 +763,7 @@ def train(corner, path, script=None):
     folder = corner.folder / "train"
     folder.mkdir(exist_ok=True)
     log = folder / "train.log"
-    with slot(), log.open("w") as handle:
+    with slot(first=FIRST), log.open("w") as handle:
         result = subprocess.run([sys.executable, str(script), str(path), "--out", str(folder)], cwd=ROOT,
                                 stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
@@ -813,7 +817,7 @@ class PausedLane:
         self.text += code_sources(corner, 0) + lane_instance(corner) + "\n.option interp klu\n.end\n"
         (self.folder / "lane.sp").write_text(self.text)
         self.log = self.folder / "lane.log"
-        self.slot = Slot()
+        self.slot = Slot(first=FIRST)
         self.watcher = None
         self.start(step)
 
@@ -1295,6 +1299,8 @@ def main(argv=None):
     bench = arguments.bench
     if (bench == "deck") != (arguments.deck is not None):
         parser.error("a deck is named with bench deck, and only then")
+    global FIRST
+    FIRST = bench == "lane"
     corner = Corner()
     if bench == "stress":
         return run_stress(corner)

@@ -1112,3 +1112,65 @@ def test_the_lane_bench_fails_where_the_model_cannot_run(tmp_path, monkeypatch):
     fake_model_bench(tmp_path, monkeypatch, "the measured blocks give the model no sampling instants: x")
     with pytest.raises(lane.BenchError, match="cannot be trained"):
         lane.main(["lane"])
+
+
+def test_a_first_waiter_goes_before_the_others(tmp_path, monkeypatch):
+    import threading
+    import time
+    from baltrack import slots
+    monkeypatch.setenv("BALTRACK_SLOTS", str(tmp_path))
+    held = lane.Slot(count=1, wait_s=0.01)
+    held.acquire()
+    order = []
+    first = lane.Slot(count=1, wait_s=0.01, first=True)
+    other = lane.Slot(count=1, wait_s=0.01)
+
+    def wait(one, name):
+        one.acquire()
+        order.append(name)
+
+    quick = threading.Thread(target=wait, args=(first, "first"), daemon=True)
+    quick.start()
+    for _ in range(200):
+        if slots.first_waiting(tmp_path):
+            break
+        time.sleep(0.01)
+    assert slots.first_waiting(tmp_path)
+    later = threading.Thread(target=wait, args=(other, "other"), daemon=True)
+    later.start()
+    time.sleep(0.1)
+    held.release()
+    quick.join(5)
+    time.sleep(0.1)
+    assert order == ["first"] and later.is_alive()   # the other waits while the first holds the slot
+    assert not slots.first_waiting(tmp_path)
+    first.release()
+    later.join(5)
+    assert order == ["first", "other"]
+    other.release()
+
+
+def test_a_marker_left_by_an_ended_waiter_holds_no_one_back(tmp_path, monkeypatch):
+    from baltrack import slots
+    monkeypatch.setenv("BALTRACK_SLOTS", str(tmp_path))
+    (tmp_path / "first").mkdir()
+    stale = tmp_path / "first" / "waiter-1-2-3"
+    stale.write_text("")
+    assert not slots.first_waiting(tmp_path) and not stale.exists()
+    with lane.Slot(count=1, wait_s=0.01) as index:
+        assert index == 0
+
+
+def test_only_the_lane_bench_waits_first(tmp_path, monkeypatch):
+    seen = []
+
+    def refuse():
+        seen.append(lane.FIRST)
+        raise lane.BenchError("no sign-off environment")
+
+    monkeypatch.setattr(lane, "FIRST", False)
+    monkeypatch.setattr(lane, "Corner", refuse)
+    for bench, first in (("model", False), ("lane", True), ("stress", False)):
+        with pytest.raises(lane.BenchError):
+            lane.main([bench])
+        assert seen[-1] is first
