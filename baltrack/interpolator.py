@@ -1,4 +1,4 @@
-"""Phase measurements of the interpolator benches: code sweep, settling, clock spacing and supply ripple."""
+"""Phase measurements of the interpolator decks: code sweep, settling, clock spacing and supply ripple."""
 
 from pathlib import Path
 

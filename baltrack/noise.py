@@ -1,4 +1,4 @@
-"""Random jitter at the samplers from the noise bench: each stage's noise at its output over the slew there."""
+"""Random jitter at the samplers from the noise deck: each stage's noise at its output over the slew there."""
 
 from pathlib import Path
 

@@ -234,3 +234,28 @@ The lane with its logic, model and block benches was reviewed after it closed at
      - serious
      - Both interpolators with the samplers and dividers they clock form the parent ``clock_pair``, which the lane and every block deck instantiate. A slip there, the edge interpolator's quadrature inputs with one sign lost, is a ``[[fault]]`` on ``jitter_tolerance_tt``.
      - The ``[[fault]]`` with ``tests/faults/edge_interpolator_sign_lost.patch``, run by the sign-off in a copy and caught in the CI run.
+
+Review of the drawn interpolator
+--------------------------------
+
+The landed project at commit ecb4f0f was reviewed after the drawn interpolator went into every bench that holds it. The review's findings R39 to R54 are taken up by later work and stand here as each is built. R55 and R56 below are about CI and its benches, and their last column names the runs and tests that cover them now, with figures from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R55
+     - A test of the ngspice slots (``tests/test_lane.py``) failed once under load, because its waiter may take either of the two slots that are let go together, and the test expected slot 0. Also seen: the sampler stress deck's NaN at 125 C comes from the bench (ngspice's temperature-limiting message fires on an iterate that is already NaN, and the clock level moves only the deck's own follower), not from a limit of the kit.
+     - minor
+     - The test lets both slots go before the waiter may take one, accepts either, and frees the waiter's slot. The stress deck's part is not built yet: drive the clock from a real source with a nodeset, or solve the operating point at ``selft=0`` and restart.
+     - ``test_slots_hand_out_distinct_locks_and_queue_the_rest`` in ``tests/test_lane.py``. The stress deck's part stays open as ``crossed_sampler_hot_operating_point`` in ``signoff/pending``.
+   * - R56
+     - CI passed only on a quiet machine. A clean-clone ``.ci/run`` of ecb4f0f on eight cores with other work on the machine took 127 minutes and exited 1: ``interpolator_inl`` had no value at ss_cold and ff_cold after its 40-minute time-out. Both configurations ran at once, eight lane slots, four demux decks and four interpolator decks shared eight cores, and each bench took 1.5 to 2.5 times its CPU. The interpolator, sampler, ripple and noise benches repeated at every corner decks that the model bench ran in full there.
+     - serious
+     - The model bench prints the figures of its own sampler, sweep, ripple and noise runs, read by the same measurements, and the locked rows take them; the four benches are gone, and the interpolator fault aims at ``model.min_step_ui``. Every simulation of both configurations holds one of as many slots as cores (``baltrack/slots.py``): ngspice runs, the lane decks while they simulate, the deck benches' decks through ``bench/lane.py deck``, the logic bench's Icarus groups, the training and the model run; the lane bench's runs wait first. Time-outs allow twice each bench's wall time on a machine at half speed.
+     - The clean-clone CI run of 8bebcf5: 37.9 minutes and 264 CPU minutes on eight cores, exit 0, SIGNOFF OPEN with every figure of a circuit the same as before and all three faults caught, SIGNOFF PASS for the drawn block; at most eight slots held and eight ngspice processes running, sampled every 2 s by a scratch script; lane benches 10.6 to 16.6 minutes. Tests of the slots, the first waiters, the paused lane's slot, the deck benches and the block figures in ``tests/test_lane.py``. That run was on an otherwise quiet machine; a run with other work on the machine has not been made.

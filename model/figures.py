@@ -162,11 +162,11 @@ def run(params_path, out_dir, plots=True, eye_only=False):
         "params": {"path": str(params.path), "corner": params.corner, "source": params.source, "run": params.run},
         "assumes": {
             "rj_rms_ps": figures["rj_charged_ps"],
-            "rj_from": "noise bench" if params.has_noise else "assumed, no noise figure in the file",
+            "rj_from": "noise deck" if params.has_noise else "assumed, no noise figure in the file",
             "error_rate": "1e-12 estimated from Gaussian random jitter",
             "ppm": jitter.PPM,
             "ripple_mvpp_100mhz": jitter.RIPPLE_MVPP if params.has_ripple else 0.0,
-            "ripple_from": "ripple bench" if params.has_ripple else "none, no ripple figures in the file",
+            "ripple_from": "ripple decks" if params.has_ripple else "none, no ripple figures in the file",
             "spacing_ui": charges.spacing,
             "spacing_from": ("spacing bench with mismatch"
                              if params.spacing_mismatch_ui is not None

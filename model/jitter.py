@@ -51,7 +51,7 @@ class Budget:
 
 
 def charged_rj_ps(params):
-    """The larger of the assumed 0.3 ps and the noise bench's figure, or 0.3 ps without one."""
+    """The larger of the assumed 0.3 ps and the noise deck's figure, or 0.3 ps without one."""
     return RJ_ASSUMED_PS if params.rj_rms_ps is None else max(RJ_ASSUMED_PS, params.rj_rms_ps)
 
 
@@ -80,7 +80,7 @@ def budget(params, rj_ps=None):
 
 
 def require_measured(params, what):
-    """Tolerance and transfer rest on the noise and ripple benches, so a file without them is refused."""
+    """Tolerance and transfer rest on the noise and ripple decks' figures, so a file without them is refused."""
     missing = [name for name, given in (("noise", params.has_noise), ("ripple", params.has_ripple)) if not given]
     if missing:
         raise JitterError(f"{params.path}: {what} cannot run without the measured {' and '.join(missing)} "

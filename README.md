@@ -21,7 +21,7 @@ What sets it apart is the interpolator's DAC. Its 32 cells are weighted to the a
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a58db14 with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Figures marked "extracted" are ngspice with both interpolators simulated from the drawn block's extraction (Magic, capacitance only) and every other block from its schematic, with the kit's models at the named corner. Figures marked "schematic" come from benches that hold no interpolator, and figures marked "model" from the integration model (`model/`) on the parameters that the named bench measured at that corner. Every bench simulates what it reports in its own run folder: no run is shared between benches, corners or the copies that the sign-off makes for faults.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8bebcf5 with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Every figure of a circuit in it is the same, to every digit printed, as in the clean-clone CI runs of a58db14 and b106535, which simulated the same circuits with the benches as they were before the block rows moved to the model bench. Figures marked "extracted" are ngspice with both interpolators simulated from the drawn block's extraction (Magic, capacitance only) and every other block from its schematic, with the kit's models at the named corner. Figures marked "schematic" come from benches that hold no interpolator, and figures marked "model" from the integration model (`model/`) on the parameters that the named bench measured at that corner. Every bench simulates what it reports in its own run folder: no run is shared between benches, corners or the copies that the sign-off makes for faults.
 
 The lane bench runs the front end, the sampler deck and a sweep of every fourth interpolator code at its corner, writes the model's parameter file, trains the RTL on the model (cocotb on Icarus) and then runs the transistor lane at the code that the logic found. The lane sends 256 bits of PRBS7 as two decks of 128 bits, the two halves of one sequence, each starting 6.43 ns after a 4 ns rail ramp, and its eye is folded over both. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
 
@@ -43,7 +43,7 @@ The lane bench runs the front end, the sampler deck and a sweep of every fourth 
 | largest sg13_lv \|VGS\|, \|VGD\|, \|VDS\| from rails-up (V) | extracted | 1.248 | 1.181 | 1.203 | 1.307 | 1.32 or less |
 | smallest capture margin at the word clock (ps) | extracted | 328 | 352 | 342 | 316 |  |
 | frame latency, sampling to word_clk (UI) | extracted | 15.9 | 17.0 | 17.0 | 15.1 |  |
-| lane CPU seconds per bit, both decks and power-ups | extracted | 2.44 | 1.92 | 2.46 | 3.75 |  |
+| lane CPU seconds per bit, both decks and power-ups | extracted | 2.05 | 1.64 | 2.04 | 2.90 |  |
 
 The sensitivity is now the smallest differential step of the sampler deck's data sources that the sampler resolves, with the kickback of both samplers counting against it. It used to be read at the pins at the sampling instant, which gave 0.32 to 2.26 mV in the CI run of c5c775d and a value below zero with the extracted interpolators at ss_cold (`doc/design_notes.md`).
 
@@ -51,26 +51,24 @@ Both sides of the agreement row leave the kit's self-heating out: the lane deck 
 
 The lane's largest sg13_lv voltage, 1.307 V at ff_cold, is on `xlane.xwcd.xmkpp` of the word clock driver. With the extracted interpolators it had been 1.323 V on the inverter of DAC cell 31, whose c_b node the trained code kicked below ground when it arrived as a 10 ps edge. The code lines from the logic now carry their 200 um of wire (40 fF each) in the lane bench. The damper on the die's 1.2 V rail (3.8 ohm of rppd in series with 800 pF of sg13_lv MOS capacitance, sized from the package's 0.5 ohm and 1 nH) holds the rail's ringing. The capture margin is the smallest setup or hold time of the sixteen lines at the word clock, over both decks.
 
-The CI run took 55.8 minutes on eight cores (407 CPU minutes) and ended in SIGNOFF OPEN, exit 0, with all three planted faults caught. The sign-off rows took 50.5 minutes and the faults 5.3, and the 512 tests ran beside them. A second clean-clone run, of b106535, which differs only in the eye picture's title and the documents, printed every figure the same and took 41.5 minutes (297 CPU minutes, sign-off rows 36.3 minutes, faults 5.2), with each bench's CPU about 30% lower and its lane benches at 10.7 to 16.6 minutes, so the machine ran at different speeds in the two runs. The 45 minutes that CI should take were met in the second run and missed in the first, and the lane bench at ss_cold took 25.2 minutes against 25 in the first, so `ci_wall_time` stays in `signoff/pending`. The run was 90.2 minutes with the interpolator's schematic (c5c775d) and 123.3 with its extraction before the changes below (c849762). Every batch ngspice run of `bench/lane.py` now holds one of eight slots, a lock file that all benches share, because at four runs a core the spacing deck took 16% more CPU than at one. The ripple decks simulate one clock path in place of the whole clock pair, and the sampler deck runs at a 3 ps step cap. What each bench cost:
+The CI run took 37.9 minutes on eight cores and 264 CPU minutes (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), and ended in SIGNOFF OPEN for `signoff/baltrack.toml`, exit 0, with all three planted faults caught, and SIGNOFF PASS for `signoff/phase_interpolator.toml`. The sign-off rows of the lane's configuration took 31.5 minutes and its faults 6.3, and the 531 tests ran beside them. The model bench runs every block deck that feeds the model in full at its corner and prints those blocks' figures, so the sampler, interpolator, ripple and noise benches, which repeated its decks (about 100 CPU minutes in the CI runs of a58db14 and b106535), are gone. Every simulation of both configurations holds one of as many slots as cores (`baltrack/slots.py`): each ngspice run, the lane decks while they simulate, the decks of the demux, spacing, offset and interpolator-alone benches (run through `bench/lane.py deck`), the logic bench's Icarus groups, the training and the model run. Sampled every 2 s through the run by a scratch script that read the kernel's lock table and the process table, at most eight slots were held and at most eight ngspice processes were running at once. The lane bench's runs wait first, because a lane bench is one chain of runs and the others are runs side by side: in a run of 95c9512, where every waiter was alike, the lane benches at tt and ff_cold took 28.6 and 29.3 minutes against the 25 that a lane bench may take, and the whole run 36.7 minutes and 266 CPU minutes (`doc/design_notes.md`). What each bench cost in the CI run:
 
 | bench | runs | wall minutes of each run, tt / ss_hot / ss_cold / ff_cold (or by sample) | CPU minutes of each run | CPU minutes in all |
 |---|---|---|---|---|
-| lane | 4 | 17.4 / 17.6 / 25.2 / 22.9 | 22.7 / 20.1 / 24.6 / 31.9 | 99 |
-| model | 4 | 8.2 / 13.8 / 16.2 / 17.5 | 21.4 / 22.1 / 27.3 / 27.6 | 98 |
-| interpolator | 4 | 9.1 / 8.3 / 11.7 / 11.6 | 11.8 / 10.3 / 13.9 / 15.1 | 51 |
-| ripple | 4 | 2.0 / 3.2 / 2.6 / 6.5 | 4.2 / 3.5 / 3.9 / 5.3 | 17 |
-| sampler | 4 | 5.9 / 6.4 / 7.2 / 8.4 | 4.5 / 4.8 / 5.2 / 5.8 | 20 |
-| noise | 4 | 2.2 / 4.5 / 7.8 / 12.8 | 1.7 / 3.6 / 4.1 / 4.4 | 14 |
-| demux (deck) | 4 | 14.2 / 14.2 / 14.6 / 15.0 | not recorded | not recorded |
-| spacing (deck, 10 samples at tt) | 10 | 3.0 / 3.0 / 2.6 / 5.0 / 2.6 / 3.0 / 2.7 / 2.8 / 2.6 / 2.5 | not recorded | not recorded |
-| sampler_offset (deck, 10 samples at tt) | 10 | 0.6 / 0.6 / 0.6 / 0.6 / 0.5 / 0.6 / 0.3 / 0.4 / 0.6 / 0.6 | not recorded | not recorded |
-| stress (ff_cold, 125 C) | 1 | 5.1 | 5.0 | 5 |
-| logic (no corner) | 1 | 1.2 | not recorded | not recorded |
-| interpolator alone (`signoff/phase_interpolator.toml`, deck) | 4 | 11 / 11 / 13 / 13 | not recorded | not recorded |
+| lane | 4 | 11.6 / 10.6 / 15.7 / 16.6 | 17.9 / 15.9 / 20.7 / 25.3 | 80 |
+| model, with the block rows | 4 | 22.3 / 23.7 / 25.5 / 21.5 | 18.8 / 19.5 / 24.0 / 26.0 | 88 |
+| demux | 4 | 5.7 / 5.5 / 5.6 / 6.1 | 5.4 / 5.2 / 5.3 / 5.8 | 22 |
+| spacing (10 samples at tt) | 10 | 2.9 / 1.7 / 2.1 / 3.0 / 2.9 / 1.5 / 3.4 / 2.4 / 1.3 / 1.3 | 1.2 to 2.2 | 14 |
+| sampler_offset (10 samples at tt) | 10 | 1.4 / 5.4 / 6.2 / 3.4 / 1.7 / 6.6 / 2.3 / 1.8 / 0.4 / 2.1 | 0.2 to 0.4 | 3 |
+| stress (ff_cold, 125 C) | 1 | 3.8 | 3.8 | 4 |
+| logic (no corner) | 1 | 1.5 | not recorded | not recorded |
+| interpolator alone (`signoff/phase_interpolator.toml`) | 4 | 18.0 / 18.3 / 15.0 / 16.4 | 3.0 / 2.8 / 4.3 / 3.9 | 14 |
+| faults: model at tt with the sign lines crossed, and with one sign lost | 2 | 6.2 / 5.7 | 15.6 / 16.9 | 33 |
+| fault: logic with the frequency register wrapping | 1 | 1.9 | not recorded | not recorded |
 
-CPU minutes are the bench's own, printed by `bench/lane.py` for its ngspice and Python processes. The sign-off runs the demux, spacing, offset and interpolator-alone decks itself and records no CPU for them; their wall time is read from the run folder's file times, to the minute for the last row. Wall times include waiting for cores and for ngspice slots.
+Every bench is a command of `bench/lane.py` but the logic bench, and prints its own wall and CPU seconds (ngspice, Icarus and Python processes) and the seconds its threads waited for slots. Wall times include those waits: the model benches waited while the lane benches' runs went first, and the spacing, offset and interpolator-alone samples waited for slots. In the terms of the plan's CPU table: lane 80 CPU minutes (planned 99), model 88 (100), the repeating block benches 0 (0), demux, offset, spacing and stress 43 with the logic bench not recorded (60), the drawn interpolator alone 14 with DRC, LVS and extraction in 20 s of wall time (45), the faults 33 with the logic fault not recorded (25), and no flow yet (30); with the tests, the installs and the sign-off itself, 264 CPU minutes in all against the 260 planned. The machine's speed varies from run to run: the stress bench, one deck, took 3.8 CPU minutes here against 5.0 in the run of a58db14 (407 CPU minutes, 55.8 minutes), and the lane at ss_hot 15.9 against 20.1. On a machine as slow as that one's the same work would come to about 350 CPU minutes, which on eight cores is 44 minutes or more. The time-outs allow at least twice each bench's wall time on a machine at half this speed, waits included: 100 minutes for the lane and model benches, 60 for demux, stress and the interpolator alone, 40 for each spacing sample, 30 for each offset sample and 20 for the logic bench.
 
-Levels in the tt lane of the CI run, read from the waveforms of both decks after 12 ns (extracted): each swing is half the peak-to-peak of the differential, overshoot included, and the two decks agree within 4 mV.
+Levels in the tt lane of the CI run, read from the waveforms of both decks after 12 ns by a scratch script outside the project (extracted): each swing is half the peak-to-peak of the differential, overshoot included, and the two decks agree within 4 mV.
 
 | node | differential swing | common mode |
 |---|---|---|
@@ -82,22 +80,22 @@ Levels in the tt lane of the CI run, read from the waveforms of both decks after
 | demux_1to4 output (`d0q0`) | ±379 to ±380 mV | 2.22 to 2.33 V |
 | CMOS lines and `word_clk` | -0.03 to 1.23 V, and -0.03 to 1.25 V | |
 
-The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.20 V. The bench's own compare found 0 errors in 192 data and 88 edge bits. Decoded on their own at mid-bit from 10 ns, the eight data lines of both decks carried the PRBS7 sent, each line every eighth bit, at eight consecutive offsets, in all 80 bits a deck. Each edge line, decoded the same way, agreed with the bits sent wherever the two bits around its edge were equal (4 to 9 such samples a line and deck), at offsets that fit one interleave of the eight lines. Where the two bits differ an edge sample may go either way, so those samples were not judged.
+The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.20 V. The bench's own compare found 0 errors in 192 data and 88 edge bits. Taken at the word clock's rising edges after 10 ns by a scratch script, with no bit map, each of the eight data lines of both decks matched the PRBS7 sent in all 12 of its samples a deck, at eight consecutive offsets; the edge lines were not decoded that way in this run. In the CI run of a58db14, whose levels were the same to the millivolt, decoded on their own at mid-bit from 10 ns, the eight data lines of both decks carried the PRBS7 sent, each line every eighth bit, at eight consecutive offsets, in all 80 bits a deck. Each edge line, decoded the same way, agreed with the bits sent wherever the two bits around its edge were equal (4 to 9 such samples a line and deck), at offsets that fit one interleave of the eight lines. Where the two bits differ an edge sample may go either way, so those samples were not judged.
 
-Block benches and the model, from the CI run:
+The block rows, from the blocks' decks that the model bench runs at each corner, and the model, from the CI run:
 
 | figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
 |---|---|---|---|---|---|---|
 | demux bit errors | schematic | 0 | 0 | 0 | 0 | 0 |
 | demux bits compared | schematic | 256 | 256 | 256 | 256 | 128 or more |
 | demux largest sg13_lv voltage (V) | schematic | 1.275 | 1.209 | 1.243 | **1.328** | 1.32 or less (own row) |
-| sampler setup plus hold window (ps) | extracted | 0.70 | 2.12 | 1.03 | 0.46 | 20 or less |
-| interpolator steps per UI | extracted | 64 | 64 | 64 | 64 | 64 or more |
-| interpolator smallest step (UI) | extracted | 0.0100 | 0.0032 | 0.0040 | 0.0091 | 0 or more |
-| interpolator INL (UI) | extracted | 0.0181 | 0.0167 | 0.0249 | 0.0214 | 0.08 or less |
-| ripple phase, 50 mVpp at 100 MHz on 2.5 V (UIpp) | extracted | 0.0019 | 0.0022 | 0.0018 | 0.0020 | 0.05 or less |
-| ripple phase, same on 1.2 V (UIpp) | extracted | 0.0020 | 0.0016 | 0.0014 | 0.0052 | 0.05 or less (own row) |
-| random jitter at the sampler (ps rms) | extracted | 0.246 | **0.314** | 0.232 | 0.213 | 0.3 or less |
+| sampler setup plus hold window (ps) | extracted, bench model | 0.70 | 2.12 | 1.03 | 0.46 | 20 or less |
+| interpolator steps per UI | extracted, bench model | 64 | 64 | 64 | 64 | 64 or more |
+| interpolator smallest step (UI) | extracted, bench model | 0.0100 | 0.0032 | 0.0040 | 0.0091 | 0 or more |
+| interpolator INL (UI) | extracted, bench model | 0.0181 | 0.0167 | 0.0249 | 0.0214 | 0.08 or less |
+| ripple phase, 50 mVpp at 100 MHz on 2.5 V (UIpp) | extracted, bench model | 0.0019 | 0.0022 | 0.0018 | 0.0020 | 0.05 or less |
+| ripple phase, same on 1.2 V (UIpp) | extracted, bench model | 0.0020 | 0.0016 | 0.0014 | 0.0052 | 0.05 or less (own row) |
+| random jitter at the sampler (ps rms) | extracted, bench model | 0.246 | **0.314** | 0.232 | 0.213 | 0.3 or less |
 | eye deficit: fitted pulse's eye less the self-heating front end's own (UI) | model, extracted | 0.079 | 0.061 | 0.079 | 0.091 |  |
 | model eye with that deficit charged (UI) | model | 0.852 | 0.854 | 0.852 | 0.843 |  |
 | jitter tolerance at 10 MHz, estimated 1e-12 (UIpp) | model | 0.426 | 0.410 | 0.408 | 0.408 | 0.2 or more (stretch 0.3) |
@@ -106,11 +104,11 @@ Block benches and the model, from the CI run:
 
 Random jitter misses at ss_hot, at code 16, and stands in `signoff/pending`. The data path gives 0.205 ps of it and the clock path the rest. On the schematic's interpolators with their wire estimates it was 0.297 ps there (CI run of c5c775d).
 
-The model's rows come from bench `model`, which runs every block deck in full at its corner (front end with self-heating, the sampler deck, both halves of the code sweep, the four ripple decks and the noise deck), trains the logic on the model and then runs the model. The jitter tolerance is an estimate at 1e-12 that assumes 0.3 ps rms of Gaussian random jitter, or the noise bench's figure where that is larger, and charges the eye deficit, the ripple and a data-to-edge spacing error of 0.148 UI, the spacing bench's three-sigma figure on the extracted interpolators in the CI run of c849762. In the CI run of c5c775d, with the schematic's interpolators and 0.066 UI charged, it was 0.565 to 0.584 UIpp. Transfer is the worst of eight start codes.
+The model's rows come from bench `model`, which runs every block deck in full at its corner (front end with self-heating, the sampler deck, both halves of the code sweep, the four ripple decks and the noise deck), prints the figures of the sampler, sweep, ripple and noise runs with the measurements of `bench/post.py` (the block rows take them), trains the logic on the model and then runs the model. The jitter tolerance is an estimate at 1e-12 that assumes 0.3 ps rms of Gaussian random jitter, or the noise deck's figure where that is larger, and charges the eye deficit, the ripple and a data-to-edge spacing error of 0.148 UI, the spacing bench's three-sigma figure on the extracted interpolators in the CI run of c849762. In the CI run of c5c775d, with the schematic's interpolators and 0.066 UI charged, it was 0.565 to 0.584 UIpp. Transfer is the worst of eight start codes.
 
 The mismatch rows ran ten fixed-seed samples at tt. The sampler's input-referred offset came to 9.44 mV at three sigma against 10 mV (mean -0.21 mV, sigma 3.07 mV, schematic). The data-to-edge spacing came to 0.130 UI at three sigma against 0.03 UI (mean 0.001 UI, sigma 0.043 UI, extracted, bench spacing with both interpolators in `clock_pair` under their real samplers and dividers) and stands unmet in `signoff/pending`. The extracted netlist joins the eight Nx=1 stage 1 devices of each buffer side into one Nx=8 device, and the kit draws one mismatch offset per instance, so this figure does not average that offset over eight devices as the layout does. The schematic gave 0.066 UI. The stress bench (ff with 2.625 V, 1.26 V and 125 C, 64 bits at a 2 ps step cap, extracted) gave 1.365 V of largest VCE and 1.291 V of largest sg13_lv voltage, both met. The logic bench (RTL on the model, Icarus) ran 13 cases with 0 failures and 0 unknown outputs after reset.
 
-Three planted faults, each a patch that the sign-off applies to a copy, were caught in the CI run: the loop filter's frequency register without its saturation, so that it wraps (`logic_failures`, 1 failure), the data interpolator's two sign lines crossed in `clock_pair` (`interpolator_monotonic_tt`, smallest step -0.997 UI), and the edge interpolator's quadrature inputs with one sign lost in `clock_pair` (`jitter_tolerance_tt`, 0 UIpp, through the model bench). The drawn block has a fault of its own, DAC cell 5 drawn at its neighbour's width in the layout script, which LVS of `signoff/phase_interpolator.toml` caught.
+Three planted faults, each a patch that the sign-off applies to a copy, were caught in the CI run: the loop filter's frequency register without its saturation, so that it wraps (`logic_failures`, 1 failure), the data interpolator's two sign lines crossed in `clock_pair` (`interpolator_monotonic_tt`, smallest step -0.997 UI, through the model bench, which printed the sweep's figures and, since that sweep gives the model no sampling instants, no figures of the model), and the edge interpolator's quadrature inputs with one sign lost in `clock_pair` (`jitter_tolerance_tt`, 0 UIpp, through the model bench). The drawn block has a fault of its own, DAC cell 5 drawn at its neighbour's width in the layout script, which LVS of `signoff/phase_interpolator.toml` caught.
 
 Each block's shortest testbench also ran at seven crossed corners outside CI (`make crossed`, `doc/notes/crossed_corners.md`). Two misses there stand in `signoff/pending`: `demux_1to8` puts 1.383 V on one sg13_lv device with slow cold MOS and a 1.26 V rail, and the sampler's stress deck finds no operating point for some of its level cases at the four crossings with fast npn13G2 at 125 C. Every other figure there meets its limit, and the tails at ss_cold_split, under 0.3 V before, are now 0.425, 0.371 and 0.411 V. Those runs used the interpolator's schematic.
 
@@ -124,7 +122,7 @@ The pictures come from the CI run at tt (the eye from the second run, whose titl
 
 ### The drawn interpolator
 
-`layout/phase_interpolator.py` draws one `phase_interpolator` with its clock buffer from the kit's npn13G2 cell and PCells, and `make layout` writes its GDS, which is built in CI and never committed. The block measures 244.0 x 162.9 um (39,748 um^2) and carries 1,703 fF of extracted wiring. The floorplan, the current density of its rails and its extracted loads are in `doc/notes/phase_interpolator.md`. In `signoff/baltrack.toml` the cell has its layout, so every bench that holds it simulates its extraction, and its schematic carries no wire estimates of its own. `signoff/phase_interpolator.toml` checks the drawn block alone, and in the CI run it ended in SIGNOFF PASS: no DRC violation in the kit's deck, LVS matched 318 devices and 44 ports, the layout fault was caught, and the code sweep of the extracted block alone, under the two samplers and the divider that the data interpolator clocks in the lane (`bench/interpolator_alone.sp`), gave:
+`layout/phase_interpolator.py` draws one `phase_interpolator` with its clock buffer from the kit's npn13G2 cell and PCells, and `make layout` writes its GDS, which is built in CI and never committed. The block measures 244.0 x 162.9 um (39,748 um^2) and carries 1,703 fF of extracted wiring. The floorplan, the current density of its rails and its extracted loads are in `doc/notes/phase_interpolator.md`. In `signoff/baltrack.toml` the cell has its layout, so every bench that holds it simulates its extraction, and its schematic carries no wire estimates of its own. `signoff/phase_interpolator.toml` checks the drawn block alone, and in the CI run it ended in SIGNOFF PASS: no DRC violation in the kit's deck, LVS matched 318 devices and 44 ports, the layout fault was caught, and the code sweep of the extracted block alone, under the two samplers and the divider that the data interpolator clocks in the lane (`bench/interpolator_alone.sp`, run through `bench/lane.py deck` in a slot), gave:
 
 | figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
 |---|---|---|---|---|---|---|
@@ -157,7 +155,7 @@ The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
 | `spice/` | one hand-written subcircuit per block, and the parents `limiter`, `clock_pair` (two `clock_path`, each an interpolator with the samplers and the divider it clocks), `demux_1to4` and `lane` |
 | `bench/` | the lane, model and block benches (`lane.py`, with the block decks and `post.py`, which reads their figures), the demux bench, the channel ladder and its parameters, loads that stand for blocks outside the lane, and each block's own testbenches in `bench/blocks/` |
 | `layout/` | the layout script of the phase interpolator (KLayout) |
-| `baltrack/` | Python: channel model, measurements, raw-file and netlist readers |
+| `baltrack/` | Python: channel model, measurements, raw-file and netlist readers, and the simulation slots that every bench shares |
 | `model/` | the integration model: statistical eye, the bit-level plant, the loop with the RTL's arithmetic, tolerance and transfer (`doc/model.md`) |
 | `rtl/` | the logic in SystemVerilog, with its cocotb bench and the training entry point (`doc/logic.md`) |
 | `tests/` | tests of the channel model, the model, the logic bench's helpers and every measurement; the planted faults in `tests/faults/` |

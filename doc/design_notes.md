@@ -235,3 +235,13 @@ The drawn `phase_interpolator` (`layout/phase_interpolator.py`) met each of thes
 **Two CI runs of the same benches took 55.8 and 41.5 minutes.** The clean-clone run of b106535, which differs from a58db14 only in the eye picture's title and the documents, printed every figure of every bench the same as the run of a58db14, but took 41.5 minutes and 297 CPU minutes against 55.8 and 407. Every bench's own CPU was about 30% lower (the sampler deck 2.8 to 3.6 CPU minutes a corner against 4.5 to 5.8), so the machine itself ran at different speeds. The CPU figures in the README and in `signoff/pending` therefore carry that much spread, and a change to the benches' cost is judged on runs made one after the other on a quiet machine.
 
 **The eye picture's title and `make eye`.** With the source named in full, the lane bench's eye picture cut its one-line title off at the right edge, so the eye width and threshold now go on a second line. `make eye` called `bench/eye_plot.py` without the bit start and sensitivity that it requires, so it could only fail. It now copies the picture that the lane bench draws itself.
+
+**The block benches repeated the model bench's decks.** The sampler, interpolator, ripple and noise benches each ran at every corner a deck that the model bench already ran in full there, about 100 CPU minutes in the CI runs of a58db14 and b106535. The model bench now prints the figures of its own sampler, code-sweep, ripple and noise runs, read by the same measurements of `bench/post.py` (the ripple figures as `ripple_phase_pp_ui` and `ripple_phase_pp_vdd_ui`), and the four benches are gone. At tt the model bench printed the figures of those four benches in the CI run of a58db14 to the last digit shown in the README (window 0.70 ps, 64 steps, smallest step 0.0100 UI, INL 0.0181 UI, ripple 0.0019 and 0.0020 UIpp, 0.246 ps; `signoff sim model --corner tt`, outside CI, 6.2 minutes and 19.8 CPU minutes alone on the machine). The lane bench still runs its own sampler deck, because its eye threshold and its training need the sampler's figures and benches share no results.
+
+**A broken interpolator stopped the model bench in training.** The interpolator fault (the data interpolator's sign lines crossed in `clock_pair`) now aims at `interpolator_monotonic_tt` on the model bench. On a scratch copy with the fault's patch, the model bench measured a smallest step of -0.997 UI and then stopped: the plant refused a phase table that does not turn once through the clock period in 128 codes, training ended with an error, and a bench that stops gives the sign-off no figure, so it catches nothing. The bench now asks the model's plant for its sampling instants before training. Where it has none, the model bench prints the block figures, says why the model cannot run and ends without the model's figures, which leave the model's rows unmeasured, and so failed; the lane bench fails, because it needs a code. On the same copy the row then read -0.997157 UI, missed, and the model rows read "not measured" (`signoff sim model --corner tt`, outside CI).
+
+**Simulations past the cores.** A reviewed clean-clone CI run on a machine with other work on it had eight lane slots, four demux decks and four interpolator decks on eight cores, and took 127 minutes. The lane decks took no slot, because they pause for the training, and the sign-off ran the deck benches' decks itself. Every ngspice run of both configurations now holds one of as many slots as cores (`baltrack/slots.py`): the lane decks hold one while they simulate and let it go at their pause, and the demux, spacing, offset and interpolator-alone decks run through `bench/lane.py deck`, which runs the deck as `run.sp` in the bench's own run folder, holding a slot, and then its post command there. The logic bench's Icarus groups, the training and the model run hold one too. The command benches gave the deck benches' figures again: the offset's ten samples 9.44 mV at three sigma (sigma 3.07 mV), the spacing's 0.130 UI (sigma 0.043 UI), the demux at ff_cold 0 errors in 256 bits and 1.328 V, and the interpolator alone at tt 64 steps, a smallest step of 0.0099 UI and an INL of 0.0177 UI (`signoff sim`, one bench at one corner, outside CI). In the clean-clone CI run of 95c9512, sampled every 2 s by a scratch script that read the kernel's lock table and the process table, no more than eight slots were held and no more than eight ngspice processes were running at once.
+
+**A lane bench starved of slots.** In that run of 95c9512 every waiter polled the slots alike, and the sign-off was bound by its CPU. At tt the lane bench's demux power deck, 24 CPU s, ended only 15.9 minutes after the bench started, and the bench took 28.6 minutes, and the lane at ff_cold 29.3, against the 25 that a lane bench may take, while the lanes at ss_hot and ss_cold took 8.0 and 12.8. A lane bench is one chain (block runs, training, then its two decks), and the other benches are runs side by side, so the lane bench's runs now wait first: while one of them waits, no other waiter takes a free slot. In the clean-clone CI run of 8bebcf5 the lane benches took 11.6, 10.6, 15.7 and 16.6 minutes at tt, ss_hot, ss_cold and ff_cold, and the whole run 37.9 minutes.
+
+**CI within 45 minutes.** With the block rows on the model bench, every simulation in a slot and the lane bench's runs first, the clean-clone CI run of 8bebcf5 took 37.9 minutes on eight cores and 264 CPU minutes, with every figure of a circuit the same as in the runs of a58db14 and b106535, and the lane benches took 10.6 to 16.6 minutes. The model benches now end last (21.5 to 25.5 minutes, most of it waiting while the lanes' runs go first), and the analog configuration's four code sweeps waited 15 to 18 minutes for about 3 to 4 CPU minutes each. `ci_wall_time` has left `signoff/pending`. The machine ran faster than in the run of a58db14 (the one-deck stress bench took 3.8 CPU minutes against 5.0), so on a machine that slow the same work would take about 350 CPU minutes, 44 minutes or more on eight cores.

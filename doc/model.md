@@ -69,7 +69,7 @@ A run of the bit-level loop passes when the worst distance of any data sample fr
 min_i min(theta_i - left, right - theta_i) > deficit/2 + window/2 + 7.034 sigma + spacing + 10 mV / slope
 ```
 
-left and right are the edges of the pulse's eye. sigma is the larger of 0.3 ps and the noise bench's `rj_rms_ps`, and 7.034 sigma is the one-sided Gaussian tail at 1e-12, so the error rate is an estimate that assumes Gaussian random jitter and nothing else unbounded. The spacing charge is the larger of the spacing row's limit (0.03 UI) and the spacing bench's three-sigma figure with mismatch (`spacing.mismatch_ui`), or the limit where the file has no such figure, and figures.json says which one was charged. It and the sampler offset row's limit (10 mV, through the crossing slope) are charged against each side, so a static offset costs twice its size in UIpp, which a test checks both on the charge and on data samplers moved by 0.05 UI. The eye deficit is split over the two sides, so the tolerance falls by the deficit itself. Everything else (code quantisation, dither, interpolator nonlinearity as the code turns under the offset, duty-cycle error, ripple and the loop's response to the jitter) comes from the run itself.
+left and right are the edges of the pulse's eye. sigma is the larger of 0.3 ps and the noise deck's `rj_rms_ps`, and 7.034 sigma is the one-sided Gaussian tail at 1e-12, so the error rate is an estimate that assumes Gaussian random jitter and nothing else unbounded. The spacing charge is the larger of the spacing row's limit (0.03 UI) and the spacing bench's three-sigma figure with mismatch (`spacing.mismatch_ui`), or the limit where the file has no such figure, and figures.json says which one was charged. It and the sampler offset row's limit (10 mV, through the crossing slope) are charged against each side, so a static offset costs twice its size in UIpp, which a test checks both on the charge and on data samplers moved by 0.05 UI. The eye deficit is split over the two sides, so the tolerance falls by the deficit itself. Everything else (code quantisation, dither, interpolator nonlinearity as the code turns under the offset, duty-cycle error, ripple and the loop's response to the jitter) comes from the run itself.
 
 Each run starts locked at 100 ppm with 50 mVpp of 100 MHz ripple on the 2.5 V rail, runs 300 updates, then starts the sinusoidal jitter at a zero crossing. The ripple phase is set so that the ripple moves the samplers against the data at the jitter's positive peak, the worst case for one side of the eye. After one jitter period the margin is taken over 4,000 updates (about 26 turns of the code at 100 ppm) or two jitter periods, whichever is longer. The worst coincidence of jitter peak, ripple, code error and code grid takes that long to turn up: on the hand-made file the worst margin at 0.6 UIpp falls from 0.038 UI over 900 updates to 0.023 UI over 3,600 and 0.021 UI over 7,200. The tolerance is found by bisection over 0 to 1 UIpp in ten steps (0.001 UIpp). The curve in `tolerance.png` repeats this at 0.1, 0.3, 1 and 3 MHz with runs of 1,800 updates and eight steps (0 to 4 UIpp below 1 MHz), so those points read up to about 0.02 UIpp high, and adds the 10 MHz figure.
 
