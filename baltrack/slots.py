@@ -8,10 +8,12 @@ at once. A reviewed CI run on a busy machine had eight lane slots, four demux de
 and four interpolator decks on eight cores, and each bench took 1.5 to 2.5 times
 its CPU; at four runs a core the spacing deck took 16% more CPU than at one.
 
-A waiter marked first (the lane bench's runs) goes before every other: while one
-waits, no other waiter takes a free slot. With every waiter alike, a lane bench
-waited 16 minutes for a slot for a 24 CPU s deck and ran 28.6 minutes against its
-25, while the sign-off as a whole was bound by its CPU.
+Waiters queue: a free slot goes to the waiter at the head of the queue, the waiters
+marked first (the lane bench's runs) ahead of the others, and each kind in the order
+it came. When every waiter polled the slots alike, a lane bench waited 16 minutes
+for a slot for a 24 CPU s deck and ran 28.6 minutes against its 25, and with the
+lane's runs first but the rest alike, an interpolator code sweep of 2.8 CPU minutes
+waited 36 minutes of its 60-minute time-out on a machine with other work on it.
 """
 
 import fcntl
@@ -49,7 +51,7 @@ class Slot:
     As a context manager it holds a slot for the block and gives its index.
     """
 
-    def __init__(self, count=None, wait_s=1.0, first=False):
+    def __init__(self, count=None, wait_s=0.5, first=False):
         count = SLOTS if count is None else count
         if count < 1:
             raise SlotError(f"{count} simulation slots, at least one is needed")
@@ -66,10 +68,10 @@ class Slot:
         where = folder()
         where.mkdir(parents=True, exist_ok=True)
         started = time.monotonic()
-        marker = _mark_first(where) if self.first else None
+        place = _join(where, self.first)
         try:
             while True:
-                if self.first or not first_waiting(where):
+                if _at_head(where, place[1].name):
                     index = self._take(where)
                     if index is not None:
                         with _waited_lock:
@@ -77,8 +79,7 @@ class Slot:
                         return index
                 time.sleep(self.wait_s)
         finally:
-            if marker is not None:
-                _unmark(marker)
+            _leave(place)
 
     def _take(self, where):
         """A free slot's index, now held, or None."""
@@ -110,48 +111,60 @@ class Slot:
         self.release()
 
 
-def slot(count=None, wait_s=1.0, first=False):
+def slot(count=None, wait_s=0.5, first=False):
     """A slot to hold with `with`, whose value is its index."""
     return Slot(count, wait_s, first)
 
 
-# Waiters marked first each hold a lock on a marker file in the folder "first" while
-# they wait. A marker whose lock can be taken is left from a process that has ended.
+# The queue: each waiter holds a lock on a file of its own in the folder "queue" while
+# it waits. The file's name orders the queue: "0" for a waiter marked first or "1"
+# for another, then the time it came in nanoseconds. A file whose lock can be taken
+# was left by a process that has ended, and is removed.
 
-def _mark_first(where):
-    """A locked marker file of a first waiter, put in place whole, so no one takes it for a stale one."""
-    markers = where / "first"
-    markers.mkdir(exist_ok=True)
-    handle = tempfile.NamedTemporaryFile(dir=markers, prefix=".new-", delete=False)
+def _join(where, first):
+    """A waiter's locked queue file, put in place whole, so no one takes it for a stale one."""
+    queue = where / "queue"
+    queue.mkdir(exist_ok=True)
+    handle = tempfile.NamedTemporaryFile(dir=queue, prefix=".new-", delete=False)
     fcntl.flock(handle, fcntl.LOCK_EX)
-    final = markers / f"waiter-{os.getpid()}-{threading.get_ident()}-{time.monotonic_ns()}"
-    os.rename(handle.name, final)
-    return handle, final
+    name = f"{0 if first else 1}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    os.rename(handle.name, queue / name)
+    return handle, queue / name
 
 
-def _unmark(marker):
-    handle, path = marker
+def _leave(place):
+    handle, path = place
     path.unlink(missing_ok=True)
     handle.close()
 
 
-def first_waiting(where=None):
-    """Whether a waiter marked first is waiting for a slot now; removes the markers of ended processes."""
-    markers = (where or folder()) / "first"
-    if not markers.is_dir():
+def _live(path):
+    """Whether a queue file's waiter still waits; a file left by an ended process is removed."""
+    try:
+        handle = open(path, "a")
+    except FileNotFoundError:
         return False
-    waiting = False
-    for path in markers.glob("waiter-*"):
-        try:
-            handle = open(path, "a")
-        except FileNotFoundError:
-            continue
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            waiting = True
-        else:
-            path.unlink(missing_ok=True)
-        finally:
-            handle.close()
-    return waiting
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        return True
+    else:
+        path.unlink(missing_ok=True)
+        return False
+    finally:
+        handle.close()
+
+
+def _at_head(where, name):
+    """Whether no live waiter stands ahead of the queue file named."""
+    ahead = sorted(path for path in (where / "queue").iterdir()
+                   if not path.name.startswith(".") and path.name < name)
+    return not any(_live(path) for path in ahead)
+
+
+def first_waiting(where=None):
+    """Whether a waiter marked first is waiting for a slot now; removes the files of ended processes."""
+    queue = (where or folder()) / "queue"
+    if not queue.is_dir():
+        return False
+    return any(_live(path) for path in sorted(queue.glob("0-*")))

@@ -1150,15 +1150,48 @@ def test_a_first_waiter_goes_before_the_others(tmp_path, monkeypatch):
     other.release()
 
 
-def test_a_marker_left_by_an_ended_waiter_holds_no_one_back(tmp_path, monkeypatch):
+def test_a_queue_file_left_by_an_ended_waiter_holds_no_one_back(tmp_path, monkeypatch):
     from baltrack import slots
     monkeypatch.setenv("BALTRACK_SLOTS", str(tmp_path))
-    (tmp_path / "first").mkdir()
-    stale = tmp_path / "first" / "waiter-1-2-3"
-    stale.write_text("")
-    assert not slots.first_waiting(tmp_path) and not stale.exists()
+    (tmp_path / "queue").mkdir()
+    stale_first = tmp_path / "queue" / "0-00000000000000000001-1-2"
+    stale_other = tmp_path / "queue" / "1-00000000000000000001-1-2"
+    stale_first.write_text("")
+    stale_other.write_text("")
+    assert not slots.first_waiting(tmp_path) and not stale_first.exists()
     with lane.Slot(count=1, wait_s=0.01) as index:
         assert index == 0
+    assert not stale_other.exists() and list((tmp_path / "queue").iterdir()) == []
+
+
+def test_waiters_of_one_kind_take_slots_in_the_order_they_came(tmp_path, monkeypatch):
+    import threading
+    import time
+    monkeypatch.setenv("BALTRACK_SLOTS", str(tmp_path))
+    held = lane.Slot(count=1, wait_s=0.01)
+    held.acquire()
+    order = []
+    # the earlier a waiter came, the slower it looks, so polling alone would serve the last first
+    waiters = [lane.Slot(count=1, wait_s=wait_s) for wait_s in (0.2, 0.1, 0.01)]
+
+    def wait(one, name):
+        one.acquire()
+        order.append(name)
+        time.sleep(0.05)
+        one.release()
+
+    threads = []
+    for number, one in enumerate(waiters):
+        threads.append(threading.Thread(target=wait, args=(one, number), daemon=True))
+        threads[-1].start()
+        for _ in range(200):        # each joins the queue before the next starts
+            if len(list((tmp_path / "queue").glob("1-*"))) == number + 1:
+                break
+            time.sleep(0.01)
+    held.release()
+    for thread in threads:
+        thread.join(5)
+    assert order == [0, 1, 2]
 
 
 def test_only_the_lane_bench_waits_first(tmp_path, monkeypatch):
