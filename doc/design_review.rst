@@ -257,5 +257,5 @@ The landed project at commit ecb4f0f was reviewed after the drawn interpolator w
    * - R56
      - CI passed only on a quiet machine. A clean-clone ``.ci/run`` of ecb4f0f on eight cores with other work on the machine took 127 minutes and exited 1: ``interpolator_inl`` had no value at ss_cold and ff_cold after its 40-minute time-out. Both configurations ran at once, eight lane slots, four demux decks and four interpolator decks shared eight cores, and each bench took 1.5 to 2.5 times its CPU. The interpolator, sampler, ripple and noise benches repeated at every corner decks that the model bench ran in full there.
      - serious
-     - The model bench prints the figures of its own sampler, sweep, ripple and noise runs, read by the same measurements, and the locked rows take them; the four benches are gone, and the interpolator fault aims at ``model.min_step_ui``. Every simulation of both configurations holds one of as many slots as cores (``baltrack/slots.py``): ngspice runs, the lane decks while they simulate, the deck benches' decks through ``bench/lane.py deck``, the logic bench's Icarus groups, the training and the model run; the lane bench's runs wait first. Time-outs allow twice each bench's wall time on a machine at half speed.
-     - The clean-clone CI run of 8bebcf5: 37.9 minutes and 264 CPU minutes on eight cores, exit 0, SIGNOFF OPEN with every figure of a circuit the same as before and all three faults caught, SIGNOFF PASS for the drawn block; at most eight slots held and eight ngspice processes running, sampled every 2 s by a scratch script; lane benches 10.6 to 16.6 minutes. Tests of the slots, the first waiters, the paused lane's slot, the deck benches and the block figures in ``tests/test_lane.py``. That run was on an otherwise quiet machine; a run with other work on the machine has not been made.
+     - The model bench prints the figures of its own sampler, sweep, ripple and noise runs, read by the same measurements, and the locked rows take them; the four benches are gone, and the interpolator fault aims at ``model.min_step_ui``. Every simulation of both configurations holds one of as many slots as cores (``baltrack/slots.py``): ngspice runs, the lane decks while they simulate, the deck benches' decks through ``bench/lane.py deck``, the logic bench's Icarus groups, the training and the model run. The slots are one queue, the lane bench's runs ahead of the rest and each kind in the order it came. Time-outs allow twice each bench's wall time on a machine at half speed.
+     - The clean-clone CI run of 8a1f56c: 39.0 minutes and 269 CPU minutes on eight cores, exit 0, SIGNOFF OPEN with every figure of a circuit the same as before and all three faults caught, SIGNOFF PASS for the drawn block; at most eight slots held and eight ngspice processes running, sampled every 2 s by a scratch script; lane benches 14.2 to 16.5 minutes. A clean-clone run of 7f3264c, one step before the queue, with four busy processes on the eight cores for its first 35 minutes: 49.7 minutes, exit 0, every figure the same; there the interpolator-alone sweep at ss_hot waited 35.8 minutes for its slot, which the queue mends (no wait in the run of 8a1f56c, on a quiet machine). Tests of the slots, the queue's order, the first waiters, the paused lane's slot, the deck benches and the block figures in ``tests/test_lane.py``. The queue has not yet run on a machine with other work on it.

@@ -21,7 +21,7 @@ What sets it apart is the interpolator's DAC. Its 32 cells are weighted to the a
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8bebcf5 with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Every figure of a circuit in it is the same, to every digit printed, as in the clean-clone CI runs of a58db14 and b106535, which simulated the same circuits with the benches as they were before the block rows moved to the model bench. Figures marked "extracted" are ngspice with both interpolators simulated from the drawn block's extraction (Magic, capacitance only) and every other block from its schematic, with the kit's models at the named corner. Figures marked "schematic" come from benches that hold no interpolator, and figures marked "model" from the integration model (`model/`) on the parameters that the named bench measured at that corner. Every bench simulates what it reports in its own run folder: no run is shared between benches, corners or the copies that the sign-off makes for faults.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8a1f56c with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Every figure of a circuit in it is the same, to every digit printed, as in the clean-clone CI runs of a58db14 and b106535, which simulated the same circuits with the benches as they were before the block rows moved to the model bench, and as in the runs of 95c9512, 8bebcf5 and 7f3264c named below. Figures marked "extracted" are ngspice with both interpolators simulated from the drawn block's extraction (Magic, capacitance only) and every other block from its schematic, with the kit's models at the named corner. Figures marked "schematic" come from benches that hold no interpolator, and figures marked "model" from the integration model (`model/`) on the parameters that the named bench measured at that corner. Every bench simulates what it reports in its own run folder: no run is shared between benches, corners or the copies that the sign-off makes for faults.
 
 The lane bench runs the front end, the sampler deck and a sweep of every fourth interpolator code at its corner, writes the model's parameter file, trains the RTL on the model (cocotb on Icarus) and then runs the transistor lane at the code that the logic found. The lane sends 256 bits of PRBS7 as two decks of 128 bits, the two halves of one sequence, each starting 6.43 ns after a 4 ns rail ramp, and its eye is folded over both. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
 
@@ -43,7 +43,7 @@ The lane bench runs the front end, the sampler deck and a sweep of every fourth 
 | largest sg13_lv \|VGS\|, \|VGD\|, \|VDS\| from rails-up (V) | extracted | 1.248 | 1.181 | 1.203 | 1.307 | 1.32 or less |
 | smallest capture margin at the word clock (ps) | extracted | 328 | 352 | 342 | 316 |  |
 | frame latency, sampling to word_clk (UI) | extracted | 15.9 | 17.0 | 17.0 | 15.1 |  |
-| lane CPU seconds per bit, both decks and power-ups | extracted | 2.05 | 1.64 | 2.04 | 2.90 |  |
+| lane CPU seconds per bit, both decks and power-ups | extracted | 1.94 | 1.46 | 2.02 | 3.02 |  |
 
 The sensitivity is now the smallest differential step of the sampler deck's data sources that the sampler resolves, with the kickback of both samplers counting against it. It used to be read at the pins at the sampling instant, which gave 0.32 to 2.26 mV in the CI run of c5c775d and a value below zero with the extracted interpolators at ss_cold (`doc/design_notes.md`).
 
@@ -51,22 +51,22 @@ Both sides of the agreement row leave the kit's self-heating out: the lane deck 
 
 The lane's largest sg13_lv voltage, 1.307 V at ff_cold, is on `xlane.xwcd.xmkpp` of the word clock driver. With the extracted interpolators it had been 1.323 V on the inverter of DAC cell 31, whose c_b node the trained code kicked below ground when it arrived as a 10 ps edge. The code lines from the logic now carry their 200 um of wire (40 fF each) in the lane bench. The damper on the die's 1.2 V rail (3.8 ohm of rppd in series with 800 pF of sg13_lv MOS capacitance, sized from the package's 0.5 ohm and 1 nH) holds the rail's ringing. The capture margin is the smallest setup or hold time of the sixteen lines at the word clock, over both decks.
 
-The CI run took 37.9 minutes on eight cores and 264 CPU minutes (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), and ended in SIGNOFF OPEN for `signoff/baltrack.toml`, exit 0, with all three planted faults caught, and SIGNOFF PASS for `signoff/phase_interpolator.toml`. The sign-off rows of the lane's configuration took 31.5 minutes and its faults 6.3, and the 531 tests ran beside them. The model bench runs every block deck that feeds the model in full at its corner and prints those blocks' figures, so the sampler, interpolator, ripple and noise benches, which repeated its decks (about 100 CPU minutes in the CI runs of a58db14 and b106535), are gone. Every simulation of both configurations holds one of as many slots as cores (`baltrack/slots.py`): each ngspice run, the lane decks while they simulate, the decks of the demux, spacing, offset and interpolator-alone benches (run through `bench/lane.py deck`), the logic bench's Icarus groups, the training and the model run. Sampled every 2 s through the run by a scratch script that read the kernel's lock table and the process table, at most eight slots were held and at most eight ngspice processes were running at once. The lane bench's runs wait first, because a lane bench is one chain of runs and the others are runs side by side: in a run of 95c9512, where every waiter was alike, the lane benches at tt and ff_cold took 28.6 and 29.3 minutes against the 25 that a lane bench may take, and the whole run 36.7 minutes and 266 CPU minutes (`doc/design_notes.md`). What each bench cost in the CI run:
+The CI run took 39.0 minutes on eight cores and 269 CPU minutes (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), and ended in SIGNOFF OPEN for `signoff/baltrack.toml`, exit 0, with all three planted faults caught, and SIGNOFF PASS for `signoff/phase_interpolator.toml`. The sign-off rows of the lane's configuration took 32.4 minutes and its faults 6.6, and the 532 tests ran beside them. The model bench runs every block deck that feeds the model in full at its corner and prints those blocks' figures, so the sampler, interpolator, ripple and noise benches, which repeated its decks (about 100 CPU minutes in the CI runs of a58db14 and b106535), are gone. Every simulation of both configurations holds one of as many slots as cores (`baltrack/slots.py`): each ngspice run, the lane decks while they simulate, the decks of the demux, spacing, offset and interpolator-alone benches (run through `bench/lane.py deck`), the logic bench's Icarus groups, the training and the model run. Sampled every 2 s through the run by a scratch script that read the kernel's lock table and the process table, at most eight slots were held and at most eight ngspice processes were running at once. The slots are one queue: a free slot goes to the waiter at its head, the lane bench's runs ahead of the rest, because a lane bench is one chain of runs and the others are runs side by side, and each kind in the order it came. Two clean-clone runs on the way there show why (`doc/design_notes.md`): in that of 95c9512, where every waiter polled alike, the lane benches at tt and ff_cold took 28.6 and 29.3 minutes against the 25 that a lane bench may take (36.7 minutes and 266 CPU minutes in all); in that of 7f3264c, with the lane's runs first but the rest alike and four busy processes on the eight cores for the first 35 minutes, the run took 49.7 minutes and ended green with every figure the same, but the interpolator-alone sweep at ss_hot waited 35.8 minutes for its slot, most of its 60-minute time-out. What each bench cost in the CI run:
 
 | bench | runs | wall minutes of each run, tt / ss_hot / ss_cold / ff_cold (or by sample) | CPU minutes of each run | CPU minutes in all |
 |---|---|---|---|---|
-| lane | 4 | 11.6 / 10.6 / 15.7 / 16.6 | 17.9 / 15.9 / 20.7 / 25.3 | 80 |
-| model, with the block rows | 4 | 22.3 / 23.7 / 25.5 / 21.5 | 18.8 / 19.5 / 24.0 / 26.0 | 88 |
-| demux | 4 | 5.7 / 5.5 / 5.6 / 6.1 | 5.4 / 5.2 / 5.3 / 5.8 | 22 |
-| spacing (10 samples at tt) | 10 | 2.9 / 1.7 / 2.1 / 3.0 / 2.9 / 1.5 / 3.4 / 2.4 / 1.3 / 1.3 | 1.2 to 2.2 | 14 |
-| sampler_offset (10 samples at tt) | 10 | 1.4 / 5.4 / 6.2 / 3.4 / 1.7 / 6.6 / 2.3 / 1.8 / 0.4 / 2.1 | 0.2 to 0.4 | 3 |
-| stress (ff_cold, 125 C) | 1 | 3.8 | 3.8 | 4 |
-| logic (no corner) | 1 | 1.5 | not recorded | not recorded |
-| interpolator alone (`signoff/phase_interpolator.toml`) | 4 | 18.0 / 18.3 / 15.0 / 16.4 | 3.0 / 2.8 / 4.3 / 3.9 | 14 |
-| faults: model at tt with the sign lines crossed, and with one sign lost | 2 | 6.2 / 5.7 | 15.6 / 16.9 | 33 |
-| fault: logic with the frequency register wrapping | 1 | 1.9 | not recorded | not recorded |
+| lane | 4 | 16.1 / 16.5 / 14.2 / 14.9 | 17.1 / 15.4 / 18.9 / 24.2 | 76 |
+| model, with the block rows | 4 | 19.9 / 19.9 / 24.0 / 22.8 | 21.2 / 20.4 / 26.2 / 27.8 | 96 |
+| demux | 4 | 5.0 / 4.9 / 5.0 / 5.2 | 4.8 / 4.7 / 4.8 / 5.0 | 19 |
+| spacing (10 samples at tt) | 10 | 1.7 / 1.6 / 1.6 / 2.3 / 2.4 / 2.5 / 1.3 / 1.4 / 1.3 / 1.5 | 1.3 to 2.2 | 14 |
+| sampler_offset (10 samples at tt) | 10 | 9.2 / 8.7 / 7.6 / 7.5 / 0.8 / 0.7 / 0.6 / 0.6 / 0.4 / 0.6 | 0.2 to 0.4 | 3 |
+| stress (ff_cold, 125 C) | 1 | 5.0 | 4.5 | 5 |
+| logic (no corner) | 1 | 0.9 | not recorded | not recorded |
+| interpolator alone (`signoff/phase_interpolator.toml`) | 4 | 2.9 / 2.8 / 3.6 / 3.5 | 2.7 / 2.6 / 3.4 / 3.3 | 12 |
+| faults: model at tt with the sign lines crossed, and with one sign lost | 2 | 6.5 / 5.9 | 17.9 / 19.6 | 37 |
+| fault: logic with the frequency register wrapping | 1 | 3.4 | not recorded | not recorded |
 
-Every bench is a command of `bench/lane.py` but the logic bench, and prints its own wall and CPU seconds (ngspice, Icarus and Python processes) and the seconds its threads waited for slots. Wall times include those waits: the model benches waited while the lane benches' runs went first, and the spacing, offset and interpolator-alone samples waited for slots. In the terms of the plan's CPU table: lane 80 CPU minutes (planned 99), model 88 (100), the repeating block benches 0 (0), demux, offset, spacing and stress 43 with the logic bench not recorded (60), the drawn interpolator alone 14 with DRC, LVS and extraction in 20 s of wall time (45), the faults 33 with the logic fault not recorded (25), and no flow yet (30); with the tests, the installs and the sign-off itself, 264 CPU minutes in all against the 260 planned. The machine's speed varies from run to run: the stress bench, one deck, took 3.8 CPU minutes here against 5.0 in the run of a58db14 (407 CPU minutes, 55.8 minutes), and the lane at ss_hot 15.9 against 20.1. On a machine as slow as that one's the same work would come to about 350 CPU minutes, which on eight cores is 44 minutes or more. The time-outs allow at least twice each bench's wall time on a machine at half this speed, waits included: 100 minutes for the lane and model benches, 60 for demux, stress and the interpolator alone, 40 for each spacing sample, 30 for each offset sample and 20 for the logic bench.
+Every bench is a command of `bench/lane.py` but the logic bench, and prints its own wall and CPU seconds (ngspice, Icarus and Python processes) and the seconds its threads waited for slots. Wall times include those waits: the model benches waited while the lane benches' runs went first, and the first offset samples waited behind the decks that had come before them. In the terms of the plan's CPU table: lane 76 CPU minutes (planned 99), model 96 (100), the repeating block benches 0 (0), demux, offset, spacing and stress 41 with the logic bench not recorded (60), the drawn interpolator alone 12 with DRC, LVS and extraction in 20 s of wall time (45), the faults 37 with the logic fault not recorded (25), and no flow yet (30); with the tests, the installs and the sign-off itself, 269 CPU minutes in all against the 260 planned. The clean-clone run of 8bebcf5, the same benches with the lane's runs first but no queue, took 37.9 minutes and 264 CPU minutes. The CPU of the same work varies from run to run: the model benches took 88 CPU minutes in the run of 8bebcf5 and 96 here, and the one-deck stress bench 3.8 there, 4.5 here and 5.0 in the run of a58db14 (407 CPU minutes, 55.8 minutes, when the benches ran more simulations than cores). The time-outs allow at least twice each bench's wall time on a machine at half this speed, waits included: 100 minutes for the lane and model benches, 60 for demux, stress and the interpolator alone, 40 for each spacing sample, 30 for each offset sample and 20 for the logic bench.
 
 Levels in the tt lane of the CI run, read from the waveforms of both decks after 12 ns by a scratch script outside the project (extracted): each swing is half the peak-to-peak of the differential, overshoot included, and the two decks agree within 4 mV.
 

@@ -244,4 +244,6 @@ The drawn `phase_interpolator` (`layout/phase_interpolator.py`) met each of thes
 
 **A lane bench starved of slots.** In that run of 95c9512 every waiter polled the slots alike, and the sign-off was bound by its CPU. At tt the lane bench's demux power deck, 24 CPU s, ended only 15.9 minutes after the bench started, and the bench took 28.6 minutes, and the lane at ff_cold 29.3, against the 25 that a lane bench may take, while the lanes at ss_hot and ss_cold took 8.0 and 12.8. A lane bench is one chain (block runs, training, then its two decks), and the other benches are runs side by side, so the lane bench's runs now wait first: while one of them waits, no other waiter takes a free slot. In the clean-clone CI run of 8bebcf5 the lane benches took 11.6, 10.6, 15.7 and 16.6 minutes at tt, ss_hot, ss_cold and ff_cold, and the whole run 37.9 minutes.
 
-**CI within 45 minutes.** With the block rows on the model bench, every simulation in a slot and the lane bench's runs first, the clean-clone CI run of 8bebcf5 took 37.9 minutes on eight cores and 264 CPU minutes, with every figure of a circuit the same as in the runs of a58db14 and b106535, and the lane benches took 10.6 to 16.6 minutes. The model benches now end last (21.5 to 25.5 minutes, most of it waiting while the lanes' runs go first), and the analog configuration's four code sweeps waited 15 to 18 minutes for about 3 to 4 CPU minutes each. `ci_wall_time` has left `signoff/pending`. The machine ran faster than in the run of a58db14 (the one-deck stress bench took 3.8 CPU minutes against 5.0), so on a machine that slow the same work would take about 350 CPU minutes, 44 minutes or more on eight cores.
+**CI within 45 minutes.** With the block rows on the model bench, every simulation in a slot and the lane bench's runs first, the clean-clone CI run of 8bebcf5 took 37.9 minutes on eight cores and 264 CPU minutes, with every figure of a circuit the same as in the runs of a58db14 and b106535, and the lane benches took 10.6 to 16.6 minutes. The model benches now end last (21.5 to 25.5 minutes, most of it waiting while the lanes' runs go first), and the analog configuration's four code sweeps waited 15 to 18 minutes for about 3 to 4 CPU minutes each. `ci_wall_time` has left `signoff/pending`. The one-deck stress bench took 3.8 CPU minutes against 5.0 in the run of a58db14, so part of the saving is the machine's speed on the day.
+
+**A code sweep waited out most of its time-out.** A clean-clone CI run of 7f3264c with four busy processes on the eight cores for its first 35 minutes, as at the review, took 49.7 minutes and 266 CPU minutes of its own, exit 0, with every figure the same and all faults caught. The lane benches took 13.5 to 24.4 minutes. But the interpolator-alone sweep at ss_hot, 2.8 CPU minutes, waited 35.8 minutes for its slot and took 38.6 of its 60, because every waiter but the lane's polled the slots alike and a free slot went to whichever looked first. The slots are now one queue: a free slot goes to the waiter at its head, the lane bench's runs ahead of the others, and each kind in the order it came. In the clean-clone CI run of 8a1f56c the four interpolator-alone sweeps waited no time for their slots, the offset samples at most 8.8 minutes, the lane benches took 14.2 to 16.5 minutes, and the run 39.0 minutes and 269 CPU minutes, with every figure as before.
