@@ -80,7 +80,7 @@ Levels in the tt lane of the CI run, read from the waveforms of both decks after
 | demux_1to4 output (`d0q0`) | ±379 to ±380 mV | 2.22 to 2.33 V |
 | CMOS lines and `word_clk` | -0.03 to 1.23 V, and -0.03 to 1.25 V | |
 
-The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.20 V. The bench's own compare found 0 errors in 192 data and 88 edge bits. Taken at the word clock's rising edges after 10 ns by a scratch script, with no bit map, each of the eight data lines of both decks matched the PRBS7 sent in all 12 of its samples a deck, at eight consecutive offsets; the edge lines were not decoded that way in this run. In the CI run of a58db14, whose levels were the same to the millivolt, decoded on their own at mid-bit from 10 ns, the eight data lines of both decks carried the PRBS7 sent, each line every eighth bit, at eight consecutive offsets, in all 80 bits a deck. Each edge line, decoded the same way, agreed with the bits sent wherever the two bits around its edge were equal (4 to 9 such samples a line and deck), at offsets that fit one interleave of the eight lines. Where the two bits differ an edge sample may go either way, so those samples were not judged.
+The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.20 V. The bench's own compare found 0 errors in 192 data and 88 edge bits. Taken at the word clock's rising edges after 10 ns by a scratch script, with no bit map, each of the eight data lines of both decks matched the PRBS7 sent in all 12 of its samples a deck, at eight consecutive offsets (16 to 23 bits). Each edge line, judged only where the two bits around its edge are equal (3 to 9 samples a line and deck), matched at offsets 17 to 24, one interleave that fits all eight edge lines in both decks, each edge sample lying between the data bits at its offset and the one before. Where the two bits differ an edge sample may go either way, so those samples were not judged.
 
 The block rows, from the blocks' decks that the model bench runs at each corner, and the model, from the CI run:
 
