@@ -120,3 +120,111 @@ def test_earliest_cal_fail_follows_the_sequencer():
     # every attempt through an early gear shift and the narrow time-out ends sooner
     through_narrow = start + attempts * (step["WIDE_MIN"] + step["NARROW_TIMEOUT"] + 1)
     assert through_narrow == 57_350 < test_cdr_logic.CAL_FAIL_EARLIEST
+
+
+# recovered outputs against the bits sent
+
+def sent_streams(words=40, seed=3):
+    import random
+    generator = random.Random(seed)
+    data = "".join(generator.choice("01") for _ in range(64 * words))
+    edges = "".join(generator.choice("01") for _ in range(64 * words))
+    return data, edges
+
+
+def number(bits):
+    return int(bits[::-1], 2)
+
+
+def output_cycles(data, edges, start=128, updates=12, change_at_rise=False, cycles_per_half=1):
+    """A clock that falls as each update appears (or rises, with change_at_rise), one wclk a sample."""
+    cycles = [(0, 1, 0, 0)]
+    shown = (0, 0)
+    for update in range(updates):
+        at = start + 128 * update
+        word = (number(data[at:at + 128]), number(edges[at:at + 128]))
+        for level in (0, 1):
+            for half in range(cycles_per_half):
+                if half == 0 and level == int(change_at_rise):
+                    shown = word
+                cycles.append((len(cycles) * harness.WORD_PS, level) + shown)
+    return cycles
+
+
+def test_recovered_stream_in_order():
+    data, edges = sent_streams()
+    result = harness.recovered_stream(output_cycles(data, edges), data, edges)
+    assert result["updates"] == result["matched"] == 12
+    assert result["offset"] == 128 and result["first_miss"] is None
+    assert result["periods_ps"] == [2 * harness.WORD_PS]
+    assert result["high_ps"] == result["low_ps"] == [harness.WORD_PS]
+    assert result["changes_off_falling_edge"] == 0
+
+
+def test_bit_string_puts_bit_zero_first():
+    assert harness.bit_string(0b0001, 4) == "1000"
+    assert harness.bit_string(0b1100, 4) == "0011"
+
+
+def test_recovered_stream_at_half_the_rate():
+    data, edges = sent_streams()
+    result = harness.recovered_stream(output_cycles(data, edges, cycles_per_half=2), data, edges)
+    assert result["matched"] == 12
+    assert result["periods_ps"] == [4 * harness.WORD_PS]
+    assert result["high_ps"] == result["low_ps"] == [2 * harness.WORD_PS]
+
+
+def test_recovered_stream_changing_at_the_rising_edge():
+    data, edges = sent_streams()
+    result = harness.recovered_stream(output_cycles(data, edges, change_at_rise=True), data, edges)
+    assert result["changes_off_falling_edge"] == 12
+
+
+def test_recovered_stream_in_reversed_bit_order():
+    data, edges = sent_streams()
+    cycles = [(time, clock, number(harness.bit_string(shown)[::-1]), number(harness.bit_string(other)[::-1]))
+              for time, clock, shown, other in output_cycles(data, edges)]
+    result = harness.recovered_stream(cycles, data, edges)
+    assert result["offset"] is None and result["matched"] == 0 and result["first_miss"] == 0
+
+
+def test_recovered_stream_with_data_and_edges_swapped():
+    data, edges = sent_streams()
+    cycles = [(time, clock, other, shown) for time, clock, shown, other in output_cycles(data, edges)]
+    assert harness.recovered_stream(cycles, data, edges)["matched"] == 0
+
+
+def test_recovered_stream_with_edges_a_word_late():
+    data, edges = sent_streams()
+    late = output_cycles(data, "0" * 64 + edges[:-64])
+    cycles = [(time, clock, shown, other[3]) for (time, clock, shown, _), other
+              in zip(output_cycles(data, edges), late)]
+    assert harness.recovered_stream(cycles, data, edges)["offset"] is None
+
+
+def test_recovered_stream_with_an_update_lost():
+    data, edges = sent_streams()
+    whole = output_cycles(data, edges, updates=13)
+    cycles = whole[:7] + whole[9:]
+    result = harness.recovered_stream(cycles, data, edges)
+    assert result["updates"] == 12 and result["matched"] == 3 and result["first_miss"] == 3
+
+
+@pytest.mark.parametrize("garble", ["clock", "wide", "negative", "sent", "unequal", "short"])
+def test_recovered_stream_garbled(garble):
+    data, edges = sent_streams()
+    cycles = output_cycles(data, edges)
+    if garble == "clock":
+        cycles[4] = (cycles[4][0], "x") + cycles[4][2:]
+    elif garble == "wide":
+        cycles[4] = cycles[4][:2] + (1 << 128, 0)
+    elif garble == "negative":
+        cycles[4] = cycles[4][:3] + (-1,)
+    elif garble == "sent":
+        data = data[:10] + "x" + data[11:]
+    elif garble == "unequal":
+        edges = edges[:-1]
+    else:
+        cycles = cycles[:2]
+    with pytest.raises(harness.OutputError):
+        harness.recovered_stream(cycles, data, edges)

@@ -38,6 +38,71 @@ def decode_lines(sign_i, sign_q, cells):
     return CODE_OF_LINES.get((sign_i, sign_q, cells))
 
 
+class OutputError(ValueError):
+    pass
+
+
+def bit_string(value, width=128):
+    """An output word as '0' and '1' in time order, bit 0 first."""
+    if not 0 <= value < 1 << width:
+        raise OutputError(f"{value:#x} does not fit in {width} bits")
+    return format(value, f"0{width}b")[::-1]
+
+
+def recovered_stream(cycles, sent_data, sent_edges, width=128):
+    """The recovered outputs judged against the bits sent.
+
+    cycles holds (time_ps, clock, data, edges), read once a wclk cycle after its rising edge.
+    sent_data and sent_edges are the bits on the lines in time order, as '0' and '1'. Each rising
+    edge of the clock shows one update, which must be the next width bits of both streams.
+    """
+    if len(cycles) < 3:
+        raise OutputError(f"{len(cycles)} cycles sampled, too few to see a clock")
+    if len(sent_data) != len(sent_edges) or not set(sent_data + sent_edges) <= {"0", "1"}:
+        raise OutputError("the bits sent are garbled or of unequal length")
+    for time, clock, data, edges in cycles:
+        if clock not in (0, 1):
+            raise OutputError(f"clock reads {clock!r} at {time} ps")
+        bit_string(data, width)
+        bit_string(edges, width)
+
+    # clock edges, and output changes anywhere but at a falling edge
+    rises, falls, stray = [], [], 0
+    for index in range(1, len(cycles)):
+        before, now = cycles[index - 1], cycles[index]
+        if (before[1], now[1]) == (0, 1):
+            rises.append(index)
+        elif (before[1], now[1]) == (1, 0):
+            falls.append(index)
+        if before[2:] != now[2:] and (before[1], now[1]) != (1, 0):
+            stray += 1
+    times = [cycle[0] for cycle in cycles]
+    periods = sorted({times[b] - times[a] for a, b in zip(rises, rises[1:])})
+    transitions = sorted([(index, 1) for index in rises] + [(index, 0) for index in falls])
+    spans = list(zip(transitions, transitions[1:]))
+    high = sorted({times[b] - times[a] for (a, level), (b, _) in spans if level == 1})
+    low = sorted({times[b] - times[a] for (a, level), (b, _) in spans if level == 0})
+
+    # updates shown at the rising edges, placed in the streams sent
+    shown = [(bit_string(cycles[index][2], width), bit_string(cycles[index][3], width)) for index in rises]
+    offset = None
+    if shown:
+        at = sent_data.find(shown[0][0])
+        while at >= 0 and sent_edges[at:at + width] != shown[0][1]:
+            at = sent_data.find(shown[0][0], at + 1)
+        offset = at if at >= 0 else None
+    matched = 0
+    first_miss = None
+    for number, (data, edges) in enumerate(shown):
+        at = None if offset is None else offset + width * number
+        if at is not None and sent_data[at:at + width] == data and sent_edges[at:at + width] == edges:
+            matched += 1
+        elif first_miss is None:
+            first_miss = number
+    return {"updates": len(shown), "matched": matched, "offset": offset, "first_miss": first_miss,
+            "periods_ps": periods, "high_ps": high, "low_ps": low, "changes_off_falling_edge": stray}
+
+
 def load_params(path=None):
     from model.params import load
     return load(path or os.environ.get("LOGIC_PARAMS", "tests/cases/model_params_tt.json"))
@@ -68,6 +133,7 @@ class Lane:
         self.flip = {}
         self.writes = []
         self.check_lines = True
+        self.sent = None
 
     async def start(self):
         Clock(self.dut.wclk, WORD_PS, unit="ps").start()
@@ -115,6 +181,9 @@ class Lane:
             dut.reg_write.value = 0
 
         value = self.plant.word(code) if self.plant is not None else 0
+        if self.sent is not None and self.plant is not None:
+            data, edges = self.plant.last_bits()
+            self.sent.append(((data + 48).tobytes().decode(), (edges + 48).tobytes().decode()))
         value ^= self.flip.pop(self.words, 0)
         dut.lines.value = value
         self.words += 1

@@ -4,11 +4,12 @@ import json
 import os
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from harness import (COMMAND, CONTROL, FRACTION, FREQUENCY, IDENTITY, MODE_AUTO, MODE_HOLD,
-                     MODE_NARROW, MODE_WIDE, PHASE, PRBS_CHECKED, PRBS_ERRORS, STATUS, Lane,
-                     decode_lines, expected_lines, make_plant, ppm_steps)
+                     MODE_NARROW, MODE_WIDE, PHASE, PRBS_CHECKED, PRBS_ERRORS, STATUS, WORD_PS, Lane,
+                     decode_lines, expected_lines, make_plant, ppm_steps, recovered_stream)
 
 OUTPUTS = ["reg_rdata", "phase_sign_i", "phase_sign_q", "phase_cell", "lock", "loss_of_signal",
            "cal_fail"]
@@ -20,6 +21,9 @@ LOCK_LIMIT = 30_000
 # With the frequency register on its limit, wide gain ends only by its time-out, so cal_fail
 # comes at the earliest after bias 1,024 + density 1 + 5 x (wide 12,288 + retrain 1) = 62,470.
 CAL_FAIL_EARLIEST = 62_470
+
+RECOVERED_PORTS = ["rx_clock", "rx_data", "rx_edges"]
+RECOVERED_UPDATES = 200
 
 
 def record(name, **figures):
@@ -426,4 +430,51 @@ async def prbs31_errors(dut):
     errors = await lane.read(PRBS_ERRORS)
     record("prbs_loopback", injected=5, counted=errors)
     assert errors == 5, f"loopback counted {errors} of 5 injected errors"
+    check_clean(lane)
+
+
+@cocotb.test()
+async def recovered_data(dut):
+    """After lock every data bit and edge sample leaves in time order, timed by a 77.76 MHz clock."""
+    missing = [name for name in RECOVERED_PORTS if not hasattr(dut, name)]
+    assert not missing, f"cdr_logic has no output {', '.join(missing)}"
+    lane = Lane(dut)
+    await lane.start()
+    lane.plant = make_plant(ppm=100.0, seed=12, pattern="prbs31")
+    await lock_from_reset(lane)
+
+    # record from a few updates ahead, so the first update shown was sent while recording
+    lane.sent = []
+    await lane.run(4)
+    cycles = []
+
+    async def watch(count):
+        for _ in range(count):
+            await RisingEdge(dut.wclk)
+            await ReadOnly()
+            cycles.append((round(get_sim_time(unit="ps")), int(dut.rx_clock.value),
+                           dut.rx_data.value.to_unsigned(), dut.rx_edges.value.to_unsigned()))
+
+    watcher = cocotb.start_soon(watch(2 * RECOVERED_UPDATES))
+    dropped = await lane.run(RECOVERED_UPDATES, lambda: lane.lock == 0)
+    await watcher
+
+    sent_data = "".join(data for data, _ in lane.sent)
+    sent_edges = "".join(edges for _, edges in lane.sent)
+    result = recovered_stream(cycles, sent_data, sent_edges)
+    record("recovered_data", **result)
+    dut._log.info("%d of %d updates shown in order from bit %s, clock periods %s ps, high %s, low %s",
+                  result["matched"], result["updates"], result["offset"], result["periods_ps"],
+                  result["high_ps"], result["low_ps"])
+
+    assert dropped is None, f"lock dropped {dropped} updates into the window"
+    assert result["updates"] >= RECOVERED_UPDATES - 2, f"only {result['updates']} clock rises"
+    assert result["offset"] is not None, "the first update shown is not among the bits sent"
+    assert result["offset"] % 64 == 0, f"updates start at bit {result['offset']}, inside a word"
+    assert result["matched"] == result["updates"], \
+        f"update {result['first_miss']} is not the next 128 bits sent"
+    assert result["periods_ps"] == [2 * WORD_PS] and result["high_ps"] == result["low_ps"] == [WORD_PS], \
+        f"clock periods {result['periods_ps']} ps, high {result['high_ps']}, low {result['low_ps']}"
+    assert result["changes_off_falling_edge"] == 0, \
+        f"outputs changed {result['changes_off_falling_edge']} times away from the clock's falling edge"
     check_clean(lane)
