@@ -238,7 +238,7 @@ The lane with its logic, model and block benches was reviewed after it closed at
 Review of the drawn interpolator
 --------------------------------
 
-The landed project at commit ecb4f0f was reviewed after the drawn interpolator went into every bench that holds it. The review's findings R39 to R54 are taken up by later work and stand here as each is built. R55 and R56 below are about CI and its benches, and their last column names the runs and tests that cover them now, with figures from the CI run named in the README.
+The landed project at commit ecb4f0f was reviewed after the drawn interpolator went into every bench that holds it. The review's findings R39 to R54 are taken up by later work and stand here as each is built. R45 below is about the logic's outputs and R55 and R56 about CI and its benches. Their last column names the runs and tests that cover them now, with figures from the CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -249,6 +249,11 @@ The landed project at commit ecb4f0f was reviewed after the drawn interpolator w
      - severity
      - fix
      - covered by
+   * - R45
+     - No recovered data, edge samples or 77.76 MHz clock leave ``cdr_logic``.
+     - serious
+     - Registered ``rx_data``, ``rx_edges`` and ``rx_clock``, the data changing as the clock falls.
+     - Logic case ``recovered_data``.
    * - R55
      - A test of the ngspice slots (``tests/test_lane.py``) failed once under load, because its waiter may take either of the two slots that are let go together, and the test expected slot 0. Also seen: the sampler stress deck's NaN at 125 C comes from the bench (ngspice's temperature-limiting message fires on an iterate that is already NaN, and the clock level moves only the deck's own follower), not from a limit of the kit.
      - minor

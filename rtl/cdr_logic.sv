@@ -8,6 +8,9 @@ module cdr_logic (
     input  logic [31:0]  reg_wdata,
     input  logic         reg_write,
     output logic [31:0]  reg_rdata,
+    output logic         rx_clock,
+    output logic [127:0] rx_data,
+    output logic [127:0] rx_edges,
     output logic         phase_sign_i,
     output logic         phase_sign_q,
     output logic [31:0]  phase_cell,
@@ -49,6 +52,21 @@ module cdr_logic (
         .wclk, .rst_n(reset_n), .lines,
         .data, .edges, .valid(pair_valid)
     );
+
+    // Recovered data and clock. The outputs change as rx_clock falls and hold
+    // for one wclk cycle either side of its rising edge.
+    always_ff @(posedge wclk or negedge reset_n)
+        if (!reset_n) begin
+            rx_clock <= 1'b0;
+            rx_data  <= '0;
+            rx_edges <= '0;
+        end else begin
+            rx_clock <= !pair_valid;
+            if (pair_valid) begin
+                rx_data  <= data;
+                rx_edges <= edges;
+            end
+        end
 
     phase_vote u_vote (
         .wclk, .rst_n(reset_n), .valid(pair_valid), .data, .edges,

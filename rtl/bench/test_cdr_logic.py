@@ -11,8 +11,8 @@ from harness import (COMMAND, CONTROL, FRACTION, FREQUENCY, IDENTITY, MODE_AUTO,
                      MODE_NARROW, MODE_WIDE, PHASE, PRBS_CHECKED, PRBS_ERRORS, STATUS, WORD_PS, Lane,
                      decode_lines, expected_lines, make_plant, ppm_steps, recovered_stream)
 
-OUTPUTS = ["reg_rdata", "phase_sign_i", "phase_sign_q", "phase_cell", "lock", "loss_of_signal",
-           "cal_fail"]
+OUTPUTS = ["reg_rdata", "rx_clock", "rx_data", "rx_edges", "phase_sign_i", "phase_sign_q",
+           "phase_cell", "lock", "loss_of_signal", "cal_fail"]
 EXCURSION_UI = 0.25
 TRACKED_UPDATES = 50_000
 ACQUIRE_LIMIT = 20_000

@@ -100,7 +100,7 @@ The logic and `model/loop.py` do the same integer arithmetic, once an update (on
 
 ## Logic ports and word order
 
-The top (`rtl/cdr_logic.sv`) runs on the 155.52 MHz word strobe `wclk` from `word_divider` and its own divide-by-two.
+The top (`rtl/cdr_logic.sv`) runs on the 155.52 MHz word strobe `wclk` from `word_divider` and puts out its divide-by-two, the 77.76 MHz recovered clock, with the recovered data.
 
 | port | direction | width | meaning |
 |---|---|---|---|
@@ -108,10 +108,12 @@ The top (`rtl/cdr_logic.sv`) runs on the 155.52 MHz word strobe `wclk` from `wor
 | rst_n | in | 1 | asynchronous reset, active low |
 | lines | in | 128 | `lines[8n + b]` is output `q<b>` of the demux_1to8 on line n, n = 0 to 7 for data0 to data7 and 8 to 15 for edge0 to edge7 |
 | reg_addr, reg_wdata, reg_write, reg_rdata | in, in, in, out | 4, 32, 1, 32 | register port, written on the rising edge of wclk |
+| rx_clock | out | 1 | recovered clock, 77.76 MHz, from a flip-flop on the rising edge of wclk |
+| rx_data, rx_edges | out | 128 each | data bits and edge samples of one update, registered, the earliest in bit 0; they change as rx_clock falls and are steady at its rising edge |
 | phase_sign_i, phase_sign_q, phase_cell | out | 1, 1, 32 | interpolator control, as the code table above |
 | lock, loss_of_signal, cal_fail | out | 1 each | status |
 
-Within one 155.52 MHz word, data bit `8b + p` of the 64 is `lines[8n + b]` where `datan` has position p in `doc/bit_map.md`, and edge sample `8b + p` is `lines[64 + 8n + b]` for `edgen` at position p. It lies between data bits `8b + p` and `8b + p + 1`, the latter in the next word for the last one. `demux_2to1` puts two words side by side, the earlier in the low half, so an update sees 128 data bits and 128 edge samples.
+Within one 155.52 MHz word, data bit `8b + p` of the 64 is `lines[8n + b]` where `datan` has position p in `doc/bit_map.md`, and edge sample `8b + p` is `lines[64 + 8n + b]` for `edgen` at position p. It lies between data bits `8b + p` and `8b + p + 1`, the latter in the next word for the last one. `demux_2to1` puts two words side by side, the earlier in the low half, so an update sees 128 data bits and 128 edge samples. They leave the block in the same order, so `rx_edges[i]` is the sample between `rx_data[i]` and `rx_data[i + 1]`, and the one in bit 127 lies between the last data bit and bit 0 of the next update.
 
 ## Plant of the logic bench
 

@@ -1,10 +1,10 @@
 # Loop logic
 
-The logic closes the clock-and-data-recovery loop. It takes the 128 demultiplexer lines once a 155.52 MHz word, votes early or late over 128 bit pairs, runs a second-order bang-bang filter and steers the code that both phase interpolators share. A sequencer brings the loop up from reset, and a register port sets the mode and reads the state back. The source is synthesisable SystemVerilog in `rtl/`, with `rtl/cdr_logic.sv` as the top. Its ports are those of the "Logic ports and word order" section of the block interfaces (`doc/blocks.md`).
+The logic closes the clock-and-data-recovery loop and hands on the data it recovers. It takes the 128 demultiplexer lines once a 155.52 MHz word, votes early or late over 128 bit pairs, runs a second-order bang-bang filter and steers the code that both phase interpolators share. Each update's 128 data bits and 128 edge samples leave the block with a 77.76 MHz recovered clock. A sequencer brings the loop up from reset, and a register port sets the mode and reads the state back. The source is synthesisable SystemVerilog in `rtl/`, with `rtl/cdr_logic.sv` as the top. Its ports are those of the "Logic ports and word order" section of the block interfaces (`doc/blocks.md`).
 
 ## Clocking
 
-Everything runs on the word strobe `wclk` (155.52 MHz, 6.43 ns). The 77.76 MHz update rate is a clock enable that toggles every `wclk` cycle, not a second clock, so the design has one clock and one reset. The lines are captured on the falling edge of `wclk`, because the `demux_1to8` word registers change after the rising edge and are steady around the falling one. Every other flip-flop uses the rising edge.
+Everything runs on the word strobe `wclk` (155.52 MHz, 6.43 ns). Inside the block the 77.76 MHz update rate is a clock enable that toggles every `wclk` cycle, so the design has one clock and one reset. The same rate leaves the block as `rx_clock`, a divide-by-two taken from a flip-flop on the rising edge of `wclk`, to clock the logic that takes the data. The lines are captured on the falling edge of `wclk`, because the `demux_1to8` word registers change after the rising edge and are steady around the falling one. Every other flip-flop uses the rising edge.
 
 The timing exception to give the flow is the capture itself: the 128 capture flip-flops are clocked on the falling edge, and their path into the first rising-edge register is half a cycle (3.2 ns). The external input delay of `lines` is set by the output window of the demux bench (`word_out_early_ps`, `word_out_late_ps`) against the falling edge. The reset `rst_n` is asynchronous and active low. It reaches every flip-flop at once, so every output is defined while reset is held, without a clock, and it is released through two flip-flops on the rising edge, so the flow sees a synchronous release.
 
@@ -31,10 +31,16 @@ The pipeline is fixed. For an update made of words 2u and 2u + 1:
 |---|---|
 | falling edge in word 2u + 1 | the second word is captured |
 | next rising edge | the two words are paired (`demux_2to1`) |
-| one cycle later | vote and stream transition check registered (`phase_vote`), PRBS checked |
-| one cycle later | phase and frequency registers updated, interpolator lines registered |
+| one cycle later | vote and stream transition check registered (`phase_vote`), PRBS checked, the update registered at `rx_data` and `rx_edges` as `rx_clock` falls |
+| one cycle later | phase and frequency registers updated, interpolator lines registered, `rx_clock` rises |
 
 The code therefore changes at the pins 2.5 `wclk` cycles (32.2 ns, 320 UI, 1.25 updates) after the falling edge that captures the last word of the update. The code changes only at update boundaries, at the start of the first word of update u + 2. In the convention of `model/loop.py`, where the code from update u reaches the plant `LOGIC_PIPELINE_UPDATES + 1` updates later, the logic's latency is 1 update.
+
+## Recovered data
+
+`rx_data` and `rx_edges` hold one update in time order, the earliest bit in bit 0, as `demux_2to1` pairs the words (the word order in the block interfaces). They are registered on the rising edge of `wclk` at which `rx_clock` falls and hold for two `wclk` cycles (12.86 ns). `rx_clock` rises one `wclk` cycle later, in the middle of that span, so a flip-flop on its rising edge sees about 6.4 ns of setup and 6.4 ns of hold, less the skew between the output flip-flops and the wires to it. The outputs change 1.5 `wclk` cycles (9.6 ns) after the falling edge that captures the last word of the update. In reset all three are 0, and `rx_clock` starts toggling on the first rising edge after the release.
+
+For example, an update made of words 2u and 2u + 1 carries data bits 128u to 128u + 127 of the stream in `rx_data[0]` to `rx_data[127]`, and `rx_edges[5]` is the edge sample between bits 128u + 5 and 128u + 6.
 
 ## Sequencer
 
@@ -82,7 +88,7 @@ The checker uses PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), in the bit o
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/cdr_package.sv rtl/demux_2to1.sv rtl/phase_vote.sv rtl/loop_filter.sv rtl/phase_code.sv rtl/sequencer.sv rtl/prbs.sv rtl/registers.sv rtl/cdr_logic.sv --top cdr_logic; synth -top cdr_logic"` reads the design with no warnings and gives about 9,700 generic cells, 1,038 of them flip-flops (128 on the falling edge). The flow maps it to the kit's standard cells. Note that the ones counts and the PRBS arithmetic are written inside the clocked blocks, so that Icarus works them out once an update. Their temporaries are set in the reset branch only to tell the synthesis tool that they hold no state, and no flip-flop is made for them.
+`yosys -p "read_slang rtl/cdr_package.sv rtl/demux_2to1.sv rtl/phase_vote.sv rtl/loop_filter.sv rtl/phase_code.sv rtl/sequencer.sv rtl/prbs.sv rtl/registers.sv rtl/cdr_logic.sv --top cdr_logic; synth -top cdr_logic"` reads the design with no warnings and gives about 9,900 generic cells, 1,293 of them flip-flops (128 on the falling edge, 257 on the outputs). The flow maps it to the kit's standard cells. Note that the ones counts and the PRBS arithmetic are written inside the clocked blocks, so that Icarus works them out once an update. Their temporaries are set in the reset branch only to tell the synthesis tool that they hold no state, and no flip-flop is made for them.
 
 ## Testbench
 
@@ -101,6 +107,7 @@ On each rising edge the bench takes the code that the logic is about to put out,
 | `retrain_after_loss_of_lock` | locked at +100 ppm, the input steps to 0 ppm: lock drops, at least one retrain, lock again with the retrain count back at 0 and the frequency register near 0 |
 | `hold_mode` | locked at +100 ppm, hold freezes code and frequency for 3,000 updates, and auto mode locks again |
 | `prbs7_errors`, `prbs31_errors` | locked at 0 ppm, 427 data bits flipped in the lines over 1,500 updates: the count equals the bits flipped, the plant itself made no error, and in PRBS31 loopback 5 injected errors count 5 |
+| `recovered_data` | locked at +100 ppm on PRBS31, outputs read once a `wclk` cycle for 200 updates: at each rising edge of `rx_clock` the next 128 data bits and 128 edge samples that the plant put on the lines appear at `rx_data` and `rx_edges` in time order, from a word boundary; `rx_clock` has a period of 12.86 ns, high and low one `wclk` cycle each, and the outputs change only at its falling edge |
 | `phase_code_moves` | `phase_code` alone: every code against the code table, and moves of 1, 2 and 3 codes each way from every code move exactly that many cell lines and toggle a sign once per quadrant crossing |
 
 The earliest `cal_fail` at 270 ppm follows from the time-outs. With the frequency register on its limit, wide acquisition can end only by its time-out, so we get 1,024 updates of bias settle, one of density check (the stream check has run all through the bias settle) and five attempts of 12,288 updates in wide gain plus one in retrain, 62,470 updates in all. A gear shift taken at the limit fails the case twice over, because narrow gain is entered and every attempt then ends at the narrow time-out, 1,024 updates sooner than at the wide one.
