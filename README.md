@@ -21,7 +21,7 @@ What sets it apart is the interpolator's DAC. Its 32 cells are weighted to the a
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8a1f56c with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Every figure of a circuit in it is the same, to every digit printed, as in the clean-clone CI runs of a58db14 and b106535, which simulated the same circuits with the benches as they were before the block rows moved to the model bench, and as in the runs of 95c9512, 8bebcf5 and 7f3264c named below. Figures marked "extracted" are ngspice with both interpolators simulated from the drawn block's extraction (Magic, capacitance only) and every other block from its schematic, with the kit's models at the named corner. Figures marked "schematic" come from benches that hold no interpolator, and figures marked "model" from the integration model (`model/`) on the parameters that the named bench measured at that corner. Every bench simulates what it reports in its own run folder: no run is shared between benches, corners or the copies that the sign-off makes for faults.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8a1f56c with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Every figure of a circuit in it is the same, to every digit printed, as in the clean-clone CI runs of a58db14 and b106535, which simulated the same circuits with the benches as they were before the block rows moved to the model bench, and as in the runs of 95c9512, 8bebcf5 and 7f3264c named below. Figures marked "extracted" are ngspice with both interpolators simulated from the drawn block's extraction (Magic, capacitance only) and every other block from its schematic, with the kit's models at the named corner. Figures marked "schematic" come from benches that hold no interpolator, and figures marked "model" from the integration model (`model/`) on the parameters that the named bench measured at that corner. Every bench simulates what it reports in its own run folder: no run is shared between benches, corners or the copies that the sign-off makes for faults. The clean-clone CI run of 8e8908f, which added the logic's data, edge and clock outputs, printed every figure of a circuit in the tables of this section the same, to every digit, and its cost is given after the table of bench costs below. The levels and the line decoding of the tt lane below were not read again from its waveforms.
 
 The lane bench runs the front end, the sampler deck and a sweep of every fourth interpolator code at its corner, writes the model's parameter file, trains the RTL on the model (cocotb on Icarus) and then runs the transistor lane at the code that the logic found. The lane sends 256 bits of PRBS7 as two decks of 128 bits, the two halves of one sequence, each starting 6.43 ns after a 4 ns rail ramp, and its eye is folded over both. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
 
@@ -68,6 +68,8 @@ The CI run took 39.0 minutes on eight cores and 269 CPU minutes (user and system
 
 Every bench is a command of `bench/lane.py` but the logic bench, and prints its own wall and CPU seconds (ngspice, Icarus and Python processes) and the seconds its threads waited for slots. Wall times include those waits: the model benches waited while the lane benches' runs went first, and the first offset samples waited behind the decks that had come before them. In the terms of the plan's CPU table: lane 76 CPU minutes (planned 99), model 96 (100), the repeating block benches 0 (0), demux, offset, spacing and stress 41 with the logic bench not recorded (60), the drawn interpolator alone 12 with DRC, LVS and extraction in 20 s of wall time (45), the faults 37 with the logic fault not recorded (25), and no flow yet (30); with the tests, the installs and the sign-off itself, 269 CPU minutes in all against the 260 planned. The clean-clone run of 8bebcf5, the same benches with the lane's runs first but no queue, took 37.9 minutes and 264 CPU minutes. The CPU of the same work varies from run to run: the model benches took 88 CPU minutes in the run of 8bebcf5 and 96 here, and the one-deck stress bench 3.8 there, 4.5 here and 5.0 in the run of a58db14 (407 CPU minutes, 55.8 minutes, when the benches ran more simulations than cores). The time-outs allow at least twice each bench's wall time on a machine at half this speed, waits included: 100 minutes for the lane and model benches, 60 for demux, stress and the interpolator alone, 40 for each spacing sample, 30 for each offset sample and 20 for the logic bench.
 
+The clean-clone CI run of 8e8908f took 78.7 minutes on eight cores and 534 CPU minutes, against the 45 minutes that CI aims at, and exited 0 with the same verdicts and all three faults caught. It ran on a machine where every bench that it shares with the run above cost 1.4 to 2.3 times the CPU (the lane at tt 28.0 CPU minutes against 17.1, or 3.19 CPU s a bit against 1.94, and the demux bench at tt 6.7 against 4.8). Its sign-off rows took 61.8 minutes and its faults 16.9, and the lane benches 20.9, 15.9, 26.9 and 25.0 minutes at tt, ss_hot, ss_cold and ff_cold against the 25 that a lane bench may take. The logic bench, the one bench that changed, took 217 s of wall time for its 14 cases, and 546 tests ran beside the sign-off. `ci_wall_time` is back in `signoff/pending` until a run meets the 45 minutes.
+
 Levels in the tt lane of the CI run, read from the waveforms of both decks after 12 ns by a scratch script outside the project (extracted): each swing is half the peak-to-peak of the differential, overshoot included, and the two decks agree within 4 mV.
 
 | node | differential swing | common mode |
@@ -106,7 +108,7 @@ Random jitter misses at ss_hot, at code 16, and stands in `signoff/pending`. The
 
 The model's rows come from bench `model`, which runs every block deck in full at its corner (front end with self-heating, the sampler deck, both halves of the code sweep, the four ripple decks and the noise deck), prints the figures of the sampler, sweep, ripple and noise runs with the measurements of `bench/post.py` (the block rows take them), trains the logic on the model and then runs the model. The jitter tolerance is an estimate at 1e-12 that assumes 0.3 ps rms of Gaussian random jitter, or the noise deck's figure where that is larger, and charges the eye deficit, the ripple and a data-to-edge spacing error of 0.148 UI, the spacing bench's three-sigma figure on the extracted interpolators in the CI run of c849762. In the CI run of c5c775d, with the schematic's interpolators and 0.066 UI charged, it was 0.565 to 0.584 UIpp. Transfer is the worst of eight start codes.
 
-The mismatch rows ran ten fixed-seed samples at tt. The sampler's input-referred offset came to 9.44 mV at three sigma against 10 mV (mean -0.21 mV, sigma 3.07 mV, schematic). The data-to-edge spacing came to 0.130 UI at three sigma against 0.03 UI (mean 0.001 UI, sigma 0.043 UI, extracted, bench spacing with both interpolators in `clock_pair` under their real samplers and dividers) and stands unmet in `signoff/pending`. The extracted netlist joins the eight Nx=1 stage 1 devices of each buffer side into one Nx=8 device, and the kit draws one mismatch offset per instance, so this figure does not average that offset over eight devices as the layout does. The schematic gave 0.066 UI. The stress bench (ff with 2.625 V, 1.26 V and 125 C, 64 bits at a 2 ps step cap, extracted) gave 1.365 V of largest VCE and 1.291 V of largest sg13_lv voltage, both met. The logic bench (RTL on the model, Icarus) ran 13 cases with 0 failures and 0 unknown outputs after reset.
+The mismatch rows ran ten fixed-seed samples at tt. The sampler's input-referred offset came to 9.44 mV at three sigma against 10 mV (mean -0.21 mV, sigma 3.07 mV, schematic). The data-to-edge spacing came to 0.130 UI at three sigma against 0.03 UI (mean 0.001 UI, sigma 0.043 UI, extracted, bench spacing with both interpolators in `clock_pair` under their real samplers and dividers) and stands unmet in `signoff/pending`. The extracted netlist joins the eight Nx=1 stage 1 devices of each buffer side into one Nx=8 device, and the kit draws one mismatch offset per instance, so this figure does not average that offset over eight devices as the layout does. The schematic gave 0.066 UI. The stress bench (ff with 2.625 V, 1.26 V and 125 C, 64 bits at a 2 ps step cap, extracted) gave 1.365 V of largest VCE and 1.291 V of largest sg13_lv voltage, both met. The logic bench (RTL on the model, Icarus) ran 14 cases with 0 failures and 0 unknown outputs after reset in the clean-clone CI run of 8e8908f. In its case `recovered_data`, 199 of 199 updates after lock (25,472 data bits and 25,472 edge samples) left the logic at `rx_data` and `rx_edges` in time order, each steady at the rising edge of the 77.76 MHz `rx_clock` (`doc/logic.md`).
 
 Three planted faults, each a patch that the sign-off applies to a copy, were caught in the CI run: the loop filter's frequency register without its saturation, so that it wraps (`logic_failures`, 1 failure), the data interpolator's two sign lines crossed in `clock_pair` (`interpolator_monotonic_tt`, smallest step -0.997 UI, through the model bench, which printed the sweep's figures and, since that sweep gives the model no sampling instants, no figures of the model), and the edge interpolator's quadrature inputs with one sign lost in `clock_pair` (`jitter_tolerance_tt`, 0 UIpp, through the model bench). The drawn block has a fault of its own, DAC cell 5 drawn at its neighbour's width in the layout script, which LVS of `signoff/phase_interpolator.toml` caught.
 

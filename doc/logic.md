@@ -116,7 +116,7 @@ A case that fails stays in the list and is counted. The bench prints `cases`, `f
 
 ## Results
 
-These figures come from the RTL of this tree under Icarus on the model's plant with the hand-made parameter file (`tests/cases/model_params_tt.json`), in bench `logic` of `signoff sim signoff/baltrack.toml logic`. The plant ran with its default 0.3 ps rms random jitter and no sinusoidal jitter or ripple. Phase errors are the plant's, without the random jitter. A tracking case simulates 50,000 updates (6.4 million bits) after the gear shift, which says nothing about a low error rate. All 13 cases passed, with no output unknown after reset, in the CI run named in the README (565 s of wall time beside other benches) and in a run of the same tree on its own (97 s). The bench logs its figures only for the three acquisition cases, which these runs gave as in the table. The figures of the other rows come from an earlier run of the bench, before the plant applied a new code 2.5 word-clock cycles after its capture instead of 2.0, and were not read again; the cases' assertions passed in both runs.
+These figures come from the RTL of this tree under Icarus on the model's plant with the hand-made parameter file (`tests/cases/model_params_tt.json`), in bench `logic` of the clean-clone CI run of 8e8908f (`signoff run signoff/baltrack.toml`), read from the files that each case writes in the bench's run folder. The plant ran with its default 0.3 ps rms random jitter and no sinusoidal jitter or ripple. Phase errors are the plant's, without the random jitter. A tracking case simulates 50,000 updates (6.4 million bits) after the gear shift, which says nothing about a low error rate. All 14 cases passed, with no output unknown after reset, in that run (217 s of wall time beside other benches) and in a run of the same tree on its own (73 s).
 
 | case | figures |
 |---|---|
@@ -124,10 +124,11 @@ These figures come from the RTL of this tree under Icarus on the model's plant w
 | acquisition at 0 ppm | gear shift at 4,098, lock 1,024 later, worst phase error 0.010 UI, frequency register 0.0000 steps |
 | acquisition at -100 ppm | gear shift at 4,098, lock 1,024 later, worst phase error 0.042 UI, frequency register +0.8193 steps |
 | 270 ppm | `cal_fail` 62,471 updates after reset, after four retrains, never locked |
-| dead input | loss of signal 19 updates after the input died, frequency register unmoved over 5,000 dead updates (two narrow-gain votes, 8 LSB, from live updates still in the pipeline when the input died), retrain 68 updates after the data returned with the register cleared (one wide-gain vote, 2,048 LSB, one update later), lock again after 4,164 updates at +0.818 steps |
+| dead input | loss of signal 19 updates after the input died, frequency register the same then as before the input died and unmoved over 5,000 dead updates, retrain 68 updates after the data returned with the register cleared (one wide-gain vote, 2,048 LSB, one update later), lock again after 5,188 updates at +0.814 steps |
 | loss of lock | lock lost 2,072 updates after the step to 0 ppm, one retrain, lock again after 4,097 |
 | hold | code and frequency unmoved for 3,000 updates, lock again 4,099 updates after auto mode |
 | PRBS7 and PRBS31 | 427 of 427 flipped bits counted over 1,515 updates each, no error of the plant's own, 5 of 5 in loopback |
+| recovered data | 199 of 199 updates after lock at +100 ppm (25,472 data bits and 25,472 edge samples) at `rx_data` and `rx_edges` in time order from a word boundary, `rx_clock` with a period of 12,860 ps, high and low 6,430 ps each, no output change away from its falling edge |
 
 Training at 0 ppm (`train.py` on the same file, 40 s on a machine running other benches) locked after 5,122 updates and then sat on codes 23 and 24 for 500 of the 1,000 updates each, against a centre of 23.50 that `model/loop.py` works out from the plant. It prints code 24: of two codes equally common, `training.py` takes the one it met first over those 1,000 updates.
 
