@@ -21,7 +21,7 @@ What sets it apart is the interpolator's DAC. Its 32 cells are weighted to the a
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8a1f56c with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Every figure of a circuit in it is the same, to every digit printed, as in the clean-clone CI runs of a58db14 and b106535, which simulated the same circuits with the benches as they were before the block rows moved to the model bench, and as in the runs of 95c9512, 8bebcf5 and 7f3264c named below. Figures marked "extracted" are ngspice with both interpolators simulated from the drawn block's extraction (Magic, capacitance only) and every other block from its schematic, with the kit's models at the named corner. Figures marked "schematic" come from benches that hold no interpolator, and figures marked "model" from the integration model (`model/`) on the parameters that the named bench measured at that corner. Every bench simulates what it reports in its own run folder: no run is shared between benches, corners or the copies that the sign-off makes for faults. The clean-clone CI run of 8e8908f, which added the logic's data, edge and clock outputs, printed every figure of a circuit in the tables of this section the same, to every digit, and its cost is given after the table of bench costs below. The levels and the line decoding of the tt lane below were not read again from its waveforms.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8a1f56c with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Every figure of a circuit in it is the same, to every digit printed, as in the clean-clone CI runs of a58db14 and b106535, which simulated the same circuits with the benches as they were before the block rows moved to the model bench, and as in the runs of 95c9512, 8bebcf5 and 7f3264c named below. Figures marked "extracted" are ngspice with both interpolators simulated from the drawn block's extraction (Magic, capacitance only) and every other block from its schematic, with the kit's models at the named corner. Figures marked "schematic" come from benches that hold no interpolator, and figures marked "model" from the integration model (`model/`) on the parameters that the named bench measured at that corner. Every bench simulates what it reports in its own run folder: no run is shared between benches, corners or the copies that the sign-off makes for faults. The clean-clone CI run of 8e8908f, which added the logic's data, edge and clock outputs, printed every figure of a circuit in the tables of this section the same, to every digit, and its cost is given after the table of bench costs below. The levels and the line decoding of the tt lane below were read again by a scratch script from the waveforms of a lane bench at tt of ba8394c, which has the same circuits and logic (`make lane CORNER=tt`, outside CI), and came out the same, duty cycles taken between crossings over 35 clock periods a deck.
 
 The lane bench runs the front end, the sampler deck and a sweep of every fourth interpolator code at its corner, writes the model's parameter file, trains the RTL on the model (cocotb on Icarus) and then runs the transistor lane at the code that the logic found. The lane sends 256 bits of PRBS7 as two decks of 128 bits, the two halves of one sequence, each starting 6.43 ns after a 4 ns rail ramp, and its eye is folded over both. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
 
