@@ -238,7 +238,7 @@ The lane with its logic, model and block benches was reviewed after it closed at
 Review of the drawn interpolator
 --------------------------------
 
-The landed project at commit ecb4f0f was reviewed after the drawn interpolator went into every bench that holds it. The review's findings R39 to R54 are taken up by later work and stand here as each is built. R45 below is about the logic's outputs and R55 and R56 about CI and its benches. Their last column names the runs and tests that cover them now, with figures from the CI run named in the README.
+The landed project at commit ecb4f0f was reviewed after the drawn interpolator went into every bench that holds it. The review's findings R39 to R54 are taken up by later work and stand here as each is built. R45 below is about the logic's outputs, R55 and R56 about CI and its benches, and R57 about the drawn block's substrate ties. Their last column names the runs and tests that cover them now, with figures from the CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -264,3 +264,8 @@ The landed project at commit ecb4f0f was reviewed after the drawn interpolator w
      - serious
      - The model bench prints the figures of its own sampler, sweep, ripple and noise runs, read by the same measurements, and the locked rows take them; the four benches are gone, and the interpolator fault aims at ``model.min_step_ui``. Every simulation of both configurations holds one of as many slots as cores (``baltrack/slots.py``): ngspice runs, the lane decks while they simulate, the deck benches' decks through ``bench/lane.py deck``, the logic bench's Icarus groups, the training and the model run. The slots are one queue, the lane bench's runs ahead of the rest and each kind in the order it came. Time-outs allow twice each bench's wall time on a machine at half speed.
      - The clean-clone CI run of 8a1f56c: 39.0 minutes and 269 CPU minutes on eight cores, exit 0, SIGNOFF OPEN with every figure of a circuit the same as before and all three faults caught, SIGNOFF PASS for the drawn block; at most eight slots held and eight ngspice processes running, sampled every 2 s by a scratch script; lane benches 14.2 to 16.5 minutes. A clean-clone run of 7f3264c, one step before the queue, with four busy processes on the eight cores for its first 35 minutes: 49.7 minutes, exit 0, every figure the same; there the interpolator-alone sweep at ss_hot waited 35.8 minutes for its slot, which the queue mends (no wait in the run of 8a1f56c, on a quiet machine). Tests of the slots, the queue's order, the first waiters, the paused lane's slot, the deck benches and the block figures in ``tests/test_lane.py``. The queue has not yet run on a machine with other work on it.
+   * - R57
+     - Parts of N+ Activ lay more than 20 um from a substrate tie, against the kit's latch-up rule LU.b: the tops of the outer sign switches and of the keep-alive sinks in the steering row, up to 25.5 um, and the outer fingers of each stage 2 tail half. The kit's KLayout deck passes a shape of N+ Activ that comes within 20 um of a tie at any part, so the sign-off's DRC found nothing.
+     - serious
+     - A p+ substrate tie strip along each side's steering nmos, under the ground track and joined to it, and one under the source bar of every tail half. Every part of N+ Activ now lies within 12.5 um of a tie.
+     - ``tests/test_latchup.py``, with ``baltrack/latchup.py``, which measures every part of N+ Activ; the kit's DRC deck and LVS in ``signoff/phase_interpolator.toml``.

@@ -149,6 +149,17 @@ class Drawing:
                 self.rect("cont", x - 0.08, y, x + 0.08, y + 0.16)
                 y += 0.4
 
+    def substrate_tie(self, x1, x2, y):
+        """p+ Activ strip in the substrate from x1 to x2 centred on y, with contacts and
+        Metal1 over it 0.4 um wide."""
+        self.rect("activ", x1, y - 0.15, x2, y + 0.15)
+        self.rect("psd", x1 - 0.1, y - 0.2, x2 + 0.1, y + 0.2)
+        self.rect("m1", x1, y - 0.2, x2, y + 0.2)
+        x = x1 + 0.15
+        while x + 0.16 <= x2 - 0.07:
+            self.rect("cont", x, y - 0.08, x + 0.16, y + 0.08)
+            x += 0.6
+
     def rppd(self, x, y, w, l):
         """Upright rppd with its body from (x, y); returns the bottom and top pin centres."""
         self.place(self.pcell("rppd", {"w": f"{w}u", "l": f"{l}u"}), x, y)
@@ -481,6 +492,14 @@ def steering(drawing, side):
         riser(drawing, left + 0.66, pins["drain"], "m2", tracks["sign_b" if first else "sign_t"])
         drawing.wire("m1", left - 0.4, pins["gate"], left + 0.4, pins["gate"], 0.3)
         riser(drawing, left - 0.4, pins["gate"], "m1", tracks["sign" if first else "sign_b"], along="x")
+    # substrate tie along the row's nmos, on the ground track below them: every part of
+    # their Activ within 20 um of it (the kit's LU.b), clear of the sign buffers' NWell
+    left, right = side_span(side, 14.0, 39.0)
+    tie_y = 27.05
+    drawing.substrate_tie(left, right, tie_y)
+    for distance in (14.3, 35.6, 46.5, 52.7):
+        drawing.via(XC + side * distance, tie_y, "m1", "m3", "x")
+
     edges = side_span(side, 55, 0.81) + side_span(side, 58, 0.81)
     left, right = min(edges) - 0.8, max(edges) + 0.8
     drawing.rect("nwell", left, y - 0.8, right, y + 10.0)
@@ -808,6 +827,9 @@ def tails(drawing, y, width, fingers, tail_track, ground_y, vbn_y):
         drawing.rect("m4", middle - 0.75, tail_track, middle + 0.75, pins["drain"] + 0.45)
         drawing.via_block(middle - 0.6, tail_track - 0.3, middle + 0.6, tail_track + 0.3, "m3", "m4")
         drawing.stub(strips[0], pins["source"], ground_y)
+        # substrate tie under the source bar, which grounds it: the far fingers lie within
+        # 20 um of it (the kit's LU.b)
+        drawing.substrate_tie(left, left + size, pins["source"] - 0.15)
         outer = left + 0.6 if side < 0 else left + size - 0.6
         drawing.via(outer, pins["gate"], "m1", "m3", "x")
         drawing.wire("m3", outer, vbn_y, XC + side * 100.5, vbn_y, 0.6)

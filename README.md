@@ -124,7 +124,7 @@ The pictures come from the CI run at tt (the eye from the second run, whose titl
 
 ### The drawn interpolator
 
-`layout/phase_interpolator.py` draws one `phase_interpolator` with its clock buffer from the kit's npn13G2 cell and PCells, and `make layout` writes its GDS, which is built in CI and never committed. The block measures 244.0 x 162.9 um (39,748 um^2) and carries 1,703 fF of extracted wiring. The floorplan, the current density of its rails and its extracted loads are in `doc/notes/phase_interpolator.md`. In `signoff/baltrack.toml` the cell has its layout, so every bench that holds it simulates its extraction, and its schematic carries no wire estimates of its own. `signoff/phase_interpolator.toml` checks the drawn block alone, and in the CI run it ended in SIGNOFF PASS: no DRC violation in the kit's deck, LVS matched 318 devices and 44 ports, the layout fault was caught, and the code sweep of the extracted block alone, under the two samplers and the divider that the data interpolator clocks in the lane (`bench/interpolator_alone.sp`, run through `bench/lane.py deck` in a slot), gave:
+`layout/phase_interpolator.py` draws one `phase_interpolator` with its clock buffer from the kit's npn13G2 cell and PCells, and `make layout` writes its GDS, which is built in CI and never committed. The block measures 244.0 x 162.9 um (39,748 um^2) and carries 1,705 fF of extracted wiring. Every part of its N+ Activ lies within 12.5 um of a substrate tie, against the 20 um of the kit's latch-up rule LU.b, which the kit's KLayout deck judges shape by shape; `baltrack/latchup.py` measures it part by part and `tests/test_latchup.py` fails above 20 um. The floorplan, the current density of its rails and its extracted loads are in `doc/notes/phase_interpolator.md`. In `signoff/baltrack.toml` the cell has its layout, so every bench that holds it simulates its extraction, and its schematic carries no wire estimates of its own. `signoff/phase_interpolator.toml` checks the drawn block alone, and in the CI run it ended in SIGNOFF PASS: no DRC violation in the kit's deck, LVS matched 318 devices and 44 ports, the layout fault was caught, and the code sweep of the extracted block alone, under the two samplers and the divider that the data interpolator clocks in the lane (`bench/interpolator_alone.sp`, run through `bench/lane.py deck` in a slot), gave:
 
 | figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
 |---|---|---|---|---|---|---|
@@ -157,7 +157,7 @@ The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
 | `spice/` | one hand-written subcircuit per block, and the parents `limiter`, `clock_pair` (two `clock_path`, each an interpolator with the samplers and the divider it clocks), `demux_1to4` and `lane` |
 | `bench/` | the lane, model and block benches (`lane.py`, with the block decks and `post.py`, which reads their figures), the demux bench, the channel ladder and its parameters, loads that stand for blocks outside the lane, and each block's own testbenches in `bench/blocks/` |
 | `layout/` | the layout script of the phase interpolator (KLayout) |
-| `baltrack/` | Python: channel model, measurements, raw-file and netlist readers, and the simulation slots that every bench shares |
+| `baltrack/` | Python: channel model, measurements, raw-file and netlist readers, the layout's distance to substrate ties, and the simulation slots that every bench shares |
 | `model/` | the integration model: statistical eye, the bit-level plant, the loop with the RTL's arithmetic, tolerance and transfer (`doc/model.md`) |
 | `rtl/` | the logic in SystemVerilog, with its cocotb bench and the training entry point (`doc/logic.md`) |
 | `tests/` | tests of the channel model, the model, the logic bench's helpers and every measurement; the planted faults in `tests/faults/` |

@@ -154,7 +154,7 @@ The block testbenches in `bench/blocks/` load the output with a master and a sla
 
 ![Layout](../img/phase_interpolator_layout.png)
 
-The floorplan is symmetric about a vertical axis. The 32 DAC cells form the bottom row in code order at a 5.6 um pitch, so cell k and cell 31 - k, which carry the same weight, sit mirrored about the axis. Above them the steering row holds the I side left of the axis and the Q side right of it, mirrored: the sign switches, the keep-alive sinks, the sign buffers with their capacitors and, on the axis, the pair bias. The core's 40 Nx=2 devices sit in two rows above that, the plus pairs below and the minus pairs above, in an abbaabbaab order mirrored between I and Q, each inside a contacted p+ ring tied to ground. The input coupling, shunt and lift capacitors and the base resistors sit outside the ends of the core. The buffer then runs upwards towards the output pins: the core loads and the coupling to stage 1, stage 1 (eight devices a side around its emitter resistor), stage 2 and the followers, with out_p and out_n at the top edge. Every port is labelled on metal in the top cell.
+The floorplan is symmetric about a vertical axis. The 32 DAC cells form the bottom row in code order at a 5.6 um pitch, so cell k and cell 31 - k, which carry the same weight, sit mirrored about the axis. Above them the steering row holds the I side left of the axis and the Q side right of it, mirrored: the sign switches, the keep-alive sinks, the sign buffers with their capacitors and, on the axis, the pair bias. The core's 40 Nx=2 devices sit in two rows above that, the plus pairs below and the minus pairs above, in an abbaabbaab order mirrored between I and Q, each inside a contacted p+ ring tied to ground. Substrate ties hold every part of N+ Activ within 12.5 um of a tie, where the kit's latch-up rule LU.b allows 20 um: the DAC row's tie under its inverter ground rail, the npn rings, a p+ strip along each side's steering nmos under the ground track, joined to it, and a p+ strip under the source bar of each tail half of stage 1 and stage 2. The kit's KLayout deck judges each shape of N+ Activ whole and passes one that comes within 20 um of a tie anywhere; `baltrack/latchup.py` measures every part, as the rule reads, and `tests/test_latchup.py` draws the block and fails if any part lies farther than 20 um. The input coupling, shunt and lift capacitors and the base resistors sit outside the ends of the core. The buffer then runs upwards towards the output pins: the core loads and the coupling to stage 1, stage 1 (eight devices a side around its emitter resistor), stage 2 and the followers, with out_p and out_n at the top edge. Every port is labelled on metal in the top cell.
 
 Supply wires are sized for 1 mA per um of width on Metal1 to Metal5 and 2.5 mA per um on TopMetal1. The vcc rails and spines are 4 um of TopMetal1 and carry the whole 9 mA at 2.25 mA/um. Ground returns through Metal5 bands over the steering row and the buffer, kept under 30 um wide for the slit rule and cut 1.5 um clear of every buffer clock wire. These are our own figures for electromigration, and no tool checked them. The pair emitter tracks, the switch risers and the sum risers are 1.0 um wide and the core emitter bars 1.4 um, and they carry up to 1.8 mA when every cell is on one pair, which is above that figure. They are still to be widened.
 
@@ -168,10 +168,10 @@ Each differential pair on the clock path is laid as two tracks that swap heights
 | stage1 | 23.0 / 23.4 | 6 |
 | stage2 | 9.9 / 10.1 | 6 |
 | out | 4.7 / 4.7 | 4 |
-| sum_i / sum_q | 117.3 / 117.4 | 30 |
+| sum_i / sum_q | 118.3 / 118.4 | 30 |
 | vbn | 278.5 | 40 |
 
-The block holds 1,703 fF of wiring in all. `signoff/phase_interpolator.toml` checks the drawn block alone: the kit's DRC deck, LVS against `spice/phase_interpolator.sp`, and `interpolator_inl` on `bench/interpolator_alone.sp`, a code sweep of one extracted interpolator under the two samplers and the divider that the data interpolator clocks in the lane. The schematic carries no wire estimates of its own any more, and in `signoff/baltrack.toml` the cell has its layout, so every bench that holds it, the lane among them, simulates the extracted netlist in both places of `clock_pair`.
+The block holds 1,705 fF of wiring in all. `signoff/phase_interpolator.toml` checks the drawn block alone: the kit's DRC deck, LVS against `spice/phase_interpolator.sp`, and `interpolator_inl` on `bench/interpolator_alone.sp`, a code sweep of one extracted interpolator under the two samplers and the divider that the data interpolator clocks in the lane. The schematic carries no wire estimates of its own any more, and in `signoff/baltrack.toml` the cell has its layout, so every bench that holds it, the lane among them, simulates the extracted netlist in both places of `clock_pair`.
 
 The extracted netlist joins the eight Nx=1 stage 1 devices of each side into one npn13G2 with Nx=8, and the two of each stage 2 side and each follower into one with Nx=2. The kit's mismatch model draws one area offset per instance whatever its Nx, so a mismatch run of the extracted block sees one offset where the layout has eight, and the data-to-edge spacing reads high. The extracted MOS, on the other hand, come one finger a device (30 devices of 10 um for the stage 2 tail, 290 against 178 instances in the schematic). On the spacing deck at tt that cost 16% more CPU than the same netlist with its parallel fingers joined, and the 1,130 capacitors 6% (scratch runs outside the sign-off).
 
