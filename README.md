@@ -21,7 +21,7 @@ What sets it apart is the interpolator's DAC. Its 32 cells are weighted to the a
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8a1f56c with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. Every figure of a circuit in it is the same, to every digit printed, as in the clean-clone CI runs of a58db14 and b106535, which simulated the same circuits with the benches as they were before the block rows moved to the model bench, and as in the runs of 95c9512, 8bebcf5 and 7f3264c named below. Figures marked "extracted" are ngspice with both interpolators simulated from the drawn block's extraction (Magic, capacitance only) and every other block from its schematic, with the kit's models at the named corner. Figures marked "schematic" come from benches that hold no interpolator, and figures marked "model" from the integration model (`model/`) on the parameters that the named bench measured at that corner. Every bench simulates what it reports in its own run folder: no run is shared between benches, corners or the copies that the sign-off makes for faults. The clean-clone CI run of 8e8908f, which added the logic's data, edge and clock outputs, printed every figure of a circuit in the tables of this section the same, to every digit, and its cost is given after the table of bench costs below. The levels and the line decoding of the tt lane below were read again by a scratch script from the waveforms of a lane bench at tt of ba8394c, which has the same circuits and logic (`make lane CORNER=tt`, outside CI), and came out the same, duty cycles taken between crossings over 35 clock periods a deck.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit fdf0cd7 with an empty HOME, on eight cores (`signoff run signoff/baltrack.toml`, bench and corner as named), called "the CI run" below. That commit drew the interpolator's substrate ties (see the drawn interpolator below), which added 2.3 fF to its extracted wiring. Against the clean-clone CI runs of 8a1f56c, 8e8908f and 5ef6a80 before it, which printed the same figures to every digit, seven figures in the tables below moved by one in their last digit: the power at ss_hot (350 to 349 mW), the frame latency at ss_cold (17.0 to 16.9 UI), the interpolator's smallest step at ff_cold (0.0091 to 0.0092 UI) and its INL at tt (0.0181 to 0.0182 UI), the ripple phase on 1.2 V at ff_cold (0.0052 to 0.0051 UIpp), and the drawn block's INL alone at ss_cold and ff_cold (0.0247 to 0.0248 and 0.0208 to 0.0209 UI). So did the sampler's setup time at ff_cold in its note (5.11 to 5.10 ps). Every other figure of a circuit printed is the same. Figures marked "extracted" are ngspice with both interpolators simulated from the drawn block's extraction (Magic, capacitance only) and every other block from its schematic, with the kit's models at the named corner. Figures marked "schematic" come from benches that hold no interpolator, and figures marked "model" from the integration model (`model/`) on the parameters that the named bench measured at that corner. Every bench simulates what it reports in its own run folder: no run is shared between benches, corners or the copies that the sign-off makes for faults. The levels and the line decoding of the tt lane below were read by a scratch script outside the project from the waveforms of the CI run's lane bench at tt, duty cycles taken between crossings over 35 clock periods a deck.
 
 The lane bench runs the front end, the sampler deck and a sweep of every fourth interpolator code at its corner, writes the model's parameter file, trains the RTL on the model (cocotb on Icarus) and then runs the transistor lane at the code that the logic found. The lane sends 256 bits of PRBS7 as two decks of 128 bits, the two halves of one sequence, each starting 6.43 ns after a 4 ns rail ramp, and its eye is folded over both. A run of 256 bits proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means zero errors in the bits compared and nothing more.
 
@@ -37,13 +37,13 @@ The lane bench runs the front end, the sampler deck and a sweep of every fourth 
 | sampler sensitivity used as the eye threshold (mV) | extracted | 3.00 | 3.83 | 2.58 | 1.73 |  |
 | interpolator code trained by the logic on the model | model | 105 | 104 | 103 | 107 |  |
 | clk_e after clk_d at the sampler pins, rising / falling (UI) | extracted | 0.5003 / 0.5006 | 0.5032 / 0.4988 | 0.5049 / 0.4965 | 0.5000 / 0.4998 |  |
-| power, both rails, with the sixteen demux_1to8 (mW) | extracted | 399 | 350 | 342 | 453 | 750 or less at tt |
+| power, both rails, with the sixteen demux_1to8 (mW) | extracted | 399 | 349 | 342 | 453 | 750 or less at tt |
 | energy per bit (pJ) | extracted | 40.1 | 35.1 | 34.4 | 45.5 | 75 (stretch 50) at tt |
 | largest npn13G2 VCE from rails-up (V) | extracted | 1.393 | 1.309 | 1.441 | 1.539 | 1.6 or less |
 | largest sg13_lv \|VGS\|, \|VGD\|, \|VDS\| from rails-up (V) | extracted | 1.248 | 1.181 | 1.203 | 1.307 | 1.32 or less |
 | smallest capture margin at the word clock (ps) | extracted | 328 | 352 | 342 | 316 |  |
-| frame latency, sampling to word_clk (UI) | extracted | 15.9 | 17.0 | 17.0 | 15.1 |  |
-| lane CPU seconds per bit, both decks and power-ups | extracted | 1.94 | 1.46 | 2.02 | 3.02 |  |
+| frame latency, sampling to word_clk (UI) | extracted | 15.9 | 17.0 | 16.9 | 15.1 |  |
+| lane CPU seconds per bit, both decks and power-ups | extracted | 1.85 | 1.50 | 2.14 | 2.87 |  |
 
 The sensitivity is now the smallest differential step of the sampler deck's data sources that the sampler resolves, with the kickback of both samplers counting against it. It used to be read at the pins at the sampling instant, which gave 0.32 to 2.26 mV in the CI run of c5c775d and a value below zero with the extracted interpolators at ss_cold (`doc/design_notes.md`).
 
@@ -51,24 +51,24 @@ Both sides of the agreement row leave the kit's self-heating out: the lane deck 
 
 The lane's largest sg13_lv voltage, 1.307 V at ff_cold, is on `xlane.xwcd.xmkpp` of the word clock driver. With the extracted interpolators it had been 1.323 V on the inverter of DAC cell 31, whose c_b node the trained code kicked below ground when it arrived as a 10 ps edge. The code lines from the logic now carry their 200 um of wire (40 fF each) in the lane bench. The damper on the die's 1.2 V rail (3.8 ohm of rppd in series with 800 pF of sg13_lv MOS capacitance, sized from the package's 0.5 ohm and 1 nH) holds the rail's ringing. The capture margin is the smallest setup or hold time of the sixteen lines at the word clock, over both decks.
 
-The CI run took 39.0 minutes on eight cores and 269 CPU minutes (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), and ended in SIGNOFF OPEN for `signoff/baltrack.toml`, exit 0, with all three planted faults caught, and SIGNOFF PASS for `signoff/phase_interpolator.toml`. The sign-off rows of the lane's configuration took 32.4 minutes and its faults 6.6, and the 532 tests ran beside them. The model bench runs every block deck that feeds the model in full at its corner and prints those blocks' figures, so the sampler, interpolator, ripple and noise benches, which repeated its decks (about 100 CPU minutes in the CI runs of a58db14 and b106535), are gone. Every simulation of both configurations holds one of as many slots as cores (`baltrack/slots.py`): each ngspice run, the lane decks while they simulate, the decks of the demux, spacing, offset and interpolator-alone benches (run through `bench/lane.py deck`), the logic bench's Icarus groups, the training and the model run. Sampled every 2 s through the run by a scratch script that read the kernel's lock table and the process table, at most eight slots were held and at most eight ngspice processes were running at once. The slots are one queue: a free slot goes to the waiter at its head, the lane bench's runs ahead of the rest, because a lane bench is one chain of runs and the others are runs side by side, and each kind in the order it came. Two clean-clone runs on the way there show why (`doc/design_notes.md`): in that of 95c9512, where every waiter polled alike, the lane benches at tt and ff_cold took 28.6 and 29.3 minutes against the 25 that a lane bench may take (36.7 minutes and 266 CPU minutes in all); in that of 7f3264c, with the lane's runs first but the rest alike and four busy processes on the eight cores for the first 35 minutes, the run took 49.7 minutes and ended green with every figure the same, but the interpolator-alone sweep at ss_hot waited 35.8 minutes for its slot, most of its 60-minute time-out. What each bench cost in the CI run:
+The CI run took 41.4 minutes on eight cores (AMD EPYC) and 285 CPU minutes (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`), and ended in SIGNOFF OPEN for `signoff/baltrack.toml`, exit 0, with all three planted faults caught, and SIGNOFF PASS for `signoff/phase_interpolator.toml`. The sign-off rows of the lane's configuration took 33.6 minutes and its faults 7.7, and the 555 tests ran beside them. The model bench runs every block deck that feeds the model in full at its corner and prints those blocks' figures, so the sampler, interpolator, ripple and noise benches, which repeated its decks (about 100 CPU minutes in the CI runs of a58db14 and b106535), are gone. Every simulation of both configurations holds one of as many slots as cores (`baltrack/slots.py`): each ngspice run, the lane decks while they simulate, the decks of the demux, spacing, offset and interpolator-alone benches (run through `bench/lane.py deck`), the logic bench's Icarus groups, the training and the model run. In the clean-clone CI run of 8a1f56c, sampled every 2 s by a scratch script that read the kernel's lock table and the process table, at most eight slots were held and at most eight ngspice processes were running at once; the CI run was not sampled so. The slots are one queue: a free slot goes to the waiter at its head, the lane bench's runs ahead of the rest, because a lane bench is one chain of runs and the others are runs side by side, and each kind in the order it came. Two clean-clone runs on the way there show why (`doc/design_notes.md`): in that of 95c9512, where every waiter polled alike, the lane benches at tt and ff_cold took 28.6 and 29.3 minutes against the 25 that a lane bench may take (36.7 minutes and 266 CPU minutes in all); in that of 7f3264c, with the lane's runs first but the rest alike and four busy processes on the eight cores for the first 35 minutes, the run took 49.7 minutes and ended green with every figure the same, but the interpolator-alone sweep at ss_hot waited 35.8 minutes for its slot, most of its 60-minute time-out. What each bench cost in the CI run:
 
 | bench | runs | wall minutes of each run, tt / ss_hot / ss_cold / ff_cold (or by sample) | CPU minutes of each run | CPU minutes in all |
 |---|---|---|---|---|
-| lane | 4 | 16.1 / 16.5 / 14.2 / 14.9 | 17.1 / 15.4 / 18.9 / 24.2 | 76 |
-| model, with the block rows | 4 | 19.9 / 19.9 / 24.0 / 22.8 | 21.2 / 20.4 / 26.2 / 27.8 | 96 |
-| demux | 4 | 5.0 / 4.9 / 5.0 / 5.2 | 4.8 / 4.7 / 4.8 / 5.0 | 19 |
-| spacing (10 samples at tt) | 10 | 1.7 / 1.6 / 1.6 / 2.3 / 2.4 / 2.5 / 1.3 / 1.4 / 1.3 / 1.5 | 1.3 to 2.2 | 14 |
-| sampler_offset (10 samples at tt) | 10 | 9.2 / 8.7 / 7.6 / 7.5 / 0.8 / 0.7 / 0.6 / 0.6 / 0.4 / 0.6 | 0.2 to 0.4 | 3 |
-| stress (ff_cold, 125 C) | 1 | 5.0 | 4.5 | 5 |
-| logic (no corner) | 1 | 0.9 | not recorded | not recorded |
-| interpolator alone (`signoff/phase_interpolator.toml`) | 4 | 2.9 / 2.8 / 3.6 / 3.5 | 2.7 / 2.6 / 3.4 / 3.3 | 12 |
-| faults: model at tt with the sign lines crossed, and with one sign lost | 2 | 6.5 / 5.9 | 17.9 / 19.6 | 37 |
-| fault: logic with the frequency register wrapping | 1 | 3.4 | not recorded | not recorded |
+| lane | 4 | 15.1 / 12.5 / 12.7 / 16.0 | 17.1 / 15.4 / 21.4 / 23.8 | 78 |
+| model, with the block rows | 4 | 20.5 / 19.7 / 25.1 / 22.3 | 20.3 / 20.4 / 28.4 / 29.7 | 99 |
+| demux | 4 | 6.2 / 5.7 / 6.2 / 6.3 | 6.0 / 5.5 / 5.9 / 6.1 | 23 |
+| spacing (10 samples at tt) | 10 | 2.1 / 1.8 / 1.7 / 2.6 / 1.6 / 2.9 / 1.7 / 1.6 / 1.7 / 2.2 | 1.4 to 2.5 | 17 |
+| sampler_offset (10 samples at tt) | 10 | 12.1 / 12.1 / 9.9 / 9.1 / 0.7 / 0.7 / 0.6 / 0.8 / 0.8 / 0.7 | 0.3 to 0.4 | 3 |
+| stress (ff_cold, 125 C) | 1 | 4.8 | 4.3 | 4 |
+| logic (no corner) | 1 | 1.5 | not recorded | not recorded |
+| interpolator alone (`signoff/phase_interpolator.toml`) | 4 | 15.6 / 12.7 / 16.0 / 12.2 | 3.1 / 3.1 / 3.8 / 4.0 | 14 |
+| faults: model at tt with the sign lines crossed, and with one sign lost | 2 | 5.3 / 7.7 | 18.6 / 19.9 | 38 |
+| fault: logic with the frequency register wrapping | 1 | 4.1 | not recorded | not recorded |
 
-Every bench is a command of `bench/lane.py` but the logic bench, and prints its own wall and CPU seconds (ngspice, Icarus and Python processes) and the seconds its threads waited for slots. Wall times include those waits: the model benches waited while the lane benches' runs went first, and the first offset samples waited behind the decks that had come before them. In the terms of the plan's CPU table: lane 76 CPU minutes (planned 99), model 96 (100), the repeating block benches 0 (0), demux, offset, spacing and stress 41 with the logic bench not recorded (60), the drawn interpolator alone 12 with DRC, LVS and extraction in 20 s of wall time (45), the faults 37 with the logic fault not recorded (25), and no flow yet (30); with the tests, the installs and the sign-off itself, 269 CPU minutes in all against the 260 planned. The clean-clone run of 8bebcf5, the same benches with the lane's runs first but no queue, took 37.9 minutes and 264 CPU minutes. The CPU of the same work varies from run to run: the model benches took 88 CPU minutes in the run of 8bebcf5 and 96 here, and the one-deck stress bench 3.8 there, 4.5 here and 5.0 in the run of a58db14 (407 CPU minutes, 55.8 minutes, when the benches ran more simulations than cores). The time-outs allow at least twice each bench's wall time on a machine at half this speed, waits included: 100 minutes for the lane and model benches, 60 for demux, stress and the interpolator alone, 40 for each spacing sample, 30 for each offset sample and 20 for the logic bench.
+Every bench is a command of `bench/lane.py` but the logic bench, and prints its own wall and CPU seconds (ngspice, Icarus and Python processes) and the seconds its threads waited for slots. Wall times include those waits: the model benches waited while the lane benches' runs went first, the first four offset samples and the four interpolator-alone sweeps (8.1 to 12.5 minutes each) waited behind the decks that had come before them. In the terms of the plan's CPU table: lane 78 CPU minutes (planned 99), model 99 (100), the repeating block benches 0 (0), demux, offset, spacing and stress 47 with the logic bench not recorded (60), the drawn interpolator alone 14 with DRC, LVS and extraction in 22 s of wall time (45), the faults 38 with the logic fault not recorded (25), and no flow yet (30); with the tests, the installs and the sign-off itself, 285 CPU minutes in all against the 260 planned. The clean-clone run of 8a1f56c took 39.0 minutes and 269 CPU minutes. The clean-clone run of 8bebcf5, the same benches with the lane's runs first but no queue, took 37.9 minutes and 264 CPU minutes. The CPU of the same work varies from run to run: the model benches took 88 CPU minutes in the run of 8bebcf5, 96 in that of 8a1f56c and 99 here, and the one-deck stress bench 3.8, 4.5 and 4.3 in those runs and 5.0 in the run of a58db14 (407 CPU minutes, 55.8 minutes, when the benches ran more simulations than cores). The time-outs allow at least twice each bench's wall time on a machine at half this speed, waits included: 100 minutes for the lane and model benches, 60 for demux, stress and the interpolator alone, 40 for each spacing sample, 30 for each offset sample and 20 for the logic bench.
 
-The clean-clone CI run of 8e8908f took 78.7 minutes on eight cores and 534 CPU minutes, against the 45 minutes that CI aims at, and exited 0 with the same verdicts and all three faults caught. It ran on a machine where every bench that it shares with the run above cost 1.4 to 2.3 times the CPU (the lane at tt 28.0 CPU minutes against 17.1, or 3.19 CPU s a bit against 1.94, and the demux bench at tt 6.7 against 4.8). Its sign-off rows took 61.8 minutes and its faults 16.9, and the lane benches 20.9, 15.9, 26.9 and 25.0 minutes at tt, ss_hot, ss_cold and ff_cold against the 25 that a lane bench may take. The logic bench, the one bench that changed, took 217 s of wall time for its 14 cases, and 546 tests ran beside the sign-off. `ci_wall_time` is back in `signoff/pending` until a run meets the 45 minutes.
+The clean-clone CI runs of 8e8908f and 5ef6a80, two days before on another machine with eight cores (a 2.0 GHz Xeon), took 78.7 and 71.7 minutes and 534 and 489 CPU minutes, exit 0, with the same verdicts, all three faults caught and every figure of a circuit the same as in the run of 8a1f56c. There every bench that they share with that run cost 1.4 to 2.3 times the CPU (the lane at tt 28.0 CPU minutes against 17.1, or 3.19 CPU s a bit against 1.94, and the demux bench at tt 6.7 against 4.8), and the lane benches took up to 26.9 minutes against the 25 that a lane bench may take. The CI run met the 45 minutes, but its 285 CPU minutes are over the plan's 260 and the same work took 72 to 79 minutes on that machine, so `ci_wall_time` stays in `signoff/pending`.
 
 Levels in the tt lane of the CI run, read from the waveforms of both decks after 12 ns by a scratch script outside the project (extracted): each swing is half the peak-to-peak of the differential, overshoot included, and the two decks agree within 4 mV.
 
@@ -82,7 +82,7 @@ Levels in the tt lane of the CI run, read from the waveforms of both decks after
 | demux_1to4 output (`d0q0`) | ±379 to ±380 mV | 2.22 to 2.33 V |
 | CMOS lines and `word_clk` | -0.03 to 1.23 V, and -0.03 to 1.25 V | |
 
-The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.20 V. The bench's own compare found 0 errors in 192 data and 88 edge bits. Taken at the word clock's rising edges after 10 ns by a scratch script, with no bit map, each of the eight data lines of both decks matched the PRBS7 sent in all 12 of its samples a deck, at eight consecutive offsets (16 to 23 bits). Each edge line, judged only where the two bits around its edge are equal (3 to 9 samples a line and deck), matched at offsets 17 to 24, one interleave that fits all eight edge lines in both decks, each edge sample lying between the data bits at its offset and the one before. Where the two bits differ an edge sample may go either way, so those samples were not judged.
+The die's vcc sat at 2.43 V and its vdd at 1.19 to 1.20 V. The bench's own compare found 0 errors in 192 data and 88 edge bits. Taken at the word clock's rising edges after 10 ns by a scratch script, with no bit map, each of the eight data lines of both decks matched the PRBS7 sent in all 12 of its samples a deck, at eight consecutive offsets (16 to 23 bits). Each edge line, judged only where the two bits around its edge are equal (3 to 9 samples a line and deck), matched in both decks with its edge just before the bit of the data line with the same number, one interleave that fits all eight edge lines; the edge just after that bit fits those samples as well, so they do not tell the two apart. Where the two bits differ an edge sample may go either way, so those samples were not judged.
 
 The block rows, from the blocks' decks that the model bench runs at each corner, and the model, from the CI run:
 
@@ -93,10 +93,10 @@ The block rows, from the blocks' decks that the model bench runs at each corner,
 | demux largest sg13_lv voltage (V) | schematic | 1.275 | 1.209 | 1.243 | **1.328** | 1.32 or less (own row) |
 | sampler setup plus hold window (ps) | extracted, bench model | 0.70 | 2.12 | 1.03 | 0.46 | 20 or less |
 | interpolator steps per UI | extracted, bench model | 64 | 64 | 64 | 64 | 64 or more |
-| interpolator smallest step (UI) | extracted, bench model | 0.0100 | 0.0032 | 0.0040 | 0.0091 | 0 or more |
-| interpolator INL (UI) | extracted, bench model | 0.0181 | 0.0167 | 0.0249 | 0.0214 | 0.08 or less |
+| interpolator smallest step (UI) | extracted, bench model | 0.0100 | 0.0032 | 0.0040 | 0.0092 | 0 or more |
+| interpolator INL (UI) | extracted, bench model | 0.0182 | 0.0167 | 0.0249 | 0.0214 | 0.08 or less |
 | ripple phase, 50 mVpp at 100 MHz on 2.5 V (UIpp) | extracted, bench model | 0.0019 | 0.0022 | 0.0018 | 0.0020 | 0.05 or less |
-| ripple phase, same on 1.2 V (UIpp) | extracted, bench model | 0.0020 | 0.0016 | 0.0014 | 0.0052 | 0.05 or less (own row) |
+| ripple phase, same on 1.2 V (UIpp) | extracted, bench model | 0.0020 | 0.0016 | 0.0014 | 0.0051 | 0.05 or less (own row) |
 | random jitter at the sampler (ps rms) | extracted, bench model | 0.246 | **0.314** | 0.232 | 0.213 | 0.3 or less |
 | eye deficit: fitted pulse's eye less the self-heating front end's own (UI) | model, extracted | 0.079 | 0.061 | 0.079 | 0.091 |  |
 | model eye with that deficit charged (UI) | model | 0.852 | 0.854 | 0.852 | 0.843 |  |
@@ -114,7 +114,7 @@ Three planted faults, each a patch that the sign-off applies to a copy, were cau
 
 Each block's shortest testbench also ran at seven crossed corners outside CI (`make crossed`, `doc/notes/crossed_corners.md`). Two misses there stand in `signoff/pending`: `demux_1to8` puts 1.383 V on one sg13_lv device with slow cold MOS and a 1.26 V rail, and the sampler's stress deck finds no operating point for some of its level cases at the four crossings with fast npn13G2 at 125 C. Every other figure there meets its limit, and the tails at ss_cold_split, under 0.3 V before, are now 0.425, 0.371 and 0.411 V. Those runs used the interpolator's schematic.
 
-The pictures come from the CI run at tt (the eye from the second run, whose title is on two lines): the eye at the sampler input folded against the bits sent (bench lane, first deck, extracted), and the model's eye with its bathtub, its tolerance and transfer curves and a training trace at 100 ppm (bench model, model on that corner's block figures).
+The pictures come from the CI run at tt: the eye at the sampler input folded against the bits sent (bench lane, first deck, extracted), and the model's eye with its bathtub, its tolerance and transfer curves and a training trace at 100 ppm (bench model, model on that corner's block figures).
 
 ![Eye at the sampler input, tt](doc/img/eye_tt.png)
 ![Model eye and bathtub, tt](doc/img/model_eye_tt.png)
@@ -130,7 +130,7 @@ The pictures come from the CI run at tt (the eye from the second run, whose titl
 |---|---|---|---|---|---|---|
 | steps per UI | extracted | 64 | 64 | 64 | 64 |  |
 | smallest step (UI) | extracted | 0.0099 | 0.0023 | 0.0023 | 0.0089 |  |
-| INL, both edges of its output (UI) | extracted | 0.0177 | 0.0172 | 0.0247 | 0.0208 | 0.08 or less |
+| INL, both edges of its output (UI) | extracted | 0.0177 | 0.0172 | 0.0248 | 0.0209 | 0.08 or less |
 | settling after a code step (UI) | extracted | 9.4 | 9.2 | 10.2 | 8.7 |  |
 
 ![Layout of the phase interpolator](doc/img/phase_interpolator_layout.png)

@@ -248,4 +248,4 @@ The drawn `phase_interpolator` (`layout/phase_interpolator.py`) met each of thes
 
 **A code sweep waited out most of its time-out.** A clean-clone CI run of 7f3264c with four busy processes on the eight cores for its first 35 minutes, as at the review, took 49.7 minutes and 266 CPU minutes of its own, exit 0, with every figure the same and all faults caught. The lane benches took 13.5 to 24.4 minutes. But the interpolator-alone sweep at ss_hot, 2.8 CPU minutes, waited 35.8 minutes for its slot and took 38.6 of its 60, because every waiter but the lane's polled the slots alike and a free slot went to whichever looked first. The slots are now one queue: a free slot goes to the waiter at its head, the lane bench's runs ahead of the others, and each kind in the order it came. In the clean-clone CI run of 8a1f56c the four interpolator-alone sweeps waited no time for their slots, the offset samples at most 8.8 minutes, the lane benches took 14.2 to 16.5 minutes, and the run 39.0 minutes and 269 CPU minutes, with every figure as before.
 
-**CI took 78.7 minutes on a slower machine.** The clean-clone CI run of 8e8908f, which changed only the logic and its bench, took 78.7 minutes on eight cores and 534 CPU minutes, with every figure of a circuit the same as in the run of 8a1f56c (39.0 minutes, 269 CPU minutes). Every bench that the two runs share cost 1.4 to 2.3 times the CPU there, the demux bench, which waited for no slot, 1.4 times and the model benches at ss_cold 2.3 times, and the lane benches took 15.9 to 26.9 minutes. The machine was a 2.0 GHz Xeon with eight cores, and the one look taken at its process table during the run found nothing but the run's own processes. The logic bench took 217 s. Nothing was changed for it, and `ci_wall_time` is back in `signoff/pending` until a run on such a machine meets the 45 minutes.
+**CI took 78.7 minutes on a slower machine.** The clean-clone CI run of 8e8908f, which changed only the logic and its bench, took 78.7 minutes on eight cores and 534 CPU minutes, with every figure of a circuit the same as in the run of 8a1f56c (39.0 minutes, 269 CPU minutes). Every bench that the two runs share cost 1.4 to 2.3 times the CPU there, the demux bench, which waited for no slot, 1.4 times and the model benches at ss_cold 2.3 times, and the lane benches took 15.9 to 26.9 minutes. The machine was a 2.0 GHz Xeon with eight cores, and the one look taken at its process table during the run found nothing but the run's own processes. The logic bench took 217 s. Nothing was changed for it, and `ci_wall_time` is back in `signoff/pending` until a run on such a machine meets the 45 minutes. The clean-clone CI run of fdf0cd7, on an eight-core AMD EPYC, took 41.4 minutes and 285 CPU minutes, with lane benches of 12.5 to 16.0 minutes; the row stays open for the Xeon's times and for the CPU, which is over the plan's 260 minutes.

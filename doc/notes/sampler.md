@@ -47,12 +47,12 @@ The noise bench and its method are described in the "Random jitter" section of `
 
 ## Sign-off figures
 
-Every figure below comes from bench `sampler` of the CI run named in the README, with the sampler and every block on its schematic and both interpolators in `clock_pair` from the drawn block's extraction, the sampler clocked by the data interpolator through its coupling capacitors.
+Every figure below comes from the sampler deck that bench `model` runs, in the CI run named in the README, with the sampler and every block on its schematic and both interpolators in `clock_pair` from the drawn block's extraction, the sampler clocked by the data interpolator through its coupling capacitors.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|
 | window (setup + hold), ps | 0.70 | 2.12 | 1.03 | 0.46 | sampler |
-| setup, ps | 6.19 | 8.92 | 7.32 | 5.11 | sampler |
+| setup, ps | 6.19 | 8.92 | 7.32 | 5.10 | sampler |
 | hold, ps | -5.49 | -6.80 | -6.29 | -4.65 | sampler |
 | aperture (lead on the clock crossing), ps | 5.84 | 7.86 | 6.81 | 4.88 | sampler |
 | sensitivity, mV differential step of the sources | 3.00 | 3.83 | 2.58 | 1.73 | sampler |
