@@ -218,6 +218,8 @@ The drawn `phase_interpolator` (`layout/phase_interpolator.py`) met each of thes
 
 **Stage 1 input shorted to ground.** With the input tracks moved up under the bases, the Metal1 stub from each 1 kohm resistor ran into a ring tie bar of stage 1. The stub now runs on Metal2.
 
+**N+ Activ beyond 20 um of a substrate tie (LU.b).** The steering row's nmos had their nearest substrate ties in the DAC row's tie and the core's npn rings, and the stage 2 tail halves theirs in the stage 1 and stage 2 rings, so the tops of the outer sign switches and keep-alive sinks and the outer tail fingers lay up to 25.5 um from a tie. The kit's KLayout deck flags a shape of N+ Activ only when no part of it comes within 20 um of a tie, so the sign-off's DRC passed them. A p+ tie strip now runs along each side's steering nmos under the ground track, and one under the source bar of every tail half; every part of N+ Activ is within 12.5 um of a tie, which `tests/test_latchup.py` measures part by part with `baltrack/latchup.py`.
+
 **The sampler deck refused its own sensitivity at ss_cold.** With both interpolators extracted, the sampler deck's level search at ss_cold passed a frame whose level read -0.17 mV, and `baltrack/sampler.py` refuses a smallest passing level that is not positive, so in the clean-clone CI run of c849762 the sampler, lane and model benches gave no figures at ss_cold. A level frame passes only when the low bits before the high bit are decided low and the high bit high, so it tests both polarities at the level it sends. The level, though, was read at the pins at the sampling instant, where both samplers' kickback sits, and that reading fell below zero while the sources sent a positive step. The deck now records the sources' differential step, which the pins reach on the bit's plateau, so the kickback counts against the sensitivity instead of hiding it. The model bench's sampler run at ss_cold on the extracted interpolators then gave 2.58 mV (`signoff sim model --corner ss_cold`, outside CI), against 0.32 mV read at the pins on the schematic.
 
 **The extracted lane overran CI's limit.** With the drawn interpolator's extraction in every bench that holds it, the clean-clone CI run of c849762 took 123.3 minutes (sign-off rows 107, faults 16), over the 120 minutes that CI allows, against 90.2 minutes with the schematic's interpolators. The extracted block has its MOS one finger a device (290 against 178 instances in the schematic) and 1,130 capacitors, and the analog configuration's code sweep ran beside the lane's benches. The lane's benches are back on the schematic with its wire estimates until the CPU is found elsewhere (`phase_interpolator_in_lane` and `ci_wall_time` in `signoff/pending`).
