@@ -124,7 +124,7 @@ The pictures come from the CI run at tt: the eye at the sampler input folded aga
 
 ### The drawn interpolator
 
-`layout/phase_interpolator.py` draws one `phase_interpolator` with its clock buffer from the kit's npn13G2 cell and PCells, and `make layout` writes its GDS, which is built in CI and never committed. The block measures 244.0 x 162.9 um (39,748 um^2) and carries 1,705 fF of extracted wiring. Every part of its N+ Activ lies within 12.5 um of a substrate tie, against the 20 um of the kit's latch-up rule LU.b, which the kit's KLayout deck judges shape by shape; `baltrack/latchup.py` measures it part by part and `tests/test_latchup.py` fails above 20 um. The floorplan, the current density of its rails and its extracted loads are in `doc/notes/phase_interpolator.md`. In `signoff/baltrack.toml` the cell has its layout, so every bench that holds it simulates its extraction, and its schematic carries no wire estimates of its own. `signoff/phase_interpolator.toml` checks the drawn block alone, and in the CI run it ended in SIGNOFF PASS: no DRC violation in the kit's deck, LVS matched 318 devices and 44 ports, the layout fault was caught, and the code sweep of the extracted block alone, under the two samplers and the divider that the data interpolator clocks in the lane (`bench/interpolator_alone.sp`, run through `bench/lane.py deck` in a slot), gave:
+`layout/phase_interpolator.py` draws one `phase_interpolator` with its clock buffer from the kit's npn13G2 cell and PCells, and `make layout` writes its GDS, which is built in CI and never committed. The block measures 244.0 x 162.9 um (39,748 um^2) and carries 1,705 fF of extracted wiring. Every part of its N+ Activ lies within 12.5 um of a substrate tie, against the 20 um of the kit's latch-up rule LU.b, which the kit's KLayout deck judges shape by shape (`python3 -m baltrack.latchup build/gds/phase_interpolator.gds`, which measures it part by part, on the GDS that `make layout` draws from fdf0cd7 and every later commit here, outside CI). In CI, `tests/test_latchup.py` draws the block and fails if any part lies farther than 20 um. The floorplan, the current density of its rails and its extracted loads are in `doc/notes/phase_interpolator.md`. In `signoff/baltrack.toml` the cell has its layout, so every bench that holds it simulates its extraction, and its schematic carries no wire estimates of its own. `signoff/phase_interpolator.toml` checks the drawn block alone, and in the CI run it ended in SIGNOFF PASS: no DRC violation in the kit's deck, LVS matched 318 devices and 44 ports, the layout fault was caught, and the code sweep of the extracted block alone, under the two samplers and the divider that the data interpolator clocks in the lane (`bench/interpolator_alone.sp`, run through `bench/lane.py deck` in a slot), gave:
 
 | figure | source | tt | ss_hot | ss_cold | ff_cold | specification |
 |---|---|---|---|---|---|---|
